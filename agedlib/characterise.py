@@ -1,0 +1,655 @@
+import math
+import os
+from collections import namedtuple
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from multiprocessing import Value
+from pathlib import Path
+
+from . import logic
+from .liberty import Pin, Table, TimingGroup, CellView, bilinear
+from .netlist import read_cell
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+RESULT = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)")
+EDGES = ("rise", "fall")
+KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+ROUNDS = 6
+TRIGGER = 0.8
+SETTLE_TOLERANCE = 0.02
+OPTIONS = "reltol=1e-4 trtol=0.02"
+STEP_FLOOR = 0.002
+STEP_CEILING = 0.016
+TRAN = re.compile(r"^(\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)n$", re.MULTILINE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+class ArcMiss(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str = "tt"
+    vdd: float = 1.2
+    temp: float = 25.0
+
+
+@dataclass
+class Conventions:
+    vdd: float
+    temp: float
+    input_threshold: dict
+    output_threshold: dict
+    slew_lower: dict
+    slew_upper: dict
+    derate: float
+    slews: list
+    loads: list
+
+    @classmethod
+    def from_header(cls, header, corner):
+        return cls(
+            vdd=corner.vdd, temp=corner.temp,
+            input_threshold={"rise": header.input_threshold_pct_rise / 100,
+                             "fall": header.input_threshold_pct_fall / 100},
+            output_threshold={"rise": header.output_threshold_pct_rise / 100,
+                              "fall": header.output_threshold_pct_fall / 100},
+            slew_lower={"rise": header.slew_lower_threshold_pct_rise / 100,
+                        "fall": header.slew_lower_threshold_pct_fall / 100},
+            slew_upper={"rise": header.slew_upper_threshold_pct_rise / 100,
+                        "fall": header.slew_upper_threshold_pct_fall / 100},
+            derate=header.slew_derate_from_library,
+            slews=list(header.index_1), loads=list(header.index_2))
+
+    def ramp(self, slew, edge="rise"):
+        """Full 0 to 100 % time of a straight ramp whose table slew is `slew` (ns).
+
+        Liberty's table slew times slew_derate_from_library is the time between the slew thresholds.
+        """
+        return slew * self.derate / (self.slew_upper[edge] - self.slew_lower[edge])
+
+
+@dataclass(frozen=True)
+class ArcState:
+    cell: str
+    pin: str
+    related: str
+    side: tuple
+    sense: str
+
+    @property
+    def label(self):
+        when = "&".join(p if v else "!" + p for p, v in self.side) or "always"
+        return f"{self.cell}/{self.related}->{self.pin}/{when}"
+
+
+@dataclass
+class Job:
+    kind: str
+    key: tuple
+    deck: str
+    names: list
+    settle: list = field(default_factory=list)
+    longer: object = None         # the same job with twice the settling time
+
+
+# ngspice runs
+
+worker_counter = None
+worker_folder = None
+
+
+def start_worker(counter, root, kit_env, spiceinit):
+    global worker_folder
+    with counter.get_lock():
+        counter.value += 1
+        number = counter.value
+    worker_folder = Path(root) / f"worker{number}"
+    worker_folder.mkdir(parents=True, exist_ok=True)
+    # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, unless told here
+    text = Path(spiceinit).read_text()
+    (worker_folder / ".spiceinit").write_text(text.rstrip("\n") + "\nset num_threads=1\n")
+    os.environ.update(kit_env)
+
+
+def run_deck(deck, names, folder, settle=()):
+    try:
+        return run_once(deck, names, folder, settle)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+
+    # ngspice can stall on a ramp corner at some step sizes, so the run is tried once more
+    # with a shorter maximum step before it fails
+    deck = TRAN.sub(lambda m: f"{m.group(1)}{number(float(m.group(2)) * 0.75)}n", deck)
+    return run_once(deck, names, folder, settle)
+
+
+def run_once(deck, names, folder, settle):
+    folder = Path(folder)
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    output = result.stdout + result.stderr
+    (folder / "deck.log").write_text(output)
+    return parse(output, names, result.returncode, settle)
+
+
+def parse(output, names, returncode=0, settle=()):
+    stalled = [l for l in output.splitlines() if "timestep too small" in l.lower()]
+    if stalled:
+        raise SimulationError(f"ngspice: {stalled[0].strip()}")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode}: {last_error(output)}")
+    for line in output.splitlines():
+        if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE):
+            raise SimulationError(f"ngspice: {line.strip()}")
+    values = {}
+    for line in output.splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [n for n in names if n.lower() not in values]
+    if missing:
+        raise SimulationError(f"undefined measurement {', '.join(missing[:4])}")
+    for name, target, tolerance in settle:
+        if abs(values[name.lower()] - target) > tolerance:
+            raise SimulationError(f"output not settled: {name} = {values[name.lower()]:.4g} V")
+    return {n: values[n.lower()] for n in names}
+
+
+def last_error(output):
+    lines = [l for l in output.splitlines() if l.strip()]
+    errors = [l for l in lines if "error" in l.lower()]
+    return errors[0].strip() if errors else (lines or ["no output"])[-1].strip()
+
+
+def run_job(job):
+    try:
+        return job.key, run_deck(job.deck, job.names, worker_folder, job.settle)
+    except SimulationError as error:
+        if not job.longer or "not settled" not in str(error):
+            return job.key, error
+
+    # the settling time is a low estimate, so an output still moving gets one longer run
+    longer = arc_job(*job.longer)
+    try:
+        return job.key, run_deck(longer.deck, longer.names, worker_folder, longer.settle)
+    except SimulationError as error:
+        return job.key, error
+
+
+def run_jobs(jobs, workers, run_root, kit):
+    if not jobs:
+        return {}
+    counter = Value("i", 0)
+    arguments = (counter, str(run_root), kit.env(), str(kit.spiceinit))
+    with ProcessPoolExecutor(max_workers=workers, initializer=start_worker,
+                             initargs=arguments) as pool:
+        return dict(pool.map(run_job, jobs, chunksize=1))
+
+
+# decks
+
+def fill(template, **fields):
+    return (DECKS / template).read_text().format(**fields)
+
+
+def number(value):
+    return f"{value:.9g}"
+
+
+def stimulus(conventions, slew, settle):
+    ramp = conventions.ramp(slew)
+    t_rise = 0.05
+    t_fall = t_rise + ramp + settle
+    return {"t_rise": f"{number(t_rise)}n", "t_rise_end": f"{number(t_rise + ramp)}n",
+            "t_fall": f"{number(t_fall)}n", "t_fall_end": f"{number(t_fall + ramp)}n",
+            "stop": f"{number(t_fall + ramp + settle)}n"}, t_rise, t_fall, ramp
+
+
+def expected_transition(load, drive_factor):
+    """A low estimate of the output slew in ns, which bounds the time step."""
+    return 0.015 + 3.0 * load / drive_factor
+
+
+def max_step(conventions, slew, scale=1.0):
+    """The ramp bounds the step, and a tight truncation-error limit (trtol) follows fast output edges."""
+    step = min(max(STEP_FLOOR, conventions.ramp(slew) / 10), STEP_CEILING)
+    return STEP_FLOOR * 2 ** round(math.log2(step / STEP_FLOOR)) * scale
+
+
+def settle_time(loads, drive_factor):
+    return 0.3 + 8 * expected_transition(max(loads), drive_factor)
+
+
+def instance(cell, pins, name):
+    return f"x{name} " + " ".join(pins.get(p, p) for p in cell.ports) + f" {cell.name}"
+
+
+def arc_job(cell, state, slew, loads, conventions, corner, netlist, model, drive_factor,
+            step_scale=1.0, settle_scale=1.0, retry=True):
+    settle = settle_time(loads, drive_factor) * settle_scale
+    times, t_rise, t_fall, ramp = stimulus(conventions, slew, settle)
+    vdd = conventions.vdd
+    sides = "\n".join(f"vside_{p} side_{p} 0 {vdd if level else 0}" for p, level in state.side)
+    lines, measures, names, checks = [], [], [], []
+    first = "rise" if state.sense == "positive" else "fall"
+    second = "fall" if first == "rise" else "rise"
+    for k, load in enumerate(loads):
+        pins = {state.related: "in", state.pin: f"out{k}", cell.vdd: "vdd", cell.vss: "vss"}
+        pins.update({p: f"side_{p}" for p, _ in state.side})
+        lines.append(instance(cell, pins, k))
+        lines.append(f"cload{k} out{k} 0 {number(load)}p")
+        for in_edge, out_edge, start, end in (("rise", first, t_rise, t_fall), ("fall", second, t_fall, None)):
+            tag = f"{in_edge}{k}"
+            level_in = conventions.input_threshold[in_edge] * vdd
+            level_out = conventions.output_threshold[out_edge] * vdd
+            low = conventions.slew_lower[out_edge] * vdd
+            high = conventions.slew_upper[out_edge] * vdd
+            td = f"td={number(start)}n"
+            measures.append(f".meas tran d_{tag} trig v(in) val={number(level_in)} {in_edge}=1 "
+                            f"targ v(out{k}) val={number(level_out)} {out_edge}=1 {td}")
+            if out_edge == "rise":
+                measures.append(f".meas tran s_{tag} trig v(out{k}) val={number(low)} rise=1 {td} "
+                                f"targ v(out{k}) val={number(high)} rise=1 {td}")
+            else:
+                measures.append(f".meas tran s_{tag} trig v(out{k}) val={number(high)} fall=1 {td} "
+                                f"targ v(out{k}) val={number(low)} fall=1 {td}")
+            at = (end - 0.001) if end else None
+            final = vdd if out_edge == "rise" else 0.0
+            if at is None:
+                measures.append(f".meas tran v_{tag} find v(out{k}) at={{{times['stop'][:-1]}n-1p}}")
+            else:
+                measures.append(f".meas tran v_{tag} find v(out{k}) at={number(at)}n")
+            names += [f"d_{tag}", f"s_{tag}", f"v_{tag}"]
+            checks.append((f"v_{tag}", final, SETTLE_TOLERANCE * vdd))
+    deck = fill("arc.sp", cell=cell.name, related=state.related, pin=state.pin,
+                when=state.label.rsplit("/", 1)[1], slew_ns=number(slew), model_lib=model[0],
+                model_section=model[1], netlist=netlist, temp=number(conventions.temp),
+                options=OPTIONS, vdd=number(vdd), side_sources=sides,
+                instances="\n".join(lines), step="1p",
+                max_step=f"{number(max_step(conventions, slew, step_scale))}n",
+                measures="\n".join(measures), **times)
+    longer = None
+    if retry:
+        longer = (cell, state, slew, loads, conventions, corner, netlist, model, drive_factor,
+                  step_scale, settle_scale * 2, False)
+    return Job("arc", (state, slew, tuple(loads)), deck, names, checks, longer)
+
+
+def arc_values(state, loads, values, conventions):
+    """Per load: output-edge keyed delay and slew in ns."""
+    first = "rise" if state.sense == "positive" else "fall"
+    second = "fall" if first == "rise" else "rise"
+    points = {}
+    for k, load in enumerate(loads):
+        point = {}
+        for in_edge, out_edge in (("rise", first), ("fall", second)):
+            point[f"cell_{out_edge}"] = values[f"d_{in_edge}{k}"] * 1e9
+            point[f"{out_edge}_transition"] = values[f"s_{in_edge}{k}"] * 1e9 / conventions.derate
+        points[load] = point
+    return points
+
+
+# capacitance
+
+def capacitance_job(cell, pin, states, slew, load, conventions, corner, netlist, model):
+    settle = settle_time([load], 1.0)
+    times, t_rise, t_fall, ramp = stimulus(conventions, slew, settle)
+    vdd = conventions.vdd
+    lines, measures, names = [], [], []
+    for k, side in enumerate(states):
+        pins = {pin: f"pin{k}", cell.vdd: "vdd", cell.vss: "vss"}
+        for p, level in side:
+            pins[p] = "vdd" if level else "vss"
+        for out in cell.outputs:
+            pins[out] = f"out{k}_{out}"
+            lines.append(f"cload{k}_{out} out{k}_{out} 0 {number(load)}p")
+        lines.append(f"vsense{k} in pin{k} 0")
+        lines.append(instance(cell, pins, k))
+        measures.append(f".meas tran q_rise{k} integ i(vsense{k}) from={number(t_rise)}n "
+                        f"to={times['t_rise_end']}")
+        measures.append(f".meas tran q_fall{k} integ i(vsense{k}) from={number(t_fall)}n "
+                        f"to={times['t_fall_end']}")
+        names += [f"q_rise{k}", f"q_fall{k}"]
+    deck = fill("capacitance.sp", cell=cell.name, related=pin, slew_ns=number(slew),
+                load_pf=number(load), model_lib=model[0], model_section=model[1],
+                netlist=netlist, temp=number(conventions.temp), options=OPTIONS,
+                vdd=number(vdd), instances="\n".join(lines), step="1p",
+                max_step=f"{number(max_step(conventions, slew))}n",
+                measures="\n".join(measures), **times)
+    return Job("capacitance", (cell.name, pin), deck, names)
+
+
+def capacitance_values(states, values, vdd):
+    """Charge drawn during the input ramp over the swing, per side state, in pF."""
+    result = []
+    for k, side in enumerate(states):
+        rise = values[f"q_rise{k}"] / vdd * 1e12
+        fall = -values[f"q_fall{k}"] / vdd * 1e12
+        result.append((side, rise, fall))
+    return result
+
+
+def pin_capacitance(per_state):
+    if not per_state:
+        raise ArcMiss("no capacitance state")
+    rise = max(r for _, r, _ in per_state)
+    fall = max(f for _, _, f in per_state)
+    if rise <= 0 or fall <= 0:
+        raise ArcMiss(f"non-positive capacitance rise {rise:.4g} fall {fall:.4g} pF")
+    return (rise + fall) / 2, rise, fall
+
+
+# grids and refinement
+
+Miss = namedtuple("Miss", "slew_interval load_interval kind error bound slew load run centre_split",
+                  defaults=(None,))
+
+
+def middle(a, b):
+    return round((a + b) / 2, 9)
+
+
+def midpoints(index):
+    return [middle(a, b) for a, b in zip(index, index[1:])]
+
+
+def lattice(index):
+    return sorted(set(index) | set(midpoints(index)))
+
+
+def slowest(points_by_state):
+    """Default group: at each point the largest delay and the largest slew over the states.
+
+    The slew is not taken from the slowest state, because the slowest state can change from
+    one point to the next and its slew then jumps, which no index can follow.
+    """
+    merged = {}
+    for state_points in points_by_state:
+        for key, point in state_points.items():
+            best = merged.setdefault(key, {})
+            for kind, value in point.items():
+                if kind not in best or value > best[kind]:
+                    best[kind] = value
+    return merged
+
+
+def bound(value, percent, picoseconds):
+    return max(abs(value) * percent / 100, picoseconds / 1000)
+
+
+def misses(index_1, index_2, points, percent, picoseconds, trigger=TRIGGER):
+    """Lattice points off the index where bilinear interpolation misses the run.
+
+    An interval is None on the axis where the point lies on the index.
+    """
+    found = []
+    for kind in KINDS:
+        table = [[points[(s, l)][kind] for l in index_2] for s in index_1]
+        for slew in lattice(index_1):
+            for load in lattice(index_2):
+                if slew in index_1 and load in index_2:
+                    continue
+                run = points[(slew, load)][kind]
+                error = abs(bilinear(index_1, index_2, table, slew, load) - run)
+                limit = trigger * bound(run, percent, picoseconds)
+                if error > limit:
+                    i = None if slew in index_1 else interval(index_1, slew)
+                    j = None if load in index_2 else interval(index_2, load)
+                    centre = None
+                    if i is not None and j is not None:
+                        centre = centre_split(index_1, index_2, points, kind, i, j, run, limit)
+                    found.append(Miss(i, j, kind, error, limit / trigger, slew, load, run, centre))
+    return found
+
+
+def centre_split(index_1, index_2, points, kind, i, j, run, limit):
+    """Axes to split for a miss at the centre of a square.
+
+    A load split would place the square's load midpoints on the index, so it serves when
+    interpolating between them along the slew axis meets the run, and likewise for slew.
+    """
+    slew, load = middle(index_1[i], index_1[i + 1]), middle(index_2[j], index_2[j + 1])
+    along_slew = (points[(index_1[i], load)][kind] + points[(index_1[i + 1], load)][kind]) / 2
+    along_load = (points[(slew, index_2[j])][kind] + points[(slew, index_2[j + 1])][kind]) / 2
+    load_serves = abs(along_slew - run) <= limit
+    slew_serves = abs(along_load - run) <= limit
+    if load_serves and slew_serves:
+        return (i, None) if abs(along_load - run) < abs(along_slew - run) else (None, j)
+    if load_serves:
+        return None, j
+    if slew_serves:
+        return i, None
+    return i, j
+
+
+def interval(index, value):
+    for i, (a, b) in enumerate(zip(index, index[1:])):
+        if a < value < b:
+            return i
+    raise ValueError(f"{value} lies in no interval of {index}")
+
+
+def split(index_1, index_2, found):
+    slews = set(index_1)
+    loads = set(index_2)
+    for miss in found:
+        i, j = miss.slew_interval, miss.load_interval
+        if i is not None and j is not None:
+            i, j = miss.centre_split
+        if i is not None:
+            slews.add(middle(index_1[i], index_1[i + 1]))
+        if j is not None:
+            loads.add(middle(index_2[j], index_2[j + 1]))
+    return sorted(slews), sorted(loads)
+
+
+# library
+
+@dataclass
+class ArcTask:
+    cell: object
+    arc: object
+    states: list
+    drive: float
+    netlist: str
+    index_1: list
+    index_2: list
+    cache: dict = field(default_factory=dict)
+    rounds: int = 0
+    miss: str | None = None
+    done: bool = False
+
+    @property
+    def label(self):
+        return f"{self.cell.name}/{self.arc.related_pin}->{self.arc.pin}"
+
+
+def arc_tasks(cells, conventions, kit_loads):
+    tasks = []
+    for cell, recognised, drive_factor, netlist in cells:
+        for arc in recognised.arcs:
+            if arc.timing_type != "combinational":
+                continue
+            states = [ArcState(cell.name, arc.pin, arc.related_pin, s.side, s.sense)
+                      for s in arc.states]
+            tasks.append(ArcTask(cell, arc, states, drive_factor, netlist,
+                                 list(conventions.slews), kit_loads(drive_factor),
+                                 {state: {} for state in states}))
+    return tasks
+
+
+def characterise_arcs(tasks, conventions, corner, model, runner, percent, picoseconds,
+                      rounds=ROUNDS, log=print):
+    for round_number in range(rounds + 1):
+        active = [t for t in tasks if not t.done]
+        if not active:
+            break
+        jobs = []
+        for task in active:
+            need_slews, need_loads = lattice(task.index_1), lattice(task.index_2)
+            for state in task.states:
+                for slew in need_slews:
+                    loads = [l for l in need_loads if (slew, l) not in task.cache[state]]
+                    if loads:
+                        jobs.append(arc_job(task.cell, state, slew, loads, conventions, corner,
+                                            task.netlist, model, task.drive))
+        log(f"round {round_number}: {len(active)} arcs, {len(jobs)} decks")
+        results = runner(jobs)
+        by_state = {}
+        for job in jobs:
+            state, slew, loads = job.key
+            outcome = results[job.key]
+            by_state.setdefault(state, []).append((slew, loads, outcome))
+        for task in active:
+            failed = None
+            for state in task.states:
+                for slew, loads, outcome in by_state.get(state, []):
+                    if isinstance(outcome, Exception):
+                        failed = failed or f"{state.label} slew {slew:g} ns: {outcome}"
+                        continue
+                    for load, point in arc_values(state, loads, outcome, conventions).items():
+                        task.cache[state][(slew, load)] = point
+            if failed:
+                task.miss, task.done = f"simulation failed, {failed}", True
+                continue
+            found = task_misses(task, percent, picoseconds)
+            if not found:
+                task.done = True
+            elif round_number == rounds:
+                worst = max(found, key=lambda m: m.error / m.bound)
+                task.miss = (f"interpolation misses after {rounds} rounds: {worst.kind} at "
+                             f"{worst.slew:g} ns, {worst.load:g} pF off by "
+                             f"{worst.error * 1000:.2f} ps ({100 * worst.error / abs(worst.run):.2f} %)")
+                task.done = True
+            else:
+                task.index_1, task.index_2 = split(task.index_1, task.index_2, found)
+                task.rounds += 1
+    return tasks
+
+
+def task_misses(task, percent, picoseconds):
+    per_state = [task.cache[state] for state in task.states]
+    groups = per_state + ([slowest(per_state)] if len(per_state) > 1 else [])
+    found = []
+    for points in groups:
+        found += misses(task.index_1, task.index_2, points, percent, picoseconds)
+    return found
+
+
+def tables(index_1, index_2, points):
+    return {kind: Table(list(index_1), list(index_2),
+                        [[points[(s, l)][kind] for l in index_2] for s in index_1])
+            for kind in KINDS}
+
+
+def timing_groups(task):
+    per_state = [task.cache[state] for state in task.states]
+    groups = []
+    if len(task.states) > 1:
+        for state, points in zip(task.states, per_state):
+            side = logic.State(state.side, state.sense)
+            groups.append(TimingGroup(task.arc.related_pin, f"{state.sense}_unate",
+                                      task.arc.timing_type, side.when, side.sdf_cond,
+                                      **tables(task.index_1, task.index_2, points)))
+    merged = slowest(per_state) if len(per_state) > 1 else per_state[0]
+    groups.append(TimingGroup(task.arc.related_pin, task.arc.timing_sense, task.arc.timing_type,
+                              **tables(task.index_1, task.index_2, merged)))
+    return groups
+
+
+def write_netlist(kit, name, corner, build):
+    cell = read_cell(kit.spice, name)
+    path = Path(build) / corner.name / f"{name}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {name} from {kit.spice}, unchanged, written by agedlib\n"
+                    + "\n".join(cell.lines) + "\n")
+    return path
+
+
+def characterise_library(kit, corner, names, workers, build, percent, picoseconds,
+                         rounds=ROUNDS, log=print):
+    from .kit import load_index, read_areas
+
+    build = Path(build)
+    header = kit.header(corner.name)
+    conventions = Conventions.from_header(header, corner)
+    model = tuple(str(x) for x in kit.model_lib(corner.name))
+    reference = read_cell(kit.spice, "sg13g2_inv_1")
+    areas = read_areas(kit.lef)
+    run_root = build / "run" / corner.name
+
+    def runner(jobs):
+        return run_jobs(jobs, workers, run_root, kit)
+
+    cells, left_out = [], []
+    for name in names:
+        netlist = write_netlist(kit, name, corner, build)
+        cell = read_cell(netlist, name)
+        recognised = logic.recognise(cell)
+        if recognised.three_state:
+            left_out.append((f"sg13g2_aged:liberty:{name}/{corner.name}/present",
+                             "three-state outputs are not characterised yet"))
+            continue
+        cells.append((cell, recognised, logic.drive(cell, reference), str(netlist.resolve())))
+
+    tasks = arc_tasks(cells, conventions, lambda drive: load_index(header, drive))
+    characterise_arcs(tasks, conventions, corner, model, runner, percent, picoseconds,
+                      rounds, log)
+
+    capacitance_jobs, capacitance_states_by_pin = [], {}
+    for cell, recognised, drive_factor, netlist in cells:
+        for pin in cell.inputs:
+            states = logic.capacitance_states(cell, pin)
+            capacitance_states_by_pin[(cell.name, pin)] = states
+            capacitance_jobs.append(capacitance_job(
+                cell, pin, states, conventions.slews[3], load_index(header, drive_factor)[3],
+                conventions, corner, netlist, model))
+    capacitance_results = runner(capacitance_jobs)
+
+    views = []
+    for cell, recognised, drive_factor, netlist in cells:
+        pins = []
+        for pin in cell.inputs:
+            outcome = capacitance_results[(cell.name, pin)]
+            if isinstance(outcome, Exception):
+                left_out.append((f"agedlib:capacitance:{cell.name}/{pin}/{corner.name}",
+                                 f"simulation failed, {outcome}"))
+                continue
+            per_state = capacitance_values(capacitance_states_by_pin[(cell.name, pin)], outcome,
+                                           conventions.vdd)
+            try:
+                mean, rise, fall = pin_capacitance(per_state)
+            except ArcMiss as error:
+                left_out.append((f"agedlib:capacitance:{cell.name}/{pin}/{corner.name}", str(error)))
+                continue
+            pins.append(Pin(pin, "input", capacitance=mean, rise_capacitance=rise,
+                            fall_capacitance=fall, max_transition=conventions.slews[-1]))
+        if len(pins) < len(cell.inputs):
+            left_out.append((f"sg13g2_aged:liberty:{cell.name}/{corner.name}/present",
+                             "an input pin has no capacitance"))
+            continue
+        for out in cell.outputs:
+            groups = []
+            for task in tasks:
+                if task.cell is not cell or task.arc.pin != out:
+                    continue
+                if task.miss:
+                    left_out.append((f"agedlib:arc:{task.label}/{corner.name}", task.miss))
+                    continue
+                groups += timing_groups(task)
+            pins.append(Pin(out, "output", function=recognised.functions[out],
+                            three_state=recognised.three_state.get(out),
+                            max_capacitance=load_index(header, drive_factor)[-1], timing=groups))
+        views.append(CellView(cell.name, areas[cell.name], pins))
+    return header, views, tasks, left_out

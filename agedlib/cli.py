@@ -1,0 +1,119 @@
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+FIRST_SET = ["sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_nor3_2",
+             "sg13g2_ebufn_2", "sg13g2_buf_8", "sg13g2_inv_1", "sg13g2_nand2_1"]
+ARC_PERCENT = 5.0
+ARC_PICOSECONDS = 2.0
+
+
+def recognise_command(arguments):
+    from .kit import Kit
+    from .logic import recognise, drive
+    from .netlist import read_cell
+
+    kit = Kit(arguments.kit)
+    spice = arguments.netlist or kit.spice
+    reference = read_cell(kit.spice, "sg13g2_inv_1")
+    for name in arguments.cells:
+        cell = read_cell(spice, name)
+        result = recognise(cell)
+        print(f"cell {cell.name}  inputs {' '.join(cell.inputs)}  outputs {' '.join(cell.outputs)}"
+              f"  drive {drive(cell, reference):g}")
+        for pin, function in result.functions.items():
+            print(f"  {pin} function \"{function}\"")
+            if pin in result.three_state:
+                print(f"  {pin} three_state \"{result.three_state[pin]}\"")
+        for arc in result.arcs:
+            print(f"  {arc.related_pin} -> {arc.pin}  {arc.timing_type}  {arc.timing_sense}")
+            for state in arc.states:
+                print(f"      when \"{state.when or ''}\"  {state.sense}")
+
+
+def library_command(arguments):
+    from .characterise import Corner, characterise_library
+    from .kit import Kit
+    from .liberty import write_library
+
+    started = time.time()
+    kit = Kit(arguments.kit)
+    corner = Corner(arguments.corner)
+    build = Path(arguments.build)
+    header, views, tasks, left_out = characterise_library(
+        kit, corner, arguments.cells, arguments.jobs, build, ARC_PERCENT, ARC_PICOSECONDS)
+
+    name = f"sg13g2_aged_{corner.name}"
+    path = build / "lib" / corner.name / f"{name}.lib"
+    write_library(path, name, header, corner.name, views,
+                  f"agedlib library --corner {corner.name} from the transistor netlists of {kit.spice.name}")
+    misses = build / "lib" / corner.name / "misses.txt"
+    misses.write_text("".join(f"{key}  {reason}\n" for key, reason in left_out))
+
+    for task in tasks:
+        state = "left out" if task.miss else "written"
+        print(f"{task.label:32s} {len(task.index_1)}x{len(task.index_2)}  rounds {task.rounds}  {state}"
+              + (f": {task.miss}" if task.miss else ""))
+    for key, reason in left_out:
+        print(f"left out {key}  {reason}")
+    print(f"wrote {path} with {len(views)} cells in {time.time() - started:.0f} s")
+
+
+def recognition_command(arguments):
+    from .recognition import main as recognition_main
+
+    if recognition_main(["--kit", arguments.kit, "--out", arguments.out]):
+        raise RuntimeError("recognised functions differ from the kit's")
+
+
+def fresh_report_command(arguments):
+    from .report import fresh_report
+
+    folder = Path(arguments.signoff)
+    median = fresh_report(folder / "report.json", folder / "models" / "reference.tt.csv",
+                          arguments.out, "agedlib fresh-report")
+    print(f"kit median error {median:.2f} %, wrote {arguments.out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="agedlib")
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("recognise", help="function and arcs of cells from the netlist")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--netlist", help="SPICE file, default the kit's")
+    command.set_defaults(run=recognise_command)
+
+    command = commands.add_parser("library", help="characterise and write Liberty for a corner")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--cells", nargs="+", default=FIRST_SET)
+    command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=library_command)
+
+    command = commands.add_parser("recognition-report",
+                                  help="recognised functions of every kit cell against the kit's")
+    command.add_argument("--out", default="reports/recognition.md")
+    command.set_defaults(run=recognition_command)
+
+    command = commands.add_parser("fresh-report", help="kit and ngspice errors from the sign-off")
+    command.add_argument("--signoff", default="build/signoff/sg13g2_aged")
+    command.add_argument("--out", default="reports/fresh_tt.md")
+    command.set_defaults(run=fresh_report_command)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except Exception as error:
+        if os.environ.get("AGEDLIB_TRACE"):
+            raise
+        print(f"agedlib: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

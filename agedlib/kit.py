@@ -1,0 +1,236 @@
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+from agedlib.liberty import LibertyError, parse
+
+KITS = ("ihp-sg13g2",)
+CELLS = "libs.ref/sg13g2_stdcell"
+CORNERS = {"tt": ("sg13g2_stdcell_typ_1p20V_25C.lib", "mos_tt")}
+TEMPLATE = "TIMING_DELAY_7x7ds1"
+UNIT = re.compile(r"[0-9.]+\s*[A-Za-z]+")
+CELL_START = re.compile(r"\s*cell\s*\(")
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass
+class Header:
+    library: str
+    time_unit: str
+    voltage_unit: str
+    current_unit: str
+    leakage_power_unit: str
+    pulling_resistance_unit: str
+    capacitive_load_unit: tuple[float, str]
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library: float
+    nom_process: float
+    nom_voltage: float
+    nom_temperature: float
+    default_max_transition: float
+    variable_1: str
+    variable_2: str
+    index_1: list[float]
+    index_2: list[float]
+    template: str = TEMPLATE
+
+
+class Kit:
+    def __init__(self, name="ihp-sg13g2", root=None):
+        if name not in KITS:
+            raise KitError(f"unknown kit {name}, known kits are {', '.join(KITS)}")
+        if root is None:
+            base = os.environ.get("PDK_ROOT")
+            if not base:
+                raise KitError(f"PDK_ROOT is not set and no folder was given for kit {name}")
+            root = Path(base) / name
+        self.name = name
+        self.root = Path(root).absolute()
+        if not self.root.is_dir():
+            raise KitError(f"kit {name} folder {self.root} does not exist")
+
+    def _file(self, relative) -> Path:
+        path = self.root / relative
+        if not path.is_file():
+            raise KitError(f"kit {self.name} has no file {path}")
+        return path
+
+    @property
+    def spice(self) -> Path:
+        return self._file(f"{CELLS}/spice/sg13g2_stdcell.spice")
+
+    @property
+    def lef(self) -> Path:
+        return self._file(f"{CELLS}/lef/sg13g2_stdcell.lef")
+
+    @property
+    def verilog(self) -> Path:
+        return self._file(f"{CELLS}/verilog/sg13g2_stdcell.v")
+
+    @property
+    def models_dir(self) -> Path:
+        path = self.root / "libs.tech/ngspice/models"
+        if not path.is_dir():
+            raise KitError(f"kit {self.name} has no folder {path}")
+        return path
+
+    @property
+    def spiceinit(self) -> Path:
+        return self._file("libs.tech/ngspice/.spiceinit")
+
+    def _corner(self, corner):
+        if corner not in CORNERS:
+            raise KitError(f"kit {self.name} has no corner {corner}, known corners are "
+                           f"{', '.join(CORNERS)}")
+        return CORNERS[corner]
+
+    def liberty(self, corner) -> Path:
+        return self._file(f"{CELLS}/lib/{self._corner(corner)[0]}")
+
+    def model_lib(self, corner) -> tuple[Path, str]:
+        section = self._corner(corner)[1]
+        return self._file("libs.tech/ngspice/models/cornerMOSlv.lib"), section
+
+    def header(self, corner) -> Header:
+        return read_header(self.liberty(corner))
+
+    def env(self) -> dict[str, str]:
+        # the kit's .spiceinit finds the OSDI models through $PDK_ROOT/$PDK, so the folder must carry the kit name
+        if self.root.name != self.name:
+            raise KitError(f"kit folder {self.root} must be named {self.name} for ngspice")
+        return {"PDK_ROOT": str(self.root.parent), "PDK": self.name, "OMP_NUM_THREADS": "1"}
+
+
+# header
+
+def _header_lines(handle):
+    for line in handle:
+        if CELL_START.match(line):
+            return
+        yield line
+
+
+def read_header(path) -> Header:
+    source = str(path)
+    try:
+        with open(path) as handle:
+            groups = parse(_header_lines(handle), source, open_groups=True)
+    except OSError as error:
+        raise KitError(f"cannot read {source}: {error.strerror}") from None
+    except LibertyError as error:
+        raise KitError(str(error)) from None
+
+    libraries = [group for group in groups if group.kind == "library"]
+    if not libraries or not libraries[0].arguments:
+        raise KitError(f"{source}: no library group in the header")
+    library = libraries[0]
+
+    templates = [group for group in library.children("lu_table_template")
+                 if group.arguments == [TEMPLATE]]
+    if not templates:
+        raise KitError(f"{source}: lu_table_template ({TEMPLATE}) is missing from the header")
+    template = templates[0]
+
+    def text(group, name):
+        value = group.attributes.get(name)
+        if value is None:
+            raise KitError(f"{source}: {name} is missing from the header")
+        return value
+
+    def index(name):
+        given = template.complex_values(name)
+        if not given or len(given[-1]) != 1:
+            raise KitError(f"{source}: {name} of {TEMPLATE} is missing or not one list")
+        try:
+            values = [float(value) for value in given[-1][0].split(",")]
+        except ValueError:
+            raise KitError(f"{source}: {name} of {TEMPLATE} '{given[-1][0]}' is not a list "
+                           "of numbers") from None
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise KitError(f"{source}: {name} of {TEMPLATE} is not increasing")
+        return values
+
+    def capacitive_load_unit():
+        given = library.complex_values("capacitive_load_unit")
+        if not given:
+            raise KitError(f"{source}: capacitive_load_unit is missing from the header")
+        try:
+            scale, unit = given[-1]
+            return float(scale), unit
+        except ValueError:
+            raise KitError(f"{source}: capacitive_load_unit ({', '.join(given[-1])}) "
+                           "cannot be read") from None
+
+    values = {"library": library.arguments[0],
+              "capacitive_load_unit": capacitive_load_unit(),
+              "variable_1": text(template, "variable_1"),
+              "variable_2": text(template, "variable_2"),
+              "index_1": index("index_1"),
+              "index_2": index("index_2")}
+    for item in fields(Header):
+        if item.name in values or item.name == "template":
+            continue
+        value = text(library, item.name)
+        if item.name.endswith("_unit"):
+            if not UNIT.fullmatch(value):
+                raise KitError(f"{source}: {item.name} '{value}' is not a unit")
+            values[item.name] = value
+            continue
+        try:
+            values[item.name] = float(value)
+        except ValueError:
+            raise KitError(f"{source}: {item.name} '{value}' is not a number") from None
+    return Header(**values)
+
+
+# layout
+
+def read_areas(lef) -> dict[str, float]:
+    areas, macro, start, definitions = {}, None, 0, False
+    with open(lef) as handle:
+        for line_number, line in enumerate(handle, 1):
+            words = line.split("#")[0].split()
+            if not words:
+                continue
+
+            # property definitions declare a MACRO property, which is not a cell
+            if words[0] == "PROPERTYDEFINITIONS":
+                definitions = True
+            elif definitions:
+                definitions = words[:2] != ["END", "PROPERTYDEFINITIONS"]
+            elif words[0] == "MACRO" and len(words) > 1:
+                if macro is not None:
+                    raise KitError(f"{lef}:{start}: MACRO {macro} has no END")
+                macro, start = words[1], line_number
+            elif macro and words[0] == "SIZE":
+                if len(words) < 4 or words[2] != "BY":
+                    raise KitError(f"{lef}:{line_number}: cannot read SIZE of {macro}")
+                try:
+                    areas[macro] = round(float(words[1]) * float(words[3]), 6)
+                except ValueError:
+                    raise KitError(f"{lef}:{line_number}: cannot read SIZE of {macro}") from None
+            elif macro and words[:2] == ["END", macro]:
+                if macro not in areas:
+                    raise KitError(f"{lef}:{start}: MACRO {macro} has no SIZE")
+                macro = None
+    if macro is not None:
+        raise KitError(f"{lef}:{start}: MACRO {macro} has no END")
+    return areas
+
+
+def load_index(header: Header, drive) -> list[float]:
+    first, *rest = header.index_2
+    return [first] + [float(f"{value * drive:.6g}") for value in rest]

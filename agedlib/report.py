@@ -1,0 +1,146 @@
+import csv
+import json
+import statistics
+import subprocess
+from pathlib import Path
+
+BAR_WIDTH = 40
+
+
+class ReportError(Exception):
+    pass
+
+
+def histogram(values, edges, unit="%"):
+    """Fixed-width text bars, one per bin [edge, next edge), the last bin open."""
+    if not values:
+        raise ReportError("no values to draw")
+    counts = [0] * len(edges)
+    for value in values:
+        for k in range(len(edges) - 1, -1, -1):
+            if value >= edges[k]:
+                counts[k] += 1
+                break
+        else:
+            raise ReportError(f"value {value} lies below the first bin {edges[0]}")
+    widest = max(counts)
+    lines = []
+    for k, count in enumerate(counts):
+        label = (f"{edges[k]:g} to {edges[k + 1]:g} {unit}" if k + 1 < len(edges)
+                 else f"{edges[k]:g} {unit} and over")
+        bar = "#" * round(BAR_WIDTH * count / widest) if count else ""
+        lines.append(f"{label:>18} | {bar:<{BAR_WIDTH}} {count}")
+    return "\n".join(lines)
+
+
+def commit():
+    try:
+        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                               text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+        return found.stdout.strip() + (" with uncommitted changes" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "no commit"
+
+
+def kit_errors(reference_csv):
+    path = Path(reference_csv)
+    if not path.is_file():
+        raise ReportError(f"{path}: missing")
+    rows = []
+    with path.open() as stream:
+        reader = csv.DictReader(stream)
+        wanted = {"cell", "arc", "table", "own_ps", "kit_ps"}
+        if not reader.fieldnames or not wanted <= set(reader.fieldnames):
+            raise ReportError(f"{path}: columns {reader.fieldnames} lack {sorted(wanted)}")
+        for number, row in enumerate(reader, 2):
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{path}:{number}: unreadable row {row}") from None
+            rows.append((row["cell"], row["arc"], row["table"], own, kit,
+                         100 * abs(own - kit) / max(abs(kit), 1e-3)))
+    if not rows:
+        raise ReportError(f"{path}: no entries")
+    return rows
+
+
+def arc_errors(report_json):
+    """Delay and slew items of the sign-off's arcs check, with the table's error in % and ps.
+
+    Where ngspice gives a range over side states, the error is the distance to the range.
+    """
+    path = Path(report_json)
+    if not path.is_file():
+        raise ReportError(f"{path}: missing")
+    report = json.loads(path.read_text())
+    try:
+        items = report["checks"]["arcs"]["items"]
+    except (KeyError, TypeError):
+        raise ReportError(f"{path}: no arcs check") from None
+    found = []
+    for item in items:
+        if "table_ps" not in item:
+            continue
+        table, runs = item["table_ps"], item.get("ngspice_ps") or []
+        if len(runs) != 2:
+            raise ReportError(f"{path}: item {item['name']} has no ngspice range")
+        low, high = min(runs), max(runs)
+        nearest = low if table < low else high if table > high else table
+        error = abs(table - nearest)
+        found.append((item["name"], item["status"], table, low, high, error,
+                      100 * error / max(abs(nearest), 1e-3)))
+    if not found:
+        raise ReportError(f"{path}: the arcs check has no delay or slew item")
+    return report, found
+
+
+def fresh_report(report_json, reference_csv, out, command):
+    report, arcs = arc_errors(report_json)
+    kit = kit_errors(reference_csv)
+    median = report.get("figures", {}).get("kit_median_error_tt_plain_pct")
+    if median is None:
+        raise ReportError(f"{report_json}: no kit_median_error_tt_plain_pct figure")
+    own_median = statistics.median(row[5] for row in kit)
+
+    lines = [f"Written by `{command}` on commit {commit()}, from the sign-off's report.json "
+             f"(signoff {report.get('version', '?')}, verdict {report.get('verdict', '?')}) "
+             "and models/reference.tt.csv of the same run.", "",
+             "# Fresh tt library against the kit and ngspice", "",
+             "The sign-off compares every delay and slew entry of the written `tt` library that "
+             "lies inside the kit's own index with the kit's table of the same arc, and "
+             "re-simulates one grid point and one point between grid points of every delay and "
+             "slew table in ngspice. Both sets are read back here.", "",
+             "| figure | value | limit |", "|---|---|---|",
+             f"| kit median error, plain netlists | {median:.2f} % | 25 % |",
+             f"| entries compared with the kit | {len(kit)} | |",
+             f"| delay and slew items re-simulated | {len(arcs)} | |",
+             f"| items failed | {sum(1 for a in arcs if a[1] != 'pass')} | 0 |",
+             f"| worst item error | {max(a[6] for a in arcs):.2f} % ({max(arcs, key=lambda a: a[6])[0]}) | 5 % or 2 ps |",
+             ""]
+    if abs(own_median - median) > 0.01:
+        raise ReportError(f"median of the csv rows {own_median:.3f} % differs from the "
+                          f"report's {median:.3f} %")
+
+    lines += ["## Error against the kit's tables", "",
+              "Relative difference of each entry from the kit's value, by cell.", "",
+              "| cell | entries | median | largest |", "|---|---|---|---|"]
+    for cell in sorted({row[0] for row in kit}):
+        errors = [row[5] for row in kit if row[0] == cell]
+        lines.append(f"| {cell} | {len(errors)} | {statistics.median(errors):.2f} % | "
+                     f"{max(errors):.1f} % |")
+    lines += ["", "```", histogram([row[5] for row in kit], [0, 1, 2, 5, 10, 25, 50]), "```", ""]
+
+    lines += ["## Error against ngspice", "",
+              "Distance of each re-simulated table entry from the ngspice result (from the "
+              "range over side states, for a group without `when`).", "",
+              "```", histogram([a[6] for a in arcs], [0, 0.5, 1, 2, 3, 4, 5]), "```", "",
+              "| item | table | ngspice | error |", "|---|---|---|---|"]
+    for name, status, table, low, high, error, percent in sorted(arcs, key=lambda a: -a[6])[:10]:
+        spread = f"{low:.2f}" if high - low < 0.005 else f"{low:.2f} to {high:.2f}"
+        lines.append(f"| {name} | {table:.2f} ps | {spread} ps | {percent:.2f} % |")
+    lines.append("")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines))
+    return median

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan (agedlib architecture) was reviewed against the requirements before design work began, by working concrete cases through it from the kit's netlists, Liberty tables and device models. Only faults shown by a failing case were kept, and the plan carries every fix. The first table holds the ten findings of the Design review of the architecture. Parts that this landing does not build name their row on the list of unmet figures (``signoff/pending``).
+
+.. list-table:: Findings on the architecture
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Trap densities interpolated linearly between the duty-cycle rows 0 and 0.1 give 0.34 of the full shift at a duty cycle of 0.05, where the power law gives 0.61. The ``sg13g2_inv_1`` rise at signal probability 0.95 then misses the unseen-point bound (12.7 ps against 5.8 ps).
+     - high
+     - Power-law interpolation between rows, with the exponent of rows 0.1 and 0.2 extended below 0.1.
+     - Not built yet (``agedlib:shift:device``).
+   * - 2
+     - The three-state disable cross-check let the output move through 100 kOhm, whose RC time (6.4 ns at 0.6 pF) swamps a release of tens of picoseconds, so the check could only fail or be loosened.
+     - high
+     - The second simulation holds the output at the opposite rail with a 0 V source and times the fall of the driver current to 10 %. Agreement within 25 % at one slew for each edge.
+     - Not built yet (``agedlib:threestate:sg13g2_ebufn_2``).
+   * - 3
+     - A deck that raises and then lowers ``TE_B`` starts with the driver on, so at ``A = 1`` the output is already high at the enabling edge and never crosses 50 %. Both enable arcs would be dropped.
+     - high
+     - Enable arcs get a deck of their own that starts disabled, with the output at the opposite rail, and applies only the enabling edge.
+     - Not built yet (``agedlib:threestate:sg13g2_ebufn_2``).
+   * - 4
+     - Pin capacitance measured only in side states that leave the output still gives none for ``inv_1`` A, ``buf_8`` A and both ``xnor2_1`` inputs, and without ``inv_1`` ABC cannot map.
+     - high
+     - Every side state is measured, switching ones included, and rise and fall capacitance take the largest.
+     - ``tests/test_logic.py::test_capacitance_states``, and the capacitance items of the sign-off's arcs check in ``signoff run``.
+   * - 5
+     - The planted fault sat in ``agednet.py``, which receives finished shifts only. A one-device nMOS sweep holds no pMOS shift there, so the patch could only crash or change nothing.
+     - medium
+     - The patch sits on the device-type lookup of the trap rows in ``shift.py``, and the sweep computes its expected value from the trap file for the type that it placed.
+     - Not built yet (``agedlib:fault:pmos_shift_on_nmos``).
+   * - 6
+     - A drive taken as the sum of the output nMOS widths makes ``a21oi_1`` a drive of 2 and ``nor3_2`` a drive of 6, with loads up to 1.8 pF and slews near 11 ns, far beyond the slew index.
+     - medium
+     - Drive is the widest single nMOS on the output over that of ``inv_1`` (1, 1, 1, 2, 2, 8, 1, 1 for the first set).
+     - ``tests/test_logic.py::test_drive``.
+   * - 7
+     - A mobility factor alone moves the maximum-transconductance threshold by 2.3 mV to 4.7 mV through the series resistance of the model, so any realistic trap row misses the 1 mV and 2 % limits on a clean build.
+     - high
+     - The threshold is proved with ``fuo`` forced to 1, and the mobility factor with ``dvt`` forced to 0 as a ratio of weak-inversion currents. Limits of 1 mV and 0.5 %.
+     - Not built yet (``agedlib:sweep:device``).
+   * - 8
+     - Near zero load each midpoint split cuts the first interval's error only by about 0.6, so after three rounds ``a21oi_1`` B1, ``nor3_2`` C and ``inv_1`` A still miss the trigger and would be dropped.
+     - high
+     - Trigger at 80 % of the bound and at most six rounds.
+     - ``tests/test_characterise.py::test_refinement_gives_up_after_six_rounds``, and ``agedlib library``, which prints the rounds of every arc.
+   * - 9
+     - The 13 by 13 midpoint lattice costs about 2.9 times the grid, so three refined corners take 31 to 41 min on 2 cores and CI overruns 60 min.
+     - high
+     - Refinement runs once on the fresh and worst-case corners, the index is frozen, and aged corners run on it without the lattice. The duty-cycle sample names three arc states.
+     - ``.ci/run``, which prints the time of each step. The aged corners are not built yet (``agedlib:family:uniform``).
+   * - 10
+     - Refining each corner on its own lets one arc keep a different number of loads from one ageing state to the next, so the per-entry duty-cycle fit would pair unlike entries.
+     - medium
+     - The frozen index serves the whole family, and the fit stops with an error when indices differ.
+     - Not built yet (``agedlib:sigmoid:study``).
+
+A second review of the plan added three cases (Cases from a second review of the plan). Each is held for the plan and is not built yet. Case 1 was run as an ngspice operating point of ``sg13g2_nor3_2`` at ``tt`` with A = 1, B = 0 and C = 1: both channel terminals of the middle pMOS (``net2`` and ``net3``) settle at 1.104 V, so that device sees 1.10 V across its oxide and the case holds. Cases 2 and 3 were worked through the plan and were not simulated, since the design flow is not built yet.
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - No.
+     - Failing case
+     - Fix in the plan
+     - Row on the list
+   * - 1
+     - The middle pMOS of the ``sg13g2_nor3_2`` stack is on while its channel lies isolated between off devices. Its internal nodes sit near the supply, so it sees almost the full supply across its oxide, but the rule for floating channel terminals counts it as unstressed.
+     - Such a device is counted as stressed when the stress analysis is built.
+     - ``agedlib:stress:nor3_middle_pmos``
+   * - 2
+     - The replay limit of 10 % on a whole path is wider than the guardband itself, so a replay that passes on the fresh and on the aged timing can still miss the guardband entirely.
+     - One identical path is run fresh and aged in ngspice, and the difference of the two must lie within 25 % of the difference that OpenSTA gives.
+     - ``agedlib:flow:same_path``
+   * - 3
+     - An arc left out of the aged library removes every path through it from the aged timing, so the guardband comes out smaller than it is.
+     - The flow refuses a guardband when an arc of a cell that the mapped design uses is missing from the aged library.
+     - ``agedlib:flow:missing_arc``

@@ -1,0 +1,9 @@
+library (unparsed) {
+  delay_model : table_lookup;
+  cell (sg13g2_inv_1) {
+    area : 5.4432;
+    pin (A) {
+      direction input;
+    }
+  }
+}

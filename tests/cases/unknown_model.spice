@@ -1,0 +1,5 @@
+* inverter whose nMOS is a high-voltage device
+.subckt unknown_model Y A VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n
+XN0 Y A VSS VSS sg13_hv_nmos w=740.00n l=130.00n
+.ends

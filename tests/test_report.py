@@ -1,0 +1,82 @@
+import json
+
+import pytest
+
+from agedlib.report import ReportError, arc_errors, fresh_report, histogram, kit_errors
+
+
+def test_histogram_bins_at_their_edges():
+    text = histogram([0.0, 0.99, 1.0, 4.99, 5.0, 70.0], [0, 1, 5])
+    lines = text.splitlines()
+    assert lines[0].endswith(" 2") and lines[1].endswith(" 2") and lines[2].endswith(" 2")
+    assert "5 % and over" in lines[2]
+
+
+def test_histogram_refuses_nothing_and_values_below():
+    with pytest.raises(ReportError):
+        histogram([], [0, 1])
+    with pytest.raises(ReportError, match="below"):
+        histogram([-0.5], [0, 1])
+
+
+def write_csv(path, rows):
+    path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                    + "".join(f"{cell},A-Y,combinational,cell_rise,0 0,{own},{kit}\n"
+                              for cell, own, kit in rows))
+
+
+def write_report(path, median, items):
+    path.write_text(json.dumps({
+        "version": "test", "verdict": "OPEN",
+        "figures": {"kit_median_error_tt_plain_pct": median},
+        "checks": {"arcs": {"items": items}}}))
+
+
+def item(name, table, low, high, status="pass"):
+    return {"name": name, "status": status, "table_ps": table, "ngspice_ps": [low, high]}
+
+
+def test_kit_error_by_hand(tmp_path):
+    write_csv(tmp_path / "reference.csv", [("c", 110, 100), ("c", 45, 50), ("c", 20, 20)])
+    errors = [row[5] for row in kit_errors(tmp_path / "reference.csv")]
+    assert errors == pytest.approx([10.0, 10.0, 0.0])
+
+
+def test_arc_error_by_hand_inside_and_outside_the_range(tmp_path):
+    write_report(tmp_path / "report.json", 1.0, [
+        item("a/delay", 103.0, 100.0, 100.0),
+        item("b/delay", 101.0, 100.0, 102.0),
+        item("c/slew", 95.0, 100.0, 110.0),
+        {"name": "d/capacitance", "status": "pass", "text": "no table"}])
+    _, found = arc_errors(tmp_path / "report.json")
+    assert [(name, round(percent, 6)) for name, *_, percent in found] == \
+        [("a/delay", 3.0), ("b/delay", 0.0), ("c/slew", 5.0)]
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(ReportError, match="missing"):
+        kit_errors(tmp_path / "absent.csv")
+    (tmp_path / "bad.csv").write_text("cell,arc,own_ps\nc,A-Y,1\n")
+    with pytest.raises(ReportError, match="lack"):
+        kit_errors(tmp_path / "bad.csv")
+    write_csv(tmp_path / "text.csv", [("c", "fast", 100)])
+    with pytest.raises(ReportError, match="unreadable"):
+        kit_errors(tmp_path / "text.csv")
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {}}))
+    with pytest.raises(ReportError, match="no arcs check"):
+        arc_errors(tmp_path / "report.json")
+    write_report(tmp_path / "one.json", 1.0, [{"name": "x", "status": "pass", "table_ps": 1.0}])
+    with pytest.raises(ReportError, match="no ngspice range"):
+        arc_errors(tmp_path / "one.json")
+
+
+def test_report_median_must_match_the_rows(tmp_path):
+    write_csv(tmp_path / "reference.csv", [("c", 110, 100), ("c", 45, 50), ("c", 20, 20)])
+    write_report(tmp_path / "report.json", 10.0, [item("a/delay", 103.0, 100.0, 100.0)])
+    out = tmp_path / "fresh.md"
+    assert fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test") == 10.0
+    assert "| kit median error, plain netlists | 10.00 % | 25 % |" in out.read_text()
+
+    write_report(tmp_path / "report.json", 5.0, [item("a/delay", 103.0, 100.0, 100.0)])
+    with pytest.raises(ReportError, match="differs"):
+        fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test")
