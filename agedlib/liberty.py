@@ -142,7 +142,7 @@ def _write_table(writer: _Writer, kind: str, template: str, table: Table):
     writer.close()
 
 
-def _write_cell(writer: _Writer, cell: CellView, template: str):
+def _write_cell(writer: _Writer, cell: CellView, template):
     writer.open("cell", cell.name)
     writer.attribute("area", number(cell.area))
     for name, kind in ((cell.power_pin, "primary_power"), (cell.ground_pin, "primary_ground")):
@@ -188,7 +188,7 @@ def _write_cell(writer: _Writer, cell: CellView, template: str):
                 table = getattr(group, kind)
                 if table is not None:
                     _check_table(table, f"{where} {kind}")
-                    _write_table(writer, kind, template, table)
+                    _write_table(writer, kind, template(table), table)
             writer.close()
         writer.close()
     writer.close()
@@ -228,16 +228,34 @@ def write_library(path, name, header, corner, cells: Iterable[CellView], generat
     writer.close()
     writer.attribute("default_operating_conditions", corner)
 
-    writer.open("lu_table_template", header.template)
-    writer.attribute("variable_1", header.variable_1)
-    writer.attribute("variable_2", header.variable_2)
-    writer.line(f"index_1 ({_row(header.index_1)});")
-    writer.line(f"index_2 ({_row(header.index_2)});")
-    writer.close()
+    # ABC reads a table only when its index has the length of its template's, so every
+    # refined shape gets a template of its own
+    cells = list(cells)
+    shapes = {(len(header.index_1), len(header.index_2)): (header.template, header.index_1,
+                                                           header.index_2)}
+    for cell in cells:
+        for pin in cell.pins:
+            for group in pin.timing:
+                for kind in TABLES:
+                    table = getattr(group, kind)
+                    shape = (len(table.index_1), len(table.index_2)) if table else None
+                    if shape and shape not in shapes:
+                        shapes[shape] = (f"TIMING_DELAY_{shape[0]}x{shape[1]}", table.index_1,
+                                         table.index_2)
+    for name, index_1, index_2 in shapes.values():
+        writer.open("lu_table_template", name)
+        writer.attribute("variable_1", header.variable_1)
+        writer.attribute("variable_2", header.variable_2)
+        writer.line(f"index_1 ({_row(index_1)});")
+        writer.line(f"index_2 ({_row(index_2)});")
+        writer.close()
+
+    def template(table):
+        return shapes[(len(table.index_1), len(table.index_2))][0]
 
     for cell in cells:
         writer.line()
-        _write_cell(writer, cell, header.template)
+        _write_cell(writer, cell, template)
     writer.close()
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -60,6 +60,20 @@ def test_maps_onto_written_library(library, tmp_path):
     assert proof.returncode == 0, proof.stdout + proof.stderr
 
 
+def test_maps_with_refined_indices(tmp_path):
+    header = read_header(Kit().liberty("tt"))
+    views = synthetic_cells(header)
+    group = views[0].pins[-1].timing[0]
+    slews = sorted(header.index_1 + [0.0576])
+    loads = sorted(header.index_2 + [0.0122, 0.0066])
+    refined = Table(slews, loads, [[0.03 + slew / 4 + 3 * load for load in loads] for slew in slews])
+    group.cell_rise = group.rise_transition = group.cell_fall = group.fall_transition = refined
+    path = tmp_path / "refined.lib"
+    write_library(path, "sg13g2_aged_refined", header, "tt", views, "agedlib mapping test")
+    assert "lu_table_template (TIMING_DELAY_8x9)" in path.read_text()
+    assert map_design(path, DESIGN, TOP, tmp_path / "map").count > 50
+
+
 def test_cli_prints_count(library, tmp_path, capsys):
     assert main([str(library), "--out", str(tmp_path / "map")]) == 0
     output = capsys.readouterr().out
