@@ -1,16 +1,15 @@
 import math
 import os
-from collections import namedtuple
 import re
-import shutil
 import subprocess
+from collections import namedtuple
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from multiprocessing import Value
 from pathlib import Path
 
 from . import logic
-from .liberty import Pin, Table, TimingGroup, CellView, bilinear
+from .liberty import CellView, Pin, Table, TimingGroup, bilinear
 from .netlist import read_cell
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -103,7 +102,6 @@ class Job:
 
 # ngspice runs
 
-worker_counter = None
 worker_folder = None
 
 
@@ -217,7 +215,7 @@ def stimulus(conventions, slew, settle):
 
 
 def expected_transition(load, drive_factor):
-    """A low estimate of the output slew in ns, which bounds the time step."""
+    """A low estimate of the output slew in ns, from which the settling time is set."""
     return 0.015 + 3.0 * load / drive_factor
 
 

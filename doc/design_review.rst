@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (agedlib architecture) was reviewed against the requirements before design work began, by working concrete cases through it from the kit's netlists, Liberty tables and device models. Only faults shown by a failing case were kept, and the plan carries every fix. The first table holds the ten findings of the Design review of the architecture. Parts that this landing does not build name their row on the list of unmet figures (``signoff/pending``).
+Before design work began, the plan (agedlib architecture) was given with the requirements to reviewers who had no part in it, and they worked concrete cases through it from the kit's netlists, Liberty tables and device models. Only faults shown by a failing case were kept, and the plan carries every fix. The first table holds the ten findings of the Design review of the architecture. Parts that this landing does not build name their row on the list of unmet figures (``signoff/pending``).
 
 .. list-table:: Findings on the architecture
    :header-rows: 1

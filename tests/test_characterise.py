@@ -348,3 +348,55 @@ def test_centre_split_axis():
             assert split(index_1, index_2, found) == (index_1, [0.01, 0.02, 0.03])
         else:
             assert split(index_1, index_2, found) == ([0.1, 0.2, 0.3], index_2)
+
+
+def test_unsettled_output_gets_one_longer_run(kit, conventions, corner, model, inverter,
+                                              monkeypatch, tmp_path):
+    import agedlib.characterise as characterise
+
+    state = only_state(inverter)
+    job = arc_job(inverter, state, conventions.slews[0], [0.3], conventions, corner,
+                  str(kit.spice), model, 1.0)
+    stops = []
+
+    def fake(deck, names, folder, settle):
+        stops.append(float(re.search(r"^\.tran \S+ (\S+)n", deck, re.MULTILINE)[1]))
+        if len(stops) < limit:
+            raise SimulationError("output not settled: v_fall0 = 1.1 V")
+        return {name: 1.0 for name in names}
+
+    monkeypatch.setattr(characterise, "run_deck", fake)
+    monkeypatch.setattr(characterise, "worker_folder", tmp_path)
+
+    limit = 2
+    key, values = characterise.run_job(job)
+    assert key == job.key and not isinstance(values, Exception)
+    assert len(stops) == 2 and stops[1] > 1.9 * stops[0]
+
+    limit, stops[:] = 3, []
+    key, values = characterise.run_job(job)
+    assert isinstance(values, SimulationError) and len(stops) == 2
+
+
+def test_stalled_step_gets_one_shorter_run(monkeypatch):
+    import agedlib.characterise as characterise
+
+    steps = []
+
+    def fake(deck, names, folder, settle):
+        steps.append(float(re.search(r"^\.tran \S+ \S+ \S+ (\S+)n$", deck, re.MULTILINE)[1]))
+        if len(steps) < limit:
+            raise SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.9e-09")
+        return {"d_rise0": 1e-11}
+
+    monkeypatch.setattr(characterise, "run_once", fake)
+    deck = "title\n.tran 1p 6.4538n 0 0.016n\n.end\n"
+
+    limit = 2
+    assert characterise.run_deck(deck, ["d_rise0"], ".") == {"d_rise0": 1e-11}
+    assert steps == [0.016, pytest.approx(0.012)]
+
+    limit, steps[:] = 3, []
+    with pytest.raises(SimulationError, match="too small"):
+        characterise.run_deck(deck, ["d_rise0"], ".")
+    assert len(steps) == 2

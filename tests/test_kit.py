@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -13,7 +14,7 @@ def kit():
 
 
 def test_kit_files(kit):
-    assert kit.root == Path("/opt/pdk/ihp-sg13g2")
+    assert kit.root == Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     assert kit.spice.name == "sg13g2_stdcell.spice"
     assert kit.lef.name == "sg13g2_stdcell.lef"
     assert kit.verilog.is_file()
@@ -25,7 +26,8 @@ def test_kit_files(kit):
     assert library == kit.models_dir / "cornerMOSlv.lib" and library.is_absolute()
     assert section == "mos_tt"
 
-    assert kit.env() == {"PDK_ROOT": "/opt/pdk", "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    assert kit.env() == {"PDK_ROOT": os.environ["PDK_ROOT"], "PDK": "ihp-sg13g2",
+                         "OMP_NUM_THREADS": "1"}
 
 
 def test_kit_errors(tmp_path):

@@ -164,3 +164,21 @@ def test_yosys_reads_library(library):
     output = result.stdout + result.stderr
     assert result.returncode == 0 and quiet(output), output
     assert "Imported 3 cell types" in output
+
+
+SAMPLE = Path(__file__).parent.parent / "liberty" / "sg13g2_aged_tt.lib"
+
+
+def test_tools_read_committed_sample():
+    script = f"read_liberty {SAMPLE}\nputs \"cells [llength [get_lib_cells */*]]\"\n"
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "/dev/stdin"], input=script,
+                            capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and quiet(output), output
+    assert "cells 7" in output
+
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {SAMPLE}"],
+                            capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and quiet(output), output
+    assert "Imported 7 cell types" in output

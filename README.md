@@ -36,7 +36,7 @@ Both install the package with its test extra first (`pip install -e '.[test]'`).
 | OpenSTA (`sta`) | reads every Liberty file written |
 | Yosys, with its ABC | reads Liberty and maps the test design (`flow/map.ys`) |
 | `signoff` | the sign-off command installed on the machine, configured in `signoff/sg13g2_aged.toml`. Only a last line of SIGNOFF PASS is signed off. |
-| Python 3.11 with numpy, scipy and sympy | the tool itself |
+| Python 3.11 with sympy | the tool itself (numpy and scipy join when the duty-cycle fit is built) |
 
 `PDK_ROOT` must name the folder that holds the `ihp-sg13g2` kit.
 
