@@ -470,7 +470,7 @@ class ArcTask:
 
     @property
     def label(self):
-        return f"{self.cell.name}/{self.arc.related_pin}->{self.arc.pin}"
+        return f"{self.cell.name}/{self.arc.related_pin}-{self.arc.pin}"
 
 
 def arc_tasks(cells, conventions, kit_loads):

@@ -62,10 +62,17 @@ def library_command(arguments):
 
 
 def recognition_command(arguments):
-    from .recognition import main as recognition_main
+    from .kit import Kit
+    from .recognition import recognition_report
 
-    if recognition_main(["--kit", arguments.kit, "--out", arguments.out]):
+    result = recognition_report(Kit(arguments.kit), arguments.out, "agedlib recognition-report")
+    for label, count in result.counts.items():
+        print(f"{label:28s} {count}")
+    for mismatch in result.mismatches:
+        print(f"mismatch {mismatch.cell} {mismatch.pin} {mismatch.detail}")
+    if result.mismatches:
         raise RuntimeError("recognised functions differ from the kit's")
+    print(f"wrote {arguments.out}")
 
 
 def fresh_report_command(arguments):

@@ -88,3 +88,15 @@ def test_miss_naming_accuracy_check_fails(capsys):
     code, _, err = run(capsys, CASES / "pending_clean", "--misses", CASES / "misses_accuracy")
     assert code == 1
     assert "misses_accuracy:1: sg13g2_aged:arcs:sg13g2_inv_1/tt names an accuracy check" in err
+
+
+def test_left_out_arc_row_of_the_library_reads(tmp_path):
+    from agedlib.characterise import ArcTask
+    from agedlib.logic import Arc
+
+    cell = type("Cell", (), {"name": "sg13g2_nor3_2"})()
+    task = ArcTask(cell, Arc("Y", "A", "combinational"), [], 2.0, "", [], [])
+    key = f"agedlib:arc:{task.label}/tt"
+    (tmp_path / "misses").write_text(f"{key}  interpolation misses after 6 rounds\n")
+    (tmp_path / "pending").write_text(f"{key}  left out, 6.1 % off at 1.5 ns and 0.3 pF\n")
+    assert main(["check", str(tmp_path / "pending"), "--misses", str(tmp_path / "misses")]) == 0

@@ -19,7 +19,21 @@ Each deck (`decks/arc.sp`) holds one arc state at one input slew, with one cell 
 | pin capacitance | charge drawn from the pin's source during the input ramp over the swing, at the fourth slew and fourth load of the grid, in every state of the other inputs; `rise_capacitance` and `fall_capacitance` take the largest and `capacitance` their mean |
 | failed runs | a non-zero exit, an error line, an undefined measurement or an unsettled output fails the arc, which is left out and listed |
 
+A refined arc carries its own `index_1` and `index_2`, and each such shape gets a `lu_table_template` of its own (`TIMING_DELAY_8x10`, for example), because ABC reads a table only when its index has the length of its template's.
+
 Internal nodes that float in the measured state keep the charge of the deck's own history. In `sg13g2_xnor2_1` this moves a delay by up to 2.5 % against the sign-off's own input sequence (`reports/fresh_tt.md`).
+
+## Results
+
+The figures below come from `.ci/run` on commit d2ba17e in a fresh clone, run under `taskset -c 0,1`, and are reported in `reports/fresh_tt.md` and `reports/recognition.md`.
+
+| figure | value | limit |
+|---|---|---|
+| kit cells whose recognised truth table equals the kit's `function` | 60 of 60 combinational cells | |
+| kit median error at `tt`, plain netlists | 2.70 % | 25 % |
+| sign-off delay and slew items within bound | 224 of 224 | every one |
+| worst re-simulated entry | 3.39 % | 5 % or 2 ps |
+| `.ci/run` on 2 cores | 13 min 34 s, of which characterisation 13 min | 60 min |
 
 ## Set-up
 
@@ -68,7 +82,8 @@ Both install the package with its test extra first (`pip install -e '.[test]'`).
 | `build/lib/tt/misses.txt` | a row for each cell or arc left out, in the format of `signoff/pending` |
 | `build/map/LIBRARY/` | the mapped test design, its cell statistics and the Yosys log |
 | `build/signoff/sg13g2_aged/` | the sign-off's `report.json` and tool logs |
-| `reports/` | Markdown reports |
+| `reports/` | Markdown reports, committed with the run that made them named in their first line |
+| `build/reports/` | the same reports written afresh by `.ci/run` |
 | `liberty/sg13g2_aged_tt.lib` | the committed sample library |
 
 `.ci/run` runs the whole sequence on a fresh clone, with an empty home folder, and fails when any step fails or the sign-off ends with anything other than SIGNOFF PASS or SIGNOFF OPEN.

@@ -1,4 +1,4 @@
-Written by `agedlib fresh-report` on commit 35e84ea with uncommitted changes, from the sign-off's report.json (signoff 1.6c, verdict OPEN) and models/reference.tt.csv of the same run.
+Written by `agedlib fresh-report` on commit d2ba17e, from the sign-off's report.json (signoff 1.6c, verdict OPEN) and models/reference.tt.csv of the same run.
 
 # Fresh tt library against the kit and ngspice
 
