@@ -236,47 +236,43 @@ def instance(cell, pins, name):
 def arc_job(cell, state, slew, loads, conventions, corner, netlist, model, drive_factor,
             step_scale=1.0, settle_scale=1.0, retry=True):
     settle = settle_time(loads, drive_factor) * settle_scale
-    times, t_rise, t_fall, ramp = stimulus(conventions, slew, settle)
+    ramp = conventions.ramp(slew)
+    t_start = 0.05
+    stop = t_start + ramp + settle
     vdd = conventions.vdd
     sides = "\n".join(f"vside_{p} side_{p} 0 {vdd if level else 0}" for p, level in state.side)
     lines, measures, names, checks = [], [], [], []
     first = "rise" if state.sense == "positive" else "fall"
     second = "fall" if first == "rise" else "rise"
     for k, load in enumerate(loads):
-        pins = {state.related: "in", state.pin: f"out{k}", cell.vdd: "vdd", cell.vss: "vss"}
-        pins.update({p: f"side_{p}" for p, _ in state.side})
-        lines.append(instance(cell, pins, k))
-        lines.append(f"cload{k} out{k} 0 {number(load)}p")
-        for in_edge, out_edge, start, end in (("rise", first, t_rise, t_fall), ("fall", second, t_fall, None)):
+        for in_edge, out_edge in (("rise", first), ("fall", second)):
             tag = f"{in_edge}{k}"
+            out = f"out_{tag}"
+            pins = {state.related: f"in_{in_edge}", state.pin: out, cell.vdd: "vdd",
+                    cell.vss: "vss"}
+            pins.update({p: f"side_{p}" for p, _ in state.side})
+            lines.append(instance(cell, pins, tag))
+            lines.append(f"cload_{tag} {out} 0 {number(load)}p")
             level_in = conventions.input_threshold[in_edge] * vdd
             level_out = conventions.output_threshold[out_edge] * vdd
             low = conventions.slew_lower[out_edge] * vdd
             high = conventions.slew_upper[out_edge] * vdd
-            td = f"td={number(start)}n"
-            measures.append(f".meas tran d_{tag} trig v(in) val={number(level_in)} {in_edge}=1 "
-                            f"targ v(out{k}) val={number(level_out)} {out_edge}=1 {td}")
-            if out_edge == "rise":
-                measures.append(f".meas tran s_{tag} trig v(out{k}) val={number(low)} rise=1 {td} "
-                                f"targ v(out{k}) val={number(high)} rise=1 {td}")
-            else:
-                measures.append(f".meas tran s_{tag} trig v(out{k}) val={number(high)} fall=1 {td} "
-                                f"targ v(out{k}) val={number(low)} fall=1 {td}")
-            at = (end - 0.001) if end else None
-            final = vdd if out_edge == "rise" else 0.0
-            if at is None:
-                measures.append(f".meas tran v_{tag} find v(out{k}) at={{{times['stop'][:-1]}n-1p}}")
-            else:
-                measures.append(f".meas tran v_{tag} find v(out{k}) at={number(at)}n")
+            first_level, second_level = (low, high) if out_edge == "rise" else (high, low)
+            measures.append(f".meas tran d_{tag} trig v(in_{in_edge}) val={number(level_in)} "
+                            f"{in_edge}=1 targ v({out}) val={number(level_out)} {out_edge}=1")
+            measures.append(f".meas tran s_{tag} trig v({out}) val={number(first_level)} "
+                            f"{out_edge}=1 targ v({out}) val={number(second_level)} {out_edge}=1")
+            measures.append(f".meas tran v_{tag} find v({out}) at={number(stop - 0.001)}n")
             names += [f"d_{tag}", f"s_{tag}", f"v_{tag}"]
-            checks.append((f"v_{tag}", final, SETTLE_TOLERANCE * vdd))
+            checks.append((f"v_{tag}", vdd if out_edge == "rise" else 0.0, SETTLE_TOLERANCE * vdd))
     deck = fill("arc.sp", cell=cell.name, related=state.related, pin=state.pin,
                 when=state.label.rsplit("/", 1)[1], slew_ns=number(slew), model_lib=model[0],
                 model_section=model[1], netlist=netlist, temp=number(conventions.temp),
                 options=OPTIONS, vdd=number(vdd), side_sources=sides,
-                instances="\n".join(lines), step="1p",
+                t_start=f"{number(t_start)}n", t_end=f"{number(t_start + ramp)}n",
+                instances="\n".join(lines), step="1p", stop=f"{number(stop)}n",
                 max_step=f"{number(max_step(conventions, slew, step_scale))}n",
-                measures="\n".join(measures), **times)
+                measures="\n".join(measures))
     longer = None
     if retry:
         longer = (cell, state, slew, loads, conventions, corner, netlist, model, drive_factor,

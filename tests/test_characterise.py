@@ -299,21 +299,20 @@ def test_arc_deck_edges(kit, header, conventions, corner, model, inverter):
                   str(kit.spice), model, 1.0)
     lines = measures(job.deck)
     for k in (0, 1):
-        assert re.search(rf"trig v\(in\) val=0\.6 rise=1 targ v\(out{k}\) val=0\.6 fall=1 ", lines[f"d_rise{k}"])
-        assert re.search(rf"trig v\(in\) val=0\.6 fall=1 targ v\(out{k}\) val=0\.6 rise=1 ", lines[f"d_fall{k}"])
-        assert re.search(rf"trig v\(out{k}\) val=0\.96 fall=1 .* targ v\(out{k}\) val=0\.24 fall=1 ", lines[f"s_rise{k}"])
-        assert re.search(rf"trig v\(out{k}\) val=0\.24 rise=1 .* targ v\(out{k}\) val=0\.96 rise=1 ", lines[f"s_fall{k}"])
+        assert re.search(rf"trig v\(in_rise\) val=0\.6 rise=1 targ v\(out_rise{k}\) val=0\.6 fall=1$", lines[f"d_rise{k}"])
+        assert re.search(rf"trig v\(in_fall\) val=0\.6 fall=1 targ v\(out_fall{k}\) val=0\.6 rise=1$", lines[f"d_fall{k}"])
+        assert re.search(rf"trig v\(out_rise{k}\) val=0\.96 fall=1 targ v\(out_rise{k}\) val=0\.24 fall=1$", lines[f"s_rise{k}"])
+        assert re.search(rf"trig v\(out_fall{k}\) val=0\.24 rise=1 targ v\(out_fall{k}\) val=0\.96 rise=1$", lines[f"s_fall{k}"])
     assert ("v_rise0", 0.0) in [(name, target) for name, target, _ in job.settle]
     assert ("v_fall1", vdd) in [(name, target) for name, target, _ in job.settle]
 
-    # input ramp
-    source = re.search(r"^vin in 0 pwl\(([^)]*)\)", job.deck, re.MULTILINE).group(1).split()
-    times = [float(word.rstrip("n")) for word in source[0::2]]
-    levels = [float(word) for word in source[1::2]]
-    assert levels == [0, 0, vdd, vdd, 0]
-    for start, end in ((1, 2), (3, 4)):
-        twenty_eighty = (times[end] - times[start]) * (0.8 - 0.2)
-        assert twenty_eighty == pytest.approx(slew / header.slew_derate_from_library, rel=1e-6)
+    # input ramps, one for each edge, both starting at the operating point
+    for name, levels in (("vrise in_rise", [0, 0, vdd]), ("vfall in_fall", [vdd, vdd, 0])):
+        source = re.search(rf"^{name} 0 pwl\(([^)]*)\)", job.deck, re.MULTILINE).group(1).split()
+        times = [float(word.rstrip("n")) for word in source[0::2]]
+        assert [float(word) for word in source[1::2]] == levels
+        twenty_eighty = (times[2] - times[1]) * (0.8 - 0.2)
+        assert twenty_eighty == pytest.approx(slew * header.slew_derate_from_library, rel=1e-6)
 
     # buffer
     buffer = read_cell(kit.spice, "sg13g2_buf_1")
@@ -321,9 +320,9 @@ def test_arc_deck_edges(kit, header, conventions, corner, model, inverter):
     assert state.sense == "positive"
     lines = measures(arc_job(buffer, state, slew, [0.001], conventions, corner, str(kit.spice),
                              model, 1.0).deck)
-    assert re.search(r"trig v\(in\) val=0\.6 rise=1 targ v\(out0\) val=0\.6 rise=1 ", lines["d_rise0"])
-    assert re.search(r"trig v\(in\) val=0\.6 fall=1 targ v\(out0\) val=0\.6 fall=1 ", lines["d_fall0"])
-    assert re.search(r"trig v\(out0\) val=0\.24 rise=1 .* targ v\(out0\) val=0\.96 rise=1 ", lines["s_rise0"])
+    assert re.search(r"trig v\(in_rise\) val=0\.6 rise=1 targ v\(out_rise0\) val=0\.6 rise=1$", lines["d_rise0"])
+    assert re.search(r"trig v\(in_fall\) val=0\.6 fall=1 targ v\(out_fall0\) val=0\.6 fall=1$", lines["d_fall0"])
+    assert re.search(r"trig v\(out_rise0\) val=0\.24 rise=1 targ v\(out_rise0\) val=0\.96 rise=1$", lines["s_rise0"])
 
 
 def test_centre_split_axis():

@@ -8,7 +8,7 @@ The current build writes the fresh `tt` library for `sg13g2_a21oi_1`, `sg13g2_mu
 
 The netlist reader takes one subcircuit from the kit's SPICE file and classes its ports by what they touch: the rails by the bulks of the pMOS and nMOS devices, inputs by gates alone, outputs by channels. Recognition is a switch-level evaluation over every input vector, which gives each output's truth table, its `function` (minimal sum of products, with the high-impedance vectors as don't-cares) and its `three_state` condition. An arc runs from an input to an output for every state of the other inputs in which the output is driven both ways and follows the input. An arc with more than one such state gets one timing group per state (`when` and `sdf_cond`) and a group without `when` that holds, at each point, the largest delay and the largest slew over the states. The slew of the slowest state is not used there, because the slowest state changes from one point to the next and its slew then jumps.
 
-Each deck (`decks/arc.sp`) holds one arc state at one input slew, with one cell instance per load, and drives a rising and then a falling input ramp. The measurements follow the kit header: delay between the 50 % points, slew between the 20 % and 80 % points divided by `slew_derate_from_library`, and an input ramp whose 20 to 80 % time is the index slew times the derate. Every output must settle within 2 % of its rail before the next edge and at the end, or the run fails. The time step is bounded by a tenth of the input ramp (2 ps to 16 ps) and by a truncation-error limit of `trtol=0.02`, which follows fast output edges without a small step everywhere. Halving the step moves a delay by less than 0.1 % (`tests/test_characterise.py`). ngspice runs with one thread (`set num_threads=1` in the run folder's `.spiceinit`), in one run folder per worker.
+Each deck (`decks/arc.sp`) holds one arc state at one input slew, with two cell instances per load, one driven by a rising and one by a falling input ramp, so that both edges start from the operating point of the state before them. The measurements follow the kit header: delay between the 50 % points, slew between the 20 % and 80 % points divided by `slew_derate_from_library`, and an input ramp whose 20 to 80 % time is the index slew times the derate. Every output must settle within 2 % of its rail by the end of the run, or the run is repeated once with twice the settling time and then fails. The time step is bounded by a tenth of the input ramp (2 ps to 16 ps) and by a truncation-error limit of `trtol=0.02`, which follows fast output edges without a small step everywhere. Halving the step moves a delay by less than 0.1 % (`tests/test_characterise.py`). ngspice runs with one thread (`set num_threads=1` in the run folder's `.spiceinit`), in one run folder per worker.
 
 | item | rule |
 |---|---|
@@ -21,7 +21,7 @@ Each deck (`decks/arc.sp`) holds one arc state at one input slew, with one cell 
 
 A refined arc carries its own `index_1` and `index_2`, and each such shape gets a `lu_table_template` of its own (`TIMING_DELAY_8x10`, for example), because ABC reads a table only when its index has the length of its template's.
 
-Internal nodes that float in the measured state keep the charge of the deck's own history. In `sg13g2_xnor2_1` this moves a delay by up to 2.5 % against the sign-off's own input sequence (`reports/fresh_tt.md`).
+Internal nodes that float before an edge start at their operating-point voltage, as after the state has been held for long. An earlier deck that applied the falling edge after the rising one left such a node with the charge of that history instead, which made the `sg13g2_xnor2_1` B to Y fall with A = 1 2.5 % faster than the sign-off's run at the same grid point (235.4 ps against 241.4 ps at 57.6 ps and 39 fF, CI run on commit d2ba17e). The operating-point start gives 241.4 ps there.
 
 ## Results
 
