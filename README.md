@@ -21,19 +21,19 @@ Each deck (`decks/arc.sp`) holds one arc state at one input slew, with two cell 
 
 A refined arc carries its own `index_1` and `index_2`, and each such shape gets a `lu_table_template` of its own (`TIMING_DELAY_8x10`, for example), because ABC reads a table only when its index has the length of its template's.
 
-Internal nodes that float before an edge start at their operating-point voltage, as after the state has been held for long. An earlier deck that applied the falling edge after the rising one left such a node with the charge of that history instead, which made the `sg13g2_xnor2_1` B to Y fall with A = 1 2.5 % faster than the sign-off's run at the same grid point (235.4 ps against 241.4 ps at 57.6 ps and 39 fF, CI run on commit d2ba17e). The operating-point start gives 241.4 ps there.
+Internal nodes that float before an edge start at their operating-point voltage, as after the state has been held for long. An earlier deck that applied the falling edge after the rising one left such a node with the charge of that history instead, which made the `sg13g2_xnor2_1` B to Y fall with A = 1 2.5 % faster than the sign-off's run at the same grid point (235.4 ps against 241.4 ps at 57.6 ps and 39 fF, CI run on commit d2ba17e). With the operating-point start, the grid-point items of that arc in the CI run on commit b4be774 agree with the sign-off's run to 0.1 ps (257.1 ps against 257.1 ps at 96.6 ps and 39 fF).
 
 ## Results
 
-The figures below come from `.ci/run` on commit d2ba17e in a fresh clone, run under `taskset -c 0,1`, and are reported in `reports/fresh_tt.md` and `reports/recognition.md`.
+The figures below come from `.ci/run` on commit b4be774 in a fresh clone, run under `taskset -c 0,1`, and are reported in `reports/fresh_tt.md` and `reports/recognition.md`.
 
 | figure | value | limit |
 |---|---|---|
 | kit cells whose recognised truth table equals the kit's `function` | 60 of 60 combinational cells | |
-| kit median error at `tt`, plain netlists | 2.70 % | 25 % |
+| kit median error at `tt`, plain netlists | 2.59 % | 25 % |
 | sign-off delay and slew items within bound | 224 of 224 | every one |
-| worst re-simulated entry | 3.39 % | 5 % or 2 ps |
-| `.ci/run` on 2 cores | 13 min 34 s, of which characterisation 13 min | 60 min |
+| worst re-simulated entry | 2.30 % | 5 % or 2 ps |
+| `.ci/run` on 2 cores | 15 min 22 s, of which characterisation 14 min 47 s | 60 min |
 
 ## Set-up
 
