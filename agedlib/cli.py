@@ -62,17 +62,11 @@ def library_command(arguments):
 
 
 def recognition_command(arguments):
-    from .kit import Kit
-    from .recognition import recognition_report
+    from .recognition import main as recognition_main
 
-    result = recognition_report(Kit(arguments.kit), arguments.out, "agedlib recognition-report")
-    for label, count in result.counts.items():
-        print(f"{label:28s} {count}")
-    for mismatch in result.mismatches:
-        print(f"mismatch {mismatch.cell} {mismatch.pin} {mismatch.detail}")
-    if result.mismatches:
-        raise RuntimeError("recognised functions differ from the kit's")
-    print(f"wrote {arguments.out}")
+    if recognition_main(["--kit", arguments.kit, "--out", arguments.out],
+                        "agedlib recognition-report"):
+        raise RuntimeError("recognition report failed or found a mismatch")
 
 
 def fresh_report_command(arguments):

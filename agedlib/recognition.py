@@ -294,15 +294,15 @@ def recognition_report(kit, out="reports/recognition.md", command=COMMAND):
     return result
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog=COMMAND,
+def main(argv=None, command=COMMAND) -> int:
+    parser = argparse.ArgumentParser(prog=command,
                                      description="compare recognised functions with the kit's")
     parser.add_argument("--kit", default="ihp-sg13g2")
     parser.add_argument("--out", type=Path, default=Path("reports/recognition.md"))
     arguments = parser.parse_args(argv)
 
     try:
-        result = recognition_report(Kit(arguments.kit), arguments.out)
+        result = recognition_report(Kit(arguments.kit), arguments.out, command)
     except (KitError, OSError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
