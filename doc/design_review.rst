@@ -63,7 +63,7 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - The frozen index serves the whole family, and the fit stops with an error when indices differ.
      - Not built yet (``agedlib:sigmoid:study``).
 
-A second review of the plan added three cases (Cases from a second review of the plan). Each is held for the plan and is not built yet. Case 1 was run as an ngspice operating point of ``sg13g2_nor3_2`` at ``tt`` with A = 1, B = 0 and C = 1: both channel terminals of the middle pMOS (``net2`` and ``net3``) settle at 1.104 V, so that device sees 1.10 V across its oxide and the case holds. Cases 2 and 3 were worked through the plan and were not simulated, since the design flow is not built yet.
+A second review of the plan added three cases (Cases from a second review of the plan). Each is held for the plan and is not built yet. Case 1 was run as an ngspice operating point of ``sg13g2_nor3_2`` at ``tt`` with A = 1, B = 0 and C = 1 (``tests/cases/nor3_middle_pmos.sp``, run by ``tests/test_characterise.py::test_nor3_middle_pmos_channel_near_supply``): both channel terminals of the middle pMOS (``net2`` and ``net3``) settle at 1.104 V, so that device sees 1.10 V across its oxide and the case holds. Cases 2 and 3 were worked through the plan and were not simulated, since the design flow is not built yet.
 
 .. list-table:: Cases from the second review
    :header-rows: 1

@@ -399,3 +399,18 @@ def test_stalled_step_gets_one_shorter_run(monkeypatch):
     with pytest.raises(SimulationError, match="too small"):
         characterise.run_deck(deck, ["d_rise0"], ".")
     assert len(steps) == 2
+
+
+def test_nor3_middle_pmos_channel_near_supply(kit, corner, model, ngspice):
+    # the case of agedlib:stress:nor3_middle_pmos: the on middle device lies between two off ones
+    netlist = write_netlist(kit, "sg13g2_nor3_2", corner, ngspice)
+    deck = (CASES / "nor3_middle_pmos.sp").read_text().format(
+        model_lib=model[0], model_section=model[1], netlist=netlist)
+    (ngspice / "op.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=ngspice, capture_output=True,
+                            text=True, timeout=60)
+    values = {name: float(value) for name, value in
+              re.findall(r"^v\(([\w.]+)\) = (\S+)$", result.stdout, re.MULTILINE)}
+    assert result.returncode == 0 and len(values) == 3, result.stdout + result.stderr
+    assert values["y"] < 0.01
+    assert values["x1.net3"] > 1.0 and values["x1.net2"] > 1.0
