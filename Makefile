@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIBRARIES = $(wildcard build/lib/*/*.lib)
 
-.PHONY: install test library map signoff sample reports
+.PHONY: install test library bench map signoff sample reports
 
 install:
 	$(PYTHON) -m pip install -e '.[test]'
@@ -11,6 +11,9 @@ test: install
 
 library: install
 	agedlib library --corner tt $(if $(JOBS),-j $(JOBS))
+
+bench: install
+	agedlib bench
 
 map:
 	@test -n "$(LIBRARIES)" || { echo "no library under build/lib, run make library first" >&2; exit 1; }

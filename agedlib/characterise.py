@@ -1,14 +1,16 @@
-import math
 import os
 import re
 import subprocess
+import sys
+import time
 from collections import namedtuple
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field, replace
 from multiprocessing import Value
 from pathlib import Path
 
 from . import logic
+from .kit import Corner, KitError
 from .liberty import CellView, Pin, Table, TimingGroup, bilinear
 from .netlist import read_cell
 
@@ -19,10 +21,8 @@ KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ROUNDS = 6
 TRIGGER = 0.8
 SETTLE_TOLERANCE = 0.02
-OPTIONS = "reltol=1e-4 trtol=0.02"
-STEP_FLOOR = 0.002
-STEP_CEILING = 0.016
-TRAN = re.compile(r"^(\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)n$", re.MULTILINE)
+T_START = 0.05
+TRAN = re.compile(r"^(\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)n$", re.MULTILINE)
 
 
 class SimulationError(Exception):
@@ -31,14 +31,6 @@ class SimulationError(Exception):
 
 class ArcMiss(Exception):
     pass
-
-
-@dataclass
-class Corner:
-    name: str
-    process: str = "tt"
-    vdd: float = 1.2
-    temp: float = 25.0
 
 
 @dataclass
@@ -55,8 +47,13 @@ class Conventions:
 
     @classmethod
     def from_header(cls, header, corner):
+        for name, stated, nominal, unit in (("voltage", corner.vdd, header.nom_voltage, "V"),
+                                            ("temperature", corner.temp, header.nom_temperature, "C")):
+            if stated is not None and abs(stated - nominal) > 1e-9 * max(1.0, abs(nominal)):
+                raise KitError(f"corner {corner.name} states a {name} of {stated:g} {unit}, but the "
+                               f"header of {header.library} gives nom_{name} {nominal:g} {unit}")
         return cls(
-            vdd=corner.vdd, temp=corner.temp,
+            vdd=header.nom_voltage, temp=header.nom_temperature,
             input_threshold={"rise": header.input_threshold_pct_rise / 100,
                              "fall": header.input_threshold_pct_fall / 100},
             output_threshold={"rise": header.output_threshold_pct_rise / 100,
@@ -77,6 +74,34 @@ class Conventions:
 
 
 @dataclass(frozen=True)
+class Solver:
+    """Transient accuracy of a deck.
+
+    ngspice's charge tolerance (chgtol, 1e-14 C by default) exceeds the whole swing charge of
+    the smallest loads, so the truncation-error control would not see their edges. It is set to
+    a share of the load's swing charge, and never above the default.
+    """
+    trtol: float = 0.01
+    reltol: float = 1e-4
+    charge_share: float = 0.1
+    step_share: float = 0.005
+
+    def options(self, load, vdd):
+        chgtol = min(1e-14, self.charge_share * load * 1e-12 * vdd)
+        return f"reltol={self.reltol:g} trtol={self.trtol:g} chgtol={chgtol:.3g}"
+
+    def max_step(self, stop):
+        return stop * self.step_share
+
+    def tightened(self, factor):
+        return replace(self, trtol=self.trtol / factor, charge_share=self.charge_share / factor,
+                       step_share=self.step_share / factor)
+
+
+SOLVER = Solver()
+
+
+@dataclass(frozen=True)
 class ArcState:
     cell: str
     pin: str
@@ -88,6 +113,17 @@ class ArcState:
     def label(self):
         when = "&".join(p if v else "!" + p for p, v in self.side) or "always"
         return f"{self.cell}/{self.related}->{self.pin}/{when}"
+
+
+@dataclass
+class Setup:
+    """What every deck of one cell needs besides its points."""
+    cell: object
+    netlist: str
+    model: tuple
+    conventions: Conventions
+    drive: float
+    depth: int
 
 
 @dataclass
@@ -127,8 +163,10 @@ def run_deck(deck, names, folder, settle=()):
 
     # ngspice can stall on a ramp corner at some step sizes, so the run is tried once more
     # with a shorter maximum step before it fails
-    deck = TRAN.sub(lambda m: f"{m.group(1)}{number(float(m.group(2)) * 0.75)}n", deck)
-    return run_once(deck, names, folder, settle)
+    shorter, count = TRAN.subn(lambda m: f"{m.group(1)}{number(float(m.group(2)) * 0.75)}n", deck)
+    if not count:
+        raise SimulationError("timestep too small, and the deck has no tran line to shorten")
+    return run_once(shorter, names, folder, settle)
 
 
 def run_once(deck, names, folder, settle):
@@ -178,21 +216,32 @@ def run_job(job):
             return job.key, error
 
     # the settling time is a low estimate, so an output still moving gets one longer run
-    longer = arc_job(*job.longer)
     try:
+        longer = job.longer
         return job.key, run_deck(longer.deck, longer.names, worker_folder, longer.settle)
     except SimulationError as error:
         return job.key, error
 
 
-def run_jobs(jobs, workers, run_root, kit):
+def run_jobs(jobs, workers, run_root, kit, label="decks", started=None):
     if not jobs:
         return {}
+    started = time.time() if started is None else started
     counter = Value("i", 0)
     arguments = (counter, str(run_root), kit.env(), str(kit.spiceinit))
+    results, failed, shown = {}, 0, 0
     with ProcessPoolExecutor(max_workers=workers, initializer=start_worker,
                              initargs=arguments) as pool:
-        return dict(pool.map(run_job, jobs, chunksize=1))
+        futures = [pool.submit(run_job, job) for job in jobs]
+        for done, future in enumerate(as_completed(futures), 1):
+            key, outcome = future.result()
+            results[key] = outcome
+            failed += isinstance(outcome, Exception)
+            if done * 4 // len(jobs) > shown:
+                shown = done * 4 // len(jobs)
+                print(f"{label}: {done} of {len(jobs)} decks, {failed} failed, "
+                      f"{time.time() - started:.0f} s", file=sys.stderr, flush=True)
+    return results
 
 
 # decks
@@ -205,122 +254,126 @@ def number(value):
     return f"{value:.9g}"
 
 
-def stimulus(conventions, slew, settle):
-    ramp = conventions.ramp(slew)
-    t_rise = 0.05
-    t_fall = t_rise + ramp + settle
-    return {"t_rise": f"{number(t_rise)}n", "t_rise_end": f"{number(t_rise + ramp)}n",
-            "t_fall": f"{number(t_fall)}n", "t_fall_end": f"{number(t_fall + ramp)}n",
-            "stop": f"{number(t_fall + ramp + settle)}n"}, t_rise, t_fall, ramp
+def expected_transition(load, drive_factor, depth=1):
+    """A low estimate of the output slew in ns, from which the settling time is set.
+
+    A stack of `depth` devices in series between the output and a rail drives as one device
+    `depth` times weaker.
+    """
+    return 0.015 + 3.0 * load * depth / drive_factor
 
 
-def expected_transition(load, drive_factor):
-    """A low estimate of the output slew in ns, from which the settling time is set."""
-    return 0.015 + 3.0 * load / drive_factor
-
-
-def max_step(conventions, slew, scale=1.0):
-    """The ramp bounds the step, and a tight truncation-error limit (trtol) follows fast output edges."""
-    step = min(max(STEP_FLOOR, conventions.ramp(slew) / 10), STEP_CEILING)
-    return STEP_FLOOR * 2 ** round(math.log2(step / STEP_FLOOR)) * scale
-
-
-def settle_time(loads, drive_factor):
-    return 0.3 + 8 * expected_transition(max(loads), drive_factor)
+def settle_time(load, drive_factor, depth=1):
+    return 0.3 + 8 * expected_transition(load, drive_factor, depth)
 
 
 def instance(cell, pins, name):
     return f"x{name} " + " ".join(pins.get(p, p) for p in cell.ports) + f" {cell.name}"
 
 
-def arc_job(cell, state, slew, loads, conventions, corner, netlist, model, drive_factor,
-            step_scale=1.0, settle_scale=1.0, retry=True):
-    settle = settle_time(loads, drive_factor) * settle_scale
-    ramp = conventions.ramp(slew)
-    t_start = 0.05
-    stop = t_start + ramp + settle
+def ramp_sources(setup, slew, vdd):
+    end = T_START + setup.conventions.ramp(slew)
+    return (f"alter @vrise[pwl] = [ 0 0 {number(T_START)}n 0 {number(end)}n {number(vdd)} ]",
+            f"alter @vfall[pwl] = [ 0 {number(vdd)} {number(T_START)}n {number(vdd)} "
+            f"{number(end)}n 0 ]")
+
+
+def arc_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry=True):
+    """One deck for one arc state and one load, with a transient for each slew."""
+    cell, conventions = setup.cell, setup.conventions
     vdd = conventions.vdd
+    settle = settle_time(load, setup.drive, setup.depth) * settle_scale
     sides = "\n".join(f"vside_{p} side_{p} 0 {vdd if level else 0}" for p, level in state.side)
-    lines, measures, names, checks = [], [], [], []
     first = "rise" if state.sense == "positive" else "fall"
     second = "fall" if first == "rise" else "rise"
-    for k, load in enumerate(loads):
-        for in_edge, out_edge in (("rise", first), ("fall", second)):
-            tag = f"{in_edge}{k}"
-            out = f"out_{tag}"
-            pins = {state.related: f"in_{in_edge}", state.pin: out, cell.vdd: "vdd",
-                    cell.vss: "vss"}
-            pins.update({p: f"side_{p}" for p, _ in state.side})
-            lines.append(instance(cell, pins, tag))
-            lines.append(f"cload_{tag} {out} 0 {number(load)}p")
+    edges = (("rise", first), ("fall", second))
+
+    lines = []
+    for in_edge, _ in edges:
+        pins = {state.related: f"in_{in_edge}", state.pin: f"out_{in_edge}", cell.vdd: "vdd",
+                cell.vss: "vss"}
+        pins.update({p: f"side_{p}" for p, _ in state.side})
+        lines.append(instance(cell, pins, in_edge))
+        lines.append(f"cload_{in_edge} out_{in_edge} 0 {number(load)}p")
+
+    runs, names, checks = [], [], []
+    for j, slew in enumerate(slews):
+        stop = T_START + conventions.ramp(slew) + settle
+        runs += ramp_sources(setup, slew, vdd)
+        runs.append(f"tran 1p {number(stop)}n 0 {number(solver.max_step(stop))}n")
+        for in_edge, out_edge in edges:
+            tag = f"{in_edge}_{j}"
+            out = f"out_{in_edge}"
             level_in = conventions.input_threshold[in_edge] * vdd
             level_out = conventions.output_threshold[out_edge] * vdd
             low = conventions.slew_lower[out_edge] * vdd
             high = conventions.slew_upper[out_edge] * vdd
             first_level, second_level = (low, high) if out_edge == "rise" else (high, low)
-            measures.append(f".meas tran d_{tag} trig v(in_{in_edge}) val={number(level_in)} "
-                            f"{in_edge}=1 targ v({out}) val={number(level_out)} {out_edge}=1")
-            measures.append(f".meas tran s_{tag} trig v({out}) val={number(first_level)} "
-                            f"{out_edge}=1 targ v({out}) val={number(second_level)} {out_edge}=1")
-            measures.append(f".meas tran v_{tag} find v({out}) at={number(stop - 0.001)}n")
+            runs.append(f"meas tran d_{tag} trig v(in_{in_edge}) val={number(level_in)} "
+                        f"{in_edge}=1 targ v({out}) val={number(level_out)} {out_edge}=1")
+            runs.append(f"meas tran s_{tag} trig v({out}) val={number(first_level)} "
+                        f"{out_edge}=1 targ v({out}) val={number(second_level)} {out_edge}=1")
+            runs.append(f"meas tran v_{tag} find v({out}) at={number(stop - 0.001)}n")
             names += [f"d_{tag}", f"s_{tag}", f"v_{tag}"]
             checks.append((f"v_{tag}", vdd if out_edge == "rise" else 0.0, SETTLE_TOLERANCE * vdd))
+        runs.append("destroy all")
+
+    ramp = conventions.ramp(slews[0])
     deck = fill("arc.sp", cell=cell.name, related=state.related, pin=state.pin,
-                when=state.label.rsplit("/", 1)[1], slew_ns=number(slew), model_lib=model[0],
-                model_section=model[1], netlist=netlist, temp=number(conventions.temp),
-                options=OPTIONS, vdd=number(vdd), side_sources=sides,
-                t_start=f"{number(t_start)}n", t_end=f"{number(t_start + ramp)}n",
-                instances="\n".join(lines), step="1p", stop=f"{number(stop)}n",
-                max_step=f"{number(max_step(conventions, slew, step_scale))}n",
-                measures="\n".join(measures))
-    longer = None
-    if retry:
-        longer = (cell, state, slew, loads, conventions, corner, netlist, model, drive_factor,
-                  step_scale, settle_scale * 2, False)
-    return Job("arc", (state, slew, tuple(loads)), deck, names, checks, longer)
+                when=state.label.rsplit("/", 1)[1], load_pf=number(load),
+                slews_ns=" ".join(number(s) for s in slews), model_lib=setup.model[0],
+                model_section=setup.model[1], netlist=setup.netlist,
+                temp=number(conventions.temp), options=solver.options(load, vdd),
+                vdd=number(vdd), side_sources=sides, t_start=f"{number(T_START)}n",
+                t_end=f"{number(T_START + ramp)}n", instances="\n".join(lines),
+                runs="\n".join(runs))
+    longer = arc_job(setup, state, slews, load, solver, settle_scale * 2, False) if retry else None
+    return Job("arc", (state, load, tuple(slews)), deck, names, checks, longer)
 
 
-def arc_values(state, loads, values, conventions):
-    """Per load: output-edge keyed delay and slew in ns."""
+def arc_values(state, slews, load, values, conventions):
+    """Per (slew, load) point: output-edge keyed delay and slew in ns."""
     first = "rise" if state.sense == "positive" else "fall"
     second = "fall" if first == "rise" else "rise"
     points = {}
-    for k, load in enumerate(loads):
+    for j, slew in enumerate(slews):
         point = {}
         for in_edge, out_edge in (("rise", first), ("fall", second)):
-            point[f"cell_{out_edge}"] = values[f"d_{in_edge}{k}"] * 1e9
-            point[f"{out_edge}_transition"] = values[f"s_{in_edge}{k}"] * 1e9 / conventions.derate
-        points[load] = point
+            point[f"cell_{out_edge}"] = values[f"d_{in_edge}_{j}"] * 1e9
+            point[f"{out_edge}_transition"] = values[f"s_{in_edge}_{j}"] * 1e9 / conventions.derate
+        points[(slew, load)] = point
     return points
 
 
 # capacitance
 
-def capacitance_job(cell, pin, states, slew, load, conventions, corner, netlist, model):
-    settle = settle_time([load], 1.0)
-    times, t_rise, t_fall, ramp = stimulus(conventions, slew, settle)
+def capacitance_job(setup, pin, states, slew, load, solver=SOLVER):
+    cell, conventions = setup.cell, setup.conventions
     vdd = conventions.vdd
+    ramp = conventions.ramp(slew)
+    stop = T_START + ramp + settle_time(load, setup.drive, setup.depth)
     lines, measures, names = [], [], []
     for k, side in enumerate(states):
-        pins = {pin: f"pin{k}", cell.vdd: "vdd", cell.vss: "vss"}
-        for p, level in side:
-            pins[p] = "vdd" if level else "vss"
-        for out in cell.outputs:
-            pins[out] = f"out{k}_{out}"
-            lines.append(f"cload{k}_{out} out{k}_{out} 0 {number(load)}p")
-        lines.append(f"vsense{k} in pin{k} 0")
-        lines.append(instance(cell, pins, k))
-        measures.append(f".meas tran q_rise{k} integ i(vsense{k}) from={number(t_rise)}n "
-                        f"to={times['t_rise_end']}")
-        measures.append(f".meas tran q_fall{k} integ i(vsense{k}) from={number(t_fall)}n "
-                        f"to={times['t_fall_end']}")
-        names += [f"q_rise{k}", f"q_fall{k}"]
+        for edge in EDGES:
+            tag = f"{edge}{k}"
+            pins = {pin: f"pin_{tag}", cell.vdd: "vdd", cell.vss: "vss"}
+            for p, level in side:
+                pins[p] = "vdd" if level else "vss"
+            for out in cell.outputs:
+                pins[out] = f"out_{tag}_{out}"
+                lines.append(f"cload_{tag}_{out} out_{tag}_{out} 0 {number(load)}p")
+            lines.append(f"vsense_{tag} in_{edge} pin_{tag} 0")
+            lines.append(instance(cell, pins, tag))
+            measures.append(f".meas tran q_{tag} integ i(vsense_{tag}) from={number(T_START)}n "
+                            f"to={number(T_START + ramp)}n")
+            names.append(f"q_{tag}")
     deck = fill("capacitance.sp", cell=cell.name, related=pin, slew_ns=number(slew),
-                load_pf=number(load), model_lib=model[0], model_section=model[1],
-                netlist=netlist, temp=number(conventions.temp), options=OPTIONS,
-                vdd=number(vdd), instances="\n".join(lines), step="1p",
-                max_step=f"{number(max_step(conventions, slew))}n",
-                measures="\n".join(measures), **times)
+                load_pf=number(load), model_lib=setup.model[0], model_section=setup.model[1],
+                netlist=setup.netlist, temp=number(conventions.temp),
+                options=solver.options(load, vdd), vdd=number(vdd),
+                t_start=f"{number(T_START)}n", t_end=f"{number(T_START + ramp)}n",
+                instances="\n".join(lines), step="1p", stop=f"{number(stop)}n",
+                max_step=f"{number(solver.max_step(stop))}n", measures="\n".join(measures))
     return Job("capacitance", (cell.name, pin), deck, names)
 
 
@@ -448,15 +501,11 @@ def split(index_1, index_2, found):
     return sorted(slews), sorted(loads)
 
 
-# library
-
 @dataclass
 class ArcTask:
-    cell: object
+    setup: Setup
     arc: object
     states: list
-    drive: float
-    netlist: str
     index_1: list
     index_2: list
     cache: dict = field(default_factory=dict)
@@ -465,55 +514,62 @@ class ArcTask:
     done: bool = False
 
     @property
+    def cell(self):
+        return self.setup.cell
+
+    @property
     def label(self):
         return f"{self.cell.name}/{self.arc.related_pin}-{self.arc.pin}"
 
 
-def arc_tasks(cells, conventions, kit_loads):
+def arc_tasks(setups, kit_loads):
     tasks = []
-    for cell, recognised, drive_factor, netlist in cells:
+    for setup, recognised in setups:
         for arc in recognised.arcs:
             if arc.timing_type != "combinational":
                 continue
-            states = [ArcState(cell.name, arc.pin, arc.related_pin, s.side, s.sense)
+            states = [ArcState(setup.cell.name, arc.pin, arc.related_pin, s.side, s.sense)
                       for s in arc.states]
-            tasks.append(ArcTask(cell, arc, states, drive_factor, netlist,
-                                 list(conventions.slews), kit_loads(drive_factor),
-                                 {state: {} for state in states}))
+            tasks.append(ArcTask(setup, arc, states, list(setup.conventions.slews),
+                                 kit_loads(setup.drive), {state: {} for state in states}))
     return tasks
 
 
-def characterise_arcs(tasks, conventions, corner, model, runner, percent, picoseconds,
-                      rounds=ROUNDS, log=print):
+def point_jobs(task, solver=SOLVER):
+    """Decks for the lattice points not run yet, one for each state and load."""
+    jobs = []
+    for state in task.states:
+        slews_by_load = {}
+        for load in lattice(task.index_2):
+            slews = [s for s in lattice(task.index_1) if (s, load) not in task.cache[state]]
+            if slews:
+                slews_by_load[load] = slews
+        jobs += [arc_job(task.setup, state, slews, load, solver)
+                 for load, slews in slews_by_load.items()]
+    return jobs
+
+
+def characterise_arcs(tasks, runner, percent, picoseconds, rounds=ROUNDS, log=print):
     for round_number in range(rounds + 1):
         active = [t for t in tasks if not t.done]
         if not active:
             break
-        jobs = []
-        for task in active:
-            need_slews, need_loads = lattice(task.index_1), lattice(task.index_2)
-            for state in task.states:
-                for slew in need_slews:
-                    loads = [l for l in need_loads if (slew, l) not in task.cache[state]]
-                    if loads:
-                        jobs.append(arc_job(task.cell, state, slew, loads, conventions, corner,
-                                            task.netlist, model, task.drive))
+        jobs = [job for task in active for job in point_jobs(task)]
         log(f"round {round_number}: {len(active)} arcs, {len(jobs)} decks")
-        results = runner(jobs)
+        results = runner(jobs, f"round {round_number}")
         by_state = {}
         for job in jobs:
-            state, slew, loads = job.key
-            outcome = results[job.key]
-            by_state.setdefault(state, []).append((slew, loads, outcome))
+            state, load, slews = job.key
+            by_state.setdefault(state, []).append((load, slews, results[job.key]))
         for task in active:
             failed = None
             for state in task.states:
-                for slew, loads, outcome in by_state.get(state, []):
+                for load, slews, outcome in by_state.get(state, []):
                     if isinstance(outcome, Exception):
-                        failed = failed or f"{state.label} slew {slew:g} ns: {outcome}"
+                        failed = failed or f"{state.label} load {load:g} pF: {outcome}"
                         continue
-                    for load, point in arc_values(state, loads, outcome, conventions).items():
-                        task.cache[state][(slew, load)] = point
+                    task.cache[state].update(arc_values(state, slews, load, outcome,
+                                                        task.setup.conventions))
             if failed:
                 task.miss, task.done = f"simulation failed, {failed}", True
                 continue
@@ -571,48 +627,68 @@ def write_netlist(kit, name, corner, build):
     return path
 
 
+def cell_setup(kit, name, corner, build, conventions, reference):
+    netlist = write_netlist(kit, name, corner, build)
+    cell = read_cell(netlist, name)
+    model = tuple(str(x) for x in kit.model_lib(corner.name))
+    return Setup(cell, str(netlist.resolve()), model, conventions, logic.drive(cell, reference),
+                 logic.stack_depth(cell))
+
+
+@dataclass
+class Characterisation:
+    header: object
+    views: list
+    tasks: list
+    left_out: list
+    decks: int
+
+
 def characterise_library(kit, corner, names, workers, build, percent, picoseconds,
-                         rounds=ROUNDS, log=print):
+                         rounds=ROUNDS, log=print, runner=None):
     from .kit import load_index, read_areas
 
+    started = time.time()
     build = Path(build)
     header = kit.header(corner.name)
     conventions = Conventions.from_header(header, corner)
-    model = tuple(str(x) for x in kit.model_lib(corner.name))
     reference = read_cell(kit.spice, "sg13g2_inv_1")
     areas = read_areas(kit.lef)
     run_root = build / "run" / corner.name
+    decks = 0
 
-    def runner(jobs):
-        return run_jobs(jobs, workers, run_root, kit)
+    def run(jobs, label):
+        nonlocal decks
+        decks += len(jobs)
+        if runner is not None:
+            return runner(jobs, label)
+        return run_jobs(jobs, workers, run_root, kit, label, started)
 
-    cells, left_out = [], []
+    setups, left_out = [], []
     for name in names:
-        netlist = write_netlist(kit, name, corner, build)
-        cell = read_cell(netlist, name)
-        recognised = logic.recognise(cell)
+        setup = cell_setup(kit, name, corner, build, conventions, reference)
+        recognised = logic.recognise(setup.cell)
         if recognised.three_state:
             left_out.append((f"sg13g2_aged:liberty:{name}/{corner.name}/present",
                              "three-state outputs are not characterised yet"))
             continue
-        cells.append((cell, recognised, logic.drive(cell, reference), str(netlist.resolve())))
+        setups.append((setup, recognised))
 
-    tasks = arc_tasks(cells, conventions, lambda drive: load_index(header, drive))
-    characterise_arcs(tasks, conventions, corner, model, runner, percent, picoseconds,
-                      rounds, log)
+    tasks = arc_tasks(setups, lambda drive: load_index(header, drive))
+    characterise_arcs(tasks, run, percent, picoseconds, rounds, log)
 
     capacitance_jobs, capacitance_states_by_pin = [], {}
-    for cell, recognised, drive_factor, netlist in cells:
-        for pin in cell.inputs:
-            states = logic.capacitance_states(cell, pin)
-            capacitance_states_by_pin[(cell.name, pin)] = states
-            capacitance_jobs.append(capacitance_job(
-                cell, pin, states, conventions.slews[3], load_index(header, drive_factor)[3],
-                conventions, corner, netlist, model))
-    capacitance_results = runner(capacitance_jobs)
+    for setup, recognised in setups:
+        for pin in setup.cell.inputs:
+            states = logic.capacitance_states(setup.cell, pin)
+            capacitance_states_by_pin[(setup.cell.name, pin)] = states
+            capacitance_jobs.append(capacitance_job(setup, pin, states, conventions.slews[3],
+                                                    load_index(header, setup.drive)[3]))
+    capacitance_results = run(capacitance_jobs, "capacitance")
 
     views = []
-    for cell, recognised, drive_factor, netlist in cells:
+    for setup, recognised in setups:
+        cell = setup.cell
         pins = []
         for pin in cell.inputs:
             outcome = capacitance_results[(cell.name, pin)]
@@ -644,6 +720,6 @@ def characterise_library(kit, corner, names, workers, build, percent, picosecond
                 groups += timing_groups(task)
             pins.append(Pin(out, "output", function=recognised.functions[out],
                             three_state=recognised.three_state.get(out),
-                            max_capacitance=load_index(header, drive_factor)[-1], timing=groups))
+                            max_capacitance=load_index(header, setup.drive)[-1], timing=groups))
         views.append(CellView(cell.name, areas[cell.name], pins))
-    return header, views, tasks, left_out
+    return Characterisation(header, views, tasks, left_out, decks)

@@ -34,16 +34,17 @@ def recognise_command(arguments):
 
 
 def library_command(arguments):
-    from .characterise import Corner, characterise_library
+    from .characterise import characterise_library
     from .kit import Kit
     from .liberty import write_library
 
     started = time.time()
     kit = Kit(arguments.kit)
-    corner = Corner(arguments.corner)
+    corner = kit.corner(arguments.corner)
     build = Path(arguments.build)
-    header, views, tasks, left_out = characterise_library(
-        kit, corner, arguments.cells, arguments.jobs, build, ARC_PERCENT, ARC_PICOSECONDS)
+    result = characterise_library(kit, corner, arguments.cells, arguments.jobs, build,
+                                  ARC_PERCENT, ARC_PICOSECONDS)
+    header, views, tasks, left_out = result.header, result.views, result.tasks, result.left_out
 
     name = f"sg13g2_aged_{corner.name}"
     path = build / "lib" / corner.name / f"{name}.lib"
@@ -58,7 +59,29 @@ def library_command(arguments):
               + (f": {task.miss}" if task.miss else ""))
     for key, reason in left_out:
         print(f"left out {key}  {reason}")
-    print(f"wrote {path} with {len(views)} cells in {time.time() - started:.0f} s")
+    print(f"wrote {path} with {len(views)} cells in {time.time() - started:.0f} s, "
+          f"{result.decks} decks")
+
+
+def bench_command(arguments):
+    from .characterise import characterise_library
+    from .kit import Kit
+
+    kit = Kit(arguments.kit)
+    corner = kit.corner("tt")
+    cores = len(os.sched_getaffinity(0))
+    rows = []
+    for jobs in sorted({2, cores}):
+        started = time.time()
+        result = characterise_library(kit, corner, FIRST_SET, jobs,
+                                      Path(arguments.build) / f"j{jobs}", ARC_PERCENT,
+                                      ARC_PICOSECONDS, log=lambda line: None)
+        seconds = time.time() - started
+        rows.append((jobs, seconds, result.decks))
+        print(f"-j {jobs}: {seconds:.0f} s, {result.decks} decks, "
+              f"{result.decks / seconds:.2f} decks/s", flush=True)
+    print(f"fresh tt, first set, {cores} cores seen:  "
+          + "  ".join(f"-j {jobs} {seconds:.0f} s" for jobs, seconds, _ in rows))
 
 
 def recognition_command(arguments):
@@ -94,6 +117,10 @@ def main(argv=None):
     command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.add_argument("--build", default="build")
     command.set_defaults(run=library_command)
+
+    command = commands.add_parser("bench", help="time the fresh tt first set at -j 2 and every core")
+    command.add_argument("--build", default="build/bench")
+    command.set_defaults(run=bench_command)
 
     command = commands.add_parser("recognition-report",
                                   help="recognised functions of every kit cell against the kit's")

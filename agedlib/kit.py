@@ -9,7 +9,8 @@ from agedlib.liberty import LibertyError, parse
 
 KITS = ("ihp-sg13g2",)
 CELLS = "libs.ref/sg13g2_stdcell"
-CORNERS = {"tt": ("sg13g2_stdcell_typ_1p20V_25C.lib", "mos_tt")}
+# corner: kit Liberty file, model section, stated supply (V) and temperature (C)
+CORNERS = {"tt": ("sg13g2_stdcell_typ_1p20V_25C.lib", "mos_tt", 1.2, 25.0)}
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 UNIT = re.compile(r"[0-9.]+\s*[A-Za-z]+")
 CELL_START = re.compile(r"\s*cell\s*\(")
@@ -17,6 +18,15 @@ CELL_START = re.compile(r"\s*cell\s*\(")
 
 class KitError(Exception):
     pass
+
+
+@dataclass
+class Corner:
+    """A corner's own name and conditions; a condition left None is taken from the header."""
+    name: str
+    process: str = "tt"
+    vdd: float | None = None
+    temp: float | None = None
 
 
 @dataclass
@@ -96,6 +106,10 @@ class Kit:
             raise KitError(f"kit {self.name} has no corner {corner}, known corners are "
                            f"{', '.join(CORNERS)}")
         return CORNERS[corner]
+
+    def corner(self, name) -> Corner:
+        _, _, vdd, temp = self._corner(name)
+        return Corner(name, "tt", vdd, temp)
 
     def liberty(self, corner) -> Path:
         return self._file(f"{CELLS}/lib/{self._corner(corner)[0]}")

@@ -187,6 +187,28 @@ def drive(cell, reference):
     return round(output_nmos_width(cell) / output_nmos_width(reference), 3)
 
 
+def stack_depth(cell):
+    """Most devices of one type in series between an output and that type's rail."""
+    rails = {"n": cell.vss, "p": cell.vdd}
+    stops = set(cell.inputs) | set(cell.outputs) | {cell.vdd, cell.vss}
+
+    def deepest(node, kind, seen):
+        best = 0
+        for device in cell.devices:
+            if device.kind != kind or node not in device.channel:
+                continue
+            far = device.source if device.drain == node else device.drain
+            if far == rails[kind]:
+                best = max(best, 1)
+            elif far not in stops and far not in seen:
+                below = deepest(far, kind, seen | {far})
+                if below:
+                    best = max(best, below + 1)
+        return best
+
+    return max(deepest(out, kind, {out}) for out in cell.outputs for kind in rails)
+
+
 def capacitance_states(cell, pin):
     side_pins = [p for p in cell.inputs if p != pin]
     return [tuple(zip(side_pins, levels))

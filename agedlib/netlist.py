@@ -5,7 +5,7 @@ from pathlib import Path
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$")
 
 
 class NetlistError(Exception):
@@ -58,10 +58,26 @@ def value(text, where):
     return number * SUFFIXES.get(match.group(2), 1.0) if match.group(2) else number
 
 
+def count(text, key, where):
+    number = value(text, where)
+    if number <= 0 or number != int(number):
+        raise NetlistError(f"{where}: {key}={text} is not a positive whole number")
+    return int(number)
+
+
+def text_lines(path):
+    data = Path(path).read_bytes()
+    try:
+        return data.decode("utf-8").splitlines()
+    except UnicodeDecodeError as error:
+        number = len((data[:error.start].decode("utf-8") + "x").splitlines())
+        raise NetlistError(f"{path}:{number}: byte 0x{data[error.start]:02x} is not UTF-8") from None
+
+
 def logical_lines(path):
     """Joined continuation lines as (first line number, text, raw lines)."""
     joined = []
-    for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, raw in enumerate(text_lines(path), 1):
         text = raw.split("$")[0].rstrip()
         if text.startswith("+"):
             if not joined:
@@ -90,6 +106,8 @@ def read_cell(path, name):
         cell.lines.extend(raws)
         if not text or text.startswith("*"):
             continue
+        if lower.split()[0] == ".subckt":
+            break
         if lower.split()[0] == ".ends":
             finish(cell, where)
             return cell
@@ -117,7 +135,7 @@ def device(text, where):
     return Device(
         name=words[0], kind=MODELS[model], drain=nets[0], gate=nets[1], source=nets[2],
         bulk=nets[3], model=model, w=value(params["w"], where), l=value(params["l"], where),
-        ng=int(value(params.get("ng", "1"), where)), m=int(value(params.get("m", "1"), where)))
+        ng=count(params.get("ng", "1"), "ng", where), m=count(params.get("m", "1"), "m", where))
 
 
 def finish(cell, where):

@@ -7,11 +7,11 @@ from pathlib import Path
 from .kit import Kit, KitError
 from .logic import LogicError, recognise
 from .netlist import MODELS, NetlistError, cell_names, read_cell
-from .report import commit
+from .report import ReportError, commit
 
 COMMAND = "python3 -m agedlib.recognition"
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(\d+)|([!'&*|+^()]))")
-SCAN = re.compile(r'/\*.*?\*/|\bfunction\s*:\s*"([^"]*)"|"(?:[^"\\]|\\.)*"'
+SCAN = re.compile(r'/\*.*?\*/|\b(function|three_state)\s*:\s*"([^"]*)"|"(?:[^"\\]|\\.)*"'
                   r'|(\w+)\s*\(([^()]*)\)\s*\{|(\})', re.S)
 QUOTED = re.compile(r"'([^']*)'")
 
@@ -139,21 +139,21 @@ def tokenise(text):
     return tokens
 
 
-def kit_functions(liberty):
-    """Output functions by cell and pin, from the pin groups directly inside each cell group."""
-    functions, groups = {}, []
+def kit_pins(liberty):
+    """Function and three_state by cell and pin, from the pin groups directly inside each cell group."""
+    pins, groups = {}, []
     for match in SCAN.finditer(Path(liberty).read_text()):
-        function, kind, argument, close = match.group(1, 2, 3, 4)
+        attribute, text, kind, argument, close = match.group(1, 2, 3, 4, 5)
         if kind:
             groups.append((kind, argument.strip().strip('"')))
         elif close:
             if groups:
                 groups.pop()
-        elif function is not None and len(groups) >= 2:
+        elif attribute is not None and len(groups) >= 2:
             (parent, cell), (child, pin) = groups[-2:]
             if parent == "cell" and child == "pin":
-                functions.setdefault(cell, {})[pin] = function
-    return functions
+                pins.setdefault(cell, {}).setdefault(pin, {})[attribute] = text
+    return pins
 
 
 def refusal(error):
@@ -175,7 +175,8 @@ def refusal(error):
 class Mismatch:
     cell: str
     pin: str
-    function: str
+    attribute: str
+    text: str
     detail: str
 
 
@@ -192,32 +193,49 @@ class Recognition:
         mismatching = {mismatch.cell for mismatch in self.mismatches}
         return {"cells in the SPICE file": len(self.cells),
                 "recognised as combinational": len(self.recognised),
-                "equal to the kit's function": len(self.equal),
+                "equal to the kit's function and three_state": len(self.equal),
                 "mismatching": len(mismatching),
                 "not recognised": len(self.refused)}
 
 
-def compare(logic, functions):
+def differences(logic, pin, attribute, text, expected):
+    """Mismatch where the kit's expression differs from expected(row level); None skips the vector."""
+    cell = logic.cell
+    try:
+        expression = Expression(text)
+        differing = []
+        for vector, row in logic.table.items():
+            level = expected(row[pin])
+            if level is not None and expression(dict(zip(cell.inputs, vector))) != level:
+                differing.append("".join(map(str, vector)))
+    except ExpressionError as error:
+        return [Mismatch(cell.name, pin, attribute, text, str(error))]
+    if differing:
+        return [Mismatch(cell.name, pin, attribute, text,
+                         f"differs at {' '.join(cell.inputs)} = {', '.join(differing)}")]
+    return []
+
+
+def compare(logic, pins):
     cell, mismatches = logic.cell, []
     for pin in cell.outputs:
-        text = functions.get(pin)
-        if text is None:
-            mismatches.append(Mismatch(cell.name, pin, "", "the kit gives no function"))
-            continue
-        try:
-            expression = Expression(text)
-            differing = []
-            for vector, row in logic.table.items():
-                if row[pin] == "Z":
-                    continue
-                if expression(dict(zip(cell.inputs, vector))) != row[pin]:
-                    differing.append("".join(map(str, vector)))
-        except ExpressionError as error:
-            mismatches.append(Mismatch(cell.name, pin, text, str(error)))
-            continue
-        if differing:
-            mismatches.append(Mismatch(cell.name, pin, text,
-                                       f"differs at {' '.join(cell.inputs)} = {', '.join(differing)}"))
+        attributes = pins.get(pin, {})
+        function, three_state = attributes.get("function"), attributes.get("three_state")
+        recognised = logic.three_state.get(pin)
+        if function is None:
+            mismatches.append(Mismatch(cell.name, pin, "function", "", "the kit gives no function"))
+        else:
+            mismatches += differences(logic, pin, "function", function,
+                                      lambda level: None if level == "Z" else level)
+        if three_state is None and recognised is not None:
+            mismatches.append(Mismatch(cell.name, pin, "three_state", "",
+                                       f"the kit gives no three_state, recognised {recognised}"))
+        elif three_state is not None and recognised is None:
+            mismatches.append(Mismatch(cell.name, pin, "three_state", three_state,
+                                       "recognised as always driven"))
+        elif three_state is not None:
+            mismatches += differences(logic, pin, "three_state", three_state,
+                                      lambda level: int(level == "Z"))
     return mismatches
 
 
@@ -228,7 +246,7 @@ def recognise_kit(kit):
         message = str(error).replace(f"{spice}:", "line ", 1)
         return message.removeprefix(f"{name}: ")
 
-    functions = kit_functions(kit.liberty("tt"))
+    pins = kit_pins(kit.liberty("tt"))
     result = Recognition(cell_names(spice))
     for name in result.cells:
         try:
@@ -242,7 +260,7 @@ def recognise_kit(kit):
                                    f"ports {' '.join(cell.ports)} are all rails"))
             continue
         result.recognised.append(name)
-        mismatches = compare(logic, functions.get(name, {}))
+        mismatches = compare(logic, pins.get(name, {}))
         result.mismatches.extend(mismatches)
         if not mismatches:
             result.equal.append(name)
@@ -259,10 +277,13 @@ def write_report(result, kit, out, command):
     lines = [f"Generated by agedlib/recognition.py with `{command}` on commit {commit()}.", "",
              "# Recognition of the kit cells", "",
              f"Every subcircuit of `{spice}` in the `{kit.name}` kit was read and recognised "
-             "from its transistors. For each output of a recognised cell, the `function` of that "
-             f"pin in `{liberty}` was evaluated over every input vector and compared with the "
-             "recognised truth table. Only the `function` strings were read from the Liberty file. "
-             "A three-state output is compared only at the vectors where it is driven.", "",
+             "from its transistors. For each output of a recognised cell, the `function` and "
+             f"`three_state` of that pin in `{liberty}` were evaluated over every input vector and "
+             "compared with the recognised truth table. The `function` of a three-state output is "
+             "compared only at the vectors where it is driven, and its `three_state` must be true "
+             "at exactly the vectors where it floats. An output that only one side sees as "
+             "three-state is a mismatch. Only these two attributes were read from the Liberty file.",
+             "",
              "## Counts", "",
              "| cells | count |", "|---|---|"]
     lines += [f"| {label} | {count} |" for label, count in result.counts.items()]
@@ -277,11 +298,11 @@ def write_report(result, kit, out, command):
 
     lines += ["", "## Mismatches", ""]
     if result.mismatches:
-        lines += ["| cell | pin | kit function | difference |", "|---|---|---|---|"]
-        lines += [f"| {m.cell} | {m.pin} | `{escape(m.function)}` | {escape(m.detail)} |"
+        lines += ["| cell | pin | attribute | kit value | difference |", "|---|---|---|---|---|"]
+        lines += [f"| {m.cell} | {m.pin} | {m.attribute} | `{escape(m.text)}` | {escape(m.detail)} |"
                   for m in result.mismatches]
     else:
-        lines.append("Every recognised cell is equal to the kit's function.")
+        lines.append("Every recognised cell is equal to the kit's function and three_state.")
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -303,13 +324,14 @@ def main(argv=None, command=COMMAND) -> int:
 
     try:
         result = recognition_report(Kit(arguments.kit), arguments.out, command)
-    except (KitError, OSError) as error:
+    except (KitError, ReportError, OSError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
     for label, count in result.counts.items():
         print(f"{label:28s} {count}")
     for mismatch in result.mismatches:
-        print(f"FAIL {mismatch.cell} {mismatch.pin} {mismatch.detail}", file=sys.stderr)
+        print(f"FAIL {mismatch.cell} {mismatch.pin} {mismatch.attribute} {mismatch.detail}",
+              file=sys.stderr)
     print(f"wrote {arguments.out}")
     return 1 if result.mismatches else 0
 

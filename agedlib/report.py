@@ -40,8 +40,10 @@ def commit():
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                                capture_output=True, text=True, check=True).stdout.strip()
         return found.stdout.strip() + (" with uncommitted changes" if dirty else "")
-    except (OSError, subprocess.CalledProcessError):
-        return "no commit"
+    except OSError as error:
+        raise ReportError(f"cannot run git to name the commit: {error}") from None
+    except subprocess.CalledProcessError as error:
+        raise ReportError(f"git cannot name the commit: {error.stderr.strip()}") from None
 
 
 def kit_errors(reference_csv):
@@ -81,11 +83,18 @@ def arc_errors(report_json):
         raise ReportError(f"{path}: no arcs check") from None
     found = []
     for item in items:
-        if "table_ps" not in item:
+        # names read cell/corner/kind/arc/edge, and only the delay and slew kinds carry figures
+        name = item.get("name", "")
+        parts = name.split("/")
+        if len(parts) < 3:
+            raise ReportError(f"{path}: item '{name}' is not named cell/corner/kind")
+        if parts[2] not in ("delay", "slew"):
             continue
-        table, runs = item["table_ps"], item.get("ngspice_ps") or []
+        if "table_ps" not in item or "ngspice_ps" not in item:
+            raise ReportError(f"{path}: {parts[2]} item {name} lacks table_ps or ngspice_ps")
+        table, runs = item["table_ps"], item["ngspice_ps"] or []
         if len(runs) != 2:
-            raise ReportError(f"{path}: item {item['name']} has no ngspice range")
+            raise ReportError(f"{path}: item {name} has no ngspice range")
         low, high = min(runs), max(runs)
         nearest = low if table < low else high if table > high else table
         error = abs(table - nearest)
@@ -103,9 +112,12 @@ def fresh_report(report_json, reference_csv, out, command):
     if median is None:
         raise ReportError(f"{report_json}: no kit_median_error_tt_plain_pct figure")
     own_median = statistics.median(row[5] for row in kit)
+    for key in ("version", "verdict"):
+        if key not in report:
+            raise ReportError(f"{report_json}: no {key}")
 
     lines = [f"Written by `{command}` on commit {commit()}, from the sign-off's report.json "
-             f"(signoff {report.get('version', '?')}, verdict {report.get('verdict', '?')}) "
+             f"(signoff {report['version']}, verdict {report['verdict']}) "
              "and models/reference.tt.csv of the same run.", "",
              "# Fresh tt library against the kit and ngspice", "",
              "The sign-off compares every delay and slew entry of the written `tt` library that "

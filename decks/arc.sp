@@ -1,4 +1,4 @@
-agedlib arc {cell} {related} to {pin} when {when} slew {slew_ns} ns
+agedlib arc {cell} {related} to {pin} when {when} load {load_pf} pF slews {slews_ns} ns
 .lib '{model_lib}' {model_section}
 .include '{netlist}'
 .temp {temp}
@@ -13,7 +13,9 @@ vfall in_fall 0 pwl(0 {vdd} {t_start} {vdd} {t_end} 0)
 
 {instances}
 
-.tran {step} {stop} 0 {max_step}
-
-{measures}
+* one transient for each input slew, every one from the operating point, so that the
+* models and the cell are read once for all slews
+.control
+{runs}
+.endc
 .end

@@ -85,3 +85,30 @@ A second review of the plan added three cases (Cases from a second review of the
      - An arc left out of the aged library removes every path through it from the aged timing, so the guardband comes out smaller than it is.
      - The flow refuses a guardband when an arc of a cell that the mapped design uses is missing from the aged library.
      - ``agedlib:flow:missing_arc``
+
+A third review took the operating-point stress rule and the freed time step. Its finding 14 belongs to the stress analysis and is not built yet. Findings 15 and 16 are built.
+
+.. list-table:: Review of the changed stress rule and time step
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - With the driver off, the output of ``ebufn_2`` floats in the operating-point deck and settles where its own leakage puts it (0.63 V with A = 0 at ``tt``), so the output nMOS sits 31 mV short of the stress limit and the pull-up takes a shift from a leakage artefact.
+     - high
+     - A disabled three-state output is held at each bus value in turn, weighted by a stated bus-high probability of 0.5 by default.
+     - Not built yet (``agedlib:stress:probability``).
+   * - 15
+     - Freeing the time step saves 4 times only at the smallest slew, because from 0.33 ns up the old step was already coarser than the ramp's tenth, so the 8 min budget does not follow from the step alone.
+     - medium
+     - One deck for each arc state and load runs a transient for every slew that it needs from a ``.control`` loop, which alters the ramps and reads the models and the cell once, so a refinement round pays a start for each new load and not for each lattice slew.
+     - ``agedlib bench`` at 2 cores and at every core, printed by ``.ci/run``, and ``tests/test_characterise.py::test_refinement_gives_up_after_six_rounds``, which counts the decks of a round.
+   * - 16
+     - Halving the maximum step moves nothing where the step does not bind, so the old convergence test was blind, and with ``trtol=1`` it still passed while the 0.33 ns ``a21oi_1`` deck was 4 ps off.
+     - low
+     - The convergence test tightens ``trtol``, the charge tolerance and the maximum step together by 4 at the smallest and the largest slew, within 0.1 % or 0.2 ps, on one arc of each cell of the first set.
+     - ``tests/test_characterise.py::test_convergence`` and ``test_convergence_fails_with_a_loose_truncation_limit``.

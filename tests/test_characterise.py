@@ -1,23 +1,27 @@
 import math
+import os
 import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from agedlib import logic
-from agedlib.characterise import (EDGES, KINDS, ArcState, Conventions, Corner, SimulationError,
-                                  arc_job, arc_tasks, arc_values, bound, capacitance_job,
-                                  capacitance_values, centre_split, characterise_arcs, lattice,
-                                  misses, parse, pin_capacitance, run_deck, slowest, split,
+from agedlib.characterise import (EDGES, KINDS, SOLVER, T_START, ArcState, Conventions, Corner,
+                                  SimulationError, Solver, arc_job, arc_tasks, arc_values, bound,
+                                  capacitance_job, capacitance_values, cell_setup, centre_split,
+                                  characterise_arcs, characterise_library, lattice, misses, parse,
+                                  pin_capacitance, run_deck, run_jobs, slowest, split,
                                   write_netlist)
-from agedlib.cli import ARC_PERCENT, ARC_PICOSECONDS
-from agedlib.kit import Kit, load_index
+from agedlib.cli import ARC_PERCENT, ARC_PICOSECONDS, FIRST_SET
+from agedlib.kit import Kit, KitError, load_index
 from agedlib.netlist import read_cell
 
 CASES = Path(__file__).parent / "cases"
 OPPOSITE = {"rise": "fall", "fall": "rise"}
-MEASURE = re.compile(r"^\.meas tran (\w+) (.*)$", re.MULTILINE)
+MEASURE = re.compile(r"^meas tran (\w+) (.*)$", re.MULTILINE)
+ALTER = re.compile(r"^alter @(vrise|vfall)\[pwl\] = \[ ([^\]]*) \]$", re.MULTILINE)
 
 
 @pytest.fixture(scope="module")
@@ -26,8 +30,8 @@ def kit():
 
 
 @pytest.fixture(scope="module")
-def corner():
-    return Corner("tt")
+def corner(kit):
+    return kit.corner("tt")
 
 
 @pytest.fixture(scope="module")
@@ -46,8 +50,19 @@ def model(kit):
 
 
 @pytest.fixture(scope="module")
-def inverter(kit):
+def reference(kit):
     return read_cell(kit.spice, "sg13g2_inv_1")
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    return tmp_path_factory.mktemp("build")
+
+
+@pytest.fixture(scope="module")
+def setups(kit, corner, conventions, reference, build):
+    return {name: cell_setup(kit, name, corner, build, conventions, reference)
+            for name in FIRST_SET}
 
 
 @pytest.fixture
@@ -67,34 +82,49 @@ def only_state(cell):
     return ArcState(cell.name, arc.pin, arc.related_pin, state.side, state.sense)
 
 
+def first_state(cell, related=None):
+    arc = next(arc for arc in logic.recognise(cell).arcs if arc.timing_type == "combinational"
+               and related in (None, arc.related_pin))
+    state = arc.states[0]
+    return ArcState(cell.name, arc.pin, arc.related_pin, state.side, state.sense)
+
+
 def measures(deck):
     return dict(MEASURE.findall(deck))
 
 
-def inverter_tasks(kit, header, conventions, inverter):
-    cells = [(inverter, logic.recognise(inverter), logic.drive(inverter, inverter), str(kit.spice))]
-    return arc_tasks(cells, conventions, lambda drive: load_index(header, drive))
+def inverter_tasks(setups, header):
+    setup = setups["sg13g2_inv_1"]
+    return arc_tasks([(setup, logic.recognise(setup.cell))], lambda drive: load_index(header, drive))
 
 
-def synthetic_runner(conventions, delay, broken=None):
+def synthetic_runner(conventions, delay, broken=None, decks=None):
     """Runner that prints ngspice-style results of `delay` (ns) and parses them back.
 
     The output slew is the delay plus 50 ps, so the worst relative miss is always a delay.
-    `broken(job, output)` can hand back other ngspice output for a job.
+    Capacitance decks draw (k + 1) fF on the rising and (k + 2) fF on the falling ramp in
+    side state k. `broken(job, output)` can hand back other ngspice output for a job.
     """
-    def runner(jobs):
+    def runner(jobs, label):
+        if decks is not None:
+            decks.append((label, len(jobs)))
         results = {}
         for job in jobs:
-            state, slew, loads = job.key
             lines = []
-            for k, load in enumerate(loads):
-                for in_edge in EDGES:
-                    out_edge = in_edge if state.sense == "positive" else OPPOSITE[in_edge]
-                    rail = conventions.vdd if out_edge == "rise" else 0.0
-                    value = delay(slew, load)
-                    lines += [f"d_{in_edge}{k} = {value * 1e-9:.12e}",
-                              f"s_{in_edge}{k} = {(value + 0.05) * 1e-9:.12e}",
-                              f"v_{in_edge}{k} = {rail + 1e-7:.6e}"]
+            if job.kind == "capacitance":
+                for k in range(len(job.names) // 2):
+                    lines += [f"q_rise{k} = {(k + 1) * 1e-15 * conventions.vdd:.12e}",
+                              f"q_fall{k} = {-(k + 2) * 1e-15 * conventions.vdd:.12e}"]
+            else:
+                state, load, slews = job.key
+                for j, slew in enumerate(slews):
+                    for in_edge in EDGES:
+                        out_edge = in_edge if state.sense == "positive" else OPPOSITE[in_edge]
+                        rail = conventions.vdd if out_edge == "rise" else 0.0
+                        value = delay(slew, load)
+                        lines += [f"d_{in_edge}_{j} = {value * 1e-9:.12e}",
+                                  f"s_{in_edge}_{j} = {(value + 0.05) * 1e-9:.12e}",
+                                  f"v_{in_edge}_{j} = {rail + 1e-7:.6e}"]
             output = "\n".join(lines)
             if broken:
                 output = broken(job, output)
@@ -106,10 +136,9 @@ def synthetic_runner(conventions, delay, broken=None):
     return runner
 
 
-def refine(tasks, conventions, corner, model, runner):
+def refine(tasks, runner):
     log = []
-    characterise_arcs(tasks, conventions, corner, model, runner, ARC_PERCENT, ARC_PICOSECONDS,
-                      log=log.append)
+    characterise_arcs(tasks, runner, ARC_PERCENT, ARC_PICOSECONDS, log=log.append)
     return log
 
 
@@ -130,7 +159,7 @@ def test_slowest_pick_both_orders():
     assert fast[point]["cell_rise"] == 0.10 and late[point]["rise_transition"] == 0.05
 
 
-def test_refinement_gives_up_after_six_rounds(kit, header, conventions, corner, model, inverter):
+def test_refinement_gives_up_after_six_rounds(setups, header, conventions):
     def plane(slew, load):
         return 0.02 + 0.3 * slew + 4 * load
 
@@ -141,25 +170,27 @@ def test_refinement_gives_up_after_six_rounds(kit, header, conventions, corner, 
     def step(slew, load):
         return plane(slew, load) + (0.1 if load > 0.05 else 0.0)
 
-    # smooth
-    tasks = inverter_tasks(kit, header, conventions, inverter)
-    log = refine(tasks, conventions, corner, model, synthetic_runner(conventions, plane))
+    # smooth: one deck for each lattice load
+    tasks = inverter_tasks(setups, header)
+    log = refine(tasks, synthetic_runner(conventions, plane))
     assert len(tasks) == 1
     task = tasks[0]
     assert task.done and task.miss is None and task.rounds == 0
     assert task.index_1 == conventions.slews and task.index_2 == header.index_2
-    assert len(log) == 1
+    assert log == ["round 0: 1 arcs, 13 decks"]
 
-    # one split
-    task, = inverter_tasks(kit, header, conventions, inverter)
-    refine([task], conventions, corner, model, synthetic_runner(conventions, kink))
+    # one split: the two new lattice loads at every lattice slew, one deck each
+    task, = inverter_tasks(setups, header)
+    log = refine([task], synthetic_runner(conventions, kink))
     assert task.done and task.miss is None and task.rounds == 1
     assert task.index_1 == conventions.slews
     assert task.index_2 == sorted(header.index_2 + [0.0519])
+    assert log == ["round 0: 1 arcs, 13 decks", "round 1: 1 arcs, 2 decks"]
+    assert all(len(points) == 13 * 15 for points in task.cache.values())
 
     # step
-    task, = inverter_tasks(kit, header, conventions, inverter)
-    log = refine([task], conventions, corner, model, synthetic_runner(conventions, step))
+    task, = inverter_tasks(setups, header)
+    log = refine([task], synthetic_runner(conventions, step))
     assert task.done and task.rounds == 6 and len(log) == 7
     assert task.index_1 == conventions.slews and len(task.index_2) == 7 + 6
     assert task.miss is not None
@@ -171,14 +202,19 @@ def test_refinement_gives_up_after_six_rounds(kit, header, conventions, corner, 
     assert float(found.group(4)) > ARC_PERCENT
 
 
-def test_failed_run_fails_arc(kit, header, conventions, corner, model, inverter):
-    state = only_state(inverter)
-    job = arc_job(inverter, state, conventions.slews[0], [0.0648], conventions, corner,
-                  str(kit.spice), model, 1.0)
+def test_failed_run_fails_arc(setups, header, conventions):
+    setup = setups["sg13g2_inv_1"]
+    state = only_state(setup.cell)
+    slew = conventions.slews[0]
+    job = arc_job(setup, state, [slew], 0.0648)
     settled = (CASES / "arc_settled.out").read_text()
     values = parse(settled, job.names, 0, job.settle)
-    assert values["d_rise0"] == pytest.approx(1.593524e-10)
-    assert arc_values(state, [0.0648], values, conventions)[0.0648]["cell_fall"] == pytest.approx(0.1593524)
+    assert values["d_rise_0"] == pytest.approx(1.593750e-10)
+
+    # delays and slews in ns, each slew on the output edge that its input edge gives
+    point = arc_values(state, [slew], 0.0648, values, conventions)[(slew, 0.0648)]
+    assert point == pytest.approx({"cell_fall": 0.1593750, "fall_transition": 0.1972521,
+                                   "cell_rise": 0.1968632, "rise_transition": 0.2656850})
 
     with pytest.raises(SimulationError, match="exited with 1"):
         parse(settled, job.names, 1, job.settle)
@@ -187,68 +223,128 @@ def test_failed_run_fails_arc(kit, header, conventions, corner, model, inverter)
         parse(unknown, job.names, 1, job.settle)
     with pytest.raises(SimulationError, match="Error: unknown subckt"):
         parse(unknown, job.names, 0, job.settle)
-    with pytest.raises(SimulationError, match="Error: measure"):
+    with pytest.raises(SimulationError, match="Error: measure  d_fall_0"):
         parse((CASES / "arc_measure_failed.out").read_text(), job.names, 0, job.settle)
-    with pytest.raises(SimulationError, match="not settled: v_rise0"):
+    with pytest.raises(SimulationError, match="not settled: v_rise_0"):
         parse((CASES / "arc_unsettled.out").read_text(), job.names, 0, job.settle)
 
     # one failed deck
     failed = (CASES / "arc_measure_failed.out").read_text()
-    task, = inverter_tasks(kit, header, conventions, inverter)
+    task, = inverter_tasks(setups, header)
     runner = synthetic_runner(conventions, lambda slew, load: 0.1 + slew + load,
-                              lambda job, output: failed if job.key[1] == conventions.slews[2] else output)
-    refine([task], conventions, corner, model, runner)
+                              lambda job, output: failed if job.key[1] == 0.039 else output)
+    refine([task], runner)
     assert task.done and task.rounds == 0
-    assert task.miss.startswith("simulation failed, sg13g2_inv_1/A->Y/always slew 0.174 ns: ")
+    assert task.miss.startswith("simulation failed, sg13g2_inv_1/A->Y/always load 0.039 pF: ")
     assert "out of interval" in task.miss
 
 
-def test_undefined_measurement_fails_arc(kit, header, conventions, corner, model, inverter):
-    state = only_state(inverter)
-    job = arc_job(inverter, state, conventions.slews[0], [0.0648], conventions, corner,
-                  str(kit.spice), model, 1.0)
-    with pytest.raises(SimulationError, match="undefined measurement s_fall0"):
+def test_undefined_measurement_fails_arc(setups, header, conventions):
+    setup = setups["sg13g2_inv_1"]
+    job = arc_job(setup, only_state(setup.cell), [conventions.slews[0]], 0.0648)
+    with pytest.raises(SimulationError, match="undefined measurement s_fall_0"):
         parse((CASES / "arc_missing.out").read_text(), job.names, 0, job.settle)
 
     # one deck without a measurement
     def drop(job, output):
-        if job.key[1] != conventions.slews[-1]:
+        if job.key[1] != header.index_2[-1]:
             return output
-        return "\n".join(line for line in output.splitlines() if not line.startswith("s_fall1 "))
+        return "\n".join(line for line in output.splitlines() if not line.startswith("s_fall_1 "))
 
-    task, = inverter_tasks(kit, header, conventions, inverter)
+    task, = inverter_tasks(setups, header)
     runner = synthetic_runner(conventions, lambda slew, load: 0.1 + slew + load, drop)
-    refine([task], conventions, corner, model, runner)
+    refine([task], runner)
     assert task.done
     assert task.miss.startswith("simulation failed, ")
-    assert "undefined measurement s_fall1" in task.miss
+    assert "undefined measurement s_fall_1" in task.miss
 
 
-def test_half_step_moves_delay_less_than_0_1_percent(kit, header, conventions, corner, model,
-                                                      ngspice):
-    netlist = str(write_netlist(kit, "sg13g2_inv_1", corner, ngspice))
-    cell = read_cell(netlist, "sg13g2_inv_1")
-    state = ArcState(cell.name, "Y", "A", (), "negative")
-    loads = [load_index(header, 1.0)[3]]
-    runs = []
-    for scale in (1.0, 0.5):
-        job = arc_job(cell, state, conventions.slews[0], loads, conventions, corner, netlist,
-                      model, 1.0, step_scale=scale)
-        runs.append((re.search(r"^\.tran .*$", job.deck, re.MULTILINE).group(0),
-                     run_deck(job.deck, job.names, ngspice, job.settle)))
-    (coarse_tran, coarse), (fine_tran, fine) = runs
-    assert coarse_tran != fine_tran
-    for name in ("d_rise0", "d_fall0"):
-        assert abs(fine[name] - coarse[name]) < 1e-3 * abs(fine[name]), name
+# convergence: every load of the smallest and the largest slew, on one arc state of each cell,
+# against the same decks with the truncation-error limits and the maximum step four times tighter
+CONVERGENCE_ARCS = {"sg13g2_a21oi_1": "B1"}
+TIGHTER = 4
 
 
-def test_capacitance_against_rc_charging(kit, header, conventions, corner, model, ngspice):
-    netlist = write_netlist(kit, "sg13g2_inv_1", corner, ngspice)
-    cell = read_cell(netlist, "sg13g2_inv_1")
+def convergence_limit(reference):
+    return max(1e-3 * abs(reference), 0.2e-12)
+
+
+@pytest.fixture(scope="module")
+def convergence(kit, setups, header, conventions, tmp_path_factory):
+    cases = {"production": SOLVER, "tightened": SOLVER.tightened(TIGHTER),
+             "loosened": replace(SOLVER, trtol=1.0)}
+    jobs = []
+    for name, setup in setups.items():
+        state = first_state(setup.cell, CONVERGENCE_ARCS.get(name))
+        for case, solver in cases.items():
+            if case == "loosened" and name != "sg13g2_a21oi_1":
+                continue
+            for load in load_index(header, setup.drive):
+                job = arc_job(setup, state, [conventions.slews[0], conventions.slews[-1]], load,
+                              solver)
+                job.key = (name, case, load)
+                jobs.append(job)
+    results = run_jobs(jobs, len(os.sched_getaffinity(0)), tmp_path_factory.mktemp("runs"), kit,
+                       "convergence")
+    failed = {key: value for key, value in results.items() if isinstance(value, Exception)}
+    assert not failed, failed
+    return results
+
+
+def worst_against_tightened(results, name, case):
+    worst = (0.0, None)
+    for (cell, kind, load), values in results.items():
+        if cell != name or kind != case:
+            continue
+        reference = results[(cell, "tightened", load)]
+        for measure, value in values.items():
+            if measure.startswith("v_"):
+                continue
+            ratio = abs(value - reference[measure]) / convergence_limit(reference[measure])
+            worst = max(worst, (ratio, f"{measure} at {load:g} pF: {value * 1e12:.3f} ps "
+                                       f"against {reference[measure] * 1e12:.3f} ps"))
+    assert worst[1] is not None, f"no {case} results for {name}"
+    return worst
+
+
+@pytest.mark.parametrize("name", FIRST_SET)
+def test_convergence(convergence, name):
+    ratio, where = worst_against_tightened(convergence, name, "production")
+    assert ratio <= 1.0, where
+
+
+def test_convergence_fails_with_a_loose_truncation_limit(convergence):
+    ratio, where = worst_against_tightened(convergence, "sg13g2_a21oi_1", "loosened")
+    assert ratio > 1.0, where
+
+
+def test_convergence_limit_just_past():
+    assert convergence_limit(1e-9) == pytest.approx(1e-12)
+    assert convergence_limit(100e-12) == pytest.approx(0.2e-12)
+    results = {("c", "tightened", 0.01): {"d_rise_0": 1e-9, "s_rise_0": 100e-12},
+               ("c", "production", 0.01): {"d_rise_0": 1e-9 + 0.99e-12, "s_rise_0": 100.19e-12}}
+    assert worst_against_tightened(results, "c", "production")[0] < 1.0
+    results[("c", "production", 0.01)]["s_rise_0"] = 100.21e-12
+    assert worst_against_tightened(results, "c", "production")[0] > 1.0
+    with pytest.raises(AssertionError, match="no production results"):
+        worst_against_tightened(results, "other", "production")
+
+
+def test_solver_settings():
+    assert SOLVER.options(0.001, 1.2) == "reltol=0.0001 trtol=0.01 chgtol=1.2e-16"
+    assert SOLVER.options(0.3, 1.2).endswith("chgtol=1e-14")
+    tight = SOLVER.tightened(4)
+    assert (tight.trtol, tight.charge_share, tight.step_share) == pytest.approx(
+        (SOLVER.trtol / 4, SOLVER.charge_share / 4, SOLVER.step_share / 4))
+    assert SOLVER.max_step(20.0) == pytest.approx(0.1)
+
+
+def test_capacitance_against_rc_charging(kit, setups, header, conventions, ngspice):
+    setup = setups["sg13g2_inv_1"]
+    netlist = setup.netlist
     load = load_index(header, 1.0)[3]
-    states = logic.capacitance_states(cell, "A")
-    job = capacitance_job(cell, "A", states, conventions.slews[3], load, conventions, corner,
-                          str(netlist), model)
+    states = logic.capacitance_states(setup.cell, "A")
+    job = capacitance_job(setup, "A", states, conventions.slews[3], load)
     values = run_deck(job.deck, job.names, ngspice, job.settle)
     mean, rise, fall = pin_capacitance(capacitance_values(states, values, conventions.vdd))
 
@@ -285,9 +381,50 @@ cload out 0 {load}p
         f"charge {rise:.5f}/{fall:.5f} pF, rc {charged['rise']:.5f}/{charged['fall']:.5f} pF"
 
 
-def test_arc_deck_edges(kit, header, conventions, corner, model, inverter):
+def test_capacitance_deck_edges(setups, header, conventions):
+    setup = setups["sg13g2_a21oi_1"]
+    states = logic.capacitance_states(setup.cell, "B1")
+    job = capacitance_job(setup, "B1", states, conventions.slews[3], 0.0648)
+
+    # each state and edge on its own instance, behind its own sense source
+    instances = re.findall(r"^x(\w+) (.*) sg13g2_a21oi_1$", job.deck, re.MULTILINE)
+    assert [name for name, _ in instances] == [f"{edge}{k}" for k in range(4) for edge in EDGES]
+    for name, pins in instances:
+        assert pins.split()[3] == f"pin_{name}"
+        assert re.search(rf"^vsense_{name} in_{name[:4]} pin_{name} 0$", job.deck, re.MULTILINE)
+    assert instances[5][1].split()[1:3] == ["vdd", "vss"]
+
+    # both ramps over the same window, the charge taken over it
+    ramp = conventions.ramp(conventions.slews[3])
+    assert f"vrise in_rise 0 pwl(0 0 {T_START:g}n 0 {T_START + ramp:.9g}n 1.2)" in job.deck
+    assert f"vfall in_fall 0 pwl(0 1.2 {T_START:g}n 1.2 {T_START + ramp:.9g}n 0)" in job.deck
+    assert f".meas tran q_fall3 integ i(vsense_fall3) from={T_START:g}n to={T_START + ramp:.9g}n" \
+        in job.deck
+    assert job.names == [f"q_{edge}{k}" for k in range(4) for edge in EDGES]
+
+
+def test_pin_capacitance_takes_the_largest_state():
+    small, large = (("A", 0),), (("A", 1),)
+    for order in ([(small, 0.002, 0.004), (large, 0.003, 0.001)],
+                  [(large, 0.003, 0.001), (small, 0.002, 0.004)]):
+        mean, rise, fall = pin_capacitance(order)
+        assert (rise, fall) == (0.003, 0.004)
+        assert mean == pytest.approx(0.0035)
+
+    with pytest.raises(Exception, match="no capacitance state"):
+        pin_capacitance([])
+    with pytest.raises(Exception, match="non-positive"):
+        pin_capacitance([(small, 0.002, 0.0)])
+
+    # charge over the swing, the falling ramp drawing charge out of the pin
+    values = {"q_rise0": 2.4e-15, "q_fall0": -3.6e-15}
+    assert capacitance_values([small], values, 1.2) == [(small, pytest.approx(0.002),
+                                                         pytest.approx(0.003))]
+
+
+def test_arc_deck_edges(kit, corner, reference, build, setups, header, conventions):
     vdd = conventions.vdd
-    slew = conventions.slews[0]
+    slews = [conventions.slews[0], conventions.slews[-1]]
 
     # header numbers
     assert header.slew_derate_from_library == 1.0
@@ -295,34 +432,42 @@ def test_arc_deck_edges(kit, header, conventions, corner, model, inverter):
     assert conventions.ramp(0.0186) == pytest.approx(0.0186 / 0.6)
 
     # inverter
-    job = arc_job(inverter, only_state(inverter), slew, [0.001, 0.0648], conventions, corner,
-                  str(kit.spice), model, 1.0)
+    setup = setups["sg13g2_inv_1"]
+    job = arc_job(setup, only_state(setup.cell), slews, 0.0648)
     lines = measures(job.deck)
-    for k in (0, 1):
-        assert re.search(rf"trig v\(in_rise\) val=0\.6 rise=1 targ v\(out_rise{k}\) val=0\.6 fall=1$", lines[f"d_rise{k}"])
-        assert re.search(rf"trig v\(in_fall\) val=0\.6 fall=1 targ v\(out_fall{k}\) val=0\.6 rise=1$", lines[f"d_fall{k}"])
-        assert re.search(rf"trig v\(out_rise{k}\) val=0\.96 fall=1 targ v\(out_rise{k}\) val=0\.24 fall=1$", lines[f"s_rise{k}"])
-        assert re.search(rf"trig v\(out_fall{k}\) val=0\.24 rise=1 targ v\(out_fall{k}\) val=0\.96 rise=1$", lines[f"s_fall{k}"])
-    assert ("v_rise0", 0.0) in [(name, target) for name, target, _ in job.settle]
-    assert ("v_fall1", vdd) in [(name, target) for name, target, _ in job.settle]
+    for j in (0, 1):
+        assert re.search(r"trig v\(in_rise\) val=0\.6 rise=1 targ v\(out_rise\) val=0\.6 fall=1$", lines[f"d_rise_{j}"])
+        assert re.search(r"trig v\(in_fall\) val=0\.6 fall=1 targ v\(out_fall\) val=0\.6 rise=1$", lines[f"d_fall_{j}"])
+        assert re.search(r"trig v\(out_rise\) val=0\.96 fall=1 targ v\(out_rise\) val=0\.24 fall=1$", lines[f"s_rise_{j}"])
+        assert re.search(r"trig v\(out_fall\) val=0\.24 rise=1 targ v\(out_fall\) val=0\.96 rise=1$", lines[f"s_fall_{j}"])
+    assert ("v_rise_0", 0.0) in [(name, target) for name, target, _ in job.settle]
+    assert ("v_fall_1", vdd) in [(name, target) for name, target, _ in job.settle]
+    assert job.key == (only_state(setup.cell), 0.0648, tuple(slews))
 
-    # input ramps, one for each edge, both starting at the operating point
-    for name, levels in (("vrise in_rise", [0, 0, vdd]), ("vfall in_fall", [vdd, vdd, 0])):
-        source = re.search(rf"^{name} 0 pwl\(([^)]*)\)", job.deck, re.MULTILINE).group(1).split()
-        times = [float(word.rstrip("n")) for word in source[0::2]]
-        assert [float(word) for word in source[1::2]] == levels
+    # one transient for each slew, each ramp from the operating point of the state
+    runs = job.deck[job.deck.index(".control"):]
+    assert len(re.findall(r"^tran 1p \S+n 0 \S+n$", runs, re.MULTILINE)) == 2
+    assert runs.count("destroy all") == 2
+    ramps = ALTER.findall(job.deck)
+    assert [source for source, _ in ramps] == ["vrise", "vfall"] * 2
+    for k, (source, text) in enumerate(ramps):
+        words = text.split()
+        times = [float(word.rstrip("n")) for word in words[0::2]]
+        levels = [float(word) for word in words[1::2]]
+        assert levels == ([0, 0, vdd] if source == "vrise" else [vdd, vdd, 0])
+        assert times[1] == T_START
         twenty_eighty = (times[2] - times[1]) * (0.8 - 0.2)
-        assert twenty_eighty == pytest.approx(slew * header.slew_derate_from_library, rel=1e-6)
+        assert twenty_eighty == pytest.approx(slews[k // 2] * header.slew_derate_from_library,
+                                              rel=1e-6)
 
     # buffer
-    buffer = read_cell(kit.spice, "sg13g2_buf_1")
-    state = only_state(buffer)
+    buffer = cell_setup(kit, "sg13g2_buf_1", corner, build, conventions, reference)
+    state = only_state(buffer.cell)
     assert state.sense == "positive"
-    lines = measures(arc_job(buffer, state, slew, [0.001], conventions, corner, str(kit.spice),
-                             model, 1.0).deck)
-    assert re.search(r"trig v\(in_rise\) val=0\.6 rise=1 targ v\(out_rise0\) val=0\.6 rise=1$", lines["d_rise0"])
-    assert re.search(r"trig v\(in_fall\) val=0\.6 fall=1 targ v\(out_fall0\) val=0\.6 fall=1$", lines["d_fall0"])
-    assert re.search(r"trig v\(out_rise0\) val=0\.24 rise=1 targ v\(out_rise0\) val=0\.96 rise=1$", lines["s_rise0"])
+    lines = measures(arc_job(buffer, state, [slews[0]], 0.001).deck)
+    assert re.search(r"trig v\(in_rise\) val=0\.6 rise=1 targ v\(out_rise\) val=0\.6 rise=1$", lines["d_rise_0"])
+    assert re.search(r"trig v\(in_fall\) val=0\.6 fall=1 targ v\(out_fall\) val=0\.6 fall=1$", lines["d_fall_0"])
+    assert re.search(r"trig v\(out_rise\) val=0\.24 rise=1 targ v\(out_rise\) val=0\.96 rise=1$", lines["s_rise_0"])
 
 
 def test_centre_split_axis():
@@ -349,19 +494,17 @@ def test_centre_split_axis():
             assert split(index_1, index_2, found) == ([0.1, 0.2, 0.3], index_2)
 
 
-def test_unsettled_output_gets_one_longer_run(kit, conventions, corner, model, inverter,
-                                              monkeypatch, tmp_path):
+def test_unsettled_output_gets_one_longer_run(setups, conventions, monkeypatch, tmp_path):
     import agedlib.characterise as characterise
 
-    state = only_state(inverter)
-    job = arc_job(inverter, state, conventions.slews[0], [0.3], conventions, corner,
-                  str(kit.spice), model, 1.0)
+    setup = setups["sg13g2_inv_1"]
+    job = arc_job(setup, only_state(setup.cell), [conventions.slews[0]], 0.3)
     stops = []
 
     def fake(deck, names, folder, settle):
-        stops.append(float(re.search(r"^\.tran \S+ (\S+)n", deck, re.MULTILINE)[1]))
+        stops.append(float(re.search(r"^tran \S+ (\S+)n", deck, re.MULTILINE)[1]))
         if len(stops) < limit:
-            raise SimulationError("output not settled: v_fall0 = 1.1 V")
+            raise SimulationError("output not settled: v_fall_0 = 1.1 V")
         return {name: 1.0 for name in names}
 
     monkeypatch.setattr(characterise, "run_deck", fake)
@@ -383,22 +526,119 @@ def test_stalled_step_gets_one_shorter_run(monkeypatch):
     steps = []
 
     def fake(deck, names, folder, settle):
-        steps.append(float(re.search(r"^\.tran \S+ \S+ \S+ (\S+)n$", deck, re.MULTILINE)[1]))
+        steps.append([float(step) for step in
+                      re.findall(r"^\.?tran \S+ \S+ \S+ (\S+)n$", deck, re.MULTILINE)])
         if len(steps) < limit:
             raise SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.9e-09")
-        return {"d_rise0": 1e-11}
+        return {"d_rise_0": 1e-11}
 
     monkeypatch.setattr(characterise, "run_once", fake)
-    deck = "title\n.tran 1p 6.4538n 0 0.016n\n.end\n"
+    deck = "title\n.control\ntran 1p 6.4538n 0 0.016n\ntran 1p 9.1n 0 0.04n\n.endc\n.end\n"
 
     limit = 2
-    assert characterise.run_deck(deck, ["d_rise0"], ".") == {"d_rise0": 1e-11}
-    assert steps == [0.016, pytest.approx(0.012)]
+    assert characterise.run_deck(deck, ["d_rise_0"], ".") == {"d_rise_0": 1e-11}
+    assert steps == [[0.016, 0.04], [pytest.approx(0.012), pytest.approx(0.03)]]
 
     limit, steps[:] = 3, []
     with pytest.raises(SimulationError, match="too small"):
-        characterise.run_deck(deck, ["d_rise0"], ".")
+        characterise.run_deck(deck, ["d_rise_0"], ".")
     assert len(steps) == 2
+
+    # no transient line to shorten: fails at once instead of running the same deck again
+    limit, steps[:] = 3, []
+    with pytest.raises(SimulationError, match="no tran line"):
+        characterise.run_deck("title\n.op\n.end\n", ["d_rise_0"], ".")
+    assert len(steps) == 1
+
+
+def test_settling_time_covers_the_three_pmos_pull_up(setups, header, conventions, ngspice):
+    # at the largest load, every sg13g2_nor3_2 arc settles in the first run, where the
+    # estimate without the stack depth leaves the rising output short of the rail
+    setup = setups["sg13g2_nor3_2"]
+    assert setup.depth == 3
+    load = load_index(header, setup.drive)[-1]
+    slews = [conventions.slews[0], conventions.slews[-1]]
+    for arc in logic.recognise(setup.cell).arcs:
+        state = ArcState(setup.cell.name, arc.pin, arc.related_pin, arc.states[0].side,
+                         arc.states[0].sense)
+        job = arc_job(setup, state, slews, load)
+        values = run_deck(job.deck, job.names, ngspice, job.settle)
+        assert values["v_fall_0"] == pytest.approx(conventions.vdd, abs=0.02 * conventions.vdd)
+
+    job = arc_job(replace(setup, depth=1), state, slews, load)
+    with pytest.raises(SimulationError, match="not settled: v_fall_0"):
+        run_deck(job.deck, job.names, ngspice, job.settle)
+
+
+def test_characterise_library_writes_every_output(kit, header, conventions, tmp_path):
+    def plane(slew, load):
+        return 0.02 + 0.3 * slew + 4 * load
+
+    decks = []
+    names = ["sg13g2_inv_1", "sg13g2_a21oi_1", "sg13g2_ebufn_2"]
+    result = characterise_library(kit, kit.corner("tt"), names, 1, tmp_path, ARC_PERCENT,
+                                  ARC_PICOSECONDS, log=lambda line: None,
+                                  runner=synthetic_runner(conventions, plane, decks=decks))
+    assert decks == [("round 0", 13 * 6), ("capacitance", 4)]
+    assert result.decks == 13 * 6 + 4
+    assert result.left_out == [("sg13g2_aged:liberty:sg13g2_ebufn_2/tt/present",
+                                "three-state outputs are not characterised yet")]
+    views = {view.name: view for view in result.views}
+    assert sorted(views) == ["sg13g2_a21oi_1", "sg13g2_inv_1"]
+
+    for name, expected in (("sg13g2_inv_1", {"A": [None]}),
+                           ("sg13g2_a21oi_1", {"A1": [None], "A2": [None],
+                                               "B1": ["!A1&!A2", "!A1&A2", "A1&!A2", None]})):
+        pins = {pin.name: pin for pin in views[name].pins}
+        output = pins["Y"]
+        assert output.direction == "output"
+        found = {}
+        for group in output.timing:
+            found.setdefault(group.related_pin, []).append(group.when)
+            assert group.cell_rise.lookup(0.174, 0.039) == pytest.approx(plane(0.174, 0.039))
+            assert group.fall_transition.lookup(0.174, 0.039) == pytest.approx(
+                plane(0.174, 0.039) + 0.05)
+        assert found == expected
+
+        # side state k draws (k + 1) fF rising and (k + 2) fF falling, so the largest is the last
+        for pin in (p for p in pins.values() if p.direction == "input"):
+            count = len(logic.capacitance_states(read_cell(kit.spice, name), pin.name))
+            assert (pin.rise_capacitance, pin.fall_capacitance) == pytest.approx(
+                (count * 1e-3, (count + 1) * 1e-3))
+
+
+def test_corner_conditions_come_from_the_header(kit, header):
+    corner = kit.corner("tt")
+    assert (corner.vdd, corner.temp) == (1.2, 25.0)
+    conventions = Conventions.from_header(header, corner)
+    assert (conventions.vdd, conventions.temp) == (header.nom_voltage, header.nom_temperature)
+    assert Conventions.from_header(header, Corner("tt")).vdd == header.nom_voltage
+
+    with pytest.raises(KitError, match="states a voltage of 1.08 V.*nom_voltage 1.2 V"):
+        Conventions.from_header(header, Corner("tt", vdd=1.08))
+    with pytest.raises(KitError, match="nom_voltage"):
+        Conventions.from_header(header, Corner("tt", vdd=1.2 + 1e-6))
+    with pytest.raises(KitError, match="nom_temperature 25 C"):
+        Conventions.from_header(header, Corner("tt", temp=125.0))
+
+    # a header whose nominal voltage differs from the corner's
+    with pytest.raises(KitError, match="nom_voltage 1.08 V"):
+        Conventions.from_header(replace(header, nom_voltage=1.08), corner)
+
+
+def test_progress_lines(kit, setups, conventions, tmp_path, capsys):
+    setup = setups["sg13g2_inv_1"]
+    good = capacitance_job(setup, "A", [()], conventions.slews[0], 0.001)
+    bad = capacitance_job(setup, "A", [()], conventions.slews[0], 0.001)
+    bad.deck = bad.deck.replace(" sg13g2_inv_1\n", " sg13g2_inv_9\n")
+    bad.key = ("broken", "A")
+    results = run_jobs([good, bad], 2, tmp_path, kit, "round 3", started=0.0)
+    assert not isinstance(results[good.key], Exception)
+    assert isinstance(results[bad.key], SimulationError)
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 2
+    assert re.fullmatch(r"round 3: 1 of 2 decks, [01] failed, \d+ s", lines[0])
+    assert re.fullmatch(r"round 3: 2 of 2 decks, 1 failed, \d+ s", lines[1])
 
 
 def test_nor3_middle_pmos_channel_near_supply(kit, corner, model, ngspice):

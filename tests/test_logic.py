@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from agedlib.kit import Kit
-from agedlib.logic import LogicError, State, capacitance_states, drive, recognise, truth_table
+from agedlib.logic import (LogicError, State, capacitance_states, drive, recognise, stack_depth,
+                           truth_table)
 from agedlib.netlist import read_cell
 from agedlib.recognition import Expression
 
@@ -147,6 +148,14 @@ def test_drive(spice):
     reference = read_cell(spice, "sg13g2_inv_1")
     found = {name: drive(read_cell(spice, name), reference) for name in DRIVES}
     assert found == DRIVES
+
+
+def test_stack_depth(spice):
+    # series devices of one type between the output and its rail, whichever type is deeper
+    depths = {"sg13g2_a21oi_1": 2, "sg13g2_mux2_1": 1, "sg13g2_xnor2_1": 2, "sg13g2_nor3_2": 3,
+              "sg13g2_ebufn_2": 2, "sg13g2_buf_8": 1, "sg13g2_inv_1": 1, "sg13g2_nand2_1": 2,
+              "sg13g2_nand4_1": 4, "sg13g2_nor2_1": 2}
+    assert {name: stack_depth(read_cell(spice, name)) for name in depths} == depths
 
 
 def test_capacitance_states(spice):

@@ -58,15 +58,16 @@ def test_cell_names(spice):
 
 @pytest.mark.parametrize("text, number", [("740.00n", 740e-9), ("1.12u", 1.12e-6), ("1meg", 1e6),
                                           ("1MEG", 1e6), ("1m", 1e-3), ("0.13U", 130e-9),
-                                          ("2.24um", 2.24e-6), ("3", 3.0), ("1e-6", 1e-6),
+                                          ("3", 3.0), ("1e-6", 1e-6),
                                           ("4.5k", 4500.0), ("2f", 2e-15)])
 def test_unit_suffixes(text, number):
     assert value(text, "here") == pytest.approx(number)
 
 
-def test_garbled_number():
-    with pytest.raises(NetlistError, match="here: cannot read number 'wide'"):
-        value("wide", "here")
+@pytest.mark.parametrize("text", ["wide", "740.00x", "2.24um", "1mil", "1e", "1megs", "u1"])
+def test_garbled_number(text):
+    with pytest.raises(NetlistError, match=f"here: cannot read number '{text}'"):
+        value(text, "here")
 
 
 def test_continuation_lines():
@@ -85,12 +86,37 @@ def test_continuation_lines():
     ("garbled", "bad_width", r"garbled\.spice:9: cannot read number 'wide'"),
     ("garbled", "resistor", r"garbled\.spice:15: unparsed line 'R0 Y VSS 1meg'"),
     ("unknown_model", "unknown_model", r"unknown_model\.spice:4: unknown device model 'sg13_hv_nmos'"),
+    ("garbled_unit", "garbled_unit", r"garbled_unit\.spice:4: cannot read number '740\.00x'"),
+    ("garbled_count", "half_multiplier", r"garbled_count\.spice:4: m=0\.5 is not a positive whole number"),
+    ("garbled_count", "no_fingers", r"garbled_count\.spice:8: ng=0 is not a positive whole number"),
+    ("garbled_count", "negative_multiplier", r"garbled_count\.spice:13: m=-1 is not a positive whole number"),
+    ("missing_ends", "runs_on", r"missing_ends\.spice:2: subcircuit runs_on has no \.ends"),
     ("floating_gate", "floating_gate", r"floating_gate\.spice:5: gate net open of floating_gate "
                                        r"is driven by nothing"),
 ])
 def test_refused_line(case, name, message):
     with pytest.raises(NetlistError, match=message):
         read_cell(CASES / f"{case}.spice", name)
+
+
+def test_whole_counts_written_as_floats():
+    pmos, _ = read_cell(CASES / "garbled_count.spice", "whole_floats").devices
+    assert (pmos.ng, pmos.m) == (2, 1)
+    assert isinstance(pmos.ng, int) and isinstance(pmos.m, int)
+
+
+def test_subcircuit_after_one_without_end():
+    cell = read_cell(CASES / "missing_ends.spice", "next_cell")
+    assert len(cell.devices) == 2
+
+
+def test_bytes_that_are_not_text(tmp_path):
+    path = tmp_path / "binary.spice"
+    path.write_bytes(b"* inverter\n.subckt inv Y A VDD VSS\nXP0 Y A VDD VDD sg13_lv_pmos w=1.12\xb5\n")
+    with pytest.raises(NetlistError, match=r"binary\.spice:3: byte 0xb5 is not UTF-8"):
+        read_cell(path, "inv")
+    with pytest.raises(NetlistError, match=r"binary\.spice:3:"):
+        cell_names(path)
 
 
 def test_missing_subcircuit():

@@ -91,11 +91,12 @@ def test_miss_naming_accuracy_check_fails(capsys):
 
 
 def test_left_out_arc_row_of_the_library_reads(tmp_path):
-    from agedlib.characterise import ArcTask
+    from agedlib.characterise import ArcTask, Setup
     from agedlib.logic import Arc
 
     cell = type("Cell", (), {"name": "sg13g2_nor3_2"})()
-    task = ArcTask(cell, Arc("Y", "A", "combinational"), [], 2.0, "", [], [])
+    setup = Setup(cell, "", ("", ""), None, 2.0, 3)
+    task = ArcTask(setup, Arc("Y", "A", "combinational"), [], [], [])
     key = f"agedlib:arc:{task.label}/tt"
     (tmp_path / "misses").write_text(f"{key}  interpolation misses after 6 rounds\n")
     (tmp_path / "pending").write_text(f"{key}  left out, 6.1 % off at 1.5 ns and 0.3 pF\n")

@@ -3,7 +3,11 @@ import itertools
 import pytest
 
 from agedlib.kit import Kit
-from agedlib.recognition import COMMAND, Expression, ExpressionError, kit_functions, main, recognition_report
+from agedlib.liberty import parse
+from agedlib.logic import recognise
+from agedlib.netlist import read_cell
+from agedlib.recognition import (COMMAND, Expression, ExpressionError, compare, kit_pins, main,
+                                 recognition_report)
 
 
 def table(text, names):
@@ -48,14 +52,69 @@ def test_unknown_name():
         Expression("A*C")({"A": 1, "B": 0})
 
 
-def test_kit_functions():
-    functions = kit_functions(Kit().liberty("tt"))
-    assert functions["sg13g2_a21oi_1"] == {"Y": "!((A1*A2)+B1)"}
-    assert functions["sg13g2_ebufn_2"] == {"Z": "A"}
-    assert functions["sg13g2_tiehi"] == {"L_HI": "1"}
+def test_kit_pins():
+    pins = kit_pins(Kit().liberty("tt"))
+    assert pins["sg13g2_a21oi_1"] == {"Y": {"function": "!((A1*A2)+B1)"}}
+    assert pins["sg13g2_ebufn_2"] == {"Z": {"function": "A", "three_state": "TE_B"}}
+    assert pins["sg13g2_tiehi"] == {"L_HI": {"function": "1"}}
 
     # pins of a test_cell group are not the cell's own
-    assert functions["sg13g2_sdfbbp_1"] == {"Q": "IQ", "Q_N": "IQN"}
+    assert pins["sg13g2_sdfbbp_1"] == {"Q": {"function": "IQ"}, "Q_N": {"function": "IQN"}}
+
+
+def kit_logic(name):
+    return recognise(read_cell(Kit().spice, name))
+
+
+def hand_pins(tmp_path, name, pin):
+    path = tmp_path / "hand.lib"
+    path.write_text(f"""library (hand) {{
+  cell ({name}) {{
+    pin (A) {{ direction : "input"; }}
+    pin ({pin}) {{
+      direction : "output";
+      function : "A";
+      three_state : "!TE_B";
+    }}
+  }}
+}}
+""")
+    return kit_pins(path)[name]
+
+
+def test_three_state_differs(tmp_path):
+    mismatches = compare(kit_logic("sg13g2_ebufn_2"), hand_pins(tmp_path, "sg13g2_ebufn_2", "Z"))
+    assert [(m.pin, m.attribute, m.text) for m in mismatches] == [("Z", "three_state", "!TE_B")]
+    assert mismatches[0].detail == "differs at A TE_B = 00, 01, 10, 11"
+
+
+def test_three_state_on_an_output_always_driven(tmp_path):
+    pins = hand_pins(tmp_path, "sg13g2_buf_1", "X")
+    mismatches = compare(kit_logic("sg13g2_buf_1"), pins)
+    assert [(m.pin, m.attribute, m.detail) for m in mismatches] == \
+        [("X", "three_state", "recognised as always driven")]
+
+
+def test_three_state_missing_from_the_kit():
+    mismatches = compare(kit_logic("sg13g2_ebufn_2"), {"Z": {"function": "A"}})
+    assert [(m.attribute, m.detail) for m in mismatches] == \
+        [("three_state", "the kit gives no three_state, recognised TE_B")]
+
+
+def test_three_state_equal():
+    assert compare(kit_logic("sg13g2_einvn_2"), {"Z": {"function": "!(A)", "three_state": "TE_B"}}) == []
+
+
+def kit_combinational():
+    path = Kit().liberty("tt")
+    library, = parse(path.read_text().splitlines(), str(path))
+    names = set()
+    for cell in library.children("cell"):
+        driven = any(pin.attributes.get("direction") == "output" and "function" in pin.attributes
+                     for pin in cell.children("pin"))
+        if driven and not any(cell.children(kind) for kind in ("ff", "latch", "statetable")):
+            names.add(cell.arguments[0])
+    return names
 
 
 def test_report_on_kit(tmp_path):
@@ -63,9 +122,13 @@ def test_report_on_kit(tmp_path):
     result = recognition_report(Kit(), out)
     counts = result.counts
     assert counts["cells in the SPICE file"] == len(result.cells)
-    assert counts["recognised as combinational"] >= 55
+    combinational = kit_combinational()
+    assert len(combinational) == 60
+    assert counts["recognised as combinational"] == len(combinational)
+    assert set(result.recognised) == combinational
     assert counts["mismatching"] == 0 and result.mismatches == []
-    assert counts["equal to the kit's function"] == counts["recognised as combinational"]
+    assert sorted(result.equal) == sorted(combinational)
+    assert counts["equal to the kit's function and three_state"] == len(combinational)
     assert counts["recognised as combinational"] + counts["not recognised"] == counts["cells in the SPICE file"]
 
     reasons = dict((name, reason) for name, reason, _ in result.refused)
@@ -81,6 +144,8 @@ def test_report_on_kit(tmp_path):
     assert "agedlib/recognition.py" in first and COMMAND in first
     assert f"| recognised as combinational | {counts['recognised as combinational']} |" in text
     assert "| sg13g2_dlhq_1 |" in text
+    assert "`three_state`" in text
+    assert "Every recognised cell is equal to the kit's function and three_state." in text
 
 
 def test_main(tmp_path, capsys):

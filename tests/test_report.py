@@ -1,8 +1,9 @@
 import json
+import subprocess
 
 import pytest
 
-from agedlib.report import ReportError, arc_errors, fresh_report, histogram, kit_errors
+from agedlib.report import ReportError, arc_errors, commit, fresh_report, histogram, kit_errors
 
 
 def test_histogram_bins_at_their_edges():
@@ -25,11 +26,11 @@ def write_csv(path, rows):
                               for cell, own, kit in rows))
 
 
-def write_report(path, median, items):
-    path.write_text(json.dumps({
-        "version": "test", "verdict": "OPEN",
-        "figures": {"kit_median_error_tt_plain_pct": median},
-        "checks": {"arcs": {"items": items}}}))
+def write_report(path, median, items, without=()):
+    report = {"version": "test", "verdict": "OPEN",
+              "figures": {"kit_median_error_tt_plain_pct": median},
+              "checks": {"arcs": {"items": items}}}
+    path.write_text(json.dumps({key: value for key, value in report.items() if key not in without}))
 
 
 def item(name, table, low, high, status="pass"):
@@ -44,13 +45,13 @@ def test_kit_error_by_hand(tmp_path):
 
 def test_arc_error_by_hand_inside_and_outside_the_range(tmp_path):
     write_report(tmp_path / "report.json", 1.0, [
-        item("a/delay", 103.0, 100.0, 100.0),
-        item("b/delay", 101.0, 100.0, 102.0),
-        item("c/slew", 95.0, 100.0, 110.0),
-        {"name": "d/capacitance", "status": "pass", "text": "no table"}])
+        item("a/tt/delay/A-Y/rise", 103.0, 100.0, 100.0),
+        item("b/tt/delay/A-Y/fall", 101.0, 100.0, 102.0),
+        item("c/tt/slew/A-Y/rise/between", 95.0, 100.0, 110.0),
+        {"name": "d/tt/capacitance/A", "status": "pass", "text": "no table"}])
     _, found = arc_errors(tmp_path / "report.json")
     assert [(name, round(percent, 6)) for name, *_, percent in found] == \
-        [("a/delay", 3.0), ("b/delay", 0.0), ("c/slew", 5.0)]
+        [("a/tt/delay/A-Y/rise", 3.0), ("b/tt/delay/A-Y/fall", 0.0), ("c/tt/slew/A-Y/rise/between", 5.0)]
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
@@ -65,18 +66,62 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     (tmp_path / "report.json").write_text(json.dumps({"checks": {}}))
     with pytest.raises(ReportError, match="no arcs check"):
         arc_errors(tmp_path / "report.json")
-    write_report(tmp_path / "one.json", 1.0, [{"name": "x", "status": "pass", "table_ps": 1.0}])
+    write_report(tmp_path / "one.json", 1.0, [
+        {"name": "x/tt/delay/A-Y/rise", "status": "pass", "table_ps": 1.0, "ngspice_ps": [1.0]}])
     with pytest.raises(ReportError, match="no ngspice range"):
         arc_errors(tmp_path / "one.json")
 
 
 def test_report_median_must_match_the_rows(tmp_path):
     write_csv(tmp_path / "reference.csv", [("c", 110, 100), ("c", 45, 50), ("c", 20, 20)])
-    write_report(tmp_path / "report.json", 10.0, [item("a/delay", 103.0, 100.0, 100.0)])
+    write_report(tmp_path / "report.json", 10.0, [item("a/tt/delay/A-Y/rise", 103.0, 100.0, 100.0)])
     out = tmp_path / "fresh.md"
     assert fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test") == 10.0
     assert "| kit median error, plain netlists | 10.00 % | 25 % |" in out.read_text()
 
-    write_report(tmp_path / "report.json", 5.0, [item("a/delay", 103.0, 100.0, 100.0)])
+    write_report(tmp_path / "report.json", 5.0, [item("a/tt/delay/A-Y/rise", 103.0, 100.0, 100.0)])
     with pytest.raises(ReportError, match="differs"):
         fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test")
+
+
+@pytest.mark.parametrize("name, missing", [("a/tt/delay/A-Y/rise", "table_ps"),
+                                           ("a/tt/slew/A-Y/fall/between", "ngspice_ps")])
+def test_delay_or_slew_item_without_figures_fails(tmp_path, name, missing):
+    figures = item(name, 103.0, 100.0, 100.0)
+    del figures[missing]
+    write_report(tmp_path / "report.json", 1.0, [item("b/tt/delay/A-Y/fall", 101.0, 100.0, 102.0),
+                                                 figures])
+    with pytest.raises(ReportError, match=f"item {name} lacks table_ps or ngspice_ps"):
+        arc_errors(tmp_path / "report.json")
+
+
+def test_unnamed_item_fails(tmp_path):
+    write_report(tmp_path / "report.json", 1.0, [{"status": "pass", "table_ps": 1.0}])
+    with pytest.raises(ReportError, match="is not named cell/corner/kind"):
+        arc_errors(tmp_path / "report.json")
+
+
+@pytest.mark.parametrize("key", ["version", "verdict"])
+def test_report_without_version_or_verdict_fails(tmp_path, key):
+    write_csv(tmp_path / "reference.csv", [("c", 110, 100), ("c", 45, 50), ("c", 20, 20)])
+    write_report(tmp_path / "report.json", 10.0, [item("a/tt/delay/A-Y/rise", 103.0, 100.0, 100.0)], [key])
+    with pytest.raises(ReportError, match=f"report.json: no {key}"):
+        fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", tmp_path / "fresh.md", "test")
+    assert not (tmp_path / "fresh.md").exists()
+
+
+def test_commit_outside_a_repository(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("GIT_DIR", raising=False)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(ReportError, match="git cannot name the commit"):
+        commit()
+
+
+def test_commit_without_git(monkeypatch):
+    def missing(*arguments, **options):
+        raise FileNotFoundError("git")
+
+    monkeypatch.setattr(subprocess, "run", missing)
+    with pytest.raises(ReportError, match="cannot run git"):
+        commit()

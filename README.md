@@ -8,20 +8,24 @@ The current build writes the fresh `tt` library for `sg13g2_a21oi_1`, `sg13g2_mu
 
 The netlist reader takes one subcircuit from the kit's SPICE file and classes its ports by what they touch: the rails by the bulks of the pMOS and nMOS devices, inputs by gates alone, outputs by channels. Recognition is a switch-level evaluation over every input vector, which gives each output's truth table, its `function` (minimal sum of products, with the high-impedance vectors as don't-cares) and its `three_state` condition. An arc runs from an input to an output for every state of the other inputs in which the output is driven both ways and follows the input. An arc with more than one such state gets one timing group per state (`when` and `sdf_cond`) and a group without `when` that holds, at each point, the largest delay and the largest slew over the states. The slew of the slowest state is not used there, because the slowest state changes from one point to the next and its slew then jumps.
 
-Each deck (`decks/arc.sp`) holds one arc state at one input slew, with two cell instances per load, one driven by a rising and one by a falling input ramp, so that both edges start from the operating point of the state before them. The measurements follow the kit header: delay between the 50 % points, slew between the 20 % and 80 % points divided by `slew_derate_from_library`, and an input ramp whose 20 to 80 % time is the index slew times the derate. Every output must settle within 2 % of its rail by the end of the run, or the run is repeated once with twice the settling time and then fails. The time step is bounded by a tenth of the input ramp (2 ps to 16 ps) and by a truncation-error limit of `trtol=0.02`, which follows fast output edges without a small step everywhere. Halving the step moves a delay by less than 0.1 % (`tests/test_characterise.py`). ngspice runs with one thread (`set num_threads=1` in the run folder's `.spiceinit`), in one run folder per worker.
+Each deck (`decks/arc.sp`) holds one arc state at one load, with two cell instances, one driven by a rising and one by a falling input ramp, so that both edges start from the operating point of the state. A `.control` loop then runs one transient for every slew that the state needs at that load, changing the two ramps with `alter` between runs. Each transient starts from the operating point again, and the models and the cell are read once for all slews, which is where most of an ngspice start goes (0.2 s for the models and about 0.03 s for each cell instance). The measurements follow the kit header: delay between the 50 % points, slew between the 20 % and 80 % points divided by `slew_derate_from_library`, and an input ramp whose 20 to 80 % time is the index slew times the derate. Every output must settle within 2 % of its rail by the end of each run, or the deck is repeated once with twice the settling time and then fails. The settling time is eight times a low estimate of the output slew, in which a stack of devices in series between the output and a rail drives as one device that many times weaker (three for the pull-up of `sg13g2_nor3_2`). ngspice runs with one thread (`set num_threads=1` in the run folder's `.spiceinit`), in one run folder per worker, and each round prints a progress line on standard error with the decks done, the failed runs and the time so far.
 
 | item | rule |
 |---|---|
+| truncation-error control | `trtol=0.01`, `reltol=1e-4`, and `chgtol` a tenth of the load's swing charge (never above ngspice's 1e-14 C, which exceeds the whole charge of a 1 fF load) |
+| maximum step | 1/200 of the run, so the step follows the edges and is not held at the ramp's resolution over the settling time |
+| convergence | with `trtol`, the charge share and the maximum step four times tighter, every delay and slew of one arc of each cell of the first set, at every load of the smallest and the largest slew, moves by less than 0.1 % or 0.2 ps, and with `trtol=1` the same comparison fails (`tests/test_characterise.py`) |
 | load index | the kit template's loads, all but the first (0.001 pF) times the drive |
 | drive | widest single output nMOS over that of `sg13g2_inv_1` |
-| refinement | the 13 by 13 lattice of grid points and midpoints is simulated, and an interval whose midpoint misses bilinear interpolation by more than 80 % of the arc bound (4 % or 1.6 ps) gains that midpoint, for at most six rounds |
+| corner conditions | supply and temperature from the header's `nom_voltage` and `nom_temperature`; a corner whose stated conditions differ from its header's is an error |
+| refinement | the 13 by 13 lattice of grid points and midpoints is simulated, and an interval whose midpoint misses bilinear interpolation by more than 80 % of the arc bound (4 % or 1.6 ps) gains that midpoint, for at most six rounds; a round runs one deck for each state and new lattice load |
 | centre misses | split on the axis whose midpoints would serve, judged from the neighbouring edge midpoints |
-| pin capacitance | charge drawn from the pin's source during the input ramp over the swing, at the fourth slew and fourth load of the grid, in every state of the other inputs; `rise_capacitance` and `fall_capacitance` take the largest and `capacitance` their mean |
+| pin capacitance | charge drawn from the pin's source during the input ramp over the swing, at the fourth slew and fourth load of the grid, in every state of the other inputs, each edge on its own instance from the operating point; `rise_capacitance` and `fall_capacitance` take the largest and `capacitance` their mean |
 | failed runs | a non-zero exit, an error line, an undefined measurement or an unsettled output fails the arc, which is left out and listed |
 
-A refined arc carries its own `index_1` and `index_2`, and each such shape gets a `lu_table_template` of its own (`TIMING_DELAY_8x10`, for example), because ABC reads a table only when its index has the length of its template's.
+The three settings were chosen with the convergence comparison. Before they were fixed, `trtol=0.02` with a step of 1/100 of the run missed its limit on the slew at the largest input slew, and ngspice's own `chgtol` missed it on the slew at the smallest load. In both cases the measurement is interpolated between time points that the truncation-error control leaves too far apart.
 
-Internal nodes that float before an edge start at their operating-point voltage, as after the state has been held for long. An earlier deck that applied the falling edge after the rising one left such a node with the charge of that history instead, which made the `sg13g2_xnor2_1` B to Y fall with A = 1 2.5 % faster than the sign-off's run at the same grid point (235.4 ps against 241.4 ps at 57.6 ps and 39 fF, CI run on commit d2ba17e). With the operating-point start, the grid-point items of that arc in the CI run on commit b4be774 agree with the sign-off's run to 0.1 ps (257.1 ps against 257.1 ps at 96.6 ps and 39 fF).
+A refined arc carries its own `index_1` and `index_2`, and each such shape gets a `lu_table_template` of its own (`TIMING_DELAY_8x10`, for example), because ABC reads a table only when its index has the length of its template's.
 
 ## Results
 
@@ -37,10 +41,15 @@ The figures below come from `.ci/run` on commit b4be774 in a fresh clone, run un
 
 ## Set-up
 
-    make library    # characterises the cells on the installed kit and writes the tt library
-    make test       # runs the tests
+A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` on `PATH`, and `PDK_ROOT` naming the folder that holds `ihp-sg13g2` (the kit's `.spiceinit` finds the OSDI models through it). The package is installed into a virtual environment:
 
-Both install the package with its test extra first (`pip install -e '.[test]'`). `make library` runs one ngspice job per core unless `JOBS` is given.
+    python3.11 -m venv .venv
+    . .venv/bin/activate
+    make test       # installs the package with its test extra, then runs the tests
+    make library    # characterises the first set and writes build/lib/tt/sg13g2_aged_tt.lib
+    make signoff    # the sign-off of the written library
+
+`make library` runs one ngspice job per core unless `JOBS` is given, and takes about MINUTES_J2 on 2 cores (see Results). CI accepts a last line of SIGNOFF OPEN only while every item that is still open stands on `signoff/pending`, and the project itself is signed off only by SIGNOFF PASS.
 
 ## Tools and environment
 
@@ -60,6 +69,7 @@ Both install the package with its test extra first (`pip install -e '.[test]'`).
 |---|---|
 | `agedlib recognise CELL ...` | prints the recognised function, drive and arcs of each cell |
 | `agedlib library --corner tt -j N` | characterises the cells and writes the corner's library and its misses |
+| `agedlib bench` | characterises the fresh `tt` first set at `-j 2` and at `-j` of every core under `build/bench/`, and prints the seconds, the decks and the decks per second of each |
 | `agedlib recognition-report` | writes `reports/recognition.md` |
 | `agedlib fresh-report` | writes `reports/fresh_tt.md` from the sign-off's `report.json` |
 | `python3 -m agedlib.mapping LIB ...` | maps `tests/cases/adder_cmp.v` onto each library and prints the cell count |
@@ -67,7 +77,7 @@ Both install the package with its test extra first (`pip install -e '.[test]'`).
 
 | make target | does |
 |---|---|
-| `install`, `test`, `library` | as above |
+| `install`, `test`, `library`, `bench` | as above |
 | `map` | maps the test design onto every `build/lib/*/*.lib` |
 | `signoff` | `signoff run signoff/sg13g2_aged.toml` |
 | `sample` | copies the built `tt` library to `liberty/`, where the sign-off compares it with the next build |
