@@ -328,7 +328,7 @@ def main(argv=None, command=COMMAND) -> int:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
     for label, count in result.counts.items():
-        print(f"{label:28s} {count}")
+        print(f"{label:44s} {count}")
     for mismatch in result.mismatches:
         print(f"FAIL {mismatch.cell} {mismatch.pin} {mismatch.attribute} {mismatch.detail}",
               file=sys.stderr)
