@@ -29,15 +29,19 @@ A refined arc carries its own `index_1` and `index_2`, and each such shape gets 
 
 ## Results
 
-The figures below come from `.ci/run` on commit b4be774 in a fresh clone, run under `taskset -c 0,1`, and are reported in `reports/fresh_tt.md` and `reports/recognition.md`.
+The figures below come from `.ci/run` on commit 265dfc5 in a fresh clone on 8 cores, and are reported in `reports/fresh_tt.md` and `reports/recognition.md`. The bench figures are those that `agedlib bench` printed in that run.
 
 | figure | value | limit |
 |---|---|---|
-| kit cells whose recognised truth table equals the kit's `function` | 60 of 60 combinational cells | |
+| kit cells whose recognised truth table equals the kit's `function` and `three_state` | 60 of 60 combinational cells | |
 | kit median error at `tt`, plain netlists | 2.59 % | 25 % |
 | sign-off delay and slew items within bound | 224 of 224 | every one |
 | worst re-simulated entry | 2.30 % | 5 % or 2 ps |
-| `.ci/run` on 2 cores | 15 min 22 s, of which characterisation 14 min 47 s | 60 min |
+| fresh `tt` first set at `-j 2` | 628 s, 684 decks, 1.09 decks/s | 8 min (the architecture's budget, not met) |
+| fresh `tt` first set at `-j 8` | 182 s, 3.77 decks/s | |
+| `.ci/run` on 8 cores | 17 min 19 s, of which the bench 13 min 31 s | 60 min on 2 cores |
+
+The 8 min budget is missed, and `agedlib:budget:fresh_tt` stands on `signoff/pending` with the measured split. The convergence limit costs the difference. With `trtol=0.02`, ngspice's own `chgtol` and a step of 1/100 of the run, the same decks took 479 s at `-j 2` under `taskset -c 0,1` while other jobs ran on the remaining cores (commit b52b921 with those three settings changed), where the settings that pass the convergence test took 709 s in the same conditions (commit b52b921) and the old deck of one slew each 887 s (CI run on commit b4be774).
 
 ## Set-up
 
@@ -49,7 +53,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
     make library    # characterises the first set and writes build/lib/tt/sg13g2_aged_tt.lib
     make signoff    # the sign-off of the written library
 
-`make library` runs one ngspice job per core unless `JOBS` is given, and takes about MINUTES_J2 on 2 cores (see Results). CI accepts a last line of SIGNOFF OPEN only while every item that is still open stands on `signoff/pending`, and the project itself is signed off only by SIGNOFF PASS.
+`make library` runs one ngspice job per core unless `JOBS` is given, and takes about 11 minutes on 2 cores (see Results). CI accepts a last line of SIGNOFF OPEN only while every item that is still open stands on `signoff/pending`, and the project itself is signed off only by SIGNOFF PASS.
 
 ## Tools and environment
 

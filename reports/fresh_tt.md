@@ -1,4 +1,4 @@
-Written by `agedlib fresh-report` on commit b4be774, from the sign-off's report.json (signoff 1.6c, verdict OPEN) and models/reference.tt.csv of the same run.
+Written by `agedlib fresh-report` on commit 265dfc5, from the sign-off's report.json (signoff 1.6c, verdict OPEN) and models/reference.tt.csv of the same run.
 
 # Fresh tt library against the kit and ngspice
 
@@ -20,18 +20,18 @@ Relative difference of each entry from the kit's value, by cell.
 |---|---|---|---|
 | sg13g2_a21oi_1 | 2048 | 3.76 % | 22.0 % |
 | sg13g2_buf_8 | 252 | 5.94 % | 27.5 % |
-| sg13g2_inv_1 | 360 | 5.38 % | 20.9 % |
-| sg13g2_mux2_1 | 2436 | 1.70 % | 32.6 % |
-| sg13g2_nand2_1 | 648 | 4.00 % | 22.4 % |
-| sg13g2_nor3_2 | 1004 | 4.62 % | 26.3 % |
-| sg13g2_xnor2_1 | 1728 | 1.66 % | 19.7 % |
+| sg13g2_inv_1 | 360 | 5.42 % | 21.0 % |
+| sg13g2_mux2_1 | 2436 | 1.69 % | 32.6 % |
+| sg13g2_nand2_1 | 648 | 4.00 % | 22.5 % |
+| sg13g2_nor3_2 | 1004 | 4.62 % | 26.5 % |
+| sg13g2_xnor2_1 | 1728 | 1.65 % | 19.7 % |
 
 ```
-          0 to 1 % | #####################################    1925
-          1 to 2 % | #################################        1731
-          2 to 5 % | ######################################## 2075
-         5 to 10 % | ##################################       1751
-        10 to 25 % | ##################                       958
+          0 to 1 % | #####################################    1930
+          1 to 2 % | ##################################       1737
+          2 to 5 % | ######################################## 2064
+         5 to 10 % | ##################################       1752
+        10 to 25 % | ###################                      957
         25 to 50 % | #                                        36
      50 % and over |                                          0
 ```
@@ -41,8 +41,8 @@ Relative difference of each entry from the kit's value, by cell.
 Distance of each re-simulated table entry from the ngspice result (from the range over side states, for a group without `when`).
 
 ```
-        0 to 0.5 % | ######################################## 180
-        0.5 to 1 % | ####                                     17
+        0 to 0.5 % | ######################################## 178
+        0.5 to 1 % | ####                                     19
           1 to 2 % | #####                                    23
           2 to 3 % | #                                        4
           3 to 4 % |                                          0
@@ -53,12 +53,12 @@ Distance of each re-simulated table entry from the ngspice result (from the rang
 | item | table | ngspice | error |
 |---|---|---|---|
 | sg13g2_a21oi_1/tt/delay/B1-Y@A1&!A2/rise/between | 897.77 ps | 918.94 ps | 2.30 % |
-| sg13g2_a21oi_1/tt/delay/B1-Y@A1&!A2/fall/between | 162.15 ps | 165.85 ps | 2.23 % |
-| sg13g2_mux2_1/tt/slew/A1-X@!A0&S/fall/between | 40.04 ps | 40.93 ps | 2.19 % |
-| sg13g2_a21oi_1/tt/slew/B1-Y@A1&!A2/rise/between | 741.02 ps | 757.19 ps | 2.14 % |
-| sg13g2_xnor2_1/tt/delay/B-Y/rise/between | 107.49 ps | 100.97 to 105.44 ps | 1.94 % |
-| sg13g2_a21oi_1/tt/slew/B1-Y@A1&!A2/fall/between | 132.32 ps | 134.89 ps | 1.90 % |
-| sg13g2_buf_8/tt/slew/A-X/fall/between | 89.82 ps | 91.51 ps | 1.86 % |
-| sg13g2_nor3_2/tt/slew/A-Y/fall/between | 303.33 ps | 297.86 ps | 1.83 % |
-| sg13g2_mux2_1/tt/delay/A0-X@A1&!S/rise/between | 407.89 ps | 415.43 ps | 1.81 % |
-| sg13g2_nor3_2/tt/delay/C-Y/fall/between | 100.69 ps | 102.55 ps | 1.81 % |
+| sg13g2_mux2_1/tt/slew/A1-X@!A0&S/fall/between | 40.01 ps | 40.93 ps | 2.26 % |
+| sg13g2_a21oi_1/tt/delay/B1-Y@A1&!A2/fall/between | 162.16 ps | 165.85 ps | 2.23 % |
+| sg13g2_a21oi_1/tt/slew/B1-Y@A1&!A2/rise/between | 741.12 ps | 757.20 ps | 2.12 % |
+| sg13g2_xnor2_1/tt/delay/B-Y/rise/between | 107.49 ps | 100.97 to 105.44 ps | 1.95 % |
+| sg13g2_nor3_2/tt/slew/C-Y/fall/between | 88.66 ps | 90.38 ps | 1.91 % |
+| sg13g2_a21oi_1/tt/slew/B1-Y@A1&!A2/fall/between | 132.31 ps | 134.89 ps | 1.91 % |
+| sg13g2_nor3_2/tt/slew/A-Y/fall/between | 303.37 ps | 297.86 ps | 1.85 % |
+| sg13g2_buf_8/tt/slew/A-X/fall/between | 89.83 ps | 91.51 ps | 1.84 % |
+| sg13g2_mux2_1/tt/delay/A0-X@A1&!S/rise/between | 407.90 ps | 415.43 ps | 1.81 % |
