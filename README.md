@@ -39,7 +39,8 @@ The figures below come from `.ci/run` on commit 265dfc5 in a fresh clone on 8 co
 | worst re-simulated entry | 2.30 % | 5 % or 2 ps |
 | fresh `tt` first set at `-j 2` | 628 s, 684 decks, 1.09 decks/s | 8 min (the architecture's budget, not met) |
 | fresh `tt` first set at `-j 8` | 182 s, 3.77 decks/s | |
-| `.ci/run` on 8 cores | 17 min 19 s, of which the bench 13 min 31 s | 60 min on 2 cores |
+| `.ci/run` on 8 cores | 17 min 19 s, of which the bench 13 min 31 s | |
+| `.ci/run` on 2 cores (`taskset -c 0,1`, commit 4f9aca9) | 23 min 25 s, of which the library 649 s and the bench at `-j 2` 664 s | 60 min |
 
 The 8 min budget is missed, and `agedlib:budget:fresh_tt` stands on `signoff/pending` with the measured split. The convergence limit costs the difference. With `trtol=0.02`, ngspice's own `chgtol` and a step of 1/100 of the run, the same decks took 479 s at `-j 2` under `taskset -c 0,1` while other jobs ran on the remaining cores (commit b52b921 with those three settings changed), where the settings that pass the convergence test took 709 s in the same conditions (commit b52b921) and the old deck of one slew each 887 s (CI run on commit b4be774).
 
