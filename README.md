@@ -8,7 +8,7 @@ The current build writes the fresh `tt` library for `sg13g2_a21oi_1`, `sg13g2_mu
 
 The netlist reader takes one subcircuit from the kit's SPICE file and classes its ports by what they touch: the rails by the bulks of the pMOS and nMOS devices, inputs by gates alone, outputs by channels. Recognition is a switch-level evaluation over every input vector, which gives each output's truth table, its `function` (minimal sum of products, with the high-impedance vectors as don't-cares) and its `three_state` condition. An arc runs from an input to an output for every state of the other inputs in which the output is driven both ways and follows the input. An arc with more than one such state gets one timing group per state (`when` and `sdf_cond`) and a group without `when` that holds, at each point, the largest delay and the largest slew over the states. The slew of the slowest state is not used there, because the slowest state changes from one point to the next and its slew then jumps.
 
-Each deck (`decks/arc.sp`) holds one arc state at one load, with two cell instances, one driven by a rising and one by a falling input ramp, so that both edges start from the operating point of the state. A `.control` loop then runs one transient for every slew that the state needs at that load, changing the two ramps with `alter` between runs. Each transient starts from the operating point again, and the models and the cell are read once for all slews, which is where most of an ngspice start goes (0.2 s for the models and about 0.03 s for each cell instance). The measurements follow the kit header: delay between the 50 % points, slew between the 20 % and 80 % points divided by `slew_derate_from_library`, and an input ramp whose 20 to 80 % time is the index slew times the derate. Every output must settle within 2 % of its rail by the end of each run, or the deck is repeated once with twice the settling time and then fails. The settling time is eight times a low estimate of the output slew, in which a stack of devices in series between the output and a rail drives as one device that many times weaker (three for the pull-up of `sg13g2_nor3_2`). ngspice runs with one thread (`set num_threads=1` in the run folder's `.spiceinit`), in one run folder per worker, and each round prints a progress line on standard error with the decks done, the failed runs and the time so far.
+Each deck (`decks/arc.sp`) holds one arc state at one load, with two cell instances, one driven by a rising and one by a falling input ramp, so that both edges start from the operating point of the state. A `.control` loop then runs one transient for every slew that the state needs at that load, changing the two ramps with `alter` between runs. Each transient starts from the operating point again, and the models and the cell are read once for all slews instead of once for each. The measurements follow the kit header: delay between the 50 % points, slew between the 20 % and 80 % points divided by `slew_derate_from_library`, and an input ramp whose 20 to 80 % time is the index slew times the derate. Every output must settle within 2 % of its rail by the end of each run, or the deck is repeated once with twice the settling time and then fails. The settling time is eight times a low estimate of the output slew, in which a stack of devices in series between the output and a rail drives as one device that many times weaker (three for the pull-up of `sg13g2_nor3_2`). ngspice runs with one thread (`set num_threads=1` in the run folder's `.spiceinit`), in one run folder per worker, and each round prints a progress line on standard error with the decks done, the failed runs and the time so far.
 
 | item | rule |
 |---|---|
