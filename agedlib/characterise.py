@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -22,6 +23,10 @@ ROUNDS = 6
 TRIGGER = 0.8
 SETTLE_TOLERANCE = 0.02
 T_START = 0.05
+RELEASE = 0.1
+RELEASE_PERCENT = 25.0
+LEAST_DRIVE_CURRENT = 1e-6
+HANDOVER = {"pull": 0.3, "release": 1.3, "edge": 1.5, "ohms": 100.0}
 TRAN = re.compile(r"^(\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)n$", re.MULTILINE)
 
 
@@ -108,11 +113,34 @@ class ArcState:
     related: str
     side: tuple
     sense: str
+    timing_type: str = "combinational"
+    level: int | None = None
+
+    @property
+    def when(self):
+        return "&".join(p if v else "!" + p for p, v in self.side) or "always"
 
     @property
     def label(self):
-        when = "&".join(p if v else "!" + p for p, v in self.side) or "always"
-        return f"{self.cell}/{self.related}->{self.pin}/{when}"
+        label = f"{self.cell}/{self.related}->{self.pin}/{self.when}"
+        return label if self.timing_type == "combinational" else f"{label}/{self.timing_type}"
+
+    @property
+    def input_edge(self):
+        return "rise" if self.sense == "positive" else "fall"
+
+    @property
+    def table_edge(self):
+        """Edge of the tables that a three-state state fills.
+
+        An enable drives the output to its level, so level 1 is a rise. A release from 1 to Z
+        goes in the fall tables and one from 0 to Z in the rise tables.
+        """
+        if self.timing_type == "three_state_enable":
+            return "rise" if self.level else "fall"
+        if self.timing_type == "three_state_disable":
+            return "fall" if self.level else "rise"
+        raise ValueError(f"{self.label} has an edge for each input edge")
 
 
 @dataclass
@@ -271,19 +299,47 @@ def instance(cell, pins, name):
     return f"x{name} " + " ".join(pins.get(p, p) for p in cell.ports) + f" {cell.name}"
 
 
+def ramp(source, edge, slew, conventions):
+    end = T_START + conventions.ramp(slew)
+    low, high = "0", number(conventions.vdd)
+    start, final = (low, high) if edge == "rise" else (high, low)
+    return (f"alter @{source}[pwl] = [ 0 {start} {number(T_START)}n {start} {number(end)}n "
+            f"{final} ]")
+
+
 def ramp_sources(setup, slew, vdd):
-    end = T_START + setup.conventions.ramp(slew)
-    return (f"alter @vrise[pwl] = [ 0 0 {number(T_START)}n 0 {number(end)}n {number(vdd)} ]",
-            f"alter @vfall[pwl] = [ 0 {number(vdd)} {number(T_START)}n {number(vdd)} "
-            f"{number(end)}n 0 ]")
+    return (ramp("vrise", "rise", slew, setup.conventions),
+            ramp("vfall", "fall", slew, setup.conventions))
+
+
+def side_sources(state, vdd):
+    return "\n".join(f"vside_{p} side_{p} 0 {vdd if level else 0}" for p, level in state.side)
+
+
+def edge_fields(state, slews, conventions):
+    vdd = number(conventions.vdd)
+    v_from, v_to = ("0", vdd) if state.input_edge == "rise" else (vdd, "0")
+    return dict(v_from=v_from, v_to=v_to, t_start=f"{number(T_START)}n",
+                t_end=f"{number(T_START + conventions.ramp(slews[0]))}n")
+
+
+def single_instance(setup, state):
+    cell = setup.cell
+    pins = {state.related: "in_edge", state.pin: "out", cell.vdd: "vdd", cell.vss: "vss"}
+    pins.update({p: f"side_{p}" for p, _ in state.side})
+    return instance(cell, pins, "cell")
 
 
 def arc_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry=True):
     """One deck for one arc state and one load, with a transient for each slew."""
+    if state.timing_type == "three_state_enable":
+        return enable_job(setup, state, slews, load, solver, settle_scale, retry)
+    if state.timing_type == "three_state_disable":
+        return disable_job(setup, state, slews, (load,), solver)
     cell, conventions = setup.cell, setup.conventions
     vdd = conventions.vdd
     settle = settle_time(load, setup.drive, setup.depth) * settle_scale
-    sides = "\n".join(f"vside_{p} side_{p} 0 {vdd if level else 0}" for p, level in state.side)
+    sides = side_sources(state, vdd)
     first = "rise" if state.sense == "positive" else "fall"
     second = "fall" if first == "rise" else "rise"
     edges = (("rise", first), ("fall", second))
@@ -320,7 +376,7 @@ def arc_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry=Tr
 
     ramp = conventions.ramp(slews[0])
     deck = fill("arc.sp", cell=cell.name, related=state.related, pin=state.pin,
-                when=state.label.rsplit("/", 1)[1], load_pf=number(load),
+                when=state.when, load_pf=number(load),
                 slews_ns=" ".join(number(s) for s in slews), model_lib=setup.model[0],
                 model_section=setup.model[1], netlist=setup.netlist,
                 temp=number(conventions.temp), options=solver.options(load, vdd),
@@ -331,8 +387,127 @@ def arc_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry=Tr
     return Job("arc", (state, load, tuple(slews)), deck, names, checks, longer)
 
 
+def enable_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry=True):
+    conventions = setup.conventions
+    vdd = conventions.vdd
+    settle = settle_time(load, setup.drive, setup.depth) * settle_scale
+    in_edge, out_edge = state.input_edge, state.table_edge
+    level_in = conventions.input_threshold[in_edge] * vdd
+    level_out = conventions.output_threshold[out_edge] * vdd
+    low, high = conventions.slew_lower[out_edge] * vdd, conventions.slew_upper[out_edge] * vdd
+    first_level, second_level = (low, high) if out_edge == "rise" else (high, low)
+    final = vdd if out_edge == "rise" else 0.0
+    enabled, disabled = (vdd, 0.0) if in_edge == "rise" else (0.0, vdd)
+    disable_end = T_START + conventions.ramp(conventions.slews[0])
+    edge = HANDOVER["edge"]
+
+    runs, names, checks = [], [], []
+    for j, slew in enumerate(slews):
+        end = edge + conventions.ramp(slew)
+        stop = end + settle
+        runs.append(f"alter @vedge[pwl] = [ 0 {number(enabled)} {number(T_START)}n {number(enabled)} "
+                    f"{number(disable_end)}n {number(disabled)} {number(edge)}n {number(disabled)} "
+                    f"{number(end)}n {number(enabled)} ]")
+        runs.append(f"tran 1p {number(stop)}n 0 {number(solver.max_step(stop))}n")
+        runs.append(f"meas tran b_{j} find v(out) at={number(edge)}n")
+        runs.append(f"meas tran d_{j} trig v(in_edge) val={number(level_in)} td={number(edge)}n "
+                    f"{in_edge}=1 targ v(out) val={number(level_out)} td={number(edge)}n "
+                    f"{out_edge}=1")
+        runs.append(f"meas tran s_{j} trig v(out) val={number(first_level)} td={number(edge)}n "
+                    f"{out_edge}=1 targ v(out) val={number(second_level)} td={number(edge)}n "
+                    f"{out_edge}=1")
+        runs.append(f"meas tran v_{j} find v(out) at={number(stop - 0.001)}n")
+        runs.append("destroy all")
+        names += [f"b_{j}", f"d_{j}", f"s_{j}", f"v_{j}"]
+        checks += [(f"b_{j}", vdd - final, SETTLE_TOLERANCE * vdd),
+                   (f"v_{j}", final, SETTLE_TOLERANCE * vdd)]
+
+    deck = fill("enable.sp", cell=setup.cell.name, related=state.related, pin=state.pin,
+                when=state.when, load_pf=number(load), slews_ns=" ".join(number(s) for s in slews),
+                model_lib=setup.model[0], model_section=setup.model[1], netlist=setup.netlist,
+                temp=number(conventions.temp), options=solver.options(load, vdd),
+                vdd=number(vdd), side_sources=side_sources(state, vdd),
+                instance=single_instance(setup, state),
+                bus_rail="vss" if out_edge == "rise" else "vdd",
+                pull_on=f"{number(HANDOVER['pull'])}n",
+                pull_full=f"{number(HANDOVER['pull'] + 0.02)}n",
+                pull_off=f"{number(HANDOVER['release'])}n",
+                pull_open=f"{number(HANDOVER['release'] + 0.02)}n",
+                pull_ohms=number(HANDOVER["ohms"]), runs="\n".join(runs))
+    longer = (enable_job(setup, state, slews, load, solver, settle_scale * 2, False)
+              if retry else None)
+    return Job("arc", (state, load, tuple(slews)), deck, names, checks, longer)
+
+
+def disable_job(setup, state, slews, loads, solver=SOLVER, held="half"):
+    """One deck for a three-state release at every slew.
+
+    The output is held by a source, so no load takes part and the run serves every load.
+    held "half" holds it at half the supply for the tables, and "opposite" ties it by a 0 V
+    source to the rail opposite to the released driver, for the second simulation.
+    """
+    conventions = setup.conventions
+    vdd = conventions.vdd
+    in_edge, edge = state.input_edge, state.table_edge
+    level_in = conventions.input_threshold[in_edge] * vdd
+    if held == "half":
+        hold = f"vhold out 0 {number(vdd / 2)}"
+    elif held == "opposite":
+        hold = f"vhold out {'vss' if state.level else 'vdd'} 0"
+    else:
+        raise ValueError(f"output held '{held}', not half or opposite")
+
+    runs, names = [], []
+    for j, slew in enumerate(slews):
+        stop = T_START + conventions.ramp(slew) + settle_time(loads[0], setup.drive, setup.depth)
+        runs.append(ramp("vedge", in_edge, slew, conventions))
+        runs.append(f"tran 1p {number(stop)}n 0 {number(solver.max_step(stop))}n")
+        runs.append(f"meas tran i0_{j} find i(vhold) at={number(0.8 * T_START)}n")
+        runs.append(f"let release_{j} = {RELEASE:g} * i0_{j}")
+        runs.append(f"let upper_{j} = {conventions.slew_upper[edge]:g} * i0_{j}")
+        runs.append(f"let lower_{j} = {conventions.slew_lower[edge]:g} * i0_{j}")
+        runs.append(f"meas tran d_{j} trig v(in_edge) val={number(level_in)} {in_edge}=1 "
+                    f"targ i(vhold) val=$&release_{j} cross=1")
+        runs.append(f"meas tran s_{j} trig i(vhold) val=$&upper_{j} cross=1 "
+                    f"targ i(vhold) val=$&lower_{j} cross=1")
+        runs.append("destroy all")
+        names += [f"i0_{j}", f"d_{j}", f"s_{j}"]
+
+    held_text = {"half": f"held at {number(vdd / 2)} V",
+                 "opposite": f"tied to {'vss' if state.level else 'vdd'}"}[held]
+    deck = fill("disable.sp", cell=setup.cell.name, related=state.related, pin=state.pin,
+                when=state.when, held=held_text, slews_ns=" ".join(number(s) for s in slews),
+                model_lib=setup.model[0], model_section=setup.model[1], netlist=setup.netlist,
+                temp=number(conventions.temp), options=solver.options(loads[0], vdd),
+                vdd=number(vdd), side_sources=side_sources(state, vdd),
+                instance=single_instance(setup, state), hold=hold, runs="\n".join(runs),
+                **edge_fields(state, slews, conventions))
+    key = (state, tuple(loads), tuple(slews)) if held == "half" else (held, state, tuple(slews))
+    return Job("arc" if held == "half" else "release", key, deck, names)
+
+
+def three_state_values(state, slews, loads, values, conventions):
+    edge = state.table_edge
+    points = {}
+    for j, slew in enumerate(slews):
+        if state.timing_type == "three_state_disable" and abs(values[f"i0_{j}"]) < LEAST_DRIVE_CURRENT:
+            raise SimulationError(f"{state.label}: the driver carries {values[f'i0_{j}']:.3g} A "
+                                  "before the edge, so there is no release to time")
+        point = {f"cell_{edge}": values[f"d_{j}"] * 1e9,
+                 f"{edge}_transition": values[f"s_{j}"] * 1e9 / conventions.derate}
+        for load in loads:
+            points[(slew, load)] = dict(point)
+    return points
+
+
 def arc_values(state, slews, load, values, conventions):
-    """Per (slew, load) point: output-edge keyed delay and slew in ns."""
+    """Per (slew, load) point: output-edge keyed delay and slew in ns.
+
+    A release run serves every load, so `load` is then the tuple of loads.
+    """
+    if state.timing_type != "combinational":
+        loads = load if isinstance(load, tuple) else (load,)
+        return three_state_values(state, slews, loads, values, conventions)
     first = "rise" if state.sense == "positive" else "fall"
     second = "fall" if first == "rise" else "rise"
     points = {}
@@ -360,6 +535,8 @@ def capacitance_job(setup, pin, states, slew, load, solver=SOLVER):
             for p, level in side:
                 pins[p] = "vdd" if level else "vss"
             for out in cell.outputs:
+                if out == pin:
+                    continue
                 pins[out] = f"out_{tag}_{out}"
                 lines.append(f"cload_{tag}_{out} out_{tag}_{out} 0 {number(load)}p")
             lines.append(f"vsense_{tag} in_{edge} pin_{tag} 0")
@@ -441,7 +618,7 @@ def misses(index_1, index_2, points, percent, picoseconds, trigger=TRIGGER):
     An interval is None on the axis where the point lies on the index.
     """
     found = []
-    for kind in KINDS:
+    for kind in kinds(points):
         table = [[points[(s, l)][kind] for l in index_2] for s in index_1]
         for slew in lattice(index_1):
             for load in lattice(index_2):
@@ -519,17 +696,16 @@ class ArcTask:
 
     @property
     def label(self):
-        return f"{self.cell.name}/{self.arc.related_pin}-{self.arc.pin}"
+        label = f"{self.cell.name}/{self.arc.related_pin}-{self.arc.pin}"
+        return label if self.arc.timing_type == "combinational" else f"{label}/{self.arc.timing_type}"
 
 
 def arc_tasks(setups, kit_loads):
     tasks = []
     for setup, recognised in setups:
         for arc in recognised.arcs:
-            if arc.timing_type != "combinational":
-                continue
-            states = [ArcState(setup.cell.name, arc.pin, arc.related_pin, s.side, s.sense)
-                      for s in arc.states]
+            states = [ArcState(setup.cell.name, arc.pin, arc.related_pin, s.side, s.sense,
+                               arc.timing_type, s.level) for s in arc.states]
             tasks.append(ArcTask(setup, arc, states, list(setup.conventions.slews),
                                  kit_loads(setup.drive), {state: {} for state in states}))
     return tasks
@@ -539,6 +715,13 @@ def point_jobs(task, solver=SOLVER):
     """Decks for the lattice points not run yet, one for each state and load."""
     jobs = []
     for state in task.states:
+        if state.timing_type == "three_state_disable":
+            loads = lattice(task.index_2)
+            slews = [s for s in lattice(task.index_1)
+                     if any((s, load) not in task.cache[state] for load in loads)]
+            if slews:
+                jobs.append(disable_job(task.setup, state, slews, loads, solver))
+            continue
         slews_by_load = {}
         for load in lattice(task.index_2):
             slews = [s for s in lattice(task.index_1) if (s, load) not in task.cache[state]]
@@ -565,11 +748,16 @@ def characterise_arcs(tasks, runner, percent, picoseconds, rounds=ROUNDS, log=pr
             failed = None
             for state in task.states:
                 for load, slews, outcome in by_state.get(state, []):
-                    if isinstance(outcome, Exception):
-                        failed = failed or f"{state.label} load {load:g} pF: {outcome}"
-                        continue
-                    task.cache[state].update(arc_values(state, slews, load, outcome,
-                                                        task.setup.conventions))
+                    where = (f"load {load:g} pF" if not isinstance(load, tuple)
+                             else f"loads {load[0]:g} to {load[-1]:g} pF")
+                    if not isinstance(outcome, Exception):
+                        try:
+                            task.cache[state].update(arc_values(state, slews, load, outcome,
+                                                                task.setup.conventions))
+                            continue
+                        except SimulationError as error:
+                            outcome = error
+                    failed = failed or f"{state.label} {where}: {outcome}"
             if failed:
                 task.miss, task.done = f"simulation failed, {failed}", True
                 continue
@@ -597,10 +785,17 @@ def task_misses(task, percent, picoseconds):
     return found
 
 
+def kinds(points):
+    """Table kinds that every point holds: all four for a combinational arc, two for a
+    three-state state, which has one output edge."""
+    held = [set(point) for point in points.values()]
+    return [kind for kind in KINDS if all(kind in h for h in held)]
+
+
 def tables(index_1, index_2, points):
     return {kind: Table(list(index_1), list(index_2),
                         [[points[(s, l)][kind] for l in index_2] for s in index_1])
-            for kind in KINDS}
+            for kind in kinds(points)}
 
 
 def timing_groups(task):
@@ -635,6 +830,125 @@ def cell_setup(kit, name, corner, build, conventions, reference):
                  logic.stack_depth(cell))
 
 
+# three-state release check
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass
+class Release:
+    group: str
+    kind: str
+    slew: float
+    table: float
+    second: float
+
+    @property
+    def error(self):
+        """Percent of the second simulation's value."""
+        if self.second == 0:
+            return 0.0 if self.table == 0 else math.inf
+        return 100 * abs(self.table - self.second) / abs(self.second)
+
+    @property
+    def passed(self):
+        return self.error <= RELEASE_PERCENT
+
+    def __str__(self):
+        return (f"{self.group:36s} {self.kind:16s} {self.slew:8.4g} ns  table "
+                f"{self.table * 1000:8.2f} ps  second {self.second * 1000:8.2f} ps  "
+                f"{self.error:6.1f} %  {'pass' if self.passed else 'MISS'}")
+
+
+def release_slews(slews):
+    return [slews[0], slews[-1]]
+
+
+def release_jobs(setup, states, slews, load, solver=SOLVER):
+    return [disable_job(setup, state, release_slews(slews), (load,), solver, held="opposite")
+            for state in states]
+
+
+def second_points(jobs, results, conventions):
+    """Second-simulation values by state and slew, from release decks that ran."""
+    found = {}
+    for job in jobs:
+        _, state, slews = job.key
+        outcome = results[job.key]
+        if isinstance(outcome, Exception):
+            raise CheckError(f"second simulation of {state.label} failed: {outcome}")
+        points = three_state_values(state, slews, ("held",), outcome, conventions)
+        found[state] = {slew: points[(slew, "held")] for slew in slews}
+    return found
+
+
+def release_check(groups, seconds):
+    """Every release table of `groups` at each slew of `seconds` against the second simulation.
+
+    A group with `when` answers for its own state and the default group for the slowest
+    state of each edge. The tables hold one value for every load, so the first is read.
+    """
+    found = []
+    for group in groups:
+        if group.timing_type != "three_state_disable":
+            continue
+        states = [s for s in seconds if group.when is None or s.when == group.when]
+        if not states:
+            raise CheckError(f"{group.related_pin} release group when '{group.when}' matches no "
+                             "recognised state")
+        for kind in KINDS:
+            table = getattr(group, kind)
+            if table is None:
+                continue
+            edge = "rise" if kind in ("cell_rise", "rise_transition") else "fall"
+            chosen = [s for s in states if s.table_edge == edge]
+            if not chosen:
+                raise CheckError(f"{group.related_pin} release group when '{group.when}' has "
+                                 f"{kind}, which no recognised state drives")
+            name = f"{chosen[0].cell}/{group.related_pin}->{chosen[0].pin}/{group.when or 'default'}"
+            for slew in sorted(seconds[chosen[0]]):
+                second = max(seconds[s][slew][kind] for s in chosen)
+                found.append(Release(name, kind, slew, table.lookup(slew, table.index_2[0]),
+                                     second))
+    if not found:
+        raise CheckError("no release table to check")
+    return found
+
+
+def worst_release(found):
+    return max(found, key=lambda release: release.error)
+
+
+def check_releases(tasks, run, conventions):
+    """Second simulation of every release arc, which is left out where a table misses."""
+    jobs, owners = [], []
+    for task in tasks:
+        if task.arc.timing_type == "three_state_disable" and not task.miss:
+            made = release_jobs(task.setup, task.states, task.index_1, task.index_2[0])
+            jobs += made
+            owners.append((task, made))
+    if not jobs:
+        return []
+    results = run(jobs, "release")
+    found = []
+    for task, made in owners:
+        try:
+            checked = release_check(timing_groups(task),
+                                    second_points(made, results, task.setup.conventions))
+        except CheckError as error:
+            task.miss = f"release check failed: {error}"
+            continue
+        found += checked
+        worst = worst_release(checked)
+        if not worst.passed:
+            task.miss = (f"release check misses: {worst.group} {worst.kind} at {worst.slew:g} ns, "
+                         f"{worst.table * 1000:.1f} ps in the table against "
+                         f"{worst.second * 1000:.1f} ps with the output at the opposite rail "
+                         f"({worst.error:.1f} % against {RELEASE_PERCENT:g} %)")
+    return found
+
+
 @dataclass
 class Characterisation:
     header: object
@@ -642,6 +956,7 @@ class Characterisation:
     tasks: list
     left_out: list
     decks: int
+    releases: list = field(default_factory=list)
 
 
 def characterise_library(kit, corner, names, workers, build, percent, picoseconds,
@@ -664,52 +979,59 @@ def characterise_library(kit, corner, names, workers, build, percent, picosecond
             return runner(jobs, label)
         return run_jobs(jobs, workers, run_root, kit, label, started)
 
-    setups, left_out = [], []
+    setups = []
     for name in names:
         setup = cell_setup(kit, name, corner, build, conventions, reference)
-        recognised = logic.recognise(setup.cell)
-        if recognised.three_state:
-            left_out.append((f"sg13g2_aged:liberty:{name}/{corner.name}/present",
-                             "three-state outputs are not characterised yet"))
-            continue
-        setups.append((setup, recognised))
+        setups.append((setup, logic.recognise(setup.cell)))
 
     tasks = arc_tasks(setups, lambda drive: load_index(header, drive))
     characterise_arcs(tasks, run, percent, picoseconds, rounds, log)
+    releases = check_releases(tasks, run, conventions)
 
+    # inputs in every side state, three-state outputs in every state that disables them
     capacitance_jobs, capacitance_states_by_pin = [], {}
     for setup, recognised in setups:
-        for pin in setup.cell.inputs:
-            states = logic.capacitance_states(setup.cell, pin)
+        pins = [(pin, logic.capacitance_states(setup.cell, pin)) for pin in setup.cell.inputs]
+        pins += [(out, logic.disabled_states(recognised, out)) for out in recognised.three_state]
+        for pin, states in pins:
             capacitance_states_by_pin[(setup.cell.name, pin)] = states
             capacitance_jobs.append(capacitance_job(setup, pin, states, conventions.slews[3],
                                                     load_index(header, setup.drive)[3]))
     capacitance_results = run(capacitance_jobs, "capacitance")
+
+    left_out = []
+
+    def capacitance(cell, pin):
+        outcome = capacitance_results[(cell.name, pin)]
+        if isinstance(outcome, Exception):
+            left_out.append((f"agedlib:capacitance:{cell.name}/{pin}/{corner.name}",
+                             f"simulation failed, {outcome}"))
+            return None
+        per_state = capacitance_values(capacitance_states_by_pin[(cell.name, pin)], outcome,
+                                       conventions.vdd)
+        try:
+            return pin_capacitance(per_state)
+        except ArcMiss as error:
+            left_out.append((f"agedlib:capacitance:{cell.name}/{pin}/{corner.name}", str(error)))
+            return None
 
     views = []
     for setup, recognised in setups:
         cell = setup.cell
         pins = []
         for pin in cell.inputs:
-            outcome = capacitance_results[(cell.name, pin)]
-            if isinstance(outcome, Exception):
-                left_out.append((f"agedlib:capacitance:{cell.name}/{pin}/{corner.name}",
-                                 f"simulation failed, {outcome}"))
-                continue
-            per_state = capacitance_values(capacitance_states_by_pin[(cell.name, pin)], outcome,
-                                           conventions.vdd)
-            try:
-                mean, rise, fall = pin_capacitance(per_state)
-            except ArcMiss as error:
-                left_out.append((f"agedlib:capacitance:{cell.name}/{pin}/{corner.name}", str(error)))
-                continue
-            pins.append(Pin(pin, "input", capacitance=mean, rise_capacitance=rise,
-                            fall_capacitance=fall, max_transition=conventions.slews[-1]))
-        if len(pins) < len(cell.inputs):
+            found = capacitance(cell, pin)
+            if found:
+                mean, rise, fall = found
+                pins.append(Pin(pin, "input", capacitance=mean, rise_capacitance=rise,
+                                fall_capacitance=fall, max_transition=conventions.slews[-1]))
+        outputs = {out: capacitance(cell, out) if out in recognised.three_state else ()
+                   for out in cell.outputs}
+        if len(pins) < len(cell.inputs) or None in outputs.values():
             left_out.append((f"sg13g2_aged:liberty:{cell.name}/{corner.name}/present",
-                             "an input pin has no capacitance"))
+                             "a pin has no capacitance"))
             continue
-        for out in cell.outputs:
+        for out, found in outputs.items():
             groups = []
             for task in tasks:
                 if task.cell is not cell or task.arc.pin != out:
@@ -718,8 +1040,60 @@ def characterise_library(kit, corner, names, workers, build, percent, picosecond
                     left_out.append((f"agedlib:arc:{task.label}/{corner.name}", task.miss))
                     continue
                 groups += timing_groups(task)
+            mean, rise, fall = found or (None, None, None)
             pins.append(Pin(out, "output", function=recognised.functions[out],
-                            three_state=recognised.three_state.get(out),
+                            three_state=recognised.three_state.get(out), capacitance=mean,
+                            rise_capacitance=rise, fall_capacitance=fall,
                             max_capacitance=load_index(header, setup.drive)[-1], timing=groups))
         views.append(CellView(cell.name, areas[cell.name], pins))
-    return Characterisation(header, views, tasks, left_out, decks)
+    return Characterisation(header, views, tasks, left_out, decks, releases)
+
+
+def check_written_releases(kit, corner, library, build, workers, listed):
+    """Release tables of a written library against the second simulation.
+
+    A recognised release arc that the library lacks must be covered by `listed`, a function
+    of its key on the list of unmet figures. Returns the comparisons and the arcs left out.
+    """
+    from .liberty import read_library
+
+    build = Path(build)
+    header = kit.header(corner.name)
+    conventions = Conventions.from_header(header, corner)
+    reference = read_cell(kit.spice, "sg13g2_inv_1")
+    jobs, owners, absent = [], [], []
+    for view in read_library(library):
+        netlist = build / corner.name / f"{view.name}.sp"
+        if not netlist.is_file():
+            raise CheckError(f"{netlist}: missing, the netlist of {view.name} in {library}")
+        cell = read_cell(netlist, view.name)
+        recognised = logic.recognise(cell)
+        setup = Setup(cell, str(netlist.resolve()),
+                      tuple(str(x) for x in kit.model_lib(corner.name)), conventions,
+                      logic.drive(cell, reference), logic.stack_depth(cell))
+        pins = {pin.name: pin for pin in view.pins}
+        for arc in recognised.arcs:
+            if arc.timing_type != "three_state_disable":
+                continue
+            groups = [g for g in pins[arc.pin].timing
+                      if g.timing_type == arc.timing_type and g.related_pin == arc.related_pin]
+            key = f"agedlib:arc:{view.name}/{arc.related_pin}-{arc.pin}/{arc.timing_type}/{corner.name}"
+            if not groups:
+                if not listed(key):
+                    raise CheckError(f"{view.name} {arc.related_pin} to {arc.pin} has no "
+                                     f"{arc.timing_type} group in {library} and {key} is not listed")
+                absent.append(key)
+                continue
+            states = [ArcState(view.name, arc.pin, arc.related_pin, s.side, s.sense,
+                               arc.timing_type, s.level) for s in arc.states]
+            index = groups[-1].cell_rise or groups[-1].cell_fall
+            made = release_jobs(setup, states, index.index_1, index.index_2[0])
+            jobs += made
+            owners.append((groups, made, conventions))
+    if not jobs:
+        return [], absent
+    results = run_jobs(jobs, workers, build / "run" / corner.name / "release", kit, "release")
+    found = []
+    for groups, made, conventions in owners:
+        found += release_check(groups, second_points(made, results, conventions))
+    return found, absent

@@ -52,15 +52,47 @@ def library_command(arguments):
                   f"agedlib library --corner {corner.name} from the transistor netlists of {kit.spice.name}")
     misses = build / "lib" / corner.name / "misses.txt"
     misses.write_text("".join(f"{key}  {reason}\n" for key, reason in left_out))
+    releases = build / "lib" / corner.name / "releases.txt"
+    releases.write_text("".join(f"{release}\n" for release in result.releases))
 
     for task in tasks:
         state = "left out" if task.miss else "written"
         print(f"{task.label:32s} {len(task.index_1)}x{len(task.index_2)}  rounds {task.rounds}  {state}"
               + (f": {task.miss}" if task.miss else ""))
+    for release in result.releases:
+        print(f"release {release}")
     for key, reason in left_out:
         print(f"left out {key}  {reason}")
     print(f"wrote {path} with {len(views)} cells in {time.time() - started:.0f} s, "
           f"{result.decks} decks")
+
+
+def disable_check_command(arguments):
+    from .characterise import RELEASE_PERCENT, check_written_releases
+    from .kit import Kit
+    from .pending import covers, read_rows, Row
+
+    kit = Kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    build = Path(arguments.build)
+    library = build / "lib" / corner.name / f"sg13g2_aged_{corner.name}.lib"
+    rows = read_rows(arguments.pending)
+
+    def listed(key):
+        return any(covers(row, Row(key, "", "", 0)) for row in rows)
+
+    found, absent = check_written_releases(kit, corner, library, build, arguments.jobs, listed)
+    if not found and not absent:
+        raise RuntimeError(f"{library} has no cell with a three_state_disable arc to check")
+    for release in found:
+        print(release)
+    for key in absent:
+        print(f"left out and listed: {key}")
+    missed = [release for release in found if not release.passed]
+    print(f"{len(found)} release tables checked against the second simulation, "
+          f"{len(missed)} beyond {RELEASE_PERCENT:g} %, {len(absent)} arcs left out and listed")
+    if missed:
+        raise RuntimeError(f"{len(missed)} release tables of {library} miss the second simulation")
 
 
 def bench_command(arguments):
@@ -117,6 +149,14 @@ def main(argv=None):
     command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.add_argument("--build", default="build")
     command.set_defaults(run=library_command)
+
+    command = commands.add_parser("disable-check",
+                                  help="three_state_disable tables against a second simulation")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.add_argument("--build", default="build")
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=disable_check_command)
 
     command = commands.add_parser("bench", help="time the fresh tt first set at -j 2 and every core")
     command.add_argument("--build", default="build/bench")

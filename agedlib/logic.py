@@ -213,3 +213,9 @@ def capacitance_states(cell, pin):
     side_pins = [p for p in cell.inputs if p != pin]
     return [tuple(zip(side_pins, levels))
             for levels in itertools.product((0, 1), repeat=len(side_pins))]
+
+
+def disabled_states(recognised, out):
+    inputs = recognised.cell.inputs
+    return [tuple(zip(inputs, vector)) for vector, row in recognised.table.items()
+            if row[out] == "Z"]

@@ -21,17 +21,17 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - The three-state disable cross-check let the output move through 100 kOhm, whose RC time (6.4 ns at 0.6 pF) swamps a release of tens of picoseconds, so the check could only fail or be loosened.
      - high
      - The second simulation holds the output at the opposite rail with a 0 V source and times the fall of the driver current to 10 %. Agreement within 25 % at one slew for each edge.
-     - Not built yet (``agedlib:threestate:sg13g2_ebufn_2``).
+     - ``tests/test_three_state.py::test_release_check_at_both_slews_and_edges`` and ``test_release_check_fails_with_the_edges_swapped``, the release check that ``agedlib library`` runs on every ``three_state_disable`` arc before writing it, and ``agedlib disable-check`` on the written library in ``.ci/run``. The ``sg13g2_ebufn_2`` release from 1 to Z misses at the largest slew, so that arc is left out and listed (``agedlib:arc:sg13g2_ebufn_2/TE_B-Z/three_state_disable/tt``).
    * - 3
      - A deck that raises and then lowers ``TE_B`` starts with the driver on, so at ``A = 1`` the output is already high at the enabling edge and never crosses 50 %. Both enable arcs would be dropped.
      - high
      - Enable arcs get a deck of their own that starts disabled, with the output at the opposite rail, and applies only the enabling edge.
-     - Not built yet (``agedlib:threestate:sg13g2_ebufn_2``).
+     - ``tests/test_three_state.py::test_enable_deck_gives_a_delay_at_every_load`` (both data states, every load, the smallest and the largest slew), and the ``three_state_enable`` items of the sign-off's arcs check in ``signoff run``. The deck reaches the disabled state through a bus hand-over instead of an initial condition on the load, because the operating point of the disabled driver drains its series pull-up node and the delay then came out 5.8 % slower (``test_enable_from_a_drained_stack_is_slower``).
    * - 4
      - Pin capacitance measured only in side states that leave the output still gives none for ``inv_1`` A, ``buf_8`` A and both ``xnor2_1`` inputs, and without ``inv_1`` ABC cannot map.
      - high
      - Every side state is measured, switching ones included, and rise and fall capacitance take the largest.
-     - ``tests/test_logic.py::test_capacitance_states``, and the capacitance items of the sign-off's arcs check in ``signoff run``.
+     - ``tests/test_logic.py::test_capacitance_states``, the capacitance items of the sign-off's arcs check in ``signoff run``, and for the three-state output, measured with the driver off, ``tests/test_three_state.py::test_three_state_output_capacitance_against_ac``.
    * - 5
      - The planted fault sat in ``agednet.py``, which receives finished shifts only. A one-device nMOS sweep holds no pMOS shift there, so the patch could only crash or change nothing.
      - medium

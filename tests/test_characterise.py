@@ -89,6 +89,16 @@ def first_state(cell, related=None):
     return ArcState(cell.name, arc.pin, arc.related_pin, state.side, state.sense)
 
 
+THREE_STATE = ("three_state_enable", "three_state_disable")
+
+
+def three_state(cell, timing_type, level):
+    arc = next(arc for arc in logic.recognise(cell).arcs if arc.timing_type == timing_type)
+    state = next(state for state in arc.states if state.level == level)
+    return ArcState(cell.name, arc.pin, arc.related_pin, state.side, state.sense, timing_type,
+                    state.level)
+
+
 def measures(deck):
     return dict(MEASURE.findall(deck))
 
@@ -102,8 +112,9 @@ def synthetic_runner(conventions, delay, broken=None, decks=None):
     """Runner that prints ngspice-style results of `delay` (ns) and parses them back.
 
     The output slew is the delay plus 50 ps, so the worst relative miss is always a delay.
-    Capacitance decks draw (k + 1) fF on the rising and (k + 2) fF on the falling ramp in
-    side state k. `broken(job, output)` can hand back other ngspice output for a job.
+    A release deck holds its output, so it gets the delay at no load. Capacitance decks draw
+    (k + 1) fF on the rising and (k + 2) fF on the falling ramp in side state k.
+    `broken(job, output)` can hand back other ngspice output for a job.
     """
     def runner(jobs, label):
         if decks is not None:
@@ -116,15 +127,22 @@ def synthetic_runner(conventions, delay, broken=None, decks=None):
                     lines += [f"q_rise{k} = {(k + 1) * 1e-15 * conventions.vdd:.12e}",
                               f"q_fall{k} = {-(k + 2) * 1e-15 * conventions.vdd:.12e}"]
             else:
-                state, load, slews = job.key
-                for j, slew in enumerate(slews):
-                    for in_edge in EDGES:
-                        out_edge = in_edge if state.sense == "positive" else OPPOSITE[in_edge]
-                        rail = conventions.vdd if out_edge == "rise" else 0.0
-                        value = delay(slew, load)
-                        lines += [f"d_{in_edge}_{j} = {value * 1e-9:.12e}",
-                                  f"s_{in_edge}_{j} = {(value + 0.05) * 1e-9:.12e}",
-                                  f"v_{in_edge}_{j} = {rail + 1e-7:.6e}"]
+                state, load, slews = job.key if job.kind == "arc" else job.key[1:] + (None,)
+                if job.kind == "release":
+                    slews = job.key[2]
+                load = 0.0 if isinstance(load, tuple) or load is None else load
+                rails = {name: target for name, target, _ in job.settle}
+                for name in job.names:
+                    j = int(name.rsplit("_", 1)[1])
+                    value = delay(slews[j], load)
+                    if name in rails:
+                        lines.append(f"{name} = {rails[name] + 1e-7:.6e}")
+                    elif name.startswith("d_"):
+                        lines.append(f"{name} = {value * 1e-9:.12e}")
+                    elif name.startswith("s_"):
+                        lines.append(f"{name} = {(value + 0.05) * 1e-9:.12e}")
+                    elif name.startswith("i0_"):
+                        lines.append(f"{name} = 1.0e-4")
             output = "\n".join(lines)
             if broken:
                 output = broken(job, output)
@@ -273,13 +291,20 @@ def convergence_limit(reference):
 def convergence(kit, setups, header, conventions, tmp_path_factory):
     cases = {"production": SOLVER, "tightened": SOLVER.tightened(TIGHTER),
              "loosened": replace(SOLVER, trtol=1.0)}
+    arcs = [(name, setup, first_state(setup.cell, CONVERGENCE_ARCS.get(name)),
+             load_index(header, setup.drive)) for name, setup in setups.items()]
+    buffer = setups["sg13g2_ebufn_2"]
+    for timing_type in THREE_STATE:
+        loads = load_index(header, buffer.drive)
+        arcs.append((f"sg13g2_ebufn_2 {timing_type}", buffer,
+                     three_state(buffer.cell, timing_type, 1),
+                     loads if timing_type == "three_state_enable" else loads[:1]))
     jobs = []
-    for name, setup in setups.items():
-        state = first_state(setup.cell, CONVERGENCE_ARCS.get(name))
+    for name, setup, state, loads in arcs:
         for case, solver in cases.items():
             if case == "loosened" and name != "sg13g2_a21oi_1":
                 continue
-            for load in load_index(header, setup.drive):
+            for load in loads:
                 job = arc_job(setup, state, [conventions.slews[0], conventions.slews[-1]], load,
                               solver)
                 job.key = (name, case, load)
@@ -298,7 +323,7 @@ def worst_against_tightened(results, name, case):
             continue
         reference = results[(cell, "tightened", load)]
         for measure, value in values.items():
-            if measure.startswith("v_"):
+            if measure.startswith(("v_", "b_", "i0_")):
                 continue
             ratio = abs(value - reference[measure]) / convergence_limit(reference[measure])
             worst = max(worst, (ratio, f"{measure} at {load:g} pF: {value * 1e12:.3f} ps "
@@ -307,7 +332,7 @@ def worst_against_tightened(results, name, case):
     return worst
 
 
-@pytest.mark.parametrize("name", FIRST_SET)
+@pytest.mark.parametrize("name", FIRST_SET + [f"sg13g2_ebufn_2 {t}" for t in THREE_STATE])
 def test_convergence(convergence, name):
     ratio, where = worst_against_tightened(convergence, name, "production")
     assert ratio <= 1.0, where
@@ -579,32 +604,60 @@ def test_characterise_library_writes_every_output(kit, header, conventions, tmp_
     result = characterise_library(kit, kit.corner("tt"), names, 1, tmp_path, ARC_PERCENT,
                                   ARC_PICOSECONDS, log=lambda line: None,
                                   runner=synthetic_runner(conventions, plane, decks=decks))
-    assert decks == [("round 0", 13 * 6), ("capacitance", 4)]
-    assert result.decks == 13 * 6 + 4
-    assert result.left_out == [("sg13g2_aged:liberty:sg13g2_ebufn_2/tt/present",
-                                "three-state outputs are not characterised yet")]
-    views = {view.name: view for view in result.views}
-    assert sorted(views) == ["sg13g2_a21oi_1", "sg13g2_inv_1"]
 
-    for name, expected in (("sg13g2_inv_1", {"A": [None]}),
-                           ("sg13g2_a21oi_1", {"A1": [None], "A2": [None],
-                                               "B1": ["!A1&!A2", "!A1&A2", "A1&!A2", None]})):
+    # a deck per state and load, but one per release state, which holds its output
+    assert decks == [("round 0", 13 * 9 + 2), ("release", 2), ("capacitance", 7)]
+    assert result.decks == 13 * 9 + 2 + 2 + 7
+    assert result.left_out == []
+    views = {view.name: view for view in result.views}
+    assert sorted(views) == ["sg13g2_a21oi_1", "sg13g2_ebufn_2", "sg13g2_inv_1"]
+
+    for name, expected in (("sg13g2_inv_1", {("A", "combinational"): [None]}),
+                           ("sg13g2_a21oi_1", {("A1", "combinational"): [None],
+                                               ("A2", "combinational"): [None],
+                                               ("B1", "combinational"): ["!A1&!A2", "!A1&A2",
+                                                                         "A1&!A2", None]}),
+                           ("sg13g2_ebufn_2", {("A", "combinational"): [None],
+                                               ("TE_B", "three_state_enable"): ["!A", "A", None],
+                                               ("TE_B", "three_state_disable"): ["!A", "A", None]})):
         pins = {pin.name: pin for pin in views[name].pins}
-        output = pins["Y"]
+        output = pins["Y" if "Y" in pins else "Z"]
         assert output.direction == "output"
         found = {}
         for group in output.timing:
-            found.setdefault(group.related_pin, []).append(group.when)
-            assert group.cell_rise.lookup(0.174, 0.039) == pytest.approx(plane(0.174, 0.039))
-            assert group.fall_transition.lookup(0.174, 0.039) == pytest.approx(
-                plane(0.174, 0.039) + 0.05)
+            found.setdefault((group.related_pin, group.timing_type), []).append(group.when)
+            load = 0.0 if group.timing_type == "three_state_disable" else 0.039
+            for kind in KINDS:
+                table = getattr(group, kind)
+                if table is None:
+                    continue
+                value = plane(0.174, load) + (0.05 if "transition" in kind else 0)
+                assert table.lookup(0.174, 0.039) == pytest.approx(value)
         assert found == expected
 
         # side state k draws (k + 1) fF rising and (k + 2) fF falling, so the largest is the last
-        for pin in (p for p in pins.values() if p.direction == "input"):
-            count = len(logic.capacitance_states(read_cell(kit.spice, name), pin.name))
+        cell = read_cell(kit.spice, name)
+        for pin in pins.values():
+            if pin.direction == "input":
+                count = len(logic.capacitance_states(cell, pin.name))
+            elif pin.three_state:
+                count = len(logic.disabled_states(logic.recognise(cell), pin.name))
+            else:
+                assert pin.capacitance is None
+                continue
             assert (pin.rise_capacitance, pin.fall_capacitance) == pytest.approx(
                 (count * 1e-3, (count + 1) * 1e-3))
+
+    # one output edge in each state group, both in the default group
+    groups = {(g.timing_type, g.when): g for g in views["sg13g2_ebufn_2"].pins[-1].timing}
+    for timing_type in ("three_state_enable", "three_state_disable"):
+        rising = "A" if timing_type == "three_state_enable" else "!A"
+        falling = "!A" if rising == "A" else "A"
+        assert groups[(timing_type, rising)].cell_fall is None
+        assert groups[(timing_type, falling)].cell_rise is None
+        assert groups[(timing_type, None)].cell_rise and groups[(timing_type, None)].cell_fall
+    assert views["sg13g2_ebufn_2"].pins[-1].three_state == "TE_B"
+    assert len(result.releases) == 16 and all(r.error < 1e-6 for r in result.releases)
 
 
 def test_corner_conditions_come_from_the_header(kit, header):

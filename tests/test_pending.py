@@ -23,7 +23,8 @@ def test_clean_list_passes(capsys):
 def test_project_list_passes(capsys):
     code, out, err = run(capsys, PROJECT_LIST)
     assert code == 0, err
-    assert "sg13g2_aged:liberty:sg13g2_ebufn_2/tt/present" in out
+    rows = read_rows(PROJECT_LIST)
+    assert rows and all(row.key in out for row in rows)
 
 
 @pytest.mark.parametrize("case, row", [("pending_arcs", "sg13g2_aged:arcs:sg13g2_inv_1/tt"),

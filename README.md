@@ -2,7 +2,7 @@
 
 agedlib writes Liberty for the IHP sg13g2 standard cells from their transistor netlists alone. Each cell's subcircuit is read from the kit's SPICE file, and its logic function, timing arcs, `when` conditions and sensitising side inputs are recovered from the transistors. Every arc is then characterised in ngspice on the kit's device models over a 7 by 7 slew-load grid, which gains points wherever bilinear interpolation misses a direct run. Thresholds, units and nominal conditions come from the header of the kit's Liberty file for the corner, and no table is taken from it. A cell or arc that misses is left out of the written library and listed with its measured error.
 
-The current build writes the fresh `tt` library for `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`. `sg13g2_ebufn_2` is recognised but left out until its three-state arcs are built. Ageing (device stress, threshold and mobility shift, the aged families), the duty-cycle model, the CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
+The current build writes the fresh `tt` library for `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`. The `three_state_disable` arc of `sg13g2_ebufn_2` misses its second simulation and is left out (see Three-state outputs). Ageing (device stress, threshold and mobility shift, the aged families), the duty-cycle model, the CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
 
 ## Method
 
@@ -24,6 +24,21 @@ Each deck (`decks/arc.sp`) holds one arc state at one load, with two cell instan
 | failed runs | a non-zero exit, an error line, an undefined measurement or an unsettled output fails the arc, which is left out and listed |
 
 The three settings were chosen with the convergence comparison. Before they were fixed, `trtol=0.02` with a step of 1/100 of the run missed its limit on the slew at the largest input slew, and ngspice's own `chgtol` missed it on the slew at the smallest load. In both cases the measurement is interpolated between time points that the truncation-error control leaves too far apart.
+
+### Three-state outputs
+
+A three-state output carries `three_state` from recognition. An input that moves it between Z and a driven level gets `three_state_enable` and `three_state_disable` arcs, with one timing group for each data state that drives the output (`when` and `sdf_cond`) and the default group. Each state group has the tables of its one output edge, and the default group holds both.
+
+| item | rule |
+|---|---|
+| enable deck (`decks/enable.sp`) | one instance for each data state and load. The operating point has the driver enabled at the final level. The enable input then disables it over the smallest slew, a 100 Ohm switch pulls the output to the other rail from 0.3 to 1.3 ns, and the enabling edge starts at 1.5 ns, so the measured window holds one output edge. The output must be within 2 % of the other rail when the edge starts, and delay and slew are measured from there as for any arc |
+| disable deck (`decks/disable.sp`) | one instance for each data state, held at half the supply by a source, with every slew in one `.control` loop. The delay runs from the enable input's threshold to the moment the source current falls to 10 % of its value before the edge. The transition is the time between the slew thresholds of that current (80 % to 20 %) over the derate. Rise tables hold the release from 0 to Z and fall tables that from 1 to Z. The held output takes no charge from the load, so one run serves every load of the index |
+| release check | the second simulation ties the output by a 0 V source to the rail opposite to the released driver and times the same two events. At the smallest and the largest slew of the index, every release table (state groups and default group) must agree with it within 25 % of the second simulation's value, or the arc is left out and listed with its worst entry. `agedlib library` runs it before writing, and `agedlib disable-check` runs it again on the written library in `.ci/run` |
+| output capacitance | as for an input pin, with the driver off (`TE_B = 1` for `sg13g2_ebufn_2`) in every state of the data inputs, the output driven by the ramp |
+
+The enable deck starts after a bus hand-over and not from the operating point of the disabled driver, because that operating point drains the node between the series pull-up devices of `sg13g2_ebufn_2` to 0.19 V, where the hand-over leaves it charged. At 0.3294 ns and 3.86 fF the drained start gave 92.34 ps and the hand-over 87.27 ps (`tests/test_three_state.py::test_enable_from_a_drained_stack_is_slower`), and the sign-off's own simulation of that point gave 87.61 ps. The drained start is what a bus idle for a long time would leave.
+
+The release check is run on the delay and the transition tables alike, since the sign-off does not simulate `three_state_disable`. The `sg13g2_ebufn_2` release from 1 to Z misses it at the largest slew: 134.7 ps in the table against 103.1 ps in the second simulation (30.7 %). On the 4.18 ns ramp of that slew the two 10 % points lie 9 mV apart on the enable input, which the output voltage that the driver sees is enough to move, and the gap grows with the slew (4 % of the second simulation at 0.0186 ns, 16 % at 0.3294 ns and 26 % at 1.263 ns in an exploratory run that is not kept). Both releases at the smallest slew and the release from 0 to Z at both slews agree within 4.3 %. The arc is left out and stands on `signoff/pending` as `agedlib:arc:sg13g2_ebufn_2/TE_B-Z/three_state_disable/tt`.
 
 A refined arc carries its own `index_1` and `index_2`, and each such shape gets a `lu_table_template` of its own (`TIMING_DELAY_8x10`, for example), because ABC reads a table only when its index has the length of its template's.
 
@@ -74,6 +89,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 |---|---|
 | `agedlib recognise CELL ...` | prints the recognised function, drive and arcs of each cell |
 | `agedlib library --corner tt -j N` | characterises the cells and writes the corner's library and its misses |
+| `agedlib disable-check --corner tt` | runs the release check on the written library, and fails when a table misses or an arc that the library lacks is not on `signoff/pending` |
 | `agedlib bench` | characterises the fresh `tt` first set at `-j 2` and at `-j` of every core under `build/bench/`, and prints the seconds, the decks and the decks per second of each |
 | `agedlib recognition-report` | writes `reports/recognition.md` |
 | `agedlib fresh-report` | writes `reports/fresh_tt.md` from the sign-off's `report.json` |
@@ -95,6 +111,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `build/tt/CELL.sp` | the netlist of each cell that the sign-off simulates |
 | `build/lib/tt/sg13g2_aged_tt.lib` | the written library |
 | `build/lib/tt/misses.txt` | a row for each cell or arc left out, in the format of `signoff/pending` |
+| `build/lib/tt/releases.txt` | the release check that `agedlib library` made, one line for each table and slew |
 | `build/map/LIBRARY/` | the mapped test design, its cell statistics and the Yosys log |
 | `build/signoff/sg13g2_aged/` | the sign-off's `report.json` and tool logs |
 | `reports/` | Markdown reports, committed with the run that made them named in their first line |
