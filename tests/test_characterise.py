@@ -9,39 +9,19 @@ import pytest
 
 from agedlib import logic
 from agedlib.characterise import (EDGES, KINDS, SOLVER, T_START, ArcState, Conventions, Corner,
-                                  SimulationError, Solver, arc_job, arc_tasks, arc_values, bound,
+                                  SimulationError, arc_job, arc_tasks, arc_values, bound,
                                   capacitance_job, capacitance_values, cell_setup, centre_split,
                                   characterise_arcs, characterise_library, lattice, misses, parse,
                                   pin_capacitance, run_deck, run_jobs, slowest, split,
                                   write_netlist)
 from agedlib.cli import ARC_PERCENT, ARC_PICOSECONDS, FIRST_SET
-from agedlib.kit import Kit, KitError, load_index
+from agedlib.kit import KitError, load_index
 from agedlib.netlist import read_cell
 
 CASES = Path(__file__).parent / "cases"
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 MEASURE = re.compile(r"^meas tran (\w+) (.*)$", re.MULTILINE)
 ALTER = re.compile(r"^alter @(vrise|vfall)\[pwl\] = \[ ([^\]]*) \]$", re.MULTILINE)
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
-def corner(kit):
-    return kit.corner("tt")
-
-
-@pytest.fixture(scope="module")
-def header(kit):
-    return kit.header("tt")
-
-
-@pytest.fixture(scope="module")
-def conventions(header, corner):
-    return Conventions.from_header(header, corner)
 
 
 @pytest.fixture(scope="module")

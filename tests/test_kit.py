@@ -8,11 +8,6 @@ from agedlib.kit import Kit, KitError, load_index, read_areas, read_header
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
 def test_kit_files(kit):
     assert kit.root == Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     assert kit.spice.name == "sg13g2_stdcell.spice"

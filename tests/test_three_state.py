@@ -9,33 +9,18 @@ import pytest
 
 from agedlib import logic
 from agedlib.characterise import (HANDOVER, KINDS, RELEASE_PERCENT, T_START, ArcState, CheckError,
-                                  Conventions, Release, SimulationError, arc_job, arc_tasks,
-                                  arc_values, capacitance_job, capacitance_values, cell_setup,
+                                  Release, SimulationError, arc_job, arc_tasks, arc_values,
+                                  capacitance_job, capacitance_values, cell_setup,
                                   check_written_releases, disable_job, instance, release_check,
                                   release_jobs, run_jobs, second_points, three_state_values,
                                   timing_groups, worst_release)
-from agedlib.kit import Kit, load_index, read_areas
+from agedlib.kit import load_index, read_areas
 from agedlib.liberty import CellView, Pin, Table, TimingGroup, write_library
 from agedlib.netlist import read_cell
 
 CASES = Path(__file__).parent / "cases"
 MEASURE = re.compile(r"^meas tran (\w+) (.*)$", re.MULTILINE)
 BUFFER = "sg13g2_ebufn_2"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
-def header(kit):
-    return kit.header("tt")
-
-
-@pytest.fixture(scope="module")
-def conventions(kit, header):
-    return Conventions.from_header(header, kit.corner("tt"))
 
 
 @pytest.fixture(scope="module")
