@@ -32,11 +32,11 @@ A three-state output carries `three_state` from recognition. An input that moves
 | item | rule |
 |---|---|
 | enable deck (`decks/enable.sp`) | one instance for each data state and load. The operating point has the driver enabled at the final level. The enable input then disables it over the smallest slew, a 100 Ohm switch pulls the output to the other rail from 0.3 to 1.3 ns, and the enabling edge starts at 1.5 ns, so the measured window holds one output edge. The output must be within 2 % of the other rail when the edge starts, and delay and slew are measured from there as for any arc |
-| disable deck (`decks/disable.sp`) | one instance for each data state, held at half the supply by a source, with every slew in one `.control` loop. The delay runs from the enable input's threshold to the moment the source current falls to 10 % of its value before the edge. The transition is the time between the slew thresholds of that current (80 % to 20 %) over the derate. Rise tables hold the release from 0 to Z and fall tables that from 1 to Z. The held output takes no charge from the load, so one run serves every load of the index |
+| disable deck (`decks/disable.sp`) | one instance for each data state, held at half the supply by a source, with all its slews in one `.control` loop. The delay runs from the enable input's threshold to the moment the source current falls to 10 % of its value before the edge. The transition is the time between the slew thresholds of that current (80 % to 20 %) over the derate. Rise tables hold the release from 0 to Z and fall tables that from 1 to Z. The held output takes no charge from the load, so one run serves every load of the index |
 | release check | the second simulation ties the output by a 0 V source to the rail opposite to the released driver and times the same two events. At the smallest and the largest slew of the index, every release table (state groups and default group) must agree with it within 25 % of the second simulation's value, or the arc is left out and listed with its worst entry. `agedlib library` runs it before writing, and `agedlib disable-check` runs it again on the written library in `.ci/run` |
 | output capacitance | as for an input pin, with the driver off (`TE_B = 1` for `sg13g2_ebufn_2`) in every state of the data inputs, the output driven by the ramp |
 
-The enable deck starts after a bus hand-over and not from the operating point of the disabled driver, because that operating point drains the node between the series pull-up devices of `sg13g2_ebufn_2` to 0.19 V, where the hand-over leaves it charged. At 0.3294 ns and 3.86 fF the drained start gave 92.34 ps and the hand-over 87.27 ps (`tests/test_three_state.py::test_enable_from_a_drained_stack_is_slower`), and the sign-off's own simulation of that point gave 87.61 ps. The drained start is what a bus idle for a long time would leave.
+The enable deck starts after a bus hand-over and not from the operating point of the disabled driver, because that operating point drains the node between the series pull-up devices of `sg13g2_ebufn_2` to 0.19 V, where the hand-over leaves it charged. At 0.3294 ns and 3.86 fF the drained start gave 92.34 ps and the hand-over 87.27 ps (`tests/test_three_state.py::test_enable_from_a_drained_stack_is_slower`), and the sign-off's own simulation of that point gave 87.61 ps (a `signoff run` on the drained-start library before commit c8eca07, which is not kept). The drained start is what a bus idle for a long time would leave.
 
 The release check is run on the delay and the transition tables alike, since the sign-off does not simulate `three_state_disable`. The `sg13g2_ebufn_2` release from 1 to Z misses it at the largest slew: 134.7 ps in the table against 103.1 ps in the second simulation (30.7 %). On the 4.18 ns ramp of that slew the two 10 % points lie 9 mV apart on the enable input, which the output voltage that the driver sees is enough to move, and the gap grows with the slew (4 % of the second simulation at 0.0186 ns, 16 % at 0.3294 ns and 26 % at 1.263 ns in an exploratory run that is not kept). Both releases at the smallest slew and the release from 0 to Z at both slews agree within 4.3 %. The arc is left out and stands on `signoff/pending` as `agedlib:arc:sg13g2_ebufn_2/TE_B-Z/three_state_disable/tt`.
 
@@ -44,20 +44,20 @@ A refined arc carries its own `index_1` and `index_2`, and each such shape gets 
 
 ## Results
 
-The figures below come from `.ci/run` on commit 265dfc5 in a fresh clone on 8 cores, and are reported in `reports/fresh_tt.md` and `reports/recognition.md`. The bench figures are those that `agedlib bench` printed in that run.
+The figures below come from `.ci/run` on commit c8eca07 in a fresh clone under `taskset -c 0,1` (2 cores), and are reported in `reports/fresh_tt.md` and `reports/recognition.md`. The bench figures are those that `agedlib bench` printed in that run, and the release check is the one that `agedlib library` printed there.
 
 | figure | value | limit |
 |---|---|---|
 | kit cells whose recognised truth table equals the kit's `function` and `three_state` | 60 of 60 combinational cells | |
-| kit median error at `tt`, plain netlists | 2.59 % | 25 % |
-| sign-off delay and slew items within bound | 224 of 224 | every one |
+| kit median error at `tt`, plain netlists | 2.95 % | 25 % |
+| sign-off delay, slew and capacitance items within bound | 265 of 265, the 16 `three_state_enable` items of `sg13g2_ebufn_2` included | every one |
 | worst re-simulated entry | 2.30 % | 5 % or 2 ps |
-| fresh `tt` first set at `-j 2` | 628 s, 684 decks, 1.09 decks/s | 8 min (the architecture's budget, not met) |
-| fresh `tt` first set at `-j 8` | 182 s, 3.77 decks/s | |
-| `.ci/run` on 8 cores | 17 min 19 s, of which the bench 13 min 31 s | |
-| `.ci/run` on 2 cores (`taskset -c 0,1`, commit 4f9aca9) | 23 min 25 s, of which the library 649 s and the bench at `-j 2` 664 s | 60 min |
+| release check of `sg13g2_ebufn_2`, worst entry at the smallest slew | 3.6 % | 25 % |
+| release check of `sg13g2_ebufn_2`, worst entry at the largest slew | 30.7 % (1 to Z delay, arc left out) | 25 % |
+| fresh `tt` first set at `-j 2` | 957 s and 942 decks in `make library`, 1140 s in `agedlib bench` | 8 min (the architecture's budget, not met) |
+| `.ci/run` on 2 cores | 37 min 12 s | 60 min |
 
-The 8 min budget is missed, and `agedlib:budget:fresh_tt` stands on `signoff/pending` with the measured split. The convergence limit costs the difference. With `trtol=0.02`, ngspice's own `chgtol` and a step of 1/100 of the run, the same decks took 479 s at `-j 2` under `taskset -c 0,1` while other jobs ran on the remaining cores (commit b52b921 with those three settings changed), where the settings that pass the convergence test took 709 s in the same conditions (commit b52b921) and the old deck of one slew each 887 s (CI run on commit b4be774).
+The 8 min budget is missed, and `agedlib:budget:fresh_tt` stands on `signoff/pending` with the measured split. The convergence limit cost the first part. With `trtol=0.02`, ngspice's own `chgtol` and a step of 1/100 of the run, the same decks took 479 s at `-j 2` under `taskset -c 0,1` while other jobs ran on the remaining cores (commit b52b921 with those three settings changed), where the settings that pass the convergence test took 709 s in the same conditions (commit b52b921). The three-state arcs added the rest: 684 decks and 649 s before them (CI run on commit 4f9aca9), 942 decks and 957 s with them, most of it in the six refinement rounds of the `sg13g2_ebufn_2` enable arc (15 by 17 points).
 
 ## Set-up
 
@@ -69,7 +69,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
     make library    # characterises the first set and writes build/lib/tt/sg13g2_aged_tt.lib
     make signoff    # the sign-off of the written library
 
-`make library` runs one ngspice job per core unless `JOBS` is given, and takes about 11 minutes on 2 cores (see Results). CI accepts a last line of SIGNOFF OPEN only while every item that is still open stands on `signoff/pending`, and the project itself is signed off only by SIGNOFF PASS.
+`make library` runs one ngspice job per core unless `JOBS` is given, and takes about 16 minutes on 2 cores (see Results). CI accepts a last line of SIGNOFF OPEN only while every item that is still open stands on `signoff/pending`, and the project itself is signed off only by SIGNOFF PASS.
 
 ## Tools and environment
 

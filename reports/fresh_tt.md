@@ -1,4 +1,4 @@
-Written by `agedlib fresh-report` on commit 265dfc5, from the sign-off's report.json (signoff 1.6c, verdict OPEN) and models/reference.tt.csv of the same run.
+Written by `agedlib fresh-report` on commit c8eca07, from the sign-off's report.json (signoff 1.6c, verdict PASS) and models/reference.tt.csv of the same run.
 
 # Fresh tt library against the kit and ngspice
 
@@ -6,9 +6,9 @@ The sign-off compares every delay and slew entry of the written `tt` library tha
 
 | figure | value | limit |
 |---|---|---|
-| kit median error, plain netlists | 2.59 % | 25 % |
-| entries compared with the kit | 8476 | |
-| delay and slew items re-simulated | 224 | |
+| kit median error, plain netlists | 2.95 % | 25 % |
+| entries compared with the kit | 10020 | |
+| delay and slew items re-simulated | 248 | |
 | items failed | 0 | 0 |
 | worst item error | 2.30 % (sg13g2_a21oi_1/tt/delay/B1-Y@A1&!A2/rise/between) | 5 % or 2 ps |
 
@@ -20,6 +20,7 @@ Relative difference of each entry from the kit's value, by cell.
 |---|---|---|---|
 | sg13g2_a21oi_1 | 2048 | 3.76 % | 22.0 % |
 | sg13g2_buf_8 | 252 | 5.94 % | 27.5 % |
+| sg13g2_ebufn_2 | 1544 | 7.40 % | 132.5 % |
 | sg13g2_inv_1 | 360 | 5.42 % | 21.0 % |
 | sg13g2_mux2_1 | 2436 | 1.69 % | 32.6 % |
 | sg13g2_nand2_1 | 648 | 4.00 % | 22.5 % |
@@ -27,13 +28,13 @@ Relative difference of each entry from the kit's value, by cell.
 | sg13g2_xnor2_1 | 1728 | 1.65 % | 19.7 % |
 
 ```
-          0 to 1 % | #####################################    1930
-          1 to 2 % | ##################################       1737
-          2 to 5 % | ######################################## 2064
-         5 to 10 % | ##################################       1752
-        10 to 25 % | ###################                      957
-        25 to 50 % | #                                        36
-     50 % and over |                                          0
+          0 to 1 % | #####################################    2177
+          1 to 2 % | ################################         1894
+          2 to 5 % | ######################################## 2332
+         5 to 10 % | #################################        1911
+        10 to 25 % | ####################                     1173
+        25 to 50 % | ########                                 446
+     50 % and over | #                                        87
 ```
 
 ## Error against ngspice
@@ -41,8 +42,8 @@ Relative difference of each entry from the kit's value, by cell.
 Distance of each re-simulated table entry from the ngspice result (from the range over side states, for a group without `when`).
 
 ```
-        0 to 0.5 % | ######################################## 178
-        0.5 to 1 % | ####                                     19
+        0 to 0.5 % | ######################################## 198
+        0.5 to 1 % | #####                                    23
           1 to 2 % | #####                                    23
           2 to 3 % | #                                        4
           3 to 4 % |                                          0
