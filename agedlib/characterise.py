@@ -307,20 +307,13 @@ def ramp(source, edge, slew, conventions):
             f"{final} ]")
 
 
-def ramp_sources(setup, slew, vdd):
+def ramp_sources(setup, slew):
     return (ramp("vrise", "rise", slew, setup.conventions),
             ramp("vfall", "fall", slew, setup.conventions))
 
 
 def side_sources(state, vdd):
     return "\n".join(f"vside_{p} side_{p} 0 {vdd if level else 0}" for p, level in state.side)
-
-
-def edge_fields(state, slews, conventions):
-    vdd = number(conventions.vdd)
-    v_from, v_to = ("0", vdd) if state.input_edge == "rise" else (vdd, "0")
-    return dict(v_from=v_from, v_to=v_to, t_start=f"{number(T_START)}n",
-                t_end=f"{number(T_START + conventions.ramp(slews[0]))}n")
 
 
 def single_instance(setup, state):
@@ -355,7 +348,7 @@ def arc_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry=Tr
     runs, names, checks = [], [], []
     for j, slew in enumerate(slews):
         stop = T_START + conventions.ramp(slew) + settle
-        runs += ramp_sources(setup, slew, vdd)
+        runs += ramp_sources(setup, slew)
         runs.append(f"tran 1p {number(stop)}n 0 {number(solver.max_step(stop))}n")
         for in_edge, out_edge in edges:
             tag = f"{in_edge}_{j}"
@@ -480,8 +473,7 @@ def disable_job(setup, state, slews, loads, solver=SOLVER, held="half"):
                 model_lib=setup.model[0], model_section=setup.model[1], netlist=setup.netlist,
                 temp=number(conventions.temp), options=solver.options(loads[0], vdd),
                 vdd=number(vdd), side_sources=side_sources(state, vdd),
-                instance=single_instance(setup, state), hold=hold, runs="\n".join(runs),
-                **edge_fields(state, slews, conventions))
+                instance=single_instance(setup, state), hold=hold, runs="\n".join(runs))
     key = (state, tuple(loads), tuple(slews)) if held == "half" else (held, state, tuple(slews))
     return Job("arc" if held == "half" else "release", key, deck, names)
 
@@ -678,6 +670,16 @@ def split(index_1, index_2, found):
     return sorted(slews), sorted(loads)
 
 
+def arc_states(cell_name, arc):
+    return [ArcState(cell_name, arc.pin, arc.related_pin, s.side, s.sense, arc.timing_type,
+                     s.level) for s in arc.states]
+
+
+def arc_label(cell_name, arc):
+    label = f"{cell_name}/{arc.related_pin}-{arc.pin}"
+    return label if arc.timing_type == "combinational" else f"{label}/{arc.timing_type}"
+
+
 @dataclass
 class ArcTask:
     setup: Setup
@@ -696,16 +698,14 @@ class ArcTask:
 
     @property
     def label(self):
-        label = f"{self.cell.name}/{self.arc.related_pin}-{self.arc.pin}"
-        return label if self.arc.timing_type == "combinational" else f"{label}/{self.arc.timing_type}"
+        return arc_label(self.cell.name, self.arc)
 
 
 def arc_tasks(setups, kit_loads):
     tasks = []
     for setup, recognised in setups:
         for arc in recognised.arcs:
-            states = [ArcState(setup.cell.name, arc.pin, arc.related_pin, s.side, s.sense,
-                               arc.timing_type, s.level) for s in arc.states]
+            states = arc_states(setup.cell.name, arc)
             tasks.append(ArcTask(setup, arc, states, list(setup.conventions.slews),
                                  kit_loads(setup.drive), {state: {} for state in states}))
     return tasks
@@ -822,12 +822,16 @@ def write_netlist(kit, name, corner, build):
     return path
 
 
-def cell_setup(kit, name, corner, build, conventions, reference):
-    netlist = write_netlist(kit, name, corner, build)
+def netlist_setup(kit, netlist, name, corner, conventions, reference):
     cell = read_cell(netlist, name)
     model = tuple(str(x) for x in kit.model_lib(corner.name))
-    return Setup(cell, str(netlist.resolve()), model, conventions, logic.drive(cell, reference),
-                 logic.stack_depth(cell))
+    return Setup(cell, str(Path(netlist).resolve()), model, conventions,
+                 logic.drive(cell, reference), logic.stack_depth(cell))
+
+
+def cell_setup(kit, name, corner, build, conventions, reference):
+    return netlist_setup(kit, write_netlist(kit, name, corner, build), name, corner, conventions,
+                         reference)
 
 
 # three-state release check
@@ -1066,26 +1070,22 @@ def check_written_releases(kit, corner, library, build, workers, listed):
         netlist = build / corner.name / f"{view.name}.sp"
         if not netlist.is_file():
             raise CheckError(f"{netlist}: missing, the netlist of {view.name} in {library}")
-        cell = read_cell(netlist, view.name)
-        recognised = logic.recognise(cell)
-        setup = Setup(cell, str(netlist.resolve()),
-                      tuple(str(x) for x in kit.model_lib(corner.name)), conventions,
-                      logic.drive(cell, reference), logic.stack_depth(cell))
+        setup = netlist_setup(kit, netlist, view.name, corner, conventions, reference)
+        recognised = logic.recognise(setup.cell)
         pins = {pin.name: pin for pin in view.pins}
         for arc in recognised.arcs:
             if arc.timing_type != "three_state_disable":
                 continue
             groups = [g for g in pins[arc.pin].timing
                       if g.timing_type == arc.timing_type and g.related_pin == arc.related_pin]
-            key = f"agedlib:arc:{view.name}/{arc.related_pin}-{arc.pin}/{arc.timing_type}/{corner.name}"
+            key = f"agedlib:arc:{arc_label(view.name, arc)}/{corner.name}"
             if not groups:
                 if not listed(key):
                     raise CheckError(f"{view.name} {arc.related_pin} to {arc.pin} has no "
                                      f"{arc.timing_type} group in {library} and {key} is not listed")
                 absent.append(key)
                 continue
-            states = [ArcState(view.name, arc.pin, arc.related_pin, s.side, s.sense,
-                               arc.timing_type, s.level) for s in arc.states]
+            states = arc_states(view.name, arc)
             index = groups[-1].cell_rise or groups[-1].cell_fall
             made = release_jobs(setup, states, index.index_1, index.index_2[0])
             jobs += made

@@ -6,7 +6,7 @@ agedlib three-state disable {cell} {related} to {pin} when {when} output {held} 
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vedge in_edge 0 pwl(0 {v_from} {t_start} {v_from} {t_end} {v_to})
+vedge in_edge 0 pwl(0 0 1 0)
 {side_sources}
 
 {instance}

@@ -14,6 +14,7 @@ from agedlib.characterise import (HANDOVER, KINDS, RELEASE_PERCENT, T_START, Arc
                                   check_written_releases, disable_job, instance, release_check,
                                   release_jobs, run_jobs, second_points, three_state_values,
                                   timing_groups, worst_release)
+from agedlib.cli import main
 from agedlib.kit import load_index, read_areas
 from agedlib.liberty import CellView, Pin, Table, TimingGroup, write_library
 from agedlib.netlist import read_cell
@@ -129,7 +130,7 @@ def test_disable_deck(setup, recognised, conventions):
         assert "vhold out 0 0.6\n" in half.deck and "cload" not in half.deck
         rail = "vss" if state.level else "vdd"
         assert f"vhold out {rail} 0\n" in opposite.deck
-        assert f"vedge in_edge 0 pwl(0 0 {T_START:g}n 0 " in half.deck
+        assert f"alter @vedge[pwl] = [ 0 0 {T_START:g}n 0 " in half.deck
         lines = dict(MEASURE.findall(half.deck))
         assert lines["i0_0"] == f"find i(vhold) at={0.8 * T_START:g}n"
         assert lines["d_0"] == ("trig v(in_edge) val=0.6 rise=1 targ i(vhold) val=$&release_0 "
@@ -420,3 +421,36 @@ def test_enable_from_a_drained_stack_is_slower(kit, setup, recognised, conventio
           f"drained against {handover * 1e12:.2f} ps after a hand-over")
     assert float(values["stack"]) < 0.25
     assert float(values["delay"]) > 1.04 * handover
+
+
+def test_disable_check_command(kit, header, conventions, setup, tmp_path, capsys):
+    build = tmp_path / "build"
+    (build / "tt").mkdir(parents=True)
+    (build / "tt" / f"{BUFFER}.sp").write_text(Path(setup.netlist).read_text())
+    folder = build / "lib" / "tt"
+    folder.mkdir(parents=True)
+    listed = tmp_path / "listed"
+    listed.write_text(f"agedlib:arc:{BUFFER}/TE_B-Z/three_state_disable/tt  left out\n")
+    unlisted = tmp_path / "unlisted"
+    unlisted.write_text("agedlib:sequential:cells  later work\n")
+    arguments = ["disable-check", "--build", str(build), "-j", "2", "--pending"]
+
+    written(kit, header, setup, folder, [])
+    assert main(arguments + [str(listed)]) == 0
+    assert "0 release tables checked" in capsys.readouterr().out
+    assert main(arguments + [str(unlisted)]) == 1
+    assert "is not listed" in capsys.readouterr().err
+
+    written(kit, header, setup, folder, [release_group(2.0)])
+    assert main(arguments + [str(unlisted)]) == 1
+    assert "8 release tables of" in capsys.readouterr().err
+
+    # a library with nothing to check is not a pass
+    inverter = cell_setup(kit, "sg13g2_inv_1", kit.corner("tt"), build, conventions,
+                          read_cell(kit.spice, "sg13g2_inv_1"))
+    write_library(folder / "sg13g2_aged_tt.lib", "sg13g2_aged_tt", header, "tt",
+                  [CellView(inverter.cell.name, 1.0, [Pin("A", "input", capacitance=0.002),
+                                                      Pin("Y", "output", function="!A")])],
+                  "tests")
+    assert main(arguments + [str(unlisted)]) == 1
+    assert "has no cell with a three_state_disable arc" in capsys.readouterr().err
