@@ -254,7 +254,7 @@ def test_release_check_reads_each_table_once_per_slew(recognised):
     assert not release_check(groups, seconds)[0].passed
 
 
-def test_release_check_refuses_what_it_cannot_judge(recognised, conventions):
+def test_release_check_refuses_what_it_cannot_judge(setup, recognised, conventions):
     state_0, state_1 = states(recognised, "three_state_disable")
     seconds = {state_1: {0.0186: {"cell_fall": 0.04, "fall_transition": 0.02}}}
     stray = TimingGroup("TE_B", "positive_unate", "three_state_disable", "!A&B",
@@ -267,15 +267,9 @@ def test_release_check_refuses_what_it_cannot_judge(recognised, conventions):
         release_check([enable], seconds)
 
     # a failed second simulation is never a pass
-    job = release_jobs_for_one(state_1, conventions)
+    job, = release_jobs(setup, [state_1], conventions.slews, 0.001)
     with pytest.raises(CheckError, match="second simulation of .* failed"):
         second_points([job], {job.key: SimulationError("undefined measurement d_0")}, conventions)
-
-
-def release_jobs_for_one(state, conventions):
-    class Stub:
-        key = ("opposite", state, (conventions.slews[0],))
-    return Stub()
 
 
 # output capacitance with the driver off
