@@ -29,3 +29,4 @@ sample:
 reports: install
 	agedlib recognition-report
 	agedlib fresh-report
+	agedlib stress-report

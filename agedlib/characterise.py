@@ -216,11 +216,16 @@ def parse(output, names, returncode=0, settle=()):
     for line in output.splitlines():
         if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE):
             raise SimulationError(f"ngspice: {line.strip()}")
-    values = {}
+    values, wanted = {}, {n.lower() for n in names}
     for line in output.splitlines():
         match = RESULT.match(line.strip())
-        if match:
+        if not match:
+            continue
+        try:
             values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            if match.group(1).lower() in wanted:
+                raise SimulationError(f"unparsed value in '{line.strip()}'") from None
     missing = [n for n in names if n.lower() not in values]
     if missing:
         raise SimulationError(f"undefined measurement {', '.join(missing[:4])}")

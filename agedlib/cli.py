@@ -116,6 +116,42 @@ def bench_command(arguments):
           + "  ".join(f"-j {jobs} {seconds:.0f} s" for jobs, seconds, _ in rows))
 
 
+def stress_command(arguments):
+    from .kit import Kit
+    from .stress import NEAR, Request, analyse, device_table, parse_levels, reading_line, text_table
+
+    kit = Kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    request = Request(arguments.cell,
+                      parse_levels(arguments.sp, "--sp") if arguments.sp is not None else None,
+                      Path(arguments.joint) if arguments.joint else None,
+                      parse_levels(arguments.bus, "--bus") if arguments.bus else {})
+    [result] = analyse(kit, corner, [request], 1, Path(arguments.build))
+    print(f"{result.cell.name} at {corner.name}, {len(result.devices[0].readings)} operating "
+          f"points in {result.deck}; stressed above {result.limit:g} V from gate to channel")
+    print(text_table(device_table(result)))
+    for title, found in (("disagree with the switch-level rule", result.disagreements()),
+                         (f"lie within {NEAR * result.vdd:g} V of the limit", result.near_limit())):
+        print(f"{len(found)} readings {title}")
+        for device, reading in found:
+            print("  " + reading_line(device, reading, result.limit))
+
+
+def stress_report_command(arguments):
+    from .kit import Kit
+    from .netlist import read_cell
+    from .report import stress_report
+    from .stress import Request, analyse
+
+    kit = Kit(arguments.kit)
+    corner = kit.corner("tt")
+    requests = [Request(name, {p: 0.5 for p in read_cell(kit.spice, name).inputs})
+                for name in FIRST_SET]
+    results = analyse(kit, corner, requests, arguments.jobs, Path(arguments.build))
+    stress_report(results, arguments.out, "agedlib stress-report")
+    print(f"wrote {arguments.out}")
+
+
 def recognition_command(arguments):
     from .recognition import main as recognition_main
 
@@ -161,6 +197,22 @@ def main(argv=None):
     command = commands.add_parser("bench", help="time the fresh tt first set at -j 2 and every core")
     command.add_argument("--build", default="build/bench")
     command.set_defaults(run=bench_command)
+
+    command = commands.add_parser("stress", help="device duty cycles of a cell from its operating points")
+    command.add_argument("cell")
+    command.add_argument("--sp", help="input signal probabilities, A=0.3,B=0.5")
+    command.add_argument("--joint", help="joint probability table over the input vectors")
+    command.add_argument("--bus", help="bus-high probability of three-state outputs, Z=0.5")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=stress_command)
+
+    command = commands.add_parser("stress-report",
+                                  help="duty cycles of the first set at probability 0.5")
+    command.add_argument("--out", default="reports/stress_sp50.md")
+    command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=stress_report_command)
 
     command = commands.add_parser("recognition-report",
                                   help="recognised functions of every kit cell against the kit's")

@@ -48,13 +48,16 @@ class Logic:
     arcs: list[Arc]
 
 
-def evaluate(cell, vector):
+def evaluate(cell, vector, held=None):
+    """Switch-level node values; a `held` output is set from outside and drives like a rail."""
+    held = held or {}
     values = {cell.vdd: 1, cell.vss: 0}
     values.update(vector)
+    values.update(held)
     inner = [n for n in cell.nodes if n not in values]
     for node in inner:
         values[node] = "Z"
-    rails = (cell.vdd, cell.vss)
+    rails = (cell.vdd, cell.vss, *held)
     for _ in range(len(inner) + 1):
         on = [d for d in cell.devices
               if values[d.gate] == (1 if d.kind == "n" else 0) or d.gate in d.channel]

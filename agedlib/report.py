@@ -156,3 +156,87 @@ def fresh_report(report_json, reference_csv, out, command):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines))
     return median
+
+
+def markdown_table(rows):
+    return ["| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])] + \
+        ["| " + " | ".join(str(v) for v in row) + " |" for row in rows[1:]]
+
+
+def stress_report(results, out, command):
+    from .stress import NEAR, device_table
+
+    if not results:
+        raise ReportError("no cell to report")
+    first = results[0]
+    corner, vdd, limit = first.corner, first.vdd, first.limit
+    if any(r.corner != corner or r.vdd != vdd for r in results):
+        raise ReportError("the cells of one report must share a corner")
+    devices = [d for r in results for d in r.devices]
+    readings = sum(len(d.readings) for d in devices)
+    disagreements = [(r, d, g) for r in results for d, g in r.disagreements()]
+    near = [(r, d, g) for r in results for d, g in r.near_limit()]
+    closest = min(((r, d.device, g) for r in results for d in r.devices for g in d.readings),
+                  key=lambda x: abs(x[2].overdrive - limit))
+
+    def reading_row(result, device, reading):
+        return (result.cell.name, device.name, f"{device.kind}MOS", reading.case.label,
+                f"{reading.gate:.4f}", f"{reading.drain:.4f}", f"{reading.source:.4f}",
+                f"{reading.overdrive:.4f}", "stressed" if reading.stressed else "unstressed",
+                "stressed" if reading.switch else "unstressed", f"{reading.probability:.4g}")
+
+    reading_head = ("cell", "device", "type", "vector", "gate (V)", "drain (V)", "source (V)",
+                    "gate to channel (V)", "operating point", "switch level", "probability")
+    lines = [f"Written by `{command}` on commit {commit()}, from the operating-point decks that it "
+             f"ran at `{corner}` (under build/stress/{corner}/).", "",
+             "# Device stress at signal probability 0.5", "",
+             f"Every input of each cell has a signal probability of 0.5, independent of the others, "
+             f"and a three-state output that a vector disables is held at 0 and at 1 by a source, "
+             f"with a bus-high probability of 0.5. A device is stressed in a vector when its gate "
+             f"to channel voltage in its conducting direction, read from the DC operating point at "
+             f"`{corner}` ({vdd:g} V), exceeds half the supply ({limit:g} V). Its duty cycle is the "
+             f"summed probability of the vectors that stress it. The switch-level duty cycle counts "
+             f"the vectors where the gate is on and a channel net is at the device's own rail.", "",
+             "| figure | value |", "|---|---|",
+             f"| cells | {len(results)} |",
+             f"| devices | {len(devices)} ({sum(d.device.kind == 'n' for d in devices)} nMOS, "
+             f"{sum(d.device.kind == 'p' for d in devices)} pMOS) |",
+             f"| device readings (device, vector and bus value) | {readings} |",
+             f"| readings where the switch-level rule disagrees | {len(disagreements)} |",
+             f"| readings within {NEAR * vdd:g} V of the limit | {len(near)} |",
+             f"| devices whose duty cycle differs from the switch-level one | "
+             f"{sum(abs(d.duty - d.switch_duty) > 1e-12 for d in devices)} |", ""]
+
+    lines += ["## Disagreements with the switch-level rule", ""]
+    if disagreements:
+        lines += markdown_table([reading_head] + [reading_row(*x) for x in disagreements]) + [""]
+    else:
+        lines += ["None.", ""]
+
+    lines += ["## Readings near the limit", ""]
+    if near:
+        lines += [f"Readings whose gate to channel voltage lies within {NEAR * vdd:g} V "
+                  f"(a tenth of the supply) of the limit:", ""]
+        lines += markdown_table([reading_head] + [reading_row(*x) for x in near]) + [""]
+    else:
+        r, d, g = closest
+        lines += [f"No reading lies within {NEAR * vdd:g} V (a tenth of the supply) of the limit. "
+                  f"The closest is {d.name} of {r.cell.name} at {g.case.label}, "
+                  f"{g.overdrive:.4f} V from gate to channel.", ""]
+
+    lines += ["## Duty cycles by device type", ""]
+    for kind in ("n", "p"):
+        duties = [100 * d.duty for d in devices if d.device.kind == kind]
+        if duties:
+            lines += [f"{kind}MOS, {len(duties)} devices:", "", "```",
+                      histogram(duties, list(range(0, 101, 10))), "```", ""]
+
+    lines += ["## Devices", ""]
+    for result in results:
+        rows = device_table(result)
+        rows[0] = ("device", "type", "gate", "channel", "duty cycle", "switch-level",
+                   "stressed in")
+        lines += [f"### {result.cell.name}", "", f"Deck `{result.deck.name}`.", ""]
+        lines += markdown_table(rows) + [""]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines))

@@ -63,7 +63,7 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - The frozen index serves the whole family, and the fit stops with an error when indices differ.
      - Not built yet (``agedlib:sigmoid:study``).
 
-A second review of the plan added three cases (Cases from a second review of the plan). Each is held for the plan and is not built yet. Case 1 was run as an ngspice operating point of ``sg13g2_nor3_2`` at ``tt`` with A = 1, B = 0 and C = 1 (``tests/cases/nor3_middle_pmos.sp``, run by ``tests/test_characterise.py::test_nor3_middle_pmos_channel_near_supply``): both channel terminals of the middle pMOS (``net2`` and ``net3``) settle at 1.104 V, so that device sees 1.10 V across its oxide and the case holds. Cases 2 and 3 were worked through the plan and were not simulated, since the design flow is not built yet.
+A second review of the plan added three cases (Cases from a second review of the plan). Case 1 was run as an ngspice operating point of ``sg13g2_nor3_2`` at ``tt`` with A = 1, B = 0 and C = 1 (``tests/cases/nor3_middle_pmos.sp``, run by ``tests/test_characterise.py::test_nor3_middle_pmos_channel_near_supply``): both channel terminals of the middle pMOS (``net2`` and ``net3``) settle at 1.104 V, so that device sees 1.10 V across its oxide and the case holds. The stress analysis now reads it from the operating point. Cases 2 and 3 were worked through the plan and were not simulated, since the design flow is not built yet.
 
 .. list-table:: Cases from the second review
    :header-rows: 1
@@ -72,11 +72,11 @@ A second review of the plan added three cases (Cases from a second review of the
    * - No.
      - Failing case
      - Fix in the plan
-     - Row on the list
+     - Covered by, or row on the list
    * - 1
      - The middle pMOS of the ``sg13g2_nor3_2`` stack is on while its channel lies isolated between off devices. Its internal nodes sit near the supply, so it sees almost the full supply across its oxide, but the rule for floating channel terminals counts it as unstressed.
-     - Such a device is counted as stressed when the stress analysis is built.
-     - ``agedlib:stress:nor3_middle_pmos``
+     - Stress is read from the DC operating point of every input vector, with a half-supply rule on the gate to channel voltage.
+     - ``tests/test_stress.py::test_nor3_middle_pmos`` (duty cycle 0.375 against the hand calculation, 0.25 by the switch-level rule, and the one disagreement listed) and ``test_probabilities_zero_and_one`` (duty cycle 1 at A = 1, B = 0, C = 1); the disagreement stands in ``reports/stress_sp50.md``.
    * - 2
      - The replay limit of 10 % on a whole path is wider than the guardband itself, so a replay that passes on the fresh and on the aged timing can still miss the guardband entirely.
      - One identical path is run fresh and aged in ngspice, and the difference of the two must lie within 25 % of the difference that OpenSTA gives.
@@ -86,7 +86,7 @@ A second review of the plan added three cases (Cases from a second review of the
      - The flow refuses a guardband when an arc of a cell that the mapped design uses is missing from the aged library.
      - ``agedlib:flow:missing_arc``
 
-A third review took the operating-point stress rule and the freed time step. Its finding 14 belongs to the stress analysis and is not built yet. Findings 15 and 16 are built.
+A third review took the operating-point stress rule and the freed time step. Findings 14, 15 and 16 are built.
 
 .. list-table:: Review of the changed stress rule and time step
    :header-rows: 1
@@ -101,7 +101,7 @@ A third review took the operating-point stress rule and the freed time step. Its
      - With the driver off, the output of ``ebufn_2`` floats in the operating-point deck and settles where its own leakage puts it (0.63 V with A = 0 at ``tt``), so the output nMOS sits 31 mV short of the stress limit and the pull-up takes a shift from a leakage artefact.
      - high
      - A disabled three-state output is held at each bus value in turn, weighted by a stated bus-high probability of 0.5 by default.
-     - Not built yet (``agedlib:stress:probability``).
+     - ``tests/test_stress.py::test_ebufn_2_bus_held_low_and_high`` (duty cycles of the output devices with the bus held at 0, at 1, at 0.5 and at 0.2 against a hand calculation) and ``test_floating_three_state_output_is_named_near_the_limit`` (the floating output settles at 0.63 V and the report names XN2 within a tenth of the supply of the limit).
    * - 15
      - Freeing the time step saves 4 times only at the smallest slew, because from 0.33 ns up the old step was already coarser than the ramp's tenth, so the 8 min budget does not follow from the step alone.
      - medium

@@ -675,7 +675,7 @@ def test_progress_lines(kit, setups, conventions, tmp_path, capsys):
 
 
 def test_nor3_middle_pmos_channel_near_supply(kit, corner, model, ngspice):
-    # the case of agedlib:stress:nor3_middle_pmos: the on middle device lies between two off ones
+    # case 1 of the second review: the on middle device lies between two off ones
     netlist = write_netlist(kit, "sg13g2_nor3_2", corner, ngspice)
     deck = (CASES / "nor3_middle_pmos.sp").read_text().format(
         model_lib=model[0], model_section=model[1], netlist=netlist)

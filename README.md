@@ -2,7 +2,7 @@
 
 agedlib writes Liberty for the IHP sg13g2 standard cells from their transistor netlists alone. Each cell's subcircuit is read from the kit's SPICE file, and its logic function, timing arcs, `when` conditions and sensitising side inputs are recovered from the transistors. Every arc is then characterised in ngspice on the kit's device models over a 7 by 7 slew-load grid, which gains points wherever bilinear interpolation misses a direct run. Thresholds, units and nominal conditions come from the header of the kit's Liberty file for the corner, and no table is taken from it. A cell or arc that misses is left out of the written library and listed with its measured error.
 
-The current build writes the fresh `tt` library for `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`. The `three_state_disable` arc of `sg13g2_ebufn_2` misses its second simulation and is left out (see Three-state outputs). Ageing (device stress, threshold and mobility shift, the aged families), the duty-cycle model, the CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
+The current build writes the fresh `tt` library for `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`. The `three_state_disable` arc of `sg13g2_ebufn_2` misses its second simulation and is left out (see Three-state outputs). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress). Ageing (threshold and mobility shift, the aged families), the duty-cycle model, the CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
 
 ## Method
 
@@ -41,6 +41,22 @@ The enable deck starts after a bus hand-over and not from the operating point of
 The release check is run on the delay and the transition tables alike, since the sign-off does not simulate `three_state_disable`. The `sg13g2_ebufn_2` release from 1 to Z misses it at the largest slew: 134.7 ps in the table against 103.1 ps in the second simulation (30.7 %). On the 4.18 ns ramp of that slew the two 10 % points lie 9 mV apart on the enable input, which the output voltage that the driver sees is enough to move, and the gap grows with the slew (4 % of the second simulation at 0.0186 ns, 16 % at 0.3294 ns and 26 % at 1.263 ns in an exploratory run that is not kept). Both releases at the smallest slew and the release from 0 to Z at both slews agree within 4.3 %. The arc is left out and stands on `signoff/pending` as `agedlib:arc:sg13g2_ebufn_2/TE_B-Z/three_state_disable/tt`.
 
 A refined arc carries its own `index_1` and `index_2`, and each such shape gets a `lu_table_template` of its own (`TIMING_DELAY_8x10`, for example), because ABC reads a table only when its index has the length of its template's.
+
+## Device stress
+
+`agedlib stress` finds how long each transistor of a cell spends under bias-temperature stress, from the input signal probabilities and the netlist. One deck for each cell and corner (`decks/operating_point.sp`) holds one instance of the cell for every input vector, each input held at its rail by a source, and a DC operating point prints the gate, drain and source voltage of every device in every instance.
+
+| item | rule |
+|---|---|
+| stressed device | the gate to channel voltage in the conducting direction exceeds half the supply: for an nMOS the gate above the lower channel terminal, for a pMOS the higher channel terminal above the gate |
+| disabled three-state output | held by a source at 0 and at 1 in turn; the vector's probability is split between the two by the bus-high probability (`--bus Z=0.5`, the default) |
+| vector probability | the product of independent input probabilities (`--sp A=0.3,B=0.5`), or a joint table (`--joint FILE`: a line of input names, then a line of levels and probability for each of the 2^n vectors, summing to 1 within 1e-9) |
+| duty cycle | the summed probability of the vectors that stress the device |
+| switch-level prediction | gate on and a channel net at the device's own rail, in the switch-level values of recognition with the held output as a source; every device and vector where it disagrees with the operating point is printed and reported |
+| near the limit | every device and vector whose gate to channel voltage lies within a tenth of the supply of the limit is printed and reported |
+| failed run | a non-zero exit, an error line, a missing or unparsed value, or a node more than 1 % of the supply beyond a rail fails the cell with its deck named, and gives no duty cycle |
+
+The switch-level rule alone misses a device whose channel lies isolated between off devices. The middle pMOS of `sg13g2_nor3_2` (XP1) with A = 1, B = 0 and C = 1 has both channel terminals at 1.1035 V, so it is stressed, and at probability 0.5 on every input its duty cycle is 0.375 where the switch-level rule gives 0.25. It is the one disagreement in the first set at `tt` (`reports/stress_sp50.md`). A disabled output is held because left to its own leakage the output of `sg13g2_ebufn_2` settles at 0.631 V with A = 0 at `tt`, which leaves its output nMOS (XN2) 31 mV short of the limit (`tests/test_stress.py::test_floating_three_state_output_is_named_near_the_limit`). With the output held, no reading of the first set at `tt` lies within 0.12 V of the limit.
 
 ## Results
 
@@ -91,6 +107,8 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `agedlib library --corner tt -j N` | characterises the cells and writes the corner's library and its misses |
 | `agedlib disable-check --corner tt` | runs the release check on the written library, and fails when a table misses or an arc that the library lacks is not on `signoff/pending` |
 | `agedlib bench` | characterises the fresh `tt` first set at `-j 2` and at `-j` of every core under `build/bench/`, and prints the seconds, the decks and the decks per second of each |
+| `agedlib stress CELL --sp A=0.3,... [--joint FILE] [--bus Z=0.5] [--corner tt]` | prints each device's type, gate net, channel nets, duty cycle, switch-level duty cycle and stressing vectors, then the disagreements with the switch-level rule and the readings near the limit |
+| `agedlib stress-report` | writes `reports/stress_sp50.md`, the stress of the first set at probability 0.5 on every input |
 | `agedlib recognition-report` | writes `reports/recognition.md` |
 | `agedlib fresh-report` | writes `reports/fresh_tt.md` from the sign-off's `report.json` |
 | `python3 -m agedlib.mapping LIB ...` | maps `tests/cases/adder_cmp.v` onto each library and prints the cell count |
@@ -110,6 +128,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 |---|---|
 | `build/tt/CELL.sp` | the netlist of each cell that the sign-off simulates |
 | `build/lib/tt/sg13g2_aged_tt.lib` | the written library |
+| `build/stress/tt/CELL.sp` | the operating-point deck of each cell whose stress was analysed |
 | `build/lib/tt/misses.txt` | a row for each cell or arc left out, in the format of `signoff/pending` |
 | `build/lib/tt/releases.txt` | the release check that `agedlib library` made, one line for each table and slew |
 | `build/map/LIBRARY/` | the mapped test design, its cell statistics and the Yosys log |
