@@ -63,7 +63,7 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - The frozen index serves the whole family, and the fit stops with an error when indices differ.
      - Not built yet (``agedlib:sigmoid:study``).
 
-A second review of the plan added three cases (Cases from a second review of the plan). Case 1 was run as an ngspice operating point of ``sg13g2_nor3_2`` at ``tt`` with A = 1, B = 0 and C = 1 (``tests/cases/nor3_middle_pmos.sp``, run by ``tests/test_characterise.py::test_nor3_middle_pmos_channel_near_supply``): both channel terminals of the middle pMOS (``net2`` and ``net3``) settle at 1.104 V, so that device sees 1.10 V across its oxide and the case holds. The stress analysis now reads it from the operating point. Cases 2 and 3 were worked through the plan and were not simulated, since the design flow is not built yet.
+A second review of the plan added three cases (Cases from a second review of the plan). Case 1 was run as an ngspice operating point of ``sg13g2_nor3_2`` at ``tt`` with A = 1, B = 0 and C = 1 (``tests/cases/nor3_middle_pmos.sp``, run by ``tests/test_stress.py::test_nor3_middle_pmos_against_a_single_instance``): both channel terminals of the middle pMOS (``net2`` and ``net3``) settle at 1.104 V, so that device sees 1.10 V across its oxide and the case holds. The stress analysis reads the same two voltages, within 1 mV, from its deck of eight instances. Cases 2 and 3 were worked through the plan and were not simulated, since the design flow is not built yet.
 
 .. list-table:: Cases from the second review
    :header-rows: 1
@@ -76,7 +76,7 @@ A second review of the plan added three cases (Cases from a second review of the
    * - 1
      - The middle pMOS of the ``sg13g2_nor3_2`` stack is on while its channel lies isolated between off devices. Its internal nodes sit near the supply, so it sees almost the full supply across its oxide, but the rule for floating channel terminals counts it as unstressed.
      - Stress is read from the DC operating point of every input vector, with a half-supply rule on the gate to channel voltage.
-     - ``tests/test_stress.py::test_nor3_middle_pmos`` (duty cycle 0.375 against the hand calculation, 0.25 by the switch-level rule, and the one disagreement listed) and ``test_probabilities_zero_and_one`` (duty cycle 1 at A = 1, B = 0, C = 1); the disagreement stands in ``reports/stress_sp50.md``.
+     - ``tests/test_stress.py::test_nor3_middle_pmos`` (duty cycle 0.375 against the hand calculation, 0.25 by the switch-level rule, and the one disagreement listed), ``test_nor3_middle_pmos_against_a_single_instance`` (its two channel voltages against a deck with one instance, within 1 mV) and ``test_probabilities_zero_and_one`` (duty cycle 1 at A = 1, B = 0, C = 1); the disagreement stands in ``reports/stress_sp50.md``.
    * - 2
      - The replay limit of 10 % on a whole path is wider than the guardband itself, so a replay that passes on the fresh and on the aged timing can still miss the guardband entirely.
      - One identical path is run fresh and aged in ngspice, and the difference of the two must lie within 25 % of the difference that OpenSTA gives.

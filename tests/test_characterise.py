@@ -672,18 +672,3 @@ def test_progress_lines(kit, setups, conventions, tmp_path, capsys):
     assert len(lines) == 2
     assert re.fullmatch(r"round 3: 1 of 2 decks, [01] failed, \d+ s", lines[0])
     assert re.fullmatch(r"round 3: 2 of 2 decks, 1 failed, \d+ s", lines[1])
-
-
-def test_nor3_middle_pmos_channel_near_supply(kit, corner, model, ngspice):
-    # case 1 of the second review: the on middle device lies between two off ones
-    netlist = write_netlist(kit, "sg13g2_nor3_2", corner, ngspice)
-    deck = (CASES / "nor3_middle_pmos.sp").read_text().format(
-        model_lib=model[0], model_section=model[1], netlist=netlist)
-    (ngspice / "op.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=ngspice, capture_output=True,
-                            text=True, timeout=60)
-    values = {name: float(value) for name, value in
-              re.findall(r"^v\(([\w.]+)\) = (\S+)$", result.stdout, re.MULTILINE)}
-    assert result.returncode == 0 and len(values) == 3, result.stdout + result.stderr
-    assert values["y"] < 0.01
-    assert values["x1.net3"] > 1.0 and values["x1.net2"] > 1.0

@@ -85,6 +85,23 @@ def test_nor3_middle_pmos(kit, corner, build, outcomes):
     assert reading.drain > 1.0 and reading.source > 1.0
 
 
+def test_nor3_middle_pmos_against_a_single_instance(kit, corner, build, outcomes, tmp_path):
+    # case 1 of the second review, in a deck of its own with one instance of the cell
+    netlist = write_netlist(kit, "sg13g2_nor3_2", corner, tmp_path)
+    model = kit.model_lib("tt")
+    deck = (CASES / "nor3_middle_pmos.sp").read_text().format(
+        model_lib=model[0], model_section=model[1], netlist=netlist)
+    single = run_jobs([Job("op", "single", deck, ["out", "net2", "net3"])], 1, tmp_path, kit)
+    values = single["single"]
+    assert not isinstance(values, Exception), values
+    assert values["out"] < 0.01
+    assert values["net2"] > 1.0 and values["net3"] > 1.0
+    result = stress_of(kit, corner, build, outcomes, "sg13g2_nor3_2", half(kit, "sg13g2_nor3_2"))
+    reading = next(r for r in duty(result, "XP1").readings if r.case.label == "A=1 B=0 C=1")
+    assert reading.drain == pytest.approx(values["net2"], abs=1e-3)
+    assert reading.source == pytest.approx(values["net3"], abs=1e-3)
+
+
 def test_ebufn_2_bus_held_low_and_high(kit, corner, build, outcomes):
     # enabled (TE_B=0): A=0 drives Z low through XN2, A=1 high through XP3. Disabled: A=0
     # keeps XN2 on, stressed only with the bus at 0 (at 1 net4 follows Z up); A=1 keeps XP3

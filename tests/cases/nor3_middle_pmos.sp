@@ -9,6 +9,11 @@ vc c 0 1.2
 x1 y a b c vdd 0 sg13g2_nor3_2
 .control
 op
-print v(y) v(x1.net3) v(x1.net2)
+let out = v(y)
+let net2 = v(x1.net2)
+let net3 = v(x1.net3)
+print out
+print net2
+print net3
 .endc
 .end
