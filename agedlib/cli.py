@@ -63,12 +63,14 @@ def library_command(arguments):
         print(f"release {release}")
     for key, reason in left_out:
         print(f"left out {key}  {reason}")
-    print(f"wrote {path} with {len(views)} cells in {time.time() - started:.0f} s, "
-          f"{result.decks} decks")
+    seconds = time.time() - started
+    print(f"wrote {path} with {len(views)} cells in {seconds:.0f} s, {result.decks} decks, "
+          f"{result.decks / seconds:.2f} decks/s at -j {arguments.jobs}")
 
 
 def disable_check_command(arguments):
-    from .characterise import RELEASE_PERCENT, check_written_releases
+    from .characterise import check_written_releases
+    from .three_state import RELEASE_PERCENT
     from .kit import Kit
     from .pending import covers, read_rows, Row
 

@@ -58,6 +58,46 @@ class Header:
     template: str = TEMPLATE
 
 
+@dataclass
+class Conventions:
+    vdd: float
+    temp: float
+    input_threshold: dict
+    output_threshold: dict
+    slew_lower: dict
+    slew_upper: dict
+    derate: float
+    slews: list
+    loads: list
+
+    @classmethod
+    def from_header(cls, header, corner):
+        for name, stated, nominal, unit in (("voltage", corner.vdd, header.nom_voltage, "V"),
+                                            ("temperature", corner.temp, header.nom_temperature, "C")):
+            if stated is not None and abs(stated - nominal) > 1e-9 * max(1.0, abs(nominal)):
+                raise KitError(f"corner {corner.name} states a {name} of {stated:g} {unit}, but the "
+                               f"header of {header.library} gives nom_{name} {nominal:g} {unit}")
+        return cls(
+            vdd=header.nom_voltage, temp=header.nom_temperature,
+            input_threshold={"rise": header.input_threshold_pct_rise / 100,
+                             "fall": header.input_threshold_pct_fall / 100},
+            output_threshold={"rise": header.output_threshold_pct_rise / 100,
+                              "fall": header.output_threshold_pct_fall / 100},
+            slew_lower={"rise": header.slew_lower_threshold_pct_rise / 100,
+                        "fall": header.slew_lower_threshold_pct_fall / 100},
+            slew_upper={"rise": header.slew_upper_threshold_pct_rise / 100,
+                        "fall": header.slew_upper_threshold_pct_fall / 100},
+            derate=header.slew_derate_from_library,
+            slews=list(header.index_1), loads=list(header.index_2))
+
+    def ramp(self, slew, edge="rise"):
+        """Full 0 to 100 % time of a straight ramp whose table slew is `slew` (ns).
+
+        Liberty's table slew times slew_derate_from_library is the time between the slew thresholds.
+        """
+        return slew * self.derate / (self.slew_upper[edge] - self.slew_lower[edge])
+
+
 class Kit:
     def __init__(self, name="ihp-sg13g2", root=None):
         if name not in KITS:

@@ -11,12 +11,20 @@ class ReportError(Exception):
     pass
 
 
-def histogram(values, edges, unit="%"):
-    """Fixed-width text bars, one per bin [edge, next edge), the last bin open."""
+def histogram(values, edges, unit="%", top=None):
+    """Fixed-width text bars, one per bin [edge, next edge).
+
+    With `top` the last bin closes at it, [last edge, top], and a value above it fails.
+    Without, the last bin is open.
+    """
     if not values:
         raise ReportError("no values to draw")
+    if top is not None and top <= edges[-1]:
+        raise ReportError(f"top {top} does not lie above the last edge {edges[-1]}")
     counts = [0] * len(edges)
     for value in values:
+        if top is not None and value > top:
+            raise ReportError(f"value {value} lies above the last bin's top {top}")
         for k in range(len(edges) - 1, -1, -1):
             if value >= edges[k]:
                 counts[k] += 1
@@ -24,12 +32,17 @@ def histogram(values, edges, unit="%"):
         else:
             raise ReportError(f"value {value} lies below the first bin {edges[0]}")
     widest = max(counts)
+    suffix = f" {unit}" if unit else ""
     lines = []
     for k, count in enumerate(counts):
-        label = (f"{edges[k]:g} to {edges[k + 1]:g} {unit}" if k + 1 < len(edges)
-                 else f"{edges[k]:g} {unit} and over")
+        if k + 1 < len(edges):
+            label = f"[{edges[k]:g}, {edges[k + 1]:g})"
+        elif top is not None:
+            label = f"[{edges[k]:g}, {top:g}]"
+        else:
+            label = f"[{edges[k]:g}, inf)"
         bar = "#" * round(BAR_WIDTH * count / widest) if count else ""
-        lines.append(f"{label:>18} | {bar:<{BAR_WIDTH}} {count}")
+        lines.append(f"{label + suffix:>14} | {bar:<{BAR_WIDTH}} {count}")
     return "\n".join(lines)
 
 
@@ -169,8 +182,8 @@ def stress_report(results, out, command):
     if not results:
         raise ReportError("no cell to report")
     first = results[0]
-    corner, vdd, limit = first.corner, first.vdd, first.limit
-    if any(r.corner != corner or r.vdd != vdd for r in results):
+    corner, vdd, temp, limit = first.corner, first.vdd, first.temp, first.limit
+    if any(r.corner != corner or r.vdd != vdd or r.temp != temp for r in results):
         raise ReportError("the cells of one report must share a corner")
     devices = [d for r in results for d in r.devices]
     readings = sum(len(d.readings) for d in devices)
@@ -194,10 +207,13 @@ def stress_report(results, out, command):
              f"and a three-state output that a vector disables is held at 0 and at 1 by a source, "
              f"with a bus-high probability of 0.5. A device is stressed in a vector when its gate "
              f"to channel voltage in its conducting direction, read from the DC operating point at "
-             f"`{corner}` ({vdd:g} V), exceeds half the supply ({limit:g} V). Its duty cycle is the "
+             f"`{corner}` ({vdd:g} V, {temp:g} C), exceeds half the supply ({limit:g} V). Its duty cycle is the "
              f"summed probability of the vectors that stress it. The switch-level duty cycle counts "
              f"the vectors where the gate is on and a channel net is at the device's own rail.", "",
              "| figure | value |", "|---|---|",
+             f"| supply | {vdd:g} V |",
+             f"| temperature | {temp:g} C |",
+             f"| stress limit, gate to channel | {limit:g} V |",
              f"| cells | {len(results)} |",
              f"| devices | {len(devices)} ({sum(d.device.kind == 'n' for d in devices)} nMOS, "
              f"{sum(d.device.kind == 'p' for d in devices)} pMOS) |",
@@ -222,14 +238,17 @@ def stress_report(results, out, command):
         r, d, g = closest
         lines += [f"No reading lies within {NEAR * vdd:g} V (a tenth of the supply) of the limit. "
                   f"The closest is {d.name} of {r.cell.name} at {g.case.label}, "
-                  f"{g.overdrive:.4f} V from gate to channel.", ""]
+                  f"{g.overdrive:.4f} V from gate to channel, a margin of "
+                  f"{limit - g.overdrive:.4f} V (limit minus reading).", ""]
 
-    lines += ["## Duty cycles by device type", ""]
+    lines += ["## Duty cycles by device type", "",
+              "Devices by duty cycle, in bins closed below and open above, the last closed at 1.", ""]
     for kind in ("n", "p"):
-        duties = [100 * d.duty for d in devices if d.device.kind == kind]
+        duties = [d.duty for d in devices if d.device.kind == kind]
         if duties:
             lines += [f"{kind}MOS, {len(duties)} devices:", "", "```",
-                      histogram(duties, list(range(0, 101, 10))), "```", ""]
+                      histogram(duties, [k / 10 for k in range(10)], unit="", top=1),
+                      "```", ""]
 
     lines += ["## Devices", ""]
     for result in results:

@@ -4,7 +4,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import logic
-from .characterise import Conventions, Job, fill, number, run_jobs, write_netlist
+from .characterise import write_netlist
+from .kit import Conventions
+from .runner import Job, fill, number, run_jobs
 from .netlist import read_cell
 
 NEAR = 0.1              # share of the supply either side of the limit within which a reading is named
@@ -64,6 +66,7 @@ class CellStress:
     cell: object
     corner: str
     vdd: float
+    temp: float
     deck: Path
     devices: list
 
@@ -274,6 +277,7 @@ class Plan:
     probability: object
     bus: dict
     vdd: float
+    temp: float
 
 
 def plan(kit, corner, request, build):
@@ -294,7 +298,7 @@ def plan(kit, corner, request, build):
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(text)
     return Plan(recognised, found, deck, Job("operating point", cell.name, text, names),
-                probability, bus, conventions.vdd)
+                probability, bus, conventions.vdd, conventions.temp)
 
 
 def cell_stress(plan, outcome, corner):
@@ -308,7 +312,7 @@ def cell_stress(plan, outcome, corner):
         raise StressError(f"{cell.name}: operating point in {plan.deck} puts {outside[0]} at "
                           f"{outcome[outside[0]]:g} V, outside the rails")
     devices = readings(plan.recognised, plan.cases, outcome, plan.vdd, plan.probability, plan.bus)
-    return CellStress(cell, corner, plan.vdd, plan.deck, devices)
+    return CellStress(cell, corner, plan.vdd, plan.temp, plan.deck, devices)
 
 
 def analyse(kit, corner, requests, workers, build):

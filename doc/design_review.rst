@@ -106,9 +106,31 @@ A third review took the operating-point stress rule and the freed time step. Fin
      - Freeing the time step saves 4 times only at the smallest slew, because from 0.33 ns up the old step was already coarser than the ramp's tenth, so the 8 min budget does not follow from the step alone.
      - medium
      - One deck for each arc state and load runs a transient for every slew that it needs from a ``.control`` loop, which alters the ramps and reads the models and the cell once, so a refinement round pays a start for each new load and not for each lattice slew.
-     - ``agedlib bench`` at 2 cores and at every core, printed by ``.ci/run``, and ``tests/test_characterise.py::test_refinement_gives_up_after_six_rounds``, which counts the decks of a round.
+     - The seconds, decks and decks per second that ``agedlib library`` prints in ``.ci/run``, and ``tests/test_characterise.py::test_refinement_gives_up_after_six_rounds``, which counts the decks of a round.
    * - 16
      - Halving the maximum step moves nothing where the step does not bind, so the old convergence test was blind, and with ``trtol=1`` it still passed while the 0.33 ns ``a21oi_1`` deck was 4 ps off.
      - low
      - The convergence test tightens ``trtol``, the charge tolerance and the maximum step together by 4 at the smallest and the largest slew, within 0.1 % or 0.2 ps, on one arc of each cell of the first set.
      - ``tests/test_characterise.py::test_convergence`` and ``test_convergence_fails_with_a_loose_truncation_limit``.
+
+Two later reviews read the landed three-state build, a CI run under ``taskset -c 0,1`` and the changed plan. Findings 18 and 21 concern the CI budget and are built here. Findings 17, 19, 20 and 22 belong to the three-state release and the duty-cycle model and are not built yet.
+
+.. list-table:: Review of the CI budget
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - ``agedlib bench`` in ``.ci/run`` built the first set twice more, 1140 s of a 37 min CI run on 2 cores, so the aged corners, the duty-cycle sample and the design flow could not fit in 60 min.
+     - high
+     - ``.ci/run`` runs no ``agedlib bench``. The library step prints its own seconds, decks and decks per second, which are CI's throughput figure. ``agedlib bench`` stays as a command for measurements.
+     - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone, with the time of each step (CIRUN).
+   * - 21
+     - An aged corner on the frozen indices of the written ``tt`` library costs more than the 2.5 min once budgeted, and the fresh corner took 957 s against 8 min, so the CI line for the characterisation was at least 23 min.
+     - medium
+     - Each corner is budgeted from its frozen index and the measured cost per deck, and the row ``agedlib:budget:fresh_tt`` on ``signoff/pending`` is recounted that way.
+     - The library step's decks and seconds in ``.ci/run`` (CIRUN) and the deck count of the frozen indices in ``agedlib:budget:fresh_tt``.

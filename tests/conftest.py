@@ -1,7 +1,6 @@
 import pytest
 
-from agedlib.characterise import Conventions
-from agedlib.kit import Kit
+from agedlib.kit import Conventions, Kit
 
 
 @pytest.fixture(scope="session")

@@ -8,12 +8,13 @@ from pathlib import Path
 import pytest
 
 from agedlib import logic
-from agedlib.characterise import (EDGES, KINDS, SOLVER, T_START, ArcState, Conventions, Corner,
-                                  SimulationError, arc_job, arc_tasks, arc_values, bound,
-                                  capacitance_job, capacitance_values, cell_setup, centre_split,
-                                  characterise_arcs, characterise_library, lattice, misses, parse,
-                                  pin_capacitance, run_deck, run_jobs, slowest, split,
-                                  write_netlist)
+from agedlib.arcs import (ArcState, arc_job, arc_tasks, arc_values, bound, centre_split,
+                          characterise_arcs, lattice, middle, misses, slowest, split)
+from agedlib.capacitance import capacitance_job, capacitance_values, pin_capacitance
+from agedlib.characterise import cell_setup, characterise_library
+from agedlib.kit import Conventions, Corner
+from agedlib.liberty import TABLES
+from agedlib.runner import EDGES, SOLVER, T_START, SimulationError, parse, run_deck, run_jobs
 from agedlib.cli import ARC_PERCENT, ARC_PICOSECONDS, FIRST_SET
 from agedlib.kit import KitError, load_index
 from agedlib.netlist import read_cell
@@ -198,6 +199,25 @@ def test_refinement_gives_up_after_six_rounds(setups, header, conventions):
     assert abs(float(found.group(2)) - 0.05) < 0.001
     assert float(found.group(3)) == pytest.approx(50.0, abs=0.01)
     assert float(found.group(4)) > ARC_PERCENT
+
+
+def test_refinement_bound_is_percent_or_picoseconds(setups, header, conventions):
+    split_at = middle(header.index_2[2], header.index_2[3])
+
+    def bump(base, extra):
+        return lambda slew, load: base + (extra if load == split_at else 0.0)
+
+    # 6 ps on 300 ps is inside 80 % of 5 % but past 80 % of 2 % or 5 ps
+    task, = inverter_tasks(setups, header)
+    refine([task], synthetic_runner(conventions, bump(0.3, 0.006)))
+    assert task.done and task.miss is None and task.rounds == 0
+    assert task.index_2 == header.index_2
+
+    # 3 ps on 20 ps is past 80 % of 2 ps but inside 80 % of 5 ps
+    task, = inverter_tasks(setups, header)
+    refine([task], synthetic_runner(conventions, bump(0.02, 0.003)))
+    assert task.done and task.miss is None and task.rounds == 1
+    assert task.index_2 == sorted(header.index_2 + [split_at])
 
 
 def test_failed_run_fails_arc(setups, header, conventions):
@@ -479,7 +499,7 @@ def test_centre_split_axis():
     index_1, index_2 = [0.1, 0.3], [0.01, 0.03]
 
     def table(shape):
-        return {(slew, load): {kind: shape(slew, load) for kind in KINDS}
+        return {(slew, load): {kind: shape(slew, load) for kind in TABLES}
                 for slew in lattice(index_1) for load in lattice(index_2)}
 
     for shape, expected in ((lambda slew, load: 1 + 0.5 * slew + 1000 * load ** 2, (None, 0)),
@@ -491,7 +511,7 @@ def test_centre_split_axis():
 
         found = misses(index_1, index_2, points, ARC_PERCENT, ARC_PICOSECONDS)
         centres = [miss for miss in found if miss.slew == 0.2 and miss.load == 0.02]
-        assert len(centres) == len(KINDS)
+        assert len(centres) == len(TABLES)
         assert {miss.centre_split for miss in centres} == {expected}
         if expected == (None, 0):
             assert split(index_1, index_2, found) == (index_1, [0.01, 0.02, 0.03])
@@ -500,7 +520,7 @@ def test_centre_split_axis():
 
 
 def test_unsettled_output_gets_one_longer_run(setups, conventions, monkeypatch, tmp_path):
-    import agedlib.characterise as characterise
+    import agedlib.runner as runner
 
     setup = setups["sg13g2_inv_1"]
     job = arc_job(setup, only_state(setup.cell), [conventions.slews[0]], 0.3)
@@ -512,21 +532,21 @@ def test_unsettled_output_gets_one_longer_run(setups, conventions, monkeypatch, 
             raise SimulationError("output not settled: v_fall_0 = 1.1 V")
         return {name: 1.0 for name in names}
 
-    monkeypatch.setattr(characterise, "run_deck", fake)
-    monkeypatch.setattr(characterise, "worker_folder", tmp_path)
+    monkeypatch.setattr(runner, "run_deck", fake)
+    monkeypatch.setattr(runner, "worker_folder", tmp_path)
 
     limit = 2
-    key, values = characterise.run_job(job)
+    key, values = runner.run_job(job)
     assert key == job.key and not isinstance(values, Exception)
     assert len(stops) == 2 and stops[1] > 1.9 * stops[0]
 
     limit, stops[:] = 3, []
-    key, values = characterise.run_job(job)
+    key, values = runner.run_job(job)
     assert isinstance(values, SimulationError) and len(stops) == 2
 
 
 def test_stalled_step_gets_one_shorter_run(monkeypatch):
-    import agedlib.characterise as characterise
+    import agedlib.runner as runner
 
     steps = []
 
@@ -537,22 +557,22 @@ def test_stalled_step_gets_one_shorter_run(monkeypatch):
             raise SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.9e-09")
         return {"d_rise_0": 1e-11}
 
-    monkeypatch.setattr(characterise, "run_once", fake)
+    monkeypatch.setattr(runner, "run_once", fake)
     deck = "title\n.control\ntran 1p 6.4538n 0 0.016n\ntran 1p 9.1n 0 0.04n\n.endc\n.end\n"
 
     limit = 2
-    assert characterise.run_deck(deck, ["d_rise_0"], ".") == {"d_rise_0": 1e-11}
+    assert runner.run_deck(deck, ["d_rise_0"], ".") == {"d_rise_0": 1e-11}
     assert steps == [[0.016, 0.04], [pytest.approx(0.012), pytest.approx(0.03)]]
 
     limit, steps[:] = 3, []
     with pytest.raises(SimulationError, match="too small"):
-        characterise.run_deck(deck, ["d_rise_0"], ".")
+        runner.run_deck(deck, ["d_rise_0"], ".")
     assert len(steps) == 2
 
     # no transient line to shorten: fails at once instead of running the same deck again
     limit, steps[:] = 3, []
     with pytest.raises(SimulationError, match="no tran line"):
-        characterise.run_deck("title\n.op\n.end\n", ["d_rise_0"], ".")
+        runner.run_deck("title\n.op\n.end\n", ["d_rise_0"], ".")
     assert len(steps) == 1
 
 
@@ -607,7 +627,7 @@ def test_characterise_library_writes_every_output(kit, header, conventions, tmp_
         for group in output.timing:
             found.setdefault((group.related_pin, group.timing_type), []).append(group.when)
             load = 0.0 if group.timing_type == "three_state_disable" else 0.039
-            for kind in KINDS:
+            for kind in TABLES:
                 table = getattr(group, kind)
                 if table is None:
                     continue
@@ -657,6 +677,19 @@ def test_corner_conditions_come_from_the_header(kit, header):
     # a header whose nominal voltage differs from the corner's
     with pytest.raises(KitError, match="nom_voltage 1.08 V"):
         Conventions.from_header(replace(header, nom_voltage=1.08), corner)
+
+
+def test_slew_derate_scales_ramp_and_table(conventions, setups):
+    halved = replace(conventions, derate=0.5)
+    assert halved.ramp(0.3) == pytest.approx(0.3 * 0.5 / (0.8 - 0.2))
+    assert conventions.ramp(0.3) == pytest.approx(0.3 / (0.8 - 0.2))
+
+    # a 150 ps threshold-to-threshold output edge is a 300 ps table slew at a derate of 0.5
+    state = only_state(setups["sg13g2_inv_1"].cell)
+    values = {"d_rise_0": 1e-10, "s_rise_0": 1.5e-10, "d_fall_0": 1e-10, "s_fall_0": 1.5e-10}
+    point = arc_values(state, [0.3], 0.01, values, halved)[(0.3, 0.01)]
+    assert point["fall_transition"] == pytest.approx(0.3)
+    assert point["rise_transition"] == pytest.approx(0.3)
 
 
 def test_progress_lines(kit, setups, conventions, tmp_path, capsys):

@@ -92,7 +92,8 @@ def test_miss_naming_accuracy_check_fails(capsys):
 
 
 def test_left_out_arc_row_of_the_library_reads(tmp_path):
-    from agedlib.characterise import ArcTask, Setup
+    from agedlib.arcs import ArcTask
+    from agedlib.runner import Setup
     from agedlib.logic import Arc
 
     cell = type("Cell", (), {"name": "sg13g2_nor3_2"})()

@@ -1,4 +1,5 @@
 import itertools
+import re
 
 import pytest
 
@@ -136,6 +137,10 @@ def test_report_on_kit(tmp_path):
     assert "no devices" in reasons["sg13g2_fill_1"]
     assert "no outputs" in reasons["sg13g2_decap_4"]
     assert "dantenna" in reasons["sg13g2_antennanp"]
+    details = dict((name, detail) for name, _, detail in result.refused)
+    assert re.fullmatch(r"line \d+: device needs four terminals and a model: 'XD1 .*dantenna.*'",
+                        details["sg13g2_antennanp"])
+    assert details["sg13g2_dlhq_1"].startswith("gate of ")
     for name in ("sg13g2_a21oi_1", "sg13g2_ebufn_2", "sg13g2_mux4_1", "sg13g2_tielo"):
         assert name in result.equal
 

@@ -10,7 +10,21 @@ def test_histogram_bins_at_their_edges():
     text = histogram([0.0, 0.99, 1.0, 4.99, 5.0, 70.0], [0, 1, 5])
     lines = text.splitlines()
     assert lines[0].endswith(" 2") and lines[1].endswith(" 2") and lines[2].endswith(" 2")
-    assert "5 % and over" in lines[2]
+    assert [line.split("|")[0].strip() for line in lines] == ["[0, 1) %", "[1, 5) %", "[5, inf) %"]
+
+
+def test_histogram_closed_at_its_top():
+    edges = [k / 10 for k in range(10)]
+    lines = histogram([0.0, 0.5, 0.599, 0.6, 1.0, 1.0], edges, unit="", top=1).splitlines()
+    assert len(lines) == 10
+    labels = [line.split("|")[0].strip() for line in lines]
+    assert labels[5] == "[0.5, 0.6)" and labels[-1] == "[0.9, 1]"
+    counts = [int(line.rsplit(" ", 1)[1]) for line in lines]
+    assert counts[0] == 1 and counts[5] == 2 and counts[6] == 1 and counts[9] == 2
+    with pytest.raises(ReportError, match="above the last bin's top 1"):
+        histogram([0.5, 1.0001], edges, unit="", top=1)
+    with pytest.raises(ReportError, match="does not lie above"):
+        histogram([0.5], edges, unit="", top=0.9)
 
 
 def test_histogram_refuses_nothing_and_values_below():

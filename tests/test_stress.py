@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from agedlib import cli
-from agedlib.characterise import Job, SimulationError, parse, run_jobs, write_netlist
+from agedlib.characterise import write_netlist
+from agedlib.runner import Job, SimulationError, parse, run_jobs
 from agedlib.netlist import read_cell
 from agedlib.report import stress_report
 from agedlib.stress import (Case, CellStress, DeviceStress, Reading, Request, StressError,
@@ -250,7 +251,7 @@ def test_near_limit_either_side(kit):
     values = (0.7199, 0.7201, 0.4801, 0.4799)
     entry = DeviceStress(device, [Reading(case, 0.25, v, 0.0, 0.0, v, v > 0.6, True)
                                   for v in values])
-    result = CellStress(cell, "tt", 1.2, Path("deck.sp"), [entry])
+    result = CellStress(cell, "tt", 1.2, 25.0, Path("deck.sp"), [entry])
     assert [r.overdrive for _, r in result.near_limit()] == [0.7199, 0.4801]
 
 
@@ -288,7 +289,9 @@ def test_report_names_the_closest_reading_in_either_order(kit, corner, build, ou
         stress_report(order, out, "test")
         text = out.read_text()
         assert "| readings within 0.12 V of the limit | 0 |" in text
-        assert "The closest is XP1 of sg13g2_nor3_2 at A=1 B=0 C=0, 0.2135 V" in text
+        assert ("The closest is XP1 of sg13g2_nor3_2 at A=1 B=0 C=0, 0.2135 V from gate to channel, "
+                "a margin of 0.3865 V (limit minus reading)") in text
+        assert "| supply | 1.2 V |" in text and "| temperature | 25 C |" in text
         assert "| sg13g2_nor3_2 | XP1 | pMOS | A=1 B=0 C=1 |" in text
 
 

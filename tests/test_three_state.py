@@ -8,15 +8,16 @@ from pathlib import Path
 import pytest
 
 from agedlib import logic
-from agedlib.characterise import (HANDOVER, KINDS, RELEASE_PERCENT, T_START, ArcState, CheckError,
-                                  Release, SimulationError, arc_job, arc_tasks, arc_values,
-                                  capacitance_job, capacitance_values, cell_setup,
-                                  check_written_releases, disable_job, instance, release_check,
-                                  release_jobs, run_jobs, second_points, three_state_values,
-                                  timing_groups, worst_release)
+from agedlib.arcs import ArcState, arc_job, arc_tasks, arc_values, timing_groups
+from agedlib.capacitance import capacitance_job, capacitance_values
+from agedlib.characterise import cell_setup, check_written_releases
+from agedlib.runner import T_START, SimulationError, instance, run_jobs
+from agedlib.three_state import (HANDOVER, RELEASE_PERCENT, CheckError, Release, disable_job,
+                                 release_check, release_jobs, second_points, three_state_values,
+                                 worst_release)
 from agedlib.cli import main
 from agedlib.kit import load_index, read_areas
-from agedlib.liberty import CellView, Pin, Table, TimingGroup, write_library
+from agedlib.liberty import TABLES, CellView, Pin, Table, TimingGroup, write_library
 from agedlib.netlist import read_cell
 
 CASES = Path(__file__).parent / "cases"
@@ -193,13 +194,13 @@ def test_release_check_at_both_slews_and_edges(releases, conventions):
     slews = (conventions.slews[0], conventions.slews[-1])
     assert covered == ({("!A", kind, s) for kind in ("cell_rise", "rise_transition") for s in slews}
                        | {("A", kind, s) for kind in ("cell_fall", "fall_transition") for s in slews}
-                       | {("default", kind, s) for kind in KINDS for s in slews})
+                       | {("default", kind, s) for kind in TABLES for s in slews})
 
     # the two releases differ by more than half in this cell, which lets the check see a swap
     by = {(r.group.rsplit("/", 1)[1], r.kind, r.slew): r for r in found}
     small = conventions.slews[0]
     assert by[("default", "cell_rise", small)].second > 1.5 * by[("default", "cell_fall", small)].second
-    assert all(by[("default", kind, small)].passed for kind in KINDS)
+    assert all(by[("default", kind, small)].passed for kind in TABLES)
 
 
 def swapped(group):

@@ -2,78 +2,9 @@
 
 agedlib writes Liberty for the IHP sg13g2 standard cells from their transistor netlists alone. Each cell's subcircuit is read from the kit's SPICE file, and its logic function, timing arcs, `when` conditions and sensitising side inputs are recovered from the transistors. Every arc is then characterised in ngspice on the kit's device models over a 7 by 7 slew-load grid, which gains points wherever bilinear interpolation misses a direct run. Thresholds, units and nominal conditions come from the header of the kit's Liberty file for the corner, and no table is taken from it. A cell or arc that misses is left out of the written library and listed with its measured error.
 
-The current build writes the fresh `tt` library for `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`. The `three_state_disable` arc of `sg13g2_ebufn_2` misses its second simulation and is left out (see Three-state outputs). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress). Ageing (threshold and mobility shift, the aged families), the duty-cycle model, the CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
+The current build writes the fresh `tt` library for `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`. The `three_state_disable` arc of `sg13g2_ebufn_2` misses its release check and is left out (see Three-state outputs). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress). Ageing (threshold and mobility shift, the aged families), the duty-cycle model, the CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
 
-## Method
-
-The netlist reader takes one subcircuit from the kit's SPICE file and classes its ports by what they touch: the rails by the bulks of the pMOS and nMOS devices, inputs by gates alone, outputs by channels. Recognition is a switch-level evaluation over every input vector, which gives each output's truth table, its `function` (minimal sum of products, with the high-impedance vectors as don't-cares) and its `three_state` condition. An arc runs from an input to an output for every state of the other inputs in which the output is driven both ways and follows the input. An arc with more than one such state gets one timing group per state (`when` and `sdf_cond`) and a group without `when` that holds, at each point, the largest delay and the largest slew over the states. The slew of the slowest state is not used there, because the slowest state changes from one point to the next and its slew then jumps.
-
-Each deck (`decks/arc.sp`) holds one arc state at one load, with two cell instances, one driven by a rising and one by a falling input ramp, so that both edges start from the operating point of the state. A `.control` loop then runs one transient for every slew that the state needs at that load, changing the two ramps with `alter` between runs. Each transient starts from the operating point again, and the models and the cell are read once for all slews instead of once for each. The measurements follow the kit header: delay between the 50 % points, slew between the 20 % and 80 % points divided by `slew_derate_from_library`, and an input ramp whose 20 to 80 % time is the index slew times the derate. Every output must settle within 2 % of its rail by the end of each run, or the deck is repeated once with twice the settling time and then fails. The settling time is eight times a low estimate of the output slew, in which a stack of devices in series between the output and a rail drives as one device that many times weaker (three for the pull-up of `sg13g2_nor3_2`). ngspice runs with one thread (`set num_threads=1` in the run folder's `.spiceinit`), in one run folder per worker, and each round prints a progress line on standard error with the decks done, the failed runs and the time so far.
-
-| item | rule |
-|---|---|
-| truncation-error control | `trtol=0.01`, `reltol=1e-4`, and `chgtol` a tenth of the load's swing charge (never above ngspice's 1e-14 C, which exceeds the whole charge of a 1 fF load) |
-| maximum step | 1/200 of the run, so the step follows the edges and is not held at the ramp's resolution over the settling time |
-| convergence | with `trtol`, the charge share and the maximum step four times tighter, every delay and slew of one arc of each cell of the first set, at every load of the smallest and the largest slew, moves by less than 0.1 % or 0.2 ps, and with `trtol=1` the same comparison fails (`tests/test_characterise.py`) |
-| load index | the kit template's loads, all but the first (0.001 pF) times the drive |
-| drive | widest single output nMOS over that of `sg13g2_inv_1` |
-| corner conditions | supply and temperature from the header's `nom_voltage` and `nom_temperature`; a corner whose stated conditions differ from its header's is an error |
-| refinement | the 13 by 13 lattice of grid points and midpoints is simulated, and an interval whose midpoint misses bilinear interpolation by more than 80 % of the arc bound (4 % or 1.6 ps) gains that midpoint, for at most six rounds; a round runs one deck for each state and new lattice load |
-| centre misses | split on the axis whose midpoints would serve, judged from the neighbouring edge midpoints |
-| pin capacitance | charge drawn from the pin's source during the input ramp over the swing, at the fourth slew and fourth load of the grid, in every state of the other inputs, each edge on its own instance from the operating point; `rise_capacitance` and `fall_capacitance` take the largest and `capacitance` their mean |
-| failed runs | a non-zero exit, an error line, an undefined measurement or an unsettled output fails the arc, which is left out and listed |
-
-The three settings were chosen with the convergence comparison. Before they were fixed, `trtol=0.02` with a step of 1/100 of the run missed its limit on the slew at the largest input slew, and ngspice's own `chgtol` missed it on the slew at the smallest load. In both cases the measurement is interpolated between time points that the truncation-error control leaves too far apart.
-
-### Three-state outputs
-
-A three-state output carries `three_state` from recognition. An input that moves it between Z and a driven level gets `three_state_enable` and `three_state_disable` arcs, with one timing group for each data state that drives the output (`when` and `sdf_cond`) and the default group. Each state group has the tables of its one output edge, and the default group holds both.
-
-| item | rule |
-|---|---|
-| enable deck (`decks/enable.sp`) | one instance for each data state and load. The operating point has the driver enabled at the final level. The enable input then disables it over the smallest slew, a 100 Ohm switch pulls the output to the other rail from 0.3 to 1.3 ns, and the enabling edge starts at 1.5 ns, so the measured window holds one output edge. The output must be within 2 % of the other rail when the edge starts, and delay and slew are measured from there as for any arc |
-| disable deck (`decks/disable.sp`) | one instance for each data state, held at half the supply by a source, with all its slews in one `.control` loop. The delay runs from the enable input's threshold to the moment the source current falls to 10 % of its value before the edge. The transition is the time between the slew thresholds of that current (80 % to 20 %) over the derate. Rise tables hold the release from 0 to Z and fall tables that from 1 to Z. The held output takes no charge from the load, so one run serves every load of the index |
-| release check | the second simulation ties the output by a 0 V source to the rail opposite to the released driver and times the same two events. At the smallest and the largest slew of the index, every release table (state groups and default group) must agree with it within 25 % of the second simulation's value, or the arc is left out and listed with its worst entry. `agedlib library` runs it before writing, and `agedlib disable-check` runs it again on the written library in `.ci/run` |
-| output capacitance | as for an input pin, with the driver off (`TE_B = 1` for `sg13g2_ebufn_2`) in every state of the data inputs, the output driven by the ramp |
-
-The enable deck starts after a bus hand-over and not from the operating point of the disabled driver, because that operating point drains the node between the series pull-up devices of `sg13g2_ebufn_2` to 0.19 V, where the hand-over leaves it charged. At 0.3294 ns and 3.86 fF the drained start gave 92.34 ps and the hand-over 87.27 ps (`tests/test_three_state.py::test_enable_from_a_drained_stack_is_slower`), and the sign-off's own simulation of that point gave 87.61 ps (a `signoff run` on the drained-start library before commit c8eca07, which is not kept). The drained start is what a bus idle for a long time would leave.
-
-The release check is run on the delay and the transition tables alike, since the sign-off does not simulate `three_state_disable`. The `sg13g2_ebufn_2` release from 1 to Z misses it at the largest slew: 134.7 ps in the table against 103.1 ps in the second simulation (30.7 %). On the 4.18 ns ramp of that slew the two 10 % points lie 9 mV apart on the enable input, which the output voltage that the driver sees is enough to move, and the gap grows with the slew (4 % of the second simulation at 0.0186 ns, 16 % at 0.3294 ns and 26 % at 1.263 ns in an exploratory run that is not kept). Both releases at the smallest slew and the release from 0 to Z at both slews agree within 4.3 %. The arc is left out and stands on `signoff/pending` as `agedlib:arc:sg13g2_ebufn_2/TE_B-Z/three_state_disable/tt`.
-
-A refined arc carries its own `index_1` and `index_2`, and each such shape gets a `lu_table_template` of its own (`TIMING_DELAY_8x10`, for example), because ABC reads a table only when its index has the length of its template's.
-
-## Device stress
-
-`agedlib stress` finds how long each transistor of a cell spends under bias-temperature stress, from the input signal probabilities and the netlist. One deck for each cell and corner (`decks/operating_point.sp`) holds one instance of the cell for every input vector, each input held at its rail by a source, and a DC operating point prints the gate, drain and source voltage of every device in every instance.
-
-| item | rule |
-|---|---|
-| stressed device | the gate to channel voltage in the conducting direction exceeds half the supply: for an nMOS the gate above the lower channel terminal, for a pMOS the higher channel terminal above the gate |
-| disabled three-state output | held by a source at 0 and at 1 in turn; the vector's probability is split between the two by the bus-high probability (`--bus Z=0.5`, the default) |
-| vector probability | the product of independent input probabilities (`--sp A=0.3,B=0.5`), or a joint table (`--joint FILE`: a line of input names, then a line of levels and probability for each of the 2^n vectors, summing to 1 within 1e-9) |
-| duty cycle | the summed probability of the vectors that stress the device |
-| switch-level prediction | gate on and a channel net at the device's own rail, in the switch-level values of recognition with the held output as a source; every device and vector where it disagrees with the operating point is printed and reported |
-| near the limit | every device and vector whose gate to channel voltage lies within a tenth of the supply of the limit is printed and reported |
-| failed run | a non-zero exit, an error line, a missing or unparsed value, or a node more than 1 % of the supply beyond a rail fails the cell with its deck named, and gives no duty cycle |
-
-The switch-level rule alone misses a device whose channel lies isolated between off devices. The middle pMOS of `sg13g2_nor3_2` (XP1) with A = 1, B = 0 and C = 1 has both channel terminals at 1.1035 V, so it is stressed, and at probability 0.5 on every input its duty cycle is 0.375 where the switch-level rule gives 0.25. It is the one disagreement in the first set at `tt` (`reports/stress_sp50.md`). A disabled output is held because left to its own leakage the output of `sg13g2_ebufn_2` settles at 0.631 V with A = 0 at `tt`, which leaves its output nMOS (XN2) 31 mV short of the limit (`tests/test_stress.py::test_floating_three_state_output_is_named_near_the_limit`). With the output held, no reading of the first set at `tt` lies within 0.12 V of the limit.
-
-## Results
-
-The figures below come from `.ci/run` on commit c8eca07 in a fresh clone under `taskset -c 0,1` (2 cores), and are reported in `reports/fresh_tt.md` and `reports/recognition.md`. The bench figures are those that `agedlib bench` printed in that run, and the release check is the one that `agedlib library` printed there.
-
-| figure | value | limit |
-|---|---|---|
-| kit cells whose recognised truth table equals the kit's `function` and `three_state` | 60 of 60 combinational cells | |
-| kit median error at `tt`, plain netlists | 2.95 % | 25 % |
-| sign-off delay, slew and capacitance items within bound | 265 of 265, the 16 `three_state_enable` items of `sg13g2_ebufn_2` included | every one |
-| worst re-simulated entry | 2.30 % | 5 % or 2 ps |
-| release check of `sg13g2_ebufn_2`, worst entry at the smallest slew | 3.6 % | 25 % |
-| release check of `sg13g2_ebufn_2`, worst entry at the largest slew | 30.7 % (1 to Z delay, arc left out) | 25 % |
-| fresh `tt` first set at `-j 2` | 957 s and 942 decks in `make library`, 1140 s in `agedlib bench` | 8 min (the architecture's budget, not met) |
-| `.ci/run` on 2 cores | 37 min 12 s | 60 min |
-
-The 8 min budget is missed, and `agedlib:budget:fresh_tt` stands on `signoff/pending` with the measured split. The convergence limit cost the first part. With `trtol=0.02`, ngspice's own `chgtol` and a step of 1/100 of the run, the same decks took 479 s at `-j 2` under `taskset -c 0,1` while other jobs ran on the remaining cores (commit b52b921 with those three settings changed), where the settings that pass the convergence test took 709 s in the same conditions (commit b52b921). The three-state arcs added the rest: 684 decks and 649 s before them (CI run on commit 4f9aca9), 942 decks and 957 s with them, most of it in the six refinement rounds of the `sg13g2_ebufn_2` enable arc (15 by 17 points).
+The project is signed off by `signoff`, the sign-off command installed on the machine, configured in `signoff/sg13g2_aged.toml`. Only a last line of SIGNOFF PASS is signed off.
 
 ## Set-up
 
@@ -85,28 +16,24 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
     make library    # characterises the first set and writes build/lib/tt/sg13g2_aged_tt.lib
     make signoff    # the sign-off of the written library
 
-`make library` runs one ngspice job per core unless `JOBS` is given, and takes about 16 minutes on 2 cores (see Results). CI accepts a last line of SIGNOFF OPEN only while every item that is still open stands on `signoff/pending`, and the project itself is signed off only by SIGNOFF PASS.
-
-## Tools and environment
+`make library` runs one ngspice job per core unless `JOBS` is given. `.ci/run` runs the whole sequence on a fresh clone with an empty home folder. It fails when any step fails, and accepts a last sign-off line of SIGNOFF OPEN only while every open item stands on `signoff/pending`.
 
 | tool | use |
 |---|---|
-| ngspice 45, with the kit's OSDI device models | characterisation |
+| ngspice 45, with the kit's OSDI device models | characterisation and stress |
 | OpenSTA (`sta`) | reads every Liberty file written |
 | Yosys, with its ABC | reads Liberty and maps the test design (`flow/map.ys`) |
-| `signoff` | the sign-off command installed on the machine, configured in `signoff/sg13g2_aged.toml`. Only a last line of SIGNOFF PASS is signed off. |
-| Python 3.11 with sympy | the tool itself (numpy and scipy join when the duty-cycle fit is built) |
-
-`PDK_ROOT` must name the folder that holds the `ihp-sg13g2` kit.
+| `signoff` | sign-off of the written libraries |
+| Python 3.11 with sympy | the tool itself |
 
 ## Commands
 
 | command | does |
 |---|---|
 | `agedlib recognise CELL ...` | prints the recognised function, drive and arcs of each cell |
-| `agedlib library --corner tt -j N` | characterises the cells and writes the corner's library and its misses |
+| `agedlib library --corner tt -j N` | characterises the cells, writes the corner's library and its misses, and prints its seconds, decks and decks per second |
 | `agedlib disable-check --corner tt` | runs the release check on the written library, and fails when a table misses or an arc that the library lacks is not on `signoff/pending` |
-| `agedlib bench` | characterises the fresh `tt` first set at `-j 2` and at `-j` of every core under `build/bench/`, and prints the seconds, the decks and the decks per second of each |
+| `agedlib bench` | characterises the fresh `tt` first set at `-j 2` and at `-j` of every core under `build/bench/`, and prints the seconds, decks and decks per second of each. It is run for measurements and not in CI |
 | `agedlib stress CELL --sp A=0.3,... [--joint FILE] [--bus Z=0.5] [--corner tt]` | prints each device's type, gate net, channel nets, duty cycle, switch-level duty cycle and stressing vectors, then the disagreements with the switch-level rule and the readings near the limit |
 | `agedlib stress-report` | writes `reports/stress_sp50.md`, the stress of the first set at probability 0.5 on every input |
 | `agedlib recognition-report` | writes `reports/recognition.md` |
@@ -122,6 +49,78 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `sample` | copies the built `tt` library to `liberty/`, where the sign-off compares it with the next build |
 | `reports` | writes the reports |
 
+## Results
+
+The figures below come from `.ci/run` on commit c8eca07 in a fresh clone under `taskset -c 0,1` (2 cores), and are reported in `reports/fresh_tt.md`. The recognition figure comes from `agedlib recognition-report` on commit 257051c (`reports/recognition.md`).
+
+| figure | value | limit |
+|---|---|---|
+| kit cells whose recognised truth table equals the kit's `function` and `three_state` | 60 of 60 combinational cells | |
+| kit median error at `tt`, plain netlists | 2.95 % | 25 % |
+| sign-off delay, slew and capacitance items within bound | 265 of 265, the 16 `three_state_enable` items of `sg13g2_ebufn_2` included | every one |
+| worst re-simulated entry | 2.30 % | 5 % or 2 ps |
+| release check of `sg13g2_ebufn_2`, worst entry at the smallest slew | 3.6 % | 25 % |
+| release check of `sg13g2_ebufn_2`, worst entry at the largest slew | 30.7 % (1 to Z delay, arc left out) | 25 % |
+| fresh `tt` first set in `make library` at `-j 2` | 957 s, 942 decks, 0.98 decks/s | 8 min (the architecture's budget, not met, on `signoff/pending`) |
+
+## Method
+
+### Netlist and recognition
+
+The netlist reader takes one subcircuit from the kit's SPICE file and classes its ports by what they touch: the rails by the bulks of the pMOS and nMOS devices, inputs by gates alone, outputs by channels. Recognition is a switch-level evaluation over every input vector, which gives each output's truth table, its `function` (minimal sum of products, with the high-impedance vectors as don't-cares) and its `three_state` condition. An arc runs from an input to an output for every state of the other inputs in which the output is driven both ways and follows the input. An arc with more than one such state gets one timing group per state (`when` and `sdf_cond`) and a group without `when` that holds, at each point, the largest delay and the largest slew over the states. The slew of the slowest state is not used there, because the slowest state changes from one point to the next and its slew then jumps.
+
+### Characterisation
+
+The characterisation is split by job. `runner.py` holds the run folders, workers, parsing, solver settings, settling and retry, `arcs.py` the arc decks, tables and refinement, `three_state.py` the enable and release decks and the release comparison, `capacitance.py` the pin capacitance, and `characterise.py` the build of a corner that strings them together.
+
+Each deck (`decks/arc.sp`) holds one arc state at one load, with two cell instances, one driven by a rising and one by a falling input ramp, so that both edges start from the operating point of the state. A `.control` loop runs one transient for every slew that the state needs at that load, changing the two ramps with `alter` between runs. Each transient starts from the operating point again, and the models and the cell are read once for all slews. The measurements follow the kit header: delay between the 50 % points, slew between the 20 % and 80 % points divided by `slew_derate_from_library`, and an input ramp whose 20 to 80 % time is the index slew times the derate. Every output must settle within 2 % of its rail by the end of each run, or the deck is repeated once with twice the settling time and then fails. The settling time is eight times a low estimate of the output slew, in which a stack of devices in series between the output and a rail drives as one device that many times weaker (three for the pull-up of `sg13g2_nor3_2`). ngspice runs with one thread (`set num_threads=1` in the run folder's `.spiceinit`), in one run folder per worker, and each round prints a progress line on standard error with the decks done, the failed runs and the time so far.
+
+| item | rule |
+|---|---|
+| truncation-error control | `trtol=0.01`, `reltol=1e-4`, and `chgtol` a tenth of the load's swing charge (never above ngspice's 1e-14 C, which exceeds the whole charge of a 1 fF load) |
+| maximum step | 1/200 of the run, so the step follows the edges and is not held at the ramp's resolution over the settling time |
+| convergence | with `trtol`, the charge share and the maximum step four times tighter, every delay and slew of one arc of each cell of the first set, at every load of the smallest and the largest slew, moves by less than 0.1 % or 0.2 ps, and with `trtol=1` the same comparison fails (`tests/test_characterise.py`) |
+| load index | the kit template's loads, all but the first (0.001 pF) times the drive |
+| drive | widest single output nMOS over that of `sg13g2_inv_1` |
+| corner conditions | supply and temperature from the header's `nom_voltage` and `nom_temperature`; a corner whose stated conditions differ from its header's is an error |
+| refinement | the 13 by 13 lattice of grid points and midpoints is simulated, and an interval whose midpoint misses bilinear interpolation by more than 80 % of the arc bound (4 % or 1.6 ps, whichever is larger) gains that midpoint, for at most six rounds; a round runs one deck for each state and new lattice load |
+| centre misses | split on the axis whose midpoints would serve, judged from the neighbouring edge midpoints |
+| pin capacitance | charge drawn from the pin's source during the input ramp over the swing, at the fourth slew and fourth load of the grid, in every state of the other inputs, each edge on its own instance from the operating point; `rise_capacitance` and `fall_capacitance` take the largest and `capacitance` their mean |
+| failed runs | a non-zero exit, an error line, an undefined measurement or an unsettled output fails the arc, which is left out and listed |
+
+A refined arc carries its own `index_1` and `index_2`, and each such shape gets a `lu_table_template` of its own (`TIMING_DELAY_8x10`, for example), because ABC reads a table only when its index has the length of its template's.
+
+### Three-state outputs
+
+A three-state output carries `three_state` from recognition. An input that moves it between Z and a driven level gets `three_state_enable` and `three_state_disable` arcs, with one timing group for each data state that drives the output (`when` and `sdf_cond`) and the default group. Each state group has the tables of its one output edge, and the default group holds both.
+
+| item | rule |
+|---|---|
+| enable deck (`decks/enable.sp`) | one instance for each data state and load. The operating point has the driver enabled at the final level. The enable input then disables it over the smallest slew, a 100 Ohm switch pulls the output to the other rail from 0.3 to 1.3 ns, and the enabling edge starts at 1.5 ns, so the measured window holds one output edge. The output must be within 2 % of the other rail when the edge starts, and delay and slew are measured from there as for any arc |
+| disable deck (`decks/disable.sp`) | one instance for each data state, held at half the supply by a source, with all its slews in one `.control` loop. The delay runs from the enable input's threshold to the moment the source current falls to 10 % of its value before the edge. The transition is the time between the slew thresholds of that current (80 % to 20 %) over the derate. Rise tables hold the release from 0 to Z and fall tables that from 1 to Z. The held output takes no charge from the load, so one run serves every load of the index |
+| release check | the second simulation ties the output by a 0 V source to the rail opposite to the released driver and times the same two events. At the smallest and the largest slew of the index, every release table (state groups and default group) must agree with it within 25 % of the second simulation's value, or the arc is left out and listed with its worst entry. `agedlib library` runs it before writing, and `agedlib disable-check` runs it again on the written library in `.ci/run` |
+| output capacitance | as for an input pin, with the driver off (`TE_B = 1` for `sg13g2_ebufn_2`) in every state of the data inputs, the output driven by the ramp |
+
+The enable deck starts after a bus hand-over and not from the operating point of the disabled driver, because that operating point drains the node between the series pull-up devices of `sg13g2_ebufn_2` to 0.19 V, where the hand-over leaves it charged. At 0.3294 ns and 3.86 fF the drained start is the slower of the two (`tests/test_three_state.py::test_enable_from_a_drained_stack_is_slower`). The drained start is what a bus idle for a long time would leave.
+
+The `sg13g2_ebufn_2` release from 1 to Z misses the release check at the largest slew (see Results), so the arc is left out and stands on `signoff/pending` as `agedlib:arc:sg13g2_ebufn_2/TE_B-Z/three_state_disable/tt`.
+
+### Device stress
+
+`agedlib stress` finds how long each transistor of a cell spends under bias-temperature stress, from the input signal probabilities and the netlist. One deck for each cell and corner (`decks/operating_point.sp`) holds one instance of the cell for every input vector, each input held at its rail by a source, and a DC operating point prints the gate, drain and source voltage of every device in every instance.
+
+| item | rule |
+|---|---|
+| stressed device | the gate to channel voltage in the conducting direction exceeds half the supply: for an nMOS the gate above the lower channel terminal, for a pMOS the higher channel terminal above the gate |
+| disabled three-state output | held by a source at 0 and at 1 in turn; the vector's probability is split between the two by the bus-high probability (`--bus Z=0.5`, the default) |
+| vector probability | the product of independent input probabilities (`--sp A=0.3,B=0.5`), or a joint table (`--joint FILE`: a line of input names, then a line of levels and probability for each of the 2^n vectors, summing to 1 within 1e-9) |
+| duty cycle | the summed probability of the vectors that stress the device |
+| switch-level prediction | gate on and a channel net at the device's own rail, in the switch-level values of recognition with the held output as a source; every device and vector where it disagrees with the operating point is printed and reported |
+| near the limit | every device and vector whose gate to channel voltage lies within a tenth of the supply of the limit is printed and reported |
+| failed run | a non-zero exit, an error line, a missing or unparsed value, or a node more than 1 % of the supply beyond a rail fails the cell with its deck named, and gives no duty cycle |
+
+The switch-level rule alone misses a device whose channel lies isolated between off devices. The middle pMOS of `sg13g2_nor3_2` (XP1) with A = 1, B = 0 and C = 1 has both channel terminals at 1.1035 V, so it is stressed, and at probability 0.5 on every input its duty cycle is 0.375 where the switch-level rule gives 0.25 (`reports/stress_sp50.md`). A disabled output is held because, left to its own leakage, the output of `sg13g2_ebufn_2` settles at 0.631 V with A = 0 at `tt`, which leaves its output nMOS (XN2) 31 mV short of the limit (`tests/test_stress.py::test_floating_three_state_output_is_named_near_the_limit`).
+
 ## Outputs
 
 | path | contents |
@@ -136,5 +135,3 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `reports/` | Markdown reports, committed with the run that made them named in their first line |
 | `build/reports/` | the same reports written afresh by `.ci/run` |
 | `liberty/sg13g2_aged_tt.lib` | the committed sample library |
-
-`.ci/run` runs the whole sequence on a fresh clone, with an empty home folder, and fails when any step fails or the sign-off ends with anything other than SIGNOFF PASS or SIGNOFF OPEN.
