@@ -9,8 +9,8 @@ from .kit import Conventions
 from .liberty import CellView, Pin
 from .netlist import read_cell
 from .runner import Setup, run_jobs
-from .three_state import (RELEASE_PERCENT, CheckError, release_check, release_jobs, second_points,
-                          worst_release)
+from .three_state import (CheckError, enable_hold_jobs, enable_holds, release_check, release_jobs,
+                          release_runs, worst_release)
 
 
 def write_netlist(kit, name, corner, build):
@@ -34,12 +34,12 @@ def cell_setup(kit, name, corner, build, conventions, reference):
                          reference)
 
 
-def check_releases(tasks, run, conventions):
-    """Second simulation of every release arc, which is left out where a table misses."""
+def check_releases(tasks, run, percent, picoseconds):
+    """Re-simulation of every release arc, which is left out where a table misses."""
     jobs, owners = [], []
     for task in tasks:
         if task.arc.timing_type == "three_state_disable" and not task.miss:
-            made = release_jobs(task.setup, task.states, task.index_1, task.index_2[0])
+            made = release_jobs(task.setup, task.states, task.index_1)
             jobs += made
             owners.append((task, made))
     if not jobs:
@@ -49,17 +49,37 @@ def check_releases(tasks, run, conventions):
     for task, made in owners:
         try:
             checked = release_check(timing_groups(task),
-                                    second_points(made, results, task.setup.conventions))
+                                    release_runs(made, results, task.setup.conventions),
+                                    percent, picoseconds)
         except CheckError as error:
-            task.miss = f"release check failed: {error}"
+            task.miss = f"release re-simulation failed: {error}"
             continue
         found += checked
         worst = worst_release(checked)
         if not worst.passed:
-            task.miss = (f"release check misses: {worst.group} {worst.kind} at {worst.slew:g} ns, "
-                         f"{worst.table * 1000:.1f} ps in the table against "
-                         f"{worst.second * 1000:.1f} ps with the output at the opposite rail "
-                         f"({worst.error:.1f} % against {RELEASE_PERCENT:g} %)")
+            task.miss = (f"release re-simulation misses: {worst.group} {worst.kind} at "
+                         f"{worst.slew:g} ns, {worst.table * 1000:.1f} ps in the table against "
+                         f"{worst.run * 1000:.1f} ps re-simulated, {worst.error * 1000:.1f} ps "
+                         f"against {worst.bound * 1000:.1f} ps")
+    return found
+
+
+def enable_figures(tasks, run):
+    """Enables after the longer bus holds and from the drained start, at the smallest and the
+    largest slew and the smallest load of each enable arc that is written."""
+    jobs, owners = [], []
+    for task in tasks:
+        if task.arc.timing_type == "three_state_enable" and not task.miss:
+            made = enable_hold_jobs(task.setup, task.states, [task.index_1[0], task.index_1[-1]],
+                                    task.index_2[0])
+            jobs += made
+            owners.append((task, made))
+    if not jobs:
+        return []
+    results = run(jobs, "enable holds")
+    found = []
+    for task, made in owners:
+        found += enable_holds(made, results, task.cache)
     return found
 
 
@@ -71,6 +91,7 @@ class Characterisation:
     left_out: list
     decks: int
     releases: list = field(default_factory=list)
+    holds: list = field(default_factory=list)
 
 
 def characterise_library(kit, corner, names, workers, build, percent, picoseconds,
@@ -100,7 +121,8 @@ def characterise_library(kit, corner, names, workers, build, percent, picosecond
 
     tasks = arc_tasks(setups, lambda drive: load_index(header, drive))
     characterise_arcs(tasks, run, percent, picoseconds, rounds, log)
-    releases = check_releases(tasks, run, conventions)
+    releases = check_releases(tasks, run, percent, picoseconds)
+    holds = enable_figures(tasks, run)
 
     # inputs in every side state, three-state outputs in every state that disables them
     capacitance_jobs, capacitance_states_by_pin = [], {}
@@ -160,11 +182,11 @@ def characterise_library(kit, corner, names, workers, build, percent, picosecond
                             rise_capacitance=rise, fall_capacitance=fall,
                             max_capacitance=load_index(header, setup.drive)[-1], timing=groups))
         views.append(CellView(cell.name, areas[cell.name], pins))
-    return Characterisation(header, views, tasks, left_out, decks, releases)
+    return Characterisation(header, views, tasks, left_out, decks, releases, holds)
 
 
-def check_written_releases(kit, corner, library, build, workers, listed):
-    """Release tables of a written library against the second simulation.
+def check_written_releases(kit, corner, library, build, workers, listed, percent, picoseconds):
+    """Release tables of a written library against their re-simulation.
 
     A recognised release arc that the library lacks must be covered by `listed`, a function
     of its key on the list of unmet figures. Returns the comparisons and the arcs left out.
@@ -197,13 +219,14 @@ def check_written_releases(kit, corner, library, build, workers, listed):
                 continue
             states = arc_states(view.name, arc)
             index = groups[-1].cell_rise or groups[-1].cell_fall
-            made = release_jobs(setup, states, index.index_1, index.index_2[0])
+            made = release_jobs(setup, states, index.index_1)
             jobs += made
-            owners.append((groups, made, conventions))
+            owners.append((groups, made))
     if not jobs:
         return [], absent
     results = run_jobs(jobs, workers, build / "run" / corner.name / "release", kit, "release")
     found = []
-    for groups, made, conventions in owners:
-        found += release_check(groups, second_points(made, results, conventions))
+    for groups, made in owners:
+        found += release_check(groups, release_runs(made, results, conventions), percent,
+                               picoseconds)
     return found, absent

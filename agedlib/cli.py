@@ -1,4 +1,5 @@
 import argparse
+import csv
 import os
 import sys
 import time
@@ -54,6 +55,10 @@ def library_command(arguments):
     misses.write_text("".join(f"{key}  {reason}\n" for key, reason in left_out))
     releases = build / "lib" / corner.name / "releases.txt"
     releases.write_text("".join(f"{release}\n" for release in result.releases))
+    write_csv(build / "lib" / corner.name / "releases.csv", RELEASE_COLUMNS,
+              [release_row(release) for release in result.releases])
+    write_csv(build / "lib" / corner.name / "enables.csv", ENABLE_COLUMNS,
+              [hold.row() for hold in result.holds])
 
     for task in tasks:
         state = "left out" if task.miss else "written"
@@ -61,6 +66,9 @@ def library_command(arguments):
               + (f": {task.miss}" if task.miss else ""))
     for release in result.releases:
         print(f"release {release}")
+    for hold in result.holds:
+        print("enable " + "  ".join(f"{name} {value}" for name, value in zip(ENABLE_COLUMNS,
+                                                                             hold.row())))
     for key, reason in left_out:
         print(f"left out {key}  {reason}")
     seconds = time.time() - started
@@ -70,9 +78,9 @@ def library_command(arguments):
 
 def disable_check_command(arguments):
     from .characterise import check_written_releases
-    from .three_state import RELEASE_PERCENT
     from .kit import Kit
     from .pending import covers, read_rows, Row
+    from .three_state import worst_release
 
     kit = Kit(arguments.kit)
     corner = kit.corner(arguments.corner)
@@ -83,7 +91,8 @@ def disable_check_command(arguments):
     def listed(key):
         return any(covers(row, Row(key, "", "", 0)) for row in rows)
 
-    found, absent = check_written_releases(kit, corner, library, build, arguments.jobs, listed)
+    found, absent = check_written_releases(kit, corner, library, build, arguments.jobs, listed,
+                                           ARC_PERCENT, ARC_PICOSECONDS)
     if not found and not absent:
         raise RuntimeError(f"{library} has no cell with a three_state_disable arc to check")
     for release in found:
@@ -91,10 +100,32 @@ def disable_check_command(arguments):
     for key in absent:
         print(f"left out and listed: {key}")
     missed = [release for release in found if not release.passed]
-    print(f"{len(found)} release tables checked against the second simulation, "
-          f"{len(missed)} beyond {RELEASE_PERCENT:g} %, {len(absent)} arcs left out and listed")
+    print(f"{len(found)} release tables re-simulated, {len(missed)} beyond {ARC_PERCENT:g} % or "
+          f"{ARC_PICOSECONDS:g} ps, {len(absent)} arcs left out and listed")
+    if found:
+        print(f"worst entry: {worst_release(found)}")
     if missed:
-        raise RuntimeError(f"{len(missed)} release tables of {library} miss the second simulation")
+        raise RuntimeError(f"{len(missed)} release tables of {library} miss their re-simulation")
+
+
+RELEASE_COLUMNS = ["group", "table", "slew_ns", "table_ps", "resimulated_ps", "error_ps",
+                   "bound_ps", "half_supply_ps", "current_fall_ps"]
+ENABLE_COLUMNS = ["state", "slew_ns", "load_pf", "table_ps", "hold_20ns_ps", "hold_1us_ps",
+                  "drained_ps"]
+
+
+def release_row(release):
+    return [release.group, release.kind, f"{release.slew:g}", f"{release.table * 1000:.2f}",
+            f"{release.run * 1000:.2f}", f"{release.error * 1000:.2f}",
+            f"{release.bound * 1000:.2f}", f"{release.half * 1000:.2f}",
+            f"{release.current_fall * 1000:.2f}"]
+
+
+def write_csv(path, columns, rows):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(columns)
+        writer.writerows(rows)
 
 
 def bench_command(arguments):
@@ -166,8 +197,10 @@ def fresh_report_command(arguments):
     from .report import fresh_report
 
     folder = Path(arguments.signoff)
+    library = Path(arguments.library)
     median = fresh_report(folder / "report.json", folder / "models" / "reference.tt.csv",
-                          arguments.out, "agedlib fresh-report")
+                          arguments.out, "agedlib fresh-report", library / "releases.csv",
+                          library / "enables.csv")
     print(f"kit median error {median:.2f} %, wrote {arguments.out}")
 
 
@@ -223,6 +256,8 @@ def main(argv=None):
 
     command = commands.add_parser("fresh-report", help="kit and ngspice errors from the sign-off")
     command.add_argument("--signoff", default="build/signoff/sg13g2_aged")
+    command.add_argument("--library", default="build/lib/tt",
+                         help="folder of the library build's releases.csv and enables.csv")
     command.add_argument("--out", default="reports/fresh_tt.md")
     command.set_defaults(run=fresh_report_command)
 

@@ -118,9 +118,82 @@ def arc_errors(report_json):
     return report, found
 
 
-def fresh_report(report_json, reference_csv, out, command):
+RELEASE_FIELDS = ("group", "table", "slew_ns", "table_ps", "resimulated_ps", "error_ps", "bound_ps",
+                  "half_supply_ps", "current_fall_ps")
+ENABLE_FIELDS = ("state", "slew_ns", "load_pf", "table_ps", "hold_20ns_ps", "hold_1us_ps",
+                 "drained_ps")
+
+
+def read_rows(path, fields, numeric):
+    """Rows of a CSV that the library build wrote, every named column present and numeric."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: missing")
+    rows = []
+    with path.open() as stream:
+        reader = csv.DictReader(stream)
+        if not reader.fieldnames or not set(fields) <= set(reader.fieldnames):
+            raise ReportError(f"{path}: columns {reader.fieldnames} lack {list(fields)}")
+        for number, row in enumerate(reader, 2):
+            try:
+                rows.append({name: float(row[name]) if name in numeric else row[name]
+                             for name in fields})
+            except (TypeError, ValueError):
+                raise ReportError(f"{path}:{number}: unreadable row {row}") from None
+    if not rows:
+        raise ReportError(f"{path}: no rows")
+    return rows
+
+
+def three_state_lines(releases_csv, enables_csv):
+    releases = read_rows(releases_csv, RELEASE_FIELDS, RELEASE_FIELDS[2:])
+    enables = read_rows(enables_csv, ENABLE_FIELDS, ENABLE_FIELDS[1:])
+    missed = [r for r in releases if r["error_ps"] > r["bound_ps"]]
+    worst = max(releases, key=lambda r: r["error_ps"] / r["bound_ps"])
+    lines = ["## Three-state outputs", "",
+             "The enable tables hold the enable after a bus hand-over in which the next driver "
+             "holds the output at the other rail for 1 ns. The node between the series output "
+             "devices keeps draining while the bus holds the output, so a longer hold gives a "
+             "slower enable. The enable after 20 ns and 1 us of hold, and from the operating "
+             "point of the disabled driver (drained), stands beside the table at the smallest and "
+             "the largest slew and the smallest load, as the margin that a user may add.", "",
+             "| state | slew (ns) | load (pF) | table (ps) | 20 ns hold (ps) | 1 us hold (ps) | "
+             "drained (ps) |", "|---|---|---|---|---|---|---|"]
+    for row in enables:
+        lines.append(f"| {row['state']} | {row['slew_ns']:g} | {row['load_pf']:g} | "
+                     f"{row['table_ps']:.2f} | {row['hold_20ns_ps']:.2f} | "
+                     f"{row['hold_1us_ps']:.2f} | {row['drained_ps']:.2f} |")
+    lines += ["",
+              "The release tables hold the delay from the enable input's threshold to the moment "
+              "the driver current falls to 10 % of its value before the edge, with the output "
+              "tied to the opposite rail as the next driver holds it, and the transition tables "
+              "hold the same delay. Each table is re-simulated in a deck of one instance and one "
+              "slew at the smallest and the largest grid slew and at the midpoint of the last "
+              "interval. The delay with the output held at half the supply and the fall time of "
+              "the driver current from 80 % to 20 % are figures, not checks.", "",
+              "| figure | value | limit |", "|---|---|---|",
+              f"| release entries re-simulated | {len(releases)} | |",
+              f"| entries beyond the bound | {len(missed)} | 0 |",
+              f"| worst entry | {worst['error_ps']:.2f} ps against {worst['bound_ps']:.2f} ps "
+              f"({worst['group']} {worst['table']} at {worst['slew_ns']:g} ns) | 5 % or 2 ps |", "",
+              "| group | table | slew (ns) | table (ps) | re-simulated (ps) | error (ps) | "
+              "bound (ps) | half supply (ps) | current fall (ps) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for row in releases:
+        if row["table"].startswith("cell_"):
+            lines.append(f"| {row['group']} | {row['table']} | {row['slew_ns']:g} | "
+                         f"{row['table_ps']:.2f} | {row['resimulated_ps']:.2f} | "
+                         f"{row['error_ps']:.2f} | {row['bound_ps']:.2f} | "
+                         f"{row['half_supply_ps']:.2f} | {row['current_fall_ps']:.2f} |")
+    lines += ["", "The transition rows equal the delay rows and are left out of the table above.",
+              ""]
+    return lines
+
+
+def fresh_report(report_json, reference_csv, out, command, releases_csv, enables_csv):
     report, arcs = arc_errors(report_json)
     kit = kit_errors(reference_csv)
+    three_state = three_state_lines(releases_csv, enables_csv)
     median = report.get("figures", {}).get("kit_median_error_tt_plain_pct")
     if median is None:
         raise ReportError(f"{report_json}: no kit_median_error_tt_plain_pct figure")
@@ -131,7 +204,8 @@ def fresh_report(report_json, reference_csv, out, command):
 
     lines = [f"Written by `{command}` on commit {commit()}, from the sign-off's report.json "
              f"(signoff {report['version']}, verdict {report['verdict']}) "
-             "and models/reference.tt.csv of the same run.", "",
+             "and models/reference.tt.csv of the same run, and from the release and enable "
+             "figures of the library build that the sign-off judged.", "",
              "# Fresh tt library against the kit and ngspice", "",
              "The sign-off compares every delay and slew entry of the written `tt` library that "
              "lies inside the kit's own index with the kit's table of the same arc, and "
@@ -166,6 +240,7 @@ def fresh_report(report_json, reference_csv, out, command):
         spread = f"{low:.2f}" if high - low < 0.005 else f"{low:.2f} to {high:.2f}"
         lines.append(f"| {name} | {table:.2f} ps | {spread} ps | {percent:.2f} % |")
     lines.append("")
+    lines += three_state
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines))
     return median

@@ -1,4 +1,4 @@
-agedlib three-state enable {cell} {related} to {pin} when {when} load {load_pf} pF slews {slews_ns} ns
+agedlib three-state enable {cell} {related} to {pin} when {when} load {load_pf} pF slews {slews_ns} ns {bus_hold}
 .lib '{model_lib}' {model_section}
 .include '{netlist}'
 .temp {temp}
@@ -14,11 +14,9 @@ cload out 0 {load_pf}p
 
 * bus hand-over: the driver drives the final level, is disabled, and the bus pulls the output
 * to the other rail before the driver is enabled again. A start from the operating point of the
-* disabled driver would leave the node between its series output devices drained, which only a
-* long idle bus does.
-vpull pull 0 pwl(0 0 {pull_on} 0 {pull_full} 1 {pull_off} 1 {pull_open} 0)
-spull out {bus_rail} pull 0 handover
-.model handover sw vt=0.5 vh=0.1 ron={pull_ohms} roff=1e12
+* disabled driver leaves the node between its series output devices drained, which only a long
+* idle bus does, and the node keeps draining while the bus holds the output.
+{bus}
 
 .control
 {runs}

@@ -20,8 +20,8 @@ Before design work began, the plan (agedlib architecture) was given with the req
    * - 2
      - The three-state disable cross-check let the output move through 100 kOhm, whose RC time (6.4 ns at 0.6 pF) swamps a release of tens of picoseconds, so the check could only fail or be loosened.
      - high
-     - The second simulation holds the output at the opposite rail with a 0 V source and times the fall of the driver current to 10 %. Agreement within 25 % at one slew for each edge.
-     - ``tests/test_three_state.py::test_release_check_at_both_slews_and_edges`` and ``test_release_check_fails_with_the_edges_swapped``, the release check that ``agedlib library`` runs on every ``three_state_disable`` arc before writing it, and ``agedlib disable-check`` on the written library in ``.ci/run``. The ``sg13g2_ebufn_2`` release from 1 to Z misses at the largest slew, so that arc is left out and listed (``agedlib:arc:sg13g2_ebufn_2/TE_B-Z/three_state_disable/tt``).
+     - The output is held at the opposite rail by a 0 V source, as the next driver on a bus holds it, and the release is timed on the fall of the driver current to 10 %. The tables and their re-simulation both use this one definition (finding 17).
+     - ``tests/test_three_state.py::test_release_resimulation_at_three_slews_and_both_edges`` and ``test_release_resimulation_fails_with_the_edges_swapped``, the re-simulation that ``agedlib library`` runs on every ``three_state_disable`` arc before writing it, and ``agedlib disable-check`` on the written library in ``.ci/run``.
    * - 3
      - A deck that raises and then lowers ``TE_B`` starts with the driver on, so at ``A = 1`` the output is already high at the enabling edge and never crosses 50 %. Both enable arcs would be dropped.
      - high
@@ -113,9 +113,9 @@ A third review took the operating-point stress rule and the freed time step. Fin
      - The convergence test tightens ``trtol``, the charge tolerance and the maximum step together by 4 at the smallest and the largest slew, within 0.1 % or 0.2 ps, on one arc of each cell of the first set.
      - ``tests/test_characterise.py::test_convergence`` and ``test_convergence_fails_with_a_loose_truncation_limit``.
 
-Two later reviews read the landed three-state build, a CI run under ``taskset -c 0,1`` and the changed plan. Findings 18 and 21 concern the CI budget and are built here. Findings 17, 19, 20 and 22 belong to the three-state release and the duty-cycle model and are not built yet.
+Two later reviews read the landed three-state build, a CI run under ``taskset -c 0,1`` and the changed plan. Findings 18 and 21 concern the CI budget, and findings 17, 20 and 22 the three-state release and enable. Finding 19 belongs to the duty-cycle model and is not built yet (``agedlib:sigmoid:study``).
 
-.. list-table:: Review of the CI budget
+.. list-table:: Review of the CI budget and the three-state arcs
    :header-rows: 1
    :widths: 4 36 8 26 26
 
@@ -124,13 +124,28 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
      - Severity
      - Fix
      - Covered by
+   * - 17
+     - The release tables held the output at half the supply and the second simulation at the opposite rail. These are two events, so at 2.51 ns the 1 to Z release of ``sg13g2_ebufn_2`` was 134.7 ps against 103.1 ps, a correct table missed and the arc was left out, while the 25 % bound could catch neither a 20 % error nor a correct table.
+     - high
+     - One definition, the opposite-rail hold of a bus hand-over, for the tables and for a re-simulation in a deck of one instance and one slew at the smallest and the largest grid slew and at the midpoint of the last interval, within the arc bound (5 % or 2 ps). The half-supply hold is printed beside each entry as a sensitivity.
+     - ``tests/test_three_state.py::test_release_resimulation_at_three_slews_and_both_edges``, ``test_release_tables_held_at_half_the_supply_miss`` (tables that carry the half-supply values must fail), ``test_release_resimulation_fails_with_the_edges_swapped``, ``test_release_limit_just_past``, and ``agedlib disable-check`` in ``.ci/run``, which prints the worst entry.
    * - 18
      - ``agedlib bench`` in ``.ci/run`` built the first set twice more, 1140 s of a 37 min CI run on 2 cores, so the aged corners, the duty-cycle sample and the design flow could not fit in 60 min.
      - high
      - ``.ci/run`` runs no ``agedlib bench``. The library step prints its own seconds, decks and decks per second, which are CI's throughput figure. ``agedlib bench`` stays as a command for measurements.
      - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone, with the time of each step (CIRUN).
+   * - 20
+     - The release transition taken from the driver current (80 % to 20 %, 1214 ps for the 1 to Z release at 2.5074 ns) becomes the slew of the output pin in OpenSTA and slows every arc driven from that net.
+     - high
+     - The release transition tables hold the delay, as the kit's libraries do, and the current fall time is a figure of the release re-simulation.
+     - ``tests/test_three_state.py::test_sample_holds_the_release_arc`` (every release transition equals its delay) and ``test_release_arc_leaves_the_data_path_alone``, which is a listed miss: with the delay as the transition the slew at Z on the path from A still changes when the release arc is added (``agedlib:threestate:release_transition``).
    * - 21
      - An aged corner on the frozen indices of the written ``tt`` library costs more than the 2.5 min once budgeted, and the fresh corner took 957 s against 8 min, so the CI line for the characterisation was at least 23 min.
      - medium
      - Each corner is budgeted from its frozen index and the measured cost per deck, and the row ``agedlib:budget:fresh_tt`` on ``signoff/pending`` is recounted that way.
      - The library step's decks and seconds in ``.ci/run`` (CIRUN) and the deck count of the frozen indices in ``agedlib:budget:fresh_tt``.
+   * - 22
+     - After the bus hand-over the node between the series output devices of ``sg13g2_ebufn_2`` keeps draining, so the enable tables hold the fastest case of a short hold, and a user cannot see the margin to a longer one.
+     - medium
+     - The tables state their bus hold (1 ns), and the enable after 20 ns and 1 us of hold and from the drained start stands beside the table at the smallest and the largest slew and the smallest load.
+     - ``tests/test_three_state.py::test_enable_hold_decks`` and ``test_enable_holds_beside_the_table``, and the three-state section of ``reports/fresh_tt.md``.

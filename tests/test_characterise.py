@@ -108,21 +108,26 @@ def synthetic_runner(conventions, delay, broken=None, decks=None):
                     lines += [f"q_rise{k} = {(k + 1) * 1e-15 * conventions.vdd:.12e}",
                               f"q_fall{k} = {-(k + 2) * 1e-15 * conventions.vdd:.12e}"]
             else:
-                state, load, slews = job.key if job.kind == "arc" else job.key[1:] + (None,)
-                if job.kind == "release":
-                    slews = job.key[2]
+                if job.kind == "arc":
+                    state, load, slews = job.key
+                elif job.kind == "enable hold":
+                    _, state, load, slews = job.key
+                elif job.kind == "release":
+                    state, load, slews = job.key[1], None, (job.key[2],)
+                else:
+                    state, load, slews = job.key[1], None, job.key[2]
                 load = 0.0 if isinstance(load, tuple) or load is None else load
                 rails = {name: target for name, target, _ in job.settle}
                 for name in job.names:
-                    j = int(name.rsplit("_", 1)[1])
+                    j = int(name.rsplit("_", 1)[1]) if "_" in name else 0
                     value = delay(slews[j], load)
                     if name in rails:
                         lines.append(f"{name} = {rails[name] + 1e-7:.6e}")
-                    elif name.startswith("d_"):
+                    elif name.startswith("d"):
                         lines.append(f"{name} = {value * 1e-9:.12e}")
-                    elif name.startswith("s_"):
+                    elif name.startswith("s"):
                         lines.append(f"{name} = {(value + 0.05) * 1e-9:.12e}")
-                    elif name.startswith("i0_"):
+                    elif name.startswith("i0"):
                         lines.append(f"{name} = 1.0e-4")
             output = "\n".join(lines)
             if broken:
@@ -605,9 +610,12 @@ def test_characterise_library_writes_every_output(kit, header, conventions, tmp_
                                   ARC_PICOSECONDS, log=lambda line: None,
                                   runner=synthetic_runner(conventions, plane, decks=decks))
 
-    # a deck per state and load, but one per release state, which holds its output
-    assert decks == [("round 0", 13 * 9 + 2), ("release", 2), ("capacitance", 7)]
-    assert result.decks == 13 * 9 + 2 + 2 + 7
+    # a deck per state and load, but one per release state, which holds its output; the
+    # release re-simulation at three slews and its half-supply sensitivity for each state; the
+    # enable after two longer holds and from the drained start for each state
+    assert decks == [("round 0", 13 * 9 + 2), ("release", 2 * 3 + 2), ("enable holds", 2 * 3),
+                     ("capacitance", 7)]
+    assert result.decks == 13 * 9 + 2 + 8 + 6 + 7
     assert result.left_out == []
     views = {view.name: view for view in result.views}
     assert sorted(views) == ["sg13g2_a21oi_1", "sg13g2_ebufn_2", "sg13g2_inv_1"]
@@ -631,7 +639,8 @@ def test_characterise_library_writes_every_output(kit, header, conventions, tmp_
                 table = getattr(group, kind)
                 if table is None:
                     continue
-                value = plane(0.174, load) + (0.05 if "transition" in kind else 0)
+                released = group.timing_type == "three_state_disable"
+                value = plane(0.174, load) + (0.05 if "transition" in kind and not released else 0)
                 assert table.lookup(0.174, 0.039) == pytest.approx(value)
         assert found == expected
 
@@ -657,7 +666,8 @@ def test_characterise_library_writes_every_output(kit, header, conventions, tmp_
         assert groups[(timing_type, falling)].cell_rise is None
         assert groups[(timing_type, None)].cell_rise and groups[(timing_type, None)].cell_fall
     assert views["sg13g2_ebufn_2"].pins[-1].three_state == "TE_B"
-    assert len(result.releases) == 16 and all(r.error < 1e-6 for r in result.releases)
+    assert len(result.releases) == 24 and all(r.error < 1e-6 for r in result.releases)
+    assert len(result.holds) == 4
 
 
 def test_corner_conditions_come_from_the_header(kit, header):

@@ -3,7 +3,8 @@ import subprocess
 
 import pytest
 
-from agedlib.report import ReportError, arc_errors, commit, fresh_report, histogram, kit_errors
+from agedlib.report import (ReportError, arc_errors, commit, fresh_report, histogram, kit_errors,
+                            three_state_lines)
 
 
 def test_histogram_bins_at_their_edges():
@@ -38,6 +39,56 @@ def write_csv(path, rows):
     path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
                     + "".join(f"{cell},A-Y,combinational,cell_rise,0 0,{own},{kit}\n"
                               for cell, own, kit in rows))
+
+
+RELEASES = ("group,table,slew_ns,table_ps,resimulated_ps,error_ps,bound_ps,half_supply_ps,"
+            "current_fall_ps\n"
+            "c/EN->Z/A,cell_fall,2.5074,103.05,103.05,0.00,5.15,134.66,1214.50\n"
+            "c/EN->Z/A,fall_transition,2.5074,103.05,103.05,0.00,5.15,134.66,1214.50\n"
+            "c/EN->Z/!A,cell_rise,1.8852,198.45,201.25,2.80,10.06,202.72,143.93\n")
+ENABLES = ("state,slew_ns,load_pf,table_ps,hold_20ns_ps,hold_1us_ps,drained_ps\n"
+           "c/EN->Z/A/three_state_enable,0.0186,0.001,29.27,29.99,30.73,30.84\n")
+
+
+def three_state_files(folder, releases=RELEASES, enables=ENABLES):
+    (folder / "releases.csv").write_text(releases)
+    (folder / "enables.csv").write_text(enables)
+    return folder / "releases.csv", folder / "enables.csv"
+
+
+def test_three_state_section(tmp_path):
+    lines = three_state_lines(*three_state_files(tmp_path))
+    text = "\n".join(lines)
+    assert "| c/EN->Z/A/three_state_enable | 0.0186 | 0.001 | 29.27 | 29.99 | 30.73 | 30.84 |" in text
+    assert "| release entries re-simulated | 3 | |" in text
+    assert "| entries beyond the bound | 0 | 0 |" in text
+    assert "2.80 ps against 10.06 ps (c/EN->Z/!A cell_rise at 1.8852 ns)" in text
+    assert ("| c/EN->Z/A | cell_fall | 2.5074 | 103.05 | 103.05 | 0.00 | 5.15 | 134.66 | "
+            "1214.50 |") in text
+    assert "fall_transition | 2.5074" not in text
+
+    # the worst is the largest share of its bound, in either order
+    flipped = RELEASES.splitlines()
+    flipped = "\n".join([flipped[0]] + flipped[:0:-1]) + "\n"
+    assert "2.80 ps against 10.06 ps (c/EN->Z/!A cell_rise at 1.8852 ns)" in "\n".join(
+        three_state_lines(*three_state_files(tmp_path, flipped)))
+    missed = RELEASES.replace("2.80,10.06", "10.07,10.06")
+    assert "| entries beyond the bound | 1 | 0 |" in "\n".join(
+        three_state_lines(*three_state_files(tmp_path, missed)))
+
+
+@pytest.mark.parametrize("releases, enables, message", [
+    (RELEASES.replace("half_supply_ps,", ""), ENABLES, "lack"),
+    (RELEASES.replace("134.66", "n/a", 1), ENABLES, "unreadable row"),
+    (RELEASES.splitlines()[0] + "\n", ENABLES, "no rows"),
+    (RELEASES, ENABLES.replace("30.84", ""), "unreadable row")])
+def test_three_state_section_garbled(tmp_path, releases, enables, message):
+    with pytest.raises(ReportError, match=message):
+        three_state_lines(*three_state_files(tmp_path, releases, enables))
+    three_state_files(tmp_path)
+    (tmp_path / "enables.csv").unlink()
+    with pytest.raises(ReportError, match="enables.csv: missing"):
+        three_state_lines(tmp_path / "releases.csv", tmp_path / "enables.csv")
 
 
 def write_report(path, median, items, without=()):
@@ -90,12 +141,14 @@ def test_report_median_must_match_the_rows(tmp_path):
     write_csv(tmp_path / "reference.csv", [("c", 110, 100), ("c", 45, 50), ("c", 20, 20)])
     write_report(tmp_path / "report.json", 10.0, [item("a/tt/delay/A-Y/rise", 103.0, 100.0, 100.0)])
     out = tmp_path / "fresh.md"
-    assert fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test") == 10.0
+    assert fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test",
+                        *three_state_files(tmp_path)) == 10.0
     assert "| kit median error, plain netlists | 10.00 % | 25 % |" in out.read_text()
 
     write_report(tmp_path / "report.json", 5.0, [item("a/tt/delay/A-Y/rise", 103.0, 100.0, 100.0)])
     with pytest.raises(ReportError, match="differs"):
-        fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test")
+        fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test",
+                        *three_state_files(tmp_path))
 
 
 @pytest.mark.parametrize("name, missing", [("a/tt/delay/A-Y/rise", "table_ps"),
@@ -120,7 +173,8 @@ def test_report_without_version_or_verdict_fails(tmp_path, key):
     write_csv(tmp_path / "reference.csv", [("c", 110, 100), ("c", 45, 50), ("c", 20, 20)])
     write_report(tmp_path / "report.json", 10.0, [item("a/tt/delay/A-Y/rise", 103.0, 100.0, 100.0)], [key])
     with pytest.raises(ReportError, match=f"report.json: no {key}"):
-        fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", tmp_path / "fresh.md", "test")
+        fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", tmp_path / "fresh.md", "test",
+                     *three_state_files(tmp_path))
     assert not (tmp_path / "fresh.md").exists()
 
 

@@ -12,12 +12,13 @@ from agedlib.arcs import ArcState, arc_job, arc_tasks, arc_values, timing_groups
 from agedlib.capacitance import capacitance_job, capacitance_values
 from agedlib.characterise import cell_setup, check_written_releases
 from agedlib.runner import T_START, SimulationError, instance, run_jobs
-from agedlib.three_state import (HANDOVER, RELEASE_PERCENT, CheckError, Release, disable_job,
-                                 release_check, release_jobs, second_points, three_state_values,
-                                 worst_release)
-from agedlib.cli import main
+from agedlib.three_state import (DRAINED, HANDOVER, LONGER_HOLDS, CheckError, Release,
+                                 disable_job, enable_hold_jobs, enable_holds, enable_job,
+                                 release_check, release_job, release_jobs, release_runs,
+                                 release_slews, three_state_values, worst_release)
+from agedlib.cli import ARC_PERCENT, ARC_PICOSECONDS, main
 from agedlib.kit import load_index, read_areas
-from agedlib.liberty import TABLES, CellView, Pin, Table, TimingGroup, write_library
+from agedlib.liberty import TABLES, CellView, Pin, Table, TimingGroup, read_library, write_library
 from agedlib.netlist import read_cell
 
 CASES = Path(__file__).parent / "cases"
@@ -122,38 +123,94 @@ def test_enable_deck_gives_a_delay_at_every_load(kit, setup, recognised, header,
         assert points[(slews[0], load)][f"cell_{edge}"] > 0
 
 
+def test_enable_hold_decks(setup, recognised, conventions):
+    vdd, slew = conventions.vdd, conventions.slews[0]
+    state = next(s for s in states(recognised, "three_state_enable") if s.level == 1)
+    table = arc_job(setup, state, [slew], 0.001)
+    assert "after 1 ns of bus hold" in table.deck.splitlines()[0]
+
+    longer = enable_job(setup, state, [slew], 0.001, hold=20.0)
+    assert longer.kind == "enable hold" and longer.key == (20.0, state, 0.001, (slew,))
+    assert "vpull pull 0 pwl(0 0 0.3n 0 0.32n 1 20.3n 1 20.32n 0)" in longer.deck
+    assert dict(MEASURE.findall(longer.deck))["b_0"] == "find v(out) at=20.5n"
+    assert "after 20 ns of bus hold" in longer.deck.splitlines()[0]
+
+    drained = enable_job(setup, state, [slew], 0.001, hold=DRAINED)
+    end = T_START + conventions.ramp(slew)
+    assert ".ic v(out)=0\n" in drained.deck and "vpull" not in drained.deck
+    assert f"alter @vedge[pwl] = [ 0 {vdd:g} {T_START:g}n {vdd:g} {end:.9g}n 0 ]" in drained.deck
+    assert dict(MEASURE.findall(drained.deck))["b_0"] == f"find v(out) at={T_START:g}n"
+    assert drained.longer is not None and drained.longer.key == drained.key
+
+    jobs = enable_hold_jobs(setup, states(recognised, "three_state_enable"), [slew], 0.001)
+    assert sorted(str(job.key[0]) for job in jobs) == sorted(
+        [str(hold) for hold in LONGER_HOLDS + (DRAINED,)] * 2)
+
+
+def test_enable_holds_beside_the_table(setup, recognised):
+    state = next(s for s in states(recognised, "three_state_enable") if s.level == 1)
+    jobs = enable_hold_jobs(setup, [state], [0.0186], 0.001)
+    results = {job.key: {"d_0": (40 + k) * 1e-12} for k, job in enumerate(jobs)}
+    tables = {state: {(0.0186, 0.001): {"cell_rise": 0.039}}}
+    hold, = enable_holds(jobs, results, tables)
+    assert hold.row() == [state.label, "0.0186", "0.001", "39.00", "40.00", "41.00", "42.00"]
+
+    results[jobs[2].key] = SimulationError("output not settled")
+    with pytest.raises(CheckError, match="from the drained start failed"):
+        enable_holds(jobs, results, tables)
+
+
 # release
 
 def test_disable_deck(setup, recognised, conventions):
     for state in states(recognised, "three_state_disable"):
-        half = disable_job(setup, state, [conventions.slews[0]], (0.001, 0.0468))
-        opposite = disable_job(setup, state, [conventions.slews[0]], (0.001,), held="opposite")
-        assert "vhold out 0 0.6\n" in half.deck and "cload" not in half.deck
+        table = disable_job(setup, state, [conventions.slews[0]], (0.001, 0.0468))
+        half = disable_job(setup, state, [conventions.slews[0]], (0.001,), held="half")
         rail = "vss" if state.level else "vdd"
-        assert f"vhold out {rail} 0\n" in opposite.deck
-        assert f"alter @vedge[pwl] = [ 0 0 {T_START:g}n 0 " in half.deck
-        lines = dict(MEASURE.findall(half.deck))
+        assert f"vhold out {rail} 0\n" in table.deck and "cload" not in table.deck
+        assert "vhold out 0 0.6\n" in half.deck
+        assert f"alter @vedge[pwl] = [ 0 0 {T_START:g}n 0 " in table.deck
+        lines = dict(MEASURE.findall(table.deck))
         assert lines["i0_0"] == f"find i(vhold) at={0.8 * T_START:g}n"
         assert lines["d_0"] == ("trig v(in_edge) val=0.6 rise=1 targ i(vhold) val=$&release_0 "
                                 "cross=1")
-        assert lines["s_0"] == "trig i(vhold) val=$&upper_0 cross=1 targ i(vhold) val=$&lower_0 cross=1"
-        assert "let release_0 = 0.1 * i0_0" in half.deck
-        assert "let upper_0 = 0.8 * i0_0" in half.deck and "let lower_0 = 0.2 * i0_0" in half.deck
-        assert half.key == (state, (0.001, 0.0468), (conventions.slews[0],))
-        assert opposite.key == ("opposite", state, (conventions.slews[0],))
-        assert opposite.kind == "release"
+        assert "let release_0 = 0.1 * i0_0" in table.deck
+        assert table.names == ["i0_0", "d_0"]
+        assert table.key == (state, (0.001, 0.0468), (conventions.slews[0],))
+        assert table.kind == "arc"
+        assert half.key == ("half", state, (conventions.slews[0],))
+        assert half.kind == "sensitivity"
         with pytest.raises(ValueError, match="held 'floating'"):
             disable_job(setup, state, [conventions.slews[0]], (0.001,), held="floating")
 
 
+def test_release_deck_has_one_instance_and_one_slew(setup, recognised, conventions):
+    state = states(recognised, "three_state_disable")[1]
+    slew = 0.3294
+    job = release_job(setup, state, slew)
+    assert job.kind == "release" and job.key == ("release", state, slew)
+    assert job.names == ["i0", "d", "s"]
+    assert job.deck.count(" sg13g2_ebufn_2\n") == 1 and "alter" not in job.deck
+    assert job.deck.count("tran 1p ") == 1
+    end = T_START + conventions.ramp(slew)
+    assert f"vedge in_edge 0 pwl(0 0 {T_START:g}n 0 {end:.9g}n 1.2)" in job.deck
+    assert "vhold out vss 0\n" in job.deck
+    assert "meas tran d trig v(in_edge) val=0.6 rise=1 targ i(vhold) val=$&release cross=1" in job.deck
+    assert "let upper = 0.8 * i0" in job.deck and "let lower = 0.2 * i0" in job.deck
+
+
+def test_release_slews():
+    assert release_slews([0.0186, 0.0966, 1.263, 2.5074]) == [0.0186, 1.8852, 2.5074]
+
+
 def test_release_values_fill_every_load(recognised, conventions):
     state = states(recognised, "three_state_disable")[1]
-    values = {"i0_0": 2e-4, "d_0": 25e-12, "s_0": 20e-12}
+    values = {"i0_0": 2e-4, "d_0": 25e-12}
     points = three_state_values(state, [0.0186], (0.001, 0.3), values, conventions)
     assert points == {(0.0186, 0.001): {"cell_fall": pytest.approx(0.025),
-                                         "fall_transition": pytest.approx(0.02)},
+                                         "fall_transition": pytest.approx(0.025)},
                       (0.0186, 0.3): {"cell_fall": pytest.approx(0.025),
-                                       "fall_transition": pytest.approx(0.02)}}
+                                       "fall_transition": pytest.approx(0.025)}}
 
     # a driver that carries nothing has no release to time
     with pytest.raises(SimulationError, match="no release to time"):
@@ -163,44 +220,73 @@ def test_release_values_fill_every_load(recognised, conventions):
     assert three_state_values(state, [0.0186], (0.001,), {**values, "i0_0": -1.5e-6}, conventions)
 
 
+def release_task(setup, recognised, header):
+    task, = [task for task in arc_tasks([(setup, recognised)], lambda d: load_index(header, d))
+             if task.arc.timing_type == "three_state_disable"]
+    return task
+
+
+def filled(task, runs, conventions):
+    for state, slews, values in runs:
+        task.cache[state].update(three_state_values(state, slews, tuple(task.index_2), values,
+                                                    conventions))
+    return timing_groups(task)
+
+
 @pytest.fixture(scope="module")
 def releases(kit, setup, recognised, header, conventions, runs):
-    """Release tables at the smallest and largest slew, and the second simulation."""
-    tasks = [task for task in arc_tasks([(setup, recognised)], lambda d: load_index(header, d))
-             if task.arc.timing_type == "three_state_disable"]
-    task, = tasks
-    loads = load_index(header, setup.drive)
-    task.index_1 = [conventions.slews[0], conventions.slews[-1]]
-    task.index_2 = [loads[0], loads[-1]]
-    tables = [disable_job(setup, state, task.index_1, tuple(task.index_2))
+    """Release tables over the grid slews with the output at the opposite rail and at half the
+    supply, and the re-simulation of both states."""
+    task = release_task(setup, recognised, header)
+    half_task = release_task(setup, recognised, header)
+    tables = [disable_job(setup, state, task.index_1, tuple(task.index_2)) for state in task.states]
+    halves = [disable_job(setup, state, task.index_1, tuple(task.index_2), held="half")
               for state in task.states]
-    seconds = release_jobs(setup, task.states, task.index_1, loads[0])
-    results = run(kit, tables + seconds, runs / "release")
-    for job in tables:
-        state, loads_run, slews = job.key
-        task.cache[state].update(arc_values(state, slews, loads_run, results[job.key], conventions))
-    return timing_groups(task), second_points(seconds, results, conventions)
+    checks = release_jobs(setup, task.states, task.index_1)
+    results = run(kit, tables + halves + checks, runs / "release")
+    return (filled(task, [(job.key[0], job.key[2], results[job.key]) for job in tables],
+                   conventions),
+            filled(half_task, [(job.key[1], job.key[2], results[job.key]) for job in halves],
+                   conventions),
+            release_runs(checks, results, conventions))
 
 
-def test_release_check_at_both_slews_and_edges(releases, conventions):
-    groups, seconds = releases
-    found = release_check(groups, seconds)
+def test_release_resimulation_at_three_slews_and_both_edges(releases, conventions):
+    groups, _, runs = releases
+    found = release_check(groups, runs, ARC_PERCENT, ARC_PICOSECONDS)
     for release in found:
         print(release)
 
-    # two state groups of one edge each and the default group of both, at two slews
-    assert len(found) == 16
+    # two state groups of one edge each and the default group of both, at three slews
+    slews = release_slews(conventions.slews)
+    assert len(found) == 8 * len(slews)
     covered = {(r.group.rsplit("/", 1)[1], r.kind, r.slew) for r in found}
-    slews = (conventions.slews[0], conventions.slews[-1])
     assert covered == ({("!A", kind, s) for kind in ("cell_rise", "rise_transition") for s in slews}
                        | {("A", kind, s) for kind in ("cell_fall", "fall_transition") for s in slews}
                        | {("default", kind, s) for kind in TABLES for s in slews})
+    assert all(release.passed for release in found), [str(r) for r in found if not r.passed]
+
+    # the transition tables hold the delay, and the current's fall time is only a figure
+    by = {(r.group.rsplit("/", 1)[1], r.kind, r.slew): r for r in found}
+    large = conventions.slews[-1]
+    assert by[("A", "fall_transition", large)].table == by[("A", "cell_fall", large)].table
+    assert by[("A", "cell_fall", large)].current_fall > 5 * by[("A", "cell_fall", large)].run
 
     # the two releases differ by more than half in this cell, which lets the check see a swap
-    by = {(r.group.rsplit("/", 1)[1], r.kind, r.slew): r for r in found}
     small = conventions.slews[0]
-    assert by[("default", "cell_rise", small)].second > 1.5 * by[("default", "cell_fall", small)].second
-    assert all(by[("default", kind, small)].passed for kind in TABLES)
+    assert by[("default", "cell_rise", small)].run > 1.5 * by[("default", "cell_fall", small)].run
+
+
+def test_release_tables_held_at_half_the_supply_miss(releases, conventions):
+    _, half_groups, runs = releases
+    found = release_check(half_groups, runs, ARC_PERCENT, ARC_PICOSECONDS)
+    missed = [release for release in found if not release.passed]
+    assert missed
+    worst = worst_release(found)
+    print(worst)
+    assert worst.kind in ("cell_fall", "fall_transition") and worst.slew == conventions.slews[-1]
+    assert worst.table > 1.2 * worst.run
+    assert worst.half == pytest.approx(worst.table, rel=1e-6)
 
 
 def swapped(group):
@@ -208,35 +294,44 @@ def swapped(group):
                    rise_transition=group.fall_transition, fall_transition=group.rise_transition)
 
 
-def test_release_check_fails_with_the_edges_swapped(releases):
-    groups, seconds = releases
+def test_release_resimulation_fails_with_the_edges_swapped(releases):
+    groups, _, runs = releases
     default = [swapped(g) for g in groups if g.when is None]
-    found = release_check(default, seconds)
-    assert len(found) == 8
+    found = release_check(default, runs, ARC_PERCENT, ARC_PICOSECONDS)
+    assert len(found) == 12
     assert not any(release.passed for release in found), [str(r) for r in found if r.passed]
 
     # a state group whose tables moved to the other edge has no state to answer for them
     with pytest.raises(CheckError, match="which no recognised state drives"):
-        release_check([swapped(g) for g in groups if g.when is not None], seconds)
+        release_check([swapped(g) for g in groups if g.when is not None], runs, ARC_PERCENT,
+                      ARC_PICOSECONDS)
 
 
 def flat(value):
     return Table([0.0186, 2.5074], [0.001, 0.3], [[value, value], [value, value]])
 
 
+def release(table, run):
+    return Release("g", "cell_fall", 0.0186, table, run, ARC_PERCENT, ARC_PICOSECONDS)
+
+
 def test_release_limit_just_past():
-    assert Release("g", "cell_fall", 0.0186, 0.1249, 0.1).passed
-    assert not Release("g", "cell_fall", 0.0186, 0.1251, 0.1).passed
-    assert Release("g", "cell_fall", 0.0186, 0.0751, 0.1).passed
-    assert not Release("g", "cell_fall", 0.0186, 0.0749, 0.1).passed
-    assert Release("g", "cell_fall", 0.0186, 0.2, 0.1).error == pytest.approx(100.0)
-    assert not Release("g", "cell_fall", 0.0186, 0.001, 0.0).passed
-    assert RELEASE_PERCENT == 25.0
+    # 5 % of 100 ps
+    assert release(0.10499, 0.1).passed and not release(0.10501, 0.1).passed
+    assert release(0.09501, 0.1).passed and not release(0.09499, 0.1).passed
+    # 2 ps at 20 ps
+    assert release(0.02199, 0.02).passed and not release(0.02201, 0.02).passed
+    assert release(0.01801, 0.02).passed and not release(0.01799, 0.02).passed
+    assert release(0.2, 0.1).error == pytest.approx(0.1)
+    assert release(0.2, 0.1).bound == pytest.approx(0.005)
+    assert (ARC_PERCENT, ARC_PICOSECONDS) == (5.0, 2.0)
 
 
 def test_worst_release_both_orders():
-    good = Release("g", "cell_rise", 0.0186, 0.101, 0.1)
-    bad = Release("g", "cell_fall", 0.0186, 0.14, 0.1)
+    # the larger error in ps is the smaller share of its bound
+    good = release(0.1040, 0.1)
+    bad = release(0.0219, 0.02)
+    assert good.error > bad.error
     assert worst_release([good, bad]) is bad
     assert worst_release([bad, good]) is bad
 
@@ -244,33 +339,54 @@ def test_worst_release_both_orders():
 def test_release_check_reads_each_table_once_per_slew(recognised):
     state_0, state_1 = states(recognised, "three_state_disable")
     groups = [TimingGroup("TE_B", "positive_unate", "three_state_disable", "A", "A == 1'b1",
-                          cell_fall=flat(0.031), fall_transition=flat(0.020))]
-    seconds = {state_1: {0.0186: {"cell_fall": 0.040, "fall_transition": 0.021}},
-               state_0: {0.0186: {"cell_rise": 0.030, "rise_transition": 0.012}}}
-    found = release_check(groups, seconds)
-    assert [(r.kind, r.table, r.second, r.passed) for r in found] == [
-        ("cell_fall", pytest.approx(0.031), 0.040, True),
-        ("fall_transition", pytest.approx(0.020), 0.021, True)]
-    seconds[state_1][0.0186]["cell_fall"] = 0.042
-    assert not release_check(groups, seconds)[0].passed
+                          cell_fall=flat(0.031), fall_transition=flat(0.031))]
+    runs = {state_1: {0.0186: {"delay": 0.032}}, state_0: {0.0186: {"delay": 0.030}}}
+    found = release_check(groups, runs, ARC_PERCENT, ARC_PICOSECONDS)
+    assert [(r.kind, r.table, r.run, r.passed) for r in found] == [
+        ("cell_fall", pytest.approx(0.031), 0.032, True),
+        ("fall_transition", pytest.approx(0.031), 0.032, True)]
+    runs[state_1][0.0186]["delay"] = 0.0331
+    assert not release_check(groups, runs, ARC_PERCENT, ARC_PICOSECONDS)[0].passed
+
+
+def good_runs(jobs):
+    return {job.key: {"i0": 1e-4, "d": 3e-11, "s": 2e-11} if job.kind == "release"
+            else {"i0_0": 1e-4, "d_0": 3e-11, "i0_1": 1e-4, "d_1": 3e-11,
+                  "i0_2": 1e-4, "d_2": 3e-11} for job in jobs}
 
 
 def test_release_check_refuses_what_it_cannot_judge(setup, recognised, conventions):
     state_0, state_1 = states(recognised, "three_state_disable")
-    seconds = {state_1: {0.0186: {"cell_fall": 0.04, "fall_transition": 0.02}}}
+    runs = {state_1: {0.0186: {"delay": 0.04}}}
     stray = TimingGroup("TE_B", "positive_unate", "three_state_disable", "!A&B",
-                        cell_fall=flat(0.04), fall_transition=flat(0.02))
+                        cell_fall=flat(0.04), fall_transition=flat(0.04))
     with pytest.raises(CheckError, match="matches no recognised state"):
-        release_check([stray], seconds)
+        release_check([stray], runs, ARC_PERCENT, ARC_PICOSECONDS)
     enable = TimingGroup("TE_B", "negative_unate", "three_state_enable",
-                         cell_fall=flat(0.04), fall_transition=flat(0.02))
+                         cell_fall=flat(0.04), fall_transition=flat(0.04))
     with pytest.raises(CheckError, match="no release table"):
-        release_check([enable], seconds)
+        release_check([enable], runs, ARC_PERCENT, ARC_PICOSECONDS)
 
-    # a failed second simulation is never a pass
-    job, = release_jobs(setup, [state_1], conventions.slews, 0.001)
-    with pytest.raises(CheckError, match="second simulation of .* failed"):
-        second_points([job], {job.key: SimulationError("undefined measurement d_0")}, conventions)
+    # a failed re-simulation or sensitivity run is never a pass
+    jobs = release_jobs(setup, [state_1], conventions.slews)
+    assert release_runs(jobs, good_runs(jobs), conventions)
+    for failed in jobs:
+        results = good_runs(jobs)
+        results[failed.key] = SimulationError("undefined measurement d")
+        with pytest.raises(CheckError, match=f"{failed.kind} run of .* failed"):
+            release_runs(jobs, results, conventions)
+
+    # every re-simulated slew needs its half-supply release, and the reverse
+    for dropped in (jobs[1], jobs[-1]):
+        kept = [job for job in jobs if job is not dropped]
+        with pytest.raises(CheckError, match="has no (re-simulation|half-supply release) at"):
+            release_runs(kept, good_runs(kept), conventions)
+
+    # a driver that carries nothing before the edge
+    results = good_runs(jobs)
+    results[jobs[0].key] = {"i0": 1e-9, "d": 3e-11, "s": 2e-11}
+    with pytest.raises(CheckError, match="no release to time"):
+        release_runs(jobs, results, conventions)
 
 
 # output capacitance with the driver off
@@ -331,25 +447,19 @@ def test_default_release_group_takes_the_slowest_state_both_orders():
     fast = ArcState("c", "Z", "EN", (("A", 1), ("B", 0)), "positive", "three_state_disable", 1)
     slow = ArcState("c", "Z", "EN", (("A", 1), ("B", 1)), "positive", "three_state_disable", 1)
     default = TimingGroup("EN", "positive_unate", "three_state_disable",
-                          cell_fall=flat(0.050), fall_transition=flat(0.020))
+                          cell_fall=flat(0.050), fall_transition=flat(0.050))
     for order in ((fast, slow), (slow, fast)):
-        seconds = {state: {0.0186: {"cell_fall": 0.030 if state is fast else 0.050,
-                                    "fall_transition": 0.020}} for state in order}
-        cell_fall, _ = release_check([default], seconds)
-        assert cell_fall.second == 0.050 and cell_fall.passed
+        runs = {state: {0.0186: {"delay": 0.030 if state is fast else 0.050}} for state in order}
+        cell_fall, _ = release_check([default], runs, ARC_PERCENT, ARC_PICOSECONDS)
+        assert cell_fall.run == 0.050 and cell_fall.passed
 
 
 # the check of a written library
 
-SECONDS_NS = {"cell_rise": (0.0387, 0.2247), "rise_transition": (0.0119, 0.1751),
-              "cell_fall": (0.0246, 0.1031), "fall_transition": (0.0196, 1.2145)}
-
-
-def release_group(scale=1.0):
-    tables = {kind: Table([0.0186, 2.5074], [0.001, 0.6],
-                          [[small * scale] * 2, [large * scale] * 2])
-              for kind, (small, large) in SECONDS_NS.items()}
-    return TimingGroup("TE_B", "positive_unate", "three_state_disable", **tables)
+def scaled(group, factor):
+    def scale(table):
+        return table and replace(table, values=[[v * factor for v in row] for row in table.values])
+    return replace(group, **{kind: scale(getattr(group, kind)) for kind in TABLES})
 
 
 def written(kit, header, setup, folder, groups):
@@ -366,16 +476,19 @@ def build_of(setup):
     return Path(setup.netlist).parent.parent
 
 
-def test_written_release_tables(kit, header, setup, tmp_path):
-    library = written(kit, header, setup, tmp_path, [release_group()])
-    found, absent = check_written_releases(kit, kit.corner("tt"), library, build_of(setup), 2,
-                                           lambda key: False)
-    assert absent == [] and len(found) == 8
+def written_check(kit, library, setup, listed=lambda key: False, build=None):
+    return check_written_releases(kit, kit.corner("tt"), library, build or build_of(setup), 2,
+                                  listed, ARC_PERCENT, ARC_PICOSECONDS)
+
+
+def test_written_release_tables(kit, header, setup, releases, tmp_path):
+    groups = releases[0]
+    found, absent = written_check(kit, written(kit, header, setup, tmp_path, groups), setup)
+    assert absent == [] and len(found) == 24
     assert all(release.passed for release in found), [str(r) for r in found]
 
-    library = written(kit, header, setup, tmp_path, [release_group(2.0)])
-    found, _ = check_written_releases(kit, kit.corner("tt"), library, build_of(setup), 2,
-                                      lambda key: False)
+    found, _ = written_check(kit, written(kit, header, setup, tmp_path,
+                                          [scaled(g, 2.0) for g in groups]), setup)
     assert not any(release.passed for release in found)
 
 
@@ -383,14 +496,11 @@ def test_written_library_without_its_release_arc(kit, header, setup, tmp_path):
     library = written(kit, header, setup, tmp_path, [])
     key = f"agedlib:arc:{BUFFER}/TE_B-Z/three_state_disable/tt"
     with pytest.raises(CheckError, match=f"{key} is not listed"):
-        check_written_releases(kit, kit.corner("tt"), library, build_of(setup), 2,
-                               lambda key: False)
-    assert check_written_releases(kit, kit.corner("tt"), library, build_of(setup), 2,
-                                  lambda wanted: wanted == key) == ([], [key])
+        written_check(kit, library, setup)
+    assert written_check(kit, library, setup, lambda wanted: wanted == key) == ([], [key])
 
     with pytest.raises(CheckError, match="sg13g2_ebufn_2.sp: missing"):
-        check_written_releases(kit, kit.corner("tt"), library, tmp_path / "nothing", 2,
-                               lambda key: True)
+        written_check(kit, library, setup, lambda key: True, tmp_path / "nothing")
 
 
 def test_enable_from_a_drained_stack_is_slower(kit, setup, recognised, conventions, runs):
@@ -418,7 +528,7 @@ def test_enable_from_a_drained_stack_is_slower(kit, setup, recognised, conventio
     assert float(values["delay"]) > 1.04 * handover
 
 
-def test_disable_check_command(kit, header, conventions, setup, tmp_path, capsys):
+def test_disable_check_command(kit, header, conventions, setup, releases, tmp_path, capsys):
     build = tmp_path / "build"
     (build / "tt").mkdir(parents=True)
     (build / "tt" / f"{BUFFER}.sp").write_text(Path(setup.netlist).read_text())
@@ -432,13 +542,19 @@ def test_disable_check_command(kit, header, conventions, setup, tmp_path, capsys
 
     written(kit, header, setup, folder, [])
     assert main(arguments + [str(listed)]) == 0
-    assert "0 release tables checked" in capsys.readouterr().out
+    assert "0 release tables re-simulated" in capsys.readouterr().out
     assert main(arguments + [str(unlisted)]) == 1
     assert "is not listed" in capsys.readouterr().err
 
-    written(kit, header, setup, folder, [release_group(2.0)])
+    written(kit, header, setup, folder, [scaled(g, 2.0) for g in releases[0]])
     assert main(arguments + [str(unlisted)]) == 1
-    assert "8 release tables of" in capsys.readouterr().err
+    assert "24 release tables of" in capsys.readouterr().err
+
+    written(kit, header, setup, folder, releases[0])
+    assert main(arguments + [str(unlisted)]) == 0
+    out = capsys.readouterr().out
+    assert "24 release tables re-simulated, 0 beyond 5 % or 2 ps" in out
+    assert "worst entry: " in out
 
     # a library with nothing to check is not a pass
     inverter = cell_setup(kit, "sg13g2_inv_1", kit.corner("tt"), build, conventions,
@@ -449,3 +565,57 @@ def test_disable_check_command(kit, header, conventions, setup, tmp_path, capsys
                   "tests")
     assert main(arguments + [str(unlisted)]) == 1
     assert "has no cell with a three_state_disable arc" in capsys.readouterr().err
+
+
+# the release arc in OpenSTA
+
+SAMPLE = Path(__file__).parent.parent / "liberty" / "sg13g2_aged_tt.lib"
+DATA_STAGES = re.compile(r"^\s*([-\d.]+)\s+([-\d.]+)\s+[-\d.]+ [v^] (u1/Z|u2/Y) ", re.MULTILINE)
+
+
+def data_path(library, slew, load, folder):
+    script = (CASES / "ebufn_inv.tcl").read_text()
+    settings = (f"set library {library}\nset netlist {CASES / 'ebufn_inv.v'}\n"
+                f"set slew {slew}\nset load {load}\n")
+    (folder / "run.tcl").write_text(settings + script)
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(folder / "run.tcl")],
+                            capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and "Warning" not in output and "Error" not in output, output
+    found = {}
+    for path_type, text in re.findall(r"^path (max|min)\n(.*?)(?=^path |\Z)", output,
+                                      re.MULTILINE | re.DOTALL):
+        stages = {pin: (float(slew), float(delay)) for slew, delay, pin in DATA_STAGES.findall(text)}
+        assert set(stages) == {"u1/Z", "u2/Y"}, text
+        found[path_type] = {"slew at Z": stages["u1/Z"][0], "inverter delay": stages["u2/Y"][1]}
+    assert set(found) == {"max", "min"}, output
+    return found
+
+
+def test_sample_holds_the_release_arc():
+    groups = [group for view in read_library(SAMPLE) for pin in view.pins for group in pin.timing
+              if group.timing_type == "three_state_disable"]
+    assert len(groups) == 3
+    for group in groups:
+        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+            assert getattr(group, delay) == getattr(group, transition)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss agedlib:threestate:release_transition, a "
+                   "release transition that holds the delay sets the slew at Z")
+def test_release_arc_leaves_the_data_path_alone(kit, header, tmp_path):
+    """ebufn_2 driving inv_1, every input at a grid slew and 10 fF on the output: the slew at Z
+    from the A arc and the inverter's delay, with and without the release arc."""
+    views = read_library(SAMPLE)
+    without = [replace(view, pins=[replace(pin, timing=[g for g in pin.timing
+                                                        if g.timing_type != "three_state_disable"])
+                                   for pin in view.pins]) for view in views]
+    paths = {}
+    for name, cells in (("with", views), ("without", without)):
+        library = tmp_path / f"{name}.lib"
+        write_library(library, "sg13g2_aged_tt", header, "tt", cells, "tests")
+        folder = tmp_path / name
+        folder.mkdir()
+        paths[name] = data_path(library, 0.3294, 0.01, folder)
+    print(paths)
+    assert paths["with"] == paths["without"]
