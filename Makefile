@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIBRARIES = $(wildcard build/lib/*/*.lib)
 
-.PHONY: install test library bench map signoff sample reports
+.PHONY: install test library bench map signoff sample reports traps
 
 install:
 	$(PYTHON) -m pip install -e '.[test]'
@@ -30,3 +30,7 @@ reports: install
 	agedlib recognition-report
 	agedlib fresh-report
 	agedlib stress-report
+	agedlib devsweep --report reports/device_sweep.md
+
+traps:
+	$(PYTHON) -m agedlib.traps > stress/traps.toml

@@ -149,6 +149,38 @@ def bench_command(arguments):
           + "  ".join(f"-j {jobs} {seconds:.0f} s" for jobs, seconds, _ in rows))
 
 
+def devsweep_command(arguments):
+    from .devsweep import describe, reference_netlist, run_sweep
+    from .kit import Kit
+    from .report import device_sweep_report
+
+    kit = Kit(arguments.kit)
+    if os.environ.get("SIGNOFF_HEADER"):
+        corner = os.environ.get("SIGNOFF_CORNER")
+        folder = os.environ.get("SIGNOFF_DIR")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not corner or not folder or not netlist:
+            raise RuntimeError("SIGNOFF_HEADER is set without SIGNOFF_CORNER, SIGNOFF_DIR and "
+                               "SIGNOFF_NETLIST")
+        rows, traps = run_sweep(kit, corner, arguments.traps, Path(folder) / "devsweep",
+                                header=f".include '{os.environ['SIGNOFF_HEADER']}'",
+                                netlist=reference_netlist(netlist))
+    else:
+        corner = kit.corner(arguments.corner)
+        temp = corner.temp if corner.temp is not None else kit.header(corner.name).nom_temperature
+        rows, traps = run_sweep(kit, corner.name, arguments.traps,
+                                Path(arguments.build) / "devsweep" / corner.name, temp=temp)
+    for row in rows:
+        print(describe(row))
+    for row in rows:
+        for name, value in row.figures().items():
+            print(f"{name} = {value:.6g}")
+    if arguments.report:
+        device_sweep_report(rows, traps, corner if isinstance(corner, str) else corner.name,
+                            arguments.report, "agedlib devsweep --report")
+        print(f"wrote {arguments.report}")
+
+
 def stress_command(arguments):
     from .kit import Kit
     from .stress import NEAR, Request, analyse, device_table, parse_levels, reading_line, text_table
@@ -232,6 +264,14 @@ def main(argv=None):
     command = commands.add_parser("bench", help="time the fresh tt first set at -j 2 and every core")
     command.add_argument("--build", default="build/bench")
     command.set_defaults(run=bench_command)
+
+    command = commands.add_parser("devsweep",
+                                  help="threshold and mobility shift of single aged devices")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--traps", default="stress/traps.toml")
+    command.add_argument("--build", default="build")
+    command.add_argument("--report", help="write the Markdown report here")
+    command.set_defaults(run=devsweep_command)
 
     command = commands.add_parser("stress", help="device duty cycles of a cell from its operating points")
     command.add_argument("cell")

@@ -1,5 +1,6 @@
 import csv
 import json
+import math
 import statistics
 import subprocess
 from pathlib import Path
@@ -33,16 +34,19 @@ def histogram(values, edges, unit="%", top=None):
             raise ReportError(f"value {value} lies below the first bin {edges[0]}")
     widest = max(counts)
     suffix = f" {unit}" if unit else ""
-    lines = []
-    for k, count in enumerate(counts):
+    labels = []
+    for k in range(len(counts)):
         if k + 1 < len(edges):
-            label = f"[{edges[k]:g}, {edges[k + 1]:g})"
+            labels.append(f"[{edges[k]:g}, {edges[k + 1]:g}){suffix}")
         elif top is not None:
-            label = f"[{edges[k]:g}, {top:g}]"
+            labels.append(f"[{edges[k]:g}, {top:g}]{suffix}")
         else:
-            label = f"[{edges[k]:g}, inf)"
+            labels.append(f"[{edges[k]:g}, inf){suffix}")
+    width = max(len(label) for label in labels)
+    lines = []
+    for label, count in zip(labels, counts):
         bar = "#" * round(BAR_WIDTH * count / widest) if count else ""
-        lines.append(f"{label + suffix:>14} | {bar:<{BAR_WIDTH}} {count}")
+        lines.append(f"{label:>{width}} | {bar:<{BAR_WIDTH}} {count}")
     return "\n".join(lines)
 
 
@@ -59,26 +63,39 @@ def commit():
         raise ReportError(f"git cannot name the commit: {error.stderr.strip()}") from None
 
 
-def kit_errors(reference_csv):
-    path = Path(reference_csv)
+RELEASE_FIELDS = ("group", "table", "slew_ns", "table_ps", "resimulated_ps", "error_ps", "bound_ps",
+                  "half_supply_ps", "current_fall_ps")
+ENABLE_FIELDS = ("state", "slew_ns", "load_pf", "table_ps", "hold_20ns_ps", "hold_1us_ps",
+                 "drained_ps")
+
+
+def read_rows(path, fields, numeric):
+    """Rows of a CSV with every named column present, and those of `numeric` as numbers."""
+    path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: missing")
     rows = []
     with path.open() as stream:
         reader = csv.DictReader(stream)
-        wanted = {"cell", "arc", "table", "own_ps", "kit_ps"}
-        if not reader.fieldnames or not wanted <= set(reader.fieldnames):
-            raise ReportError(f"{path}: columns {reader.fieldnames} lack {sorted(wanted)}")
+        if not reader.fieldnames or not set(fields) <= set(reader.fieldnames):
+            raise ReportError(f"{path}: columns {reader.fieldnames} lack {list(fields)}")
         for number, row in enumerate(reader, 2):
             try:
-                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+                rows.append({name: float(row[name]) if name in numeric else row[name]
+                             for name in fields})
             except (TypeError, ValueError):
                 raise ReportError(f"{path}:{number}: unreadable row {row}") from None
-            rows.append((row["cell"], row["arc"], row["table"], own, kit,
-                         100 * abs(own - kit) / max(abs(kit), 1e-3)))
     if not rows:
-        raise ReportError(f"{path}: no entries")
+        raise ReportError(f"{path}: no rows")
     return rows
+
+
+def kit_errors(reference_csv):
+    rows = read_rows(reference_csv, ("cell", "arc", "table", "own_ps", "kit_ps"),
+                     ("own_ps", "kit_ps"))
+    return [(row["cell"], row["arc"], row["table"], row["own_ps"], row["kit_ps"],
+             100 * abs(row["own_ps"] - row["kit_ps"]) / max(abs(row["kit_ps"]), 1e-3))
+            for row in rows]
 
 
 def arc_errors(report_json):
@@ -116,33 +133,6 @@ def arc_errors(report_json):
     if not found:
         raise ReportError(f"{path}: the arcs check has no delay or slew item")
     return report, found
-
-
-RELEASE_FIELDS = ("group", "table", "slew_ns", "table_ps", "resimulated_ps", "error_ps", "bound_ps",
-                  "half_supply_ps", "current_fall_ps")
-ENABLE_FIELDS = ("state", "slew_ns", "load_pf", "table_ps", "hold_20ns_ps", "hold_1us_ps",
-                 "drained_ps")
-
-
-def read_rows(path, fields, numeric):
-    """Rows of a CSV that the library build wrote, every named column present and numeric."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path}: missing")
-    rows = []
-    with path.open() as stream:
-        reader = csv.DictReader(stream)
-        if not reader.fieldnames or not set(fields) <= set(reader.fieldnames):
-            raise ReportError(f"{path}: columns {reader.fieldnames} lack {list(fields)}")
-        for number, row in enumerate(reader, 2):
-            try:
-                rows.append({name: float(row[name]) if name in numeric else row[name]
-                             for name in fields})
-            except (TypeError, ValueError):
-                raise ReportError(f"{path}:{number}: unreadable row {row}") from None
-    if not rows:
-        raise ReportError(f"{path}: no rows")
-    return rows
 
 
 def three_state_lines(releases_csv, enables_csv):
@@ -332,5 +322,57 @@ def stress_report(results, out, command):
                    "stressed in")
         lines += [f"### {result.cell.name}", "", f"Deck `{result.deck.name}`.", ""]
         lines += markdown_table(rows) + [""]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines))
+
+
+def device_sweep_report(rows, traps, corner, out, command):
+    from .devsweep import MOBILITY_LIMIT_PCT, THRESHOLD_LIMIT_MV, TYPES, VDS, WEAK_BELOW
+
+    if not rows:
+        raise ReportError("no device sweep rows to report")
+    missed = [row for row in rows if not row.passed]
+    worst_threshold = max(rows, key=lambda row: abs(row.threshold_error))
+    worst_mobility = max(rows, key=lambda row: abs(row.mobility_error))
+    lines = [f"Written by `{command}` on commit {commit()}, from the device sweeps that it ran at "
+             f"`{corner}` with the trap table {traps.path}.", "",
+             "# Device sweep of the BTI shift", "",
+             "Each device type is placed as the reference inverter's own device and aged along the "
+             "library's path, its duty cycle and type into the shift and the resulting `dvt` and "
+             "`fuo` into the aged device wrapper. Its gate is swept at a drain voltage of "
+             f"{VDS * 1000:g} mV twice. The threshold shift is measured by maximum-transconductance "
+             "extrapolation with `fuo` forced to 1, and the mobility factor as the ratio of aged to "
+             f"fresh drain current {WEAK_BELOW * 1000:g} mV below the fresh threshold with `dvt` "
+             "forced to 0. The set values are computed from the trap rows of the type placed, "
+             f"q / Cox * (dN_IT + dN_OT) and 1 / (1 + alpha * dN_IT). The trap table is "
+             f"illustrative ({traps.source}).", "",
+             "| figure | value | limit |", "|---|---|---|",
+             f"| rows (type and duty cycle) | {len(rows)} | |",
+             f"| rows beyond a limit | {len(missed)} | 0 |",
+             f"| worst threshold error | {worst_threshold.threshold_error:+.3f} mV "
+             f"({TYPES[worst_threshold.kind]} at {worst_threshold.duty:.1f}) | "
+             f"{THRESHOLD_LIMIT_MV:g} mV |",
+             f"| worst mobility error | {worst_mobility.mobility_error:+.4f} % "
+             f"({TYPES[worst_mobility.kind]} at {worst_mobility.duty:.1f}) | "
+             f"{MOBILITY_LIMIT_PCT:g} % |", "",
+             "## Threshold error", "",
+             "Measured less set threshold shift, both types, in mV.", "",
+             "```", histogram([row.threshold_error for row in rows],
+                              [-math.inf, -THRESHOLD_LIMIT_MV, -0.5, -0.25, 0, 0.25, 0.5,
+                               THRESHOLD_LIMIT_MV], "mV"), "```", "",
+             "## Mobility error", "",
+             "Measured less set mobility factor, in percent of the set factor.", "",
+             "```", histogram([row.mobility_error for row in rows],
+                              [-math.inf, -MOBILITY_LIMIT_PCT, -0.25, -0.1, 0, 0.1, 0.25,
+                               MOBILITY_LIMIT_PCT], "%"), "```", "",
+             "## Rows", "",
+             "| type | duty cycle | set shift (mV) | measured (mV) | error (mV) | set mobility | "
+             "measured | error (%) |", "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {TYPES[row.kind]} | {row.duty:.1f} | {row.expected_dvt * 1000:.3f} | "
+                     f"{row.measured_dvt * 1000:.3f} | {row.threshold_error:+.3f} | "
+                     f"{row.expected_fuo:.5f} | {row.measured_fuo:.5f} | "
+                     f"{row.mobility_error:+.4f} |")
+    lines.append("")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines))

@@ -16,7 +16,7 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - Trap densities interpolated linearly between the duty-cycle rows 0 and 0.1 give 0.34 of the full shift at a duty cycle of 0.05, where the power law gives 0.61. The ``sg13g2_inv_1`` rise at signal probability 0.95 then misses the unseen-point bound (12.7 ps against 5.8 ps).
      - high
      - Power-law interpolation between rows, with the exponent of rows 0.1 and 0.2 extended below 0.1.
-     - Not built yet (``agedlib:shift:device``).
+     - ``tests/test_shift.py::test_shift_below_the_first_row_follows_the_power_law`` (0.607 and 0.516 of the full shift at duty cycles 0.05 and 0.019) and ``test_power_law_between_rows_and_in_the_last_interval``. The unseen-point run at signal probability 0.95 belongs to the duty-cycle study, which is not built yet (``agedlib:sigmoid:study``).
    * - 2
      - The three-state disable cross-check let the output move through 100 kOhm, whose RC time (6.4 ns at 0.6 pF) swamps a release of tens of picoseconds, so the check could only fail or be loosened.
      - high
@@ -36,7 +36,7 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - The planted fault sat in ``agednet.py``, which receives finished shifts only. A one-device nMOS sweep holds no pMOS shift there, so the patch could only crash or change nothing.
      - medium
      - The patch sits on the device-type lookup of the trap rows in ``shift.py``, and the sweep computes its expected value from the trap file for the type that it placed.
-     - Not built yet (``agedlib:fault:pmos_shift_on_nmos``).
+     - The ``[[fault]]`` entry ``tests/faults/pmos_shift_on_nmos.patch`` in ``signoff/sg13g2_aged.toml``, which ``signoff run`` plants and catches on the spec row ``nmos_dc100_threshold`` by its value (36.4 mV against a limit of 1 mV when first run), and ``tests/test_shift.py::test_rows_of_each_type_differ``.
    * - 6
      - A drive taken as the sum of the output nMOS widths makes ``a21oi_1`` a drive of 2 and ``nor3_2`` a drive of 6, with loads up to 1.8 pF and slews near 11 ns, far beyond the slew index.
      - medium
@@ -46,7 +46,7 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - A mobility factor alone moves the maximum-transconductance threshold by 2.3 mV to 4.7 mV through the series resistance of the model, so any realistic trap row misses the 1 mV and 2 % limits on a clean build.
      - high
      - The threshold is proved with ``fuo`` forced to 1, and the mobility factor with ``dvt`` forced to 0 as a ratio of weak-inversion currents. Limits of 1 mV and 0.5 %.
-     - Not built yet (``agedlib:sweep:device``).
+     - The device-sweep bench and its 44 spec rows in ``signoff run``, ``tests/test_devsweep.py::test_sweep_with_a_tenth_of_the_mobility_lost`` (a mobility factor of 0.9 at a duty cycle of 1 leaves every threshold row within 1 mV) and ``test_limits_just_past``, and ``reports/device_sweep.md``.
    * - 8
      - Near zero load each midpoint split cuts the first interval's error only by about 0.6, so after three rounds ``a21oi_1`` B1, ``nor3_2`` C and ``inv_1`` A still miss the trigger and would be dropped.
      - high

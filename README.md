@@ -2,7 +2,7 @@
 
 agedlib writes Liberty for the IHP sg13g2 standard cells from their transistor netlists alone. Each cell's subcircuit is read from the kit's SPICE file, and its logic function, timing arcs, `when` conditions and sensitising side inputs are recovered from the transistors. Every arc is then characterised in ngspice on the kit's device models over a 7 by 7 slew-load grid, which gains points wherever bilinear interpolation misses a direct run. Thresholds, units and nominal conditions come from the header of the kit's Liberty file for the corner, and no table is taken from it. A cell or arc that misses is left out of the written library and listed with its measured error.
 
-The current build writes the fresh `tt` library for `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`. The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress). Ageing (threshold and mobility shift, the aged families), the duty-cycle model, the CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
+The current build writes the fresh `tt` library for `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`. The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), and each stressed device can be shifted in threshold and mobility from its duty cycle, a shift that the device sweep proves on single devices (see Device shift). The aged families, the duty-cycle model, the CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
 
 The project is signed off by `signoff`, the sign-off command installed on the machine, configured in `signoff/sg13g2_aged.toml`. Only a last line of SIGNOFF PASS is signed off.
 
@@ -24,7 +24,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | OpenSTA (`sta`) | reads every Liberty file written |
 | Yosys, with its ABC | reads Liberty and maps the test design (`flow/map.ys`) |
 | `signoff` | sign-off of the written libraries |
-| Python 3.11 with sympy | the tool itself |
+| Python 3.11 with sympy | the tool itself (`tomllib` of the standard library reads the trap table) |
 
 ## Commands
 
@@ -36,6 +36,8 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `agedlib bench` | characterises the fresh `tt` first set at `-j 2` and at `-j` of every core under `build/bench/`, and prints the seconds, decks and decks per second of each. It is run for measurements and not in CI |
 | `agedlib stress CELL --sp A=0.3,... [--joint FILE] [--bus Z=0.5] [--corner tt]` | prints each device's type, gate net, channel nets, duty cycle, switch-level duty cycle and stressing vectors, then the disagreements with the switch-level rule and the readings near the limit |
 | `agedlib stress-report` | writes `reports/stress_sp50.md`, the stress of the first set at probability 0.5 on every input |
+| `agedlib devsweep [--corner tt] [--traps FILE] [--report FILE]` | runs the device sweep and prints each row and the figures of the spec rows; under the sign-off it takes the corner, models and netlist that the sign-off hands it |
+| `python3 -m agedlib.traps` | prints the illustrative trap table (`make traps` writes it to `stress/traps.toml`) |
 | `agedlib recognition-report` | writes `reports/recognition.md` |
 | `agedlib fresh-report` | writes `reports/fresh_tt.md` from the sign-off's `report.json` |
 | `python3 -m agedlib.mapping LIB ...` | maps `tests/cases/adder_cmp.v` onto each library and prints the cell count |
@@ -124,6 +126,30 @@ A release held at half the supply is not the event that the tables hold. On a sl
 
 The switch-level rule alone misses a device whose channel lies isolated between off devices. The middle pMOS of `sg13g2_nor3_2` (XP1) with A = 1, B = 0 and C = 1 has both channel terminals at 1.1035 V, so it is stressed, and at probability 0.5 on every input its duty cycle is 0.375 where the switch-level rule gives 0.25 (`reports/stress_sp50.md`). A disabled output is held because, left to its own leakage, the output of `sg13g2_ebufn_2` settles at 0.631 V with A = 0 at `tt`, which leaves its output nMOS (XN2) 31 mV short of the limit (`tests/test_stress.py::test_floating_three_state_output_is_named_near_the_limit`).
 
+### Device shift
+
+Each device is shifted by the equations of Reliability-Aware Design to Suppress Aging, Section 4.1, from the interface and oxide trap densities (`dN_IT`, `dN_OT`) of its type at its duty cycle. The trap densities are stated inputs in `stress/traps.toml`.
+
+| item | rule |
+|---|---|
+| threshold shift | `dVth = q / Cox * (dN_IT + dN_OT)`, with `Cox = epsroxo * eps0 / toxo` read from the kit's lv MOS model cards and the corner's `toxo` factor |
+| mobility | `mu / mu0 = 1 / (1 + alpha * dN_IT)` |
+| trap table | for nMOS and pMOS, `dN_IT` and `dN_OT` in cm^-2 at each duty cycle from 0 to 1 in steps of 0.1, `alpha` in cm^2, and the lifetime and temperature that they stand for. A missing, garbled or falling entry is an error that names it |
+| between rows | a power law between the neighbouring rows, and below 0.1 the law of the rows at 0.1 and 0.2 extended to zero |
+| aged device | `sg13_lv_nmos_aged` and `sg13_lv_pmos_aged`, copies of the kit's lv MOS subcircuits made at build time, whose PSP instance parameters `delvto` and `factuo` take the subcircuit parameters `dvt` and `fuo`. A positive `delvto` raises the threshold magnitude of either type |
+| aged cell | the cell's subcircuit with every device on its wrapper and its own `dvt` and `fuo` (`agedlib/agednet.py`) |
+
+The shipped trap table is illustrative and is not measured data. It is written by `python3 -m agedlib.traps` (`make traps`), follows a power law of exponent 1/6 in the duty cycle and gives 20.8 mV for nMOS and 50.3 mV for pMOS at a duty cycle of 1 with the kit's oxide at `tt`. A user replaces it with the densities of a defect model for the lifetime and temperature of the design.
+
+The device sweep (`agedlib devsweep`, `decks/device_sweep.sp`) proves the shift before any cell is aged. It places the nMOS and the pMOS of `sg13g2_inv_1` and ages them along the library's own path, the duty cycle and type into the shift and the resulting `dvt` and `fuo` into the wrapper, at every duty cycle of the table. The gate is swept at a drain voltage of 50 mV twice. The threshold is taken by maximum-transconductance extrapolation with `fuo` forced to 1, because a mobility factor alone moves that extrapolation through the model's series resistance. The mobility factor is the ratio of aged to fresh drain current 200 mV below the fresh threshold with `dvt` forced to 0. The set values are computed from the trap rows of the type placed, and never through the shift's own lookup of the type.
+
+| figure | limit |
+|---|---|
+| measured less set threshold shift, each type and duty cycle | within 1 mV |
+| measured less set mobility factor, each type and duty cycle | within 0.5 % |
+
+The sign-off runs the sweep as the bench `device_sweep` with a spec row for each figure, and plants the fault `tests/faults/pmos_shift_on_nmos.patch`, which hands the pMOS trap rows to nMOS devices in the shift's lookup and must fail the nMOS threshold row at a duty cycle of 1.
+
 ## Outputs
 
 | path | contents |
@@ -131,6 +157,7 @@ The switch-level rule alone misses a device whose channel lies isolated between 
 | `build/tt/CELL.sp` | the netlist of each cell that the sign-off simulates |
 | `build/lib/tt/sg13g2_aged_tt.lib` | the written library |
 | `build/stress/tt/CELL.sp` | the operating-point deck of each cell whose stress was analysed |
+| `build/devsweep/tt/` | the device-sweep decks, their data and logs |
 | `build/lib/tt/misses.txt` | a row for each cell or arc left out, in the format of `signoff/pending` |
 | `build/lib/tt/releases.txt`, `releases.csv` | the release re-simulation that `agedlib library` made, one line for each table and slew, with the half-supply release and the current fall time |
 | `build/lib/tt/enables.csv` | the enable after the longer bus holds and from the drained start, beside the table |
