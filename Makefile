@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIBRARIES = $(wildcard build/lib/*/*.lib)
 
-.PHONY: install test library bench map signoff sample reports traps
+.PHONY: install test library aged family bench map signoff sample reports traps
 
 install:
 	$(PYTHON) -m pip install -e '.[test]'
@@ -10,7 +10,13 @@ test: install
 	$(PYTHON) -m pytest -q
 
 library: install
-	agedlib library --corner tt $(if $(JOBS),-j $(JOBS))
+	agedlib library --corner tt --corner tt_p100n100 $(if $(JOBS),-j $(JOBS))
+
+aged: install
+	agedlib library --corner tt_sp50 --frozen build/lib/tt/sg13g2_aged_tt.lib $(if $(JOBS),-j $(JOBS))
+
+family: install
+	agedlib family $(or $(FAMILY),uniform) $(if $(JOBS),-j $(JOBS))
 
 bench: install
 	agedlib bench
@@ -24,13 +30,15 @@ signoff:
 
 sample:
 	mkdir -p liberty
-	cp build/lib/tt/sg13g2_aged_tt.lib liberty/
+	cp build/lib/tt/sg13g2_aged_tt.lib build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib \
+		build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib liberty/
 
 reports: install
 	agedlib recognition-report
 	agedlib fresh-report
 	agedlib stress-report
 	agedlib devsweep --report reports/device_sweep.md
+	agedlib ageing-report
 
 traps:
 	$(PYTHON) -m agedlib.traps > stress/traps.toml

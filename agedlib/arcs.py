@@ -20,6 +20,7 @@ class ArcState:
     sense: str
     timing_type: str = "combinational"
     level: int | None = None
+    corner: str = ""
 
     @property
     def when(self):
@@ -234,14 +235,18 @@ def split(index_1, index_2, found):
     return sorted(slews), sorted(loads)
 
 
-def arc_states(cell_name, arc):
+def arc_states(cell_name, arc, corner=""):
     return [ArcState(cell_name, arc.pin, arc.related_pin, s.side, s.sense, arc.timing_type,
-                     s.level) for s in arc.states]
+                     s.level, corner) for s in arc.states]
 
 
 def arc_label(cell_name, arc):
-    label = f"{cell_name}/{arc.related_pin}-{arc.pin}"
-    return label if arc.timing_type == "combinational" else f"{label}/{arc.timing_type}"
+    return group_label(cell_name, arc.related_pin, arc.pin, arc.timing_type)
+
+
+def group_label(cell_name, related_pin, pin, timing_type):
+    label = f"{cell_name}/{related_pin}-{pin}"
+    return label if timing_type == "combinational" else f"{label}/{timing_type}"
 
 
 @dataclass
@@ -255,6 +260,7 @@ class ArcTask:
     rounds: int = 0
     miss: str | None = None
     done: bool = False
+    frozen: bool = False          # runs its index alone, without the lattice or refinement
 
     @property
     def cell(self):
@@ -269,26 +275,28 @@ def arc_tasks(setups, kit_loads):
     tasks = []
     for setup, recognised in setups:
         for arc in recognised.arcs:
-            states = arc_states(setup.cell.name, arc)
+            states = arc_states(setup.cell.name, arc, setup.corner)
             tasks.append(ArcTask(setup, arc, states, list(setup.conventions.slews),
                                  kit_loads(setup.drive), {state: {} for state in states}))
     return tasks
 
 
 def point_jobs(task, solver=SOLVER):
-    """Decks for the lattice points not run yet, one for each state and load."""
+    """Decks for the lattice points not run yet, one for each state and load. A frozen task
+    runs the points of its index alone."""
+    points = (lambda index: list(index)) if task.frozen else lattice
     jobs = []
     for state in task.states:
         if state.timing_type == "three_state_disable":
-            loads = lattice(task.index_2)
-            slews = [s for s in lattice(task.index_1)
+            loads = points(task.index_2)
+            slews = [s for s in points(task.index_1)
                      if any((s, load) not in task.cache[state] for load in loads)]
             if slews:
                 jobs.append(disable_job(task.setup, state, slews, loads, solver))
             continue
         slews_by_load = {}
-        for load in lattice(task.index_2):
-            slews = [s for s in lattice(task.index_1) if (s, load) not in task.cache[state]]
+        for load in points(task.index_2):
+            slews = [s for s in points(task.index_1) if (s, load) not in task.cache[state]]
             if slews:
                 slews_by_load[load] = slews
         jobs += [arc_job(task.setup, state, slews, load, solver)
@@ -324,19 +332,32 @@ def characterise_arcs(tasks, runner, percent, picoseconds, rounds=ROUNDS, log=pr
                     failed = failed or f"{state.label} {where}: {outcome}"
             if failed:
                 task.miss, task.done = f"simulation failed, {failed}", True
-                continue
-            found = task_misses(task, percent, picoseconds)
-            if not found:
+            elif task.frozen:
                 task.done = True
-            elif round_number == rounds:
-                worst = max(found, key=lambda m: m.error / m.bound)
-                task.miss = (f"interpolation misses after {rounds} rounds: {worst.kind} at "
-                             f"{worst.slew:g} ns, {worst.load:g} pF off by "
-                             f"{worst.error * 1000:.2f} ps ({100 * worst.error / abs(worst.run):.2f} %)")
-                task.done = True
-            else:
-                task.index_1, task.index_2 = split(task.index_1, task.index_2, found)
-                task.rounds += 1
+
+        # the corners of one arc share its index, so an interval splits where any of them misses
+        joint = {}
+        for task in active:
+            if not task.done:
+                joint.setdefault(task.label, []).append(task)
+        for members in joint.values():
+            found = {id(task): task_misses(task, percent, picoseconds) for task in members}
+            union = [miss for task in members for miss in found[id(task)]]
+            for task in members:
+                own = found[id(task)]
+                if not union:
+                    task.done = True
+                elif round_number == rounds:
+                    task.done = True
+                    if own:
+                        worst = max(own, key=lambda m: m.error / m.bound)
+                        task.miss = (f"interpolation misses after {rounds} rounds: {worst.kind} "
+                                     f"at {worst.slew:g} ns, {worst.load:g} pF off by "
+                                     f"{worst.error * 1000:.2f} ps "
+                                     f"({100 * worst.error / abs(worst.run):.2f} %)")
+                else:
+                    task.index_1, task.index_2 = split(task.index_1, task.index_2, union)
+                    task.rounds += 1
     return tasks
 
 

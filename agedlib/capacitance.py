@@ -34,7 +34,7 @@ def capacitance_job(setup, pin, states, slew, load, solver=SOLVER):
                 t_start=f"{number(T_START)}n", t_end=f"{number(T_START + ramp)}n",
                 instances="\n".join(lines), step="1p", stop=f"{number(stop)}n",
                 max_step=f"{number(solver.max_step(stop))}n", measures="\n".join(measures))
-    return Job("capacitance", (cell.name, pin), deck, names)
+    return Job("capacitance", (cell.name, pin, setup.corner), deck, names)
 
 
 def capacitance_values(states, values, vdd):

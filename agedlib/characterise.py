@@ -3,35 +3,54 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import logic
-from .arcs import ROUNDS, arc_label, arc_states, arc_tasks, characterise_arcs, timing_groups
+from .arcs import (ROUNDS, arc_label, arc_states, arc_tasks, characterise_arcs, group_label,
+                   timing_groups)
 from .capacitance import ArcMiss, capacitance_job, capacitance_values, pin_capacitance
 from .kit import Conventions
-from .liberty import CellView, Pin
-from .netlist import read_cell
+from .liberty import CellView, Pin, read_library
+from .netlist import read_cell, write_netlist
 from .runner import Setup, run_jobs
 from .three_state import (CheckError, enable_hold_jobs, enable_holds, release_check, release_jobs,
                           release_runs, worst_release)
-
-
-def write_netlist(kit, name, corner, build):
-    cell = read_cell(kit.spice, name)
-    path = Path(build) / corner.name / f"{name}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* {name} from {kit.spice}, unchanged, written by agedlib\n"
-                    + "\n".join(cell.lines) + "\n")
-    return path
 
 
 def netlist_setup(kit, netlist, name, corner, conventions, reference):
     cell = read_cell(netlist, name)
     model = tuple(str(x) for x in kit.model_lib(corner.name))
     return Setup(cell, str(Path(netlist).resolve()), model, conventions,
-                 logic.drive(cell, reference), logic.stack_depth(cell))
+                 logic.drive(cell, reference), logic.stack_depth(cell), corner.name)
 
 
 def cell_setup(kit, name, corner, build, conventions, reference):
     return netlist_setup(kit, write_netlist(kit, name, corner, build), name, corner, conventions,
                          reference)
+
+
+def frozen_indices(library):
+    """Index of every arc of a written library, by cell and arc label, from its default group."""
+    found = {}
+    for view in read_library(library):
+        for pin in view.pins:
+            for group in pin.timing:
+                if group.when is None:
+                    table = group.cell_rise or group.cell_fall
+                    label = group_label(view.name, group.related_pin, pin.name,
+                                        group.timing_type)
+                    found[label] = (list(table.index_1), list(table.index_2))
+    if not found:
+        raise CheckError(f"{library} holds no arc to take an index from")
+    return found
+
+
+def freeze(tasks, indices, source):
+    """Put every task on the index of its arc in `indices`; an arc without one is left out."""
+    for task in tasks:
+        if task.label not in indices:
+            task.miss = f"no frozen index, the arc is not in {source}"
+            task.done = True
+            continue
+        task.index_1, task.index_2 = (list(index) for index in indices[task.label])
+        task.frozen = True
 
 
 def check_releases(tasks, run, percent, picoseconds):
@@ -92,19 +111,30 @@ class Characterisation:
     decks: int
     releases: list = field(default_factory=list)
     holds: list = field(default_factory=list)
+    corner: object = None
 
 
 def characterise_library(kit, corner, names, workers, build, percent, picoseconds,
-                         rounds=ROUNDS, log=print, runner=None):
+                         rounds=ROUNDS, log=print, runner=None, frozen=None):
+    return characterise_corners(kit, [corner], names, workers, build, percent, picoseconds,
+                                rounds, log, runner, frozen)[0]
+
+
+def characterise_corners(kit, corners, names, workers, build, percent, picoseconds,
+                         rounds=ROUNDS, log=print, runner=None, frozen=None):
+    """Libraries of several corners of one base, whose arcs refine their index together.
+
+    With `frozen`, a written library, every arc takes that library's index and runs it alone.
+    """
+    from .ageing import write_netlists
     from .kit import load_index, read_areas
 
     started = time.time()
     build = Path(build)
-    header = kit.header(corner.name)
-    conventions = Conventions.from_header(header, corner)
+    headers = {corner.name: kit.header(corner.name) for corner in corners}
     reference = read_cell(kit.spice, "sg13g2_inv_1")
     areas = read_areas(kit.lef)
-    run_root = build / "run" / corner.name
+    run_root = build / "run" / corners[0].name
     decks = 0
 
     def run(jobs, label):
@@ -114,37 +144,61 @@ def characterise_library(kit, corner, names, workers, build, percent, picosecond
             return runner(jobs, label)
         return run_jobs(jobs, workers, run_root, kit, label, started)
 
-    setups = []
-    for name in names:
-        setup = cell_setup(kit, name, corner, build, conventions, reference)
-        setups.append((setup, logic.recognise(setup.cell)))
+    setups = {}
+    for corner in corners:
+        conventions = Conventions.from_header(headers[corner.name], corner)
+        netlists = write_netlists(kit, corner, names, workers, build)
+        setups[corner.name] = []
+        for name in names:
+            setup = netlist_setup(kit, netlists[name], name, corner, conventions, reference)
+            setups[corner.name].append((setup, logic.recognise(setup.cell)))
 
-    tasks = arc_tasks(setups, lambda drive: load_index(header, drive))
-    characterise_arcs(tasks, run, percent, picoseconds, rounds, log)
-    releases = check_releases(tasks, run, percent, picoseconds)
-    holds = enable_figures(tasks, run)
+    tasks = {corner.name: arc_tasks(setups[corner.name],
+                                    lambda drive, c=corner: load_index(headers[c.name], drive))
+             for corner in corners}
+    if frozen is not None:
+        indices = frozen_indices(frozen)
+        for corner_tasks in tasks.values():
+            freeze(corner_tasks, indices, frozen)
+    characterise_arcs([task for corner in corners for task in tasks[corner.name]], run, percent,
+                      picoseconds, rounds, log)
+    releases = {corner.name: check_releases(tasks[corner.name], run, percent, picoseconds)
+                for corner in corners}
+    holds = {corner.name: enable_figures(tasks[corner.name], run) for corner in corners}
 
     # inputs in every side state, three-state outputs in every state that disables them
     capacitance_jobs, capacitance_states_by_pin = [], {}
-    for setup, recognised in setups:
-        pins = [(pin, logic.capacitance_states(setup.cell, pin)) for pin in setup.cell.inputs]
-        pins += [(out, logic.disabled_states(recognised, out)) for out in recognised.three_state]
-        for pin, states in pins:
-            capacitance_states_by_pin[(setup.cell.name, pin)] = states
-            capacitance_jobs.append(capacitance_job(setup, pin, states, conventions.slews[3],
-                                                    load_index(header, setup.drive)[3]))
+    for corner in corners:
+        header = headers[corner.name]
+        for setup, recognised in setups[corner.name]:
+            pins = [(pin, logic.capacitance_states(setup.cell, pin)) for pin in setup.cell.inputs]
+            pins += [(out, logic.disabled_states(recognised, out)) for out in recognised.three_state]
+            for pin, states in pins:
+                capacitance_states_by_pin[(setup.cell.name, pin, corner.name)] = states
+                capacitance_jobs.append(capacitance_job(setup, pin, states, header.index_1[3],
+                                                        load_index(header, setup.drive)[3]))
     capacitance_results = run(capacitance_jobs, "capacitance")
 
+    return [assemble(corner, headers[corner.name], setups[corner.name], tasks[corner.name],
+                     capacitance_results, capacitance_states_by_pin, areas, decks,
+                     releases[corner.name], holds[corner.name]) for corner in corners]
+
+
+def assemble(corner, header, setups, tasks, capacitance_results, capacitance_states_by_pin, areas,
+             decks, releases, holds):
+    from .kit import load_index
+
+    conventions = setups[0][0].conventions
     left_out = []
 
     def capacitance(cell, pin):
-        outcome = capacitance_results[(cell.name, pin)]
+        outcome = capacitance_results[(cell.name, pin, corner.name)]
         if isinstance(outcome, Exception):
             left_out.append((f"agedlib:capacitance:{cell.name}/{pin}/{corner.name}",
                              f"simulation failed, {outcome}"))
             return None
-        per_state = capacitance_values(capacitance_states_by_pin[(cell.name, pin)], outcome,
-                                       conventions.vdd)
+        per_state = capacitance_values(capacitance_states_by_pin[(cell.name, pin, corner.name)],
+                                       outcome, conventions.vdd)
         try:
             return pin_capacitance(per_state)
         except ArcMiss as error:
@@ -182,7 +236,7 @@ def characterise_library(kit, corner, names, workers, build, percent, picosecond
                             rise_capacitance=rise, fall_capacitance=fall,
                             max_capacitance=load_index(header, setup.drive)[-1], timing=groups))
         views.append(CellView(cell.name, areas[cell.name], pins))
-    return Characterisation(header, views, tasks, left_out, decks, releases, holds)
+    return Characterisation(header, views, tasks, left_out, decks, releases, holds, corner)
 
 
 def check_written_releases(kit, corner, library, build, workers, listed, percent, picoseconds):
@@ -191,8 +245,6 @@ def check_written_releases(kit, corner, library, build, workers, listed, percent
     A recognised release arc that the library lacks must be covered by `listed`, a function
     of its key on the list of unmet figures. Returns the comparisons and the arcs left out.
     """
-    from .liberty import read_library
-
     build = Path(build)
     header = kit.header(corner.name)
     conventions = Conventions.from_header(header, corner)

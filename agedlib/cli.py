@@ -35,32 +35,44 @@ def recognise_command(arguments):
 
 
 def library_command(arguments):
-    from .characterise import characterise_library
+    from .characterise import characterise_corners
     from .kit import Kit
-    from .liberty import write_library
 
     started = time.time()
     kit = Kit(arguments.kit)
-    corner = kit.corner(arguments.corner)
-    build = Path(arguments.build)
-    result = characterise_library(kit, corner, arguments.cells, arguments.jobs, build,
-                                  ARC_PERCENT, ARC_PICOSECONDS)
-    header, views, tasks, left_out = result.header, result.views, result.tasks, result.left_out
+    corners = [kit.corner(name) for name in arguments.corner or ["tt"]]
+    results = characterise_corners(kit, corners, arguments.cells, arguments.jobs,
+                                   Path(arguments.build), ARC_PERCENT, ARC_PICOSECONDS,
+                                   frozen=arguments.frozen)
+    paths = [write_result(kit, result, Path(arguments.build), arguments) for result in results]
+    seconds = time.time() - started
+    decks = results[0].decks
+    print(f"wrote {', '.join(str(path) for path in paths)} in {seconds:.0f} s, {decks} decks, "
+          f"{decks / seconds:.2f} decks/s at -j {arguments.jobs}")
 
+
+def write_result(kit, result, build, arguments, verbose=True):
+    from .liberty import write_library
+
+    corner = result.corner
+    folder = build / "lib" / corner.name
     name = f"sg13g2_aged_{corner.name}"
-    path = build / "lib" / corner.name / f"{name}.lib"
-    write_library(path, name, header, corner.name, views,
-                  f"agedlib library --corner {corner.name} from the transistor netlists of {kit.spice.name}")
-    misses = build / "lib" / corner.name / "misses.txt"
-    misses.write_text("".join(f"{key}  {reason}\n" for key, reason in left_out))
-    releases = build / "lib" / corner.name / "releases.txt"
-    releases.write_text("".join(f"{release}\n" for release in result.releases))
-    write_csv(build / "lib" / corner.name / "releases.csv", RELEASE_COLUMNS,
+    path = folder / f"{name}.lib"
+    how = f" on the frozen index of {arguments.frozen}" if arguments.frozen else ""
+    write_library(path, name, result.header, corner.name, result.views,
+                  f"agedlib library --corner {corner.name}{how} from the transistor netlists of "
+                  f"{kit.spice.name}")
+    (folder / "misses.txt").write_text("".join(f"{key}  {reason}\n"
+                                               for key, reason in result.left_out))
+    (folder / "releases.txt").write_text("".join(f"{release}\n" for release in result.releases))
+    write_csv(folder / "releases.csv", RELEASE_COLUMNS,
               [release_row(release) for release in result.releases])
-    write_csv(build / "lib" / corner.name / "enables.csv", ENABLE_COLUMNS,
-              [hold.row() for hold in result.holds])
+    write_csv(folder / "enables.csv", ENABLE_COLUMNS, [hold.row() for hold in result.holds])
 
-    for task in tasks:
+    if not verbose:
+        return path
+    print(f"corner {corner.name}")
+    for task in result.tasks:
         state = "left out" if task.miss else "written"
         print(f"{task.label:32s} {len(task.index_1)}x{len(task.index_2)}  rounds {task.rounds}  {state}"
               + (f": {task.miss}" if task.miss else ""))
@@ -69,11 +81,52 @@ def library_command(arguments):
     for hold in result.holds:
         print("enable " + "  ".join(f"{name} {value}" for name, value in zip(ENABLE_COLUMNS,
                                                                              hold.row())))
-    for key, reason in left_out:
+    for key, reason in result.left_out:
         print(f"left out {key}  {reason}")
-    seconds = time.time() - started
-    print(f"wrote {path} with {len(views)} cells in {seconds:.0f} s, {result.decks} decks, "
-          f"{result.decks / seconds:.2f} decks/s at -j {arguments.jobs}")
+    print(f"wrote {path} with {len(result.views)} cells")
+    return path
+
+
+FAMILIES = {
+    "uniform": [f"tt_p{pmos}n{nmos}" for pmos in range(0, 101, 10) for nmos in range(0, 101, 10)],
+    "workload": [f"tt_sp{sp}" for sp in sorted(set(range(0, 101, 10)) | {5, 35, 65, 95})],
+}
+
+
+def family_command(arguments):
+    from .characterise import characterise_library
+    from .kit import Kit
+
+    kit = Kit(arguments.kit)
+    names = FAMILIES[arguments.family]
+    started = time.time()
+    for count, name in enumerate(names, 1):
+        begun = time.time()
+        result = characterise_library(kit, kit.corner(name), arguments.cells, arguments.jobs,
+                                      Path(arguments.build), ARC_PERCENT, ARC_PICOSECONDS,
+                                      log=lambda line: None, frozen=arguments.frozen)
+        write_result(kit, result, Path(arguments.build), arguments, verbose=False)
+        print(f"corner {count} of {len(names)}: {name}, {time.time() - begun:.0f} s, "
+              f"{result.decks} decks, {len(result.left_out)} left out, "
+              f"{time.time() - started:.0f} s so far", flush=True)
+
+
+def family_check_command(arguments):
+    from .family import check_family
+
+    libraries = check_family(arguments.libraries)
+    count = len(next(iter(libraries.values())))
+    print(f"{len(libraries)} libraries hold the same {count} tables on the same index")
+
+
+def ageing_report_command(arguments):
+    from .family import library_path
+    from .report import ageing_report
+
+    build = Path(arguments.build)
+    ageing_report(library_path(build, "tt"), [library_path(build, name) for name in arguments.aged],
+                  arguments.out, "agedlib ageing-report")
+    print(f"wrote {arguments.out}")
 
 
 def disable_check_command(arguments):
@@ -246,12 +299,34 @@ def main(argv=None):
     command.add_argument("--netlist", help="SPICE file, default the kit's")
     command.set_defaults(run=recognise_command)
 
-    command = commands.add_parser("library", help="characterise and write Liberty for a corner")
-    command.add_argument("--corner", default="tt")
+    command = commands.add_parser("library", help="characterise and write Liberty for corners")
+    command.add_argument("--corner", action="append",
+                         help="a corner, tt by default; corners given together refine together")
+    command.add_argument("--frozen", help="a written library whose index every arc takes")
     command.add_argument("--cells", nargs="+", default=FIRST_SET)
     command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.add_argument("--build", default="build")
     command.set_defaults(run=library_command)
+
+    command = commands.add_parser("family", help="every corner of an ageing family on a frozen index")
+    command.add_argument("family", choices=sorted(FAMILIES))
+    command.add_argument("--frozen", default="build/lib/tt/sg13g2_aged_tt.lib")
+    command.add_argument("--cells", nargs="+", default=FIRST_SET)
+    command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=family_command)
+
+    command = commands.add_parser("family-check",
+                                  help="libraries of one family on the same index, table by table")
+    command.add_argument("libraries", nargs="+")
+    command.set_defaults(run=family_check_command)
+
+    command = commands.add_parser("ageing-report",
+                                  help="delay change of aged libraries against the fresh one")
+    command.add_argument("--aged", nargs="+", default=["tt_p100n100", "tt_sp50"])
+    command.add_argument("--build", default="build")
+    command.add_argument("--out", default="reports/ageing_impact.md")
+    command.set_defaults(run=ageing_report_command)
 
     command = commands.add_parser("disable-check",
                                   help="three_state_disable tables against a second simulation")

@@ -4,7 +4,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .agednet import aged_device_line, wrapper_lines
+from .agednet import SUFFIX, aged_device_line, wrapper_lines
 from .netlist import read_cell
 from .runner import fill, number, parse
 from .shift import Shift, device_shift, mobility_factor, oxide_capacitance, threshold_shift
@@ -159,9 +159,12 @@ def device_lines(netlist):
 
 
 def placed(line, tag, shift):
-    words = line.split()
+    """The device of `line` on its own nets, aged by `shift`. A device that an aged corner's
+    netlist already put on its wrapper is taken back to the kit's model first."""
+    words = [word for word in line.split() if not word.lower().startswith(("dvt=", "fuo="))]
     words[0] = f"x{tag}"
     words[1:5] = [f"d_{tag}", "g", "0", "0"]
+    words[5] = words[5].lower().removesuffix(SUFFIX)
     return aged_device_line(" ".join(words), shift)
 
 

@@ -22,11 +22,35 @@ class KitError(Exception):
 
 @dataclass
 class Corner:
-    """A corner's own name and conditions; a condition left None is taken from the header."""
+    """A corner's own name and conditions; a condition left None is taken from the header.
+
+    An aged corner keeps its base corner's process, supply and temperature and adds an ageing
+    state: ("uniform", pMOS duty, nMOS duty) or ("workload", input signal probability).
+    """
     name: str
     process: str = "tt"
     vdd: float | None = None
     temp: float | None = None
+    ageing: tuple = ()
+
+    @property
+    def base(self):
+        return self.name.split("_", 1)[0]
+
+
+def ageing_state(name):
+    """Base corner and ageing state of a corner name: tt, tt_pLPnLN or tt_spSP in percent."""
+    base, _, state = name.partition("_")
+    if not state:
+        return base, ()
+    uniform = re.fullmatch(r"p(\d{1,3})n(\d{1,3})", state)
+    workload = re.fullmatch(r"sp(\d{1,3})", state)
+    if uniform and all(int(v) <= 100 for v in uniform.groups()):
+        return base, ("uniform", int(uniform.group(1)) / 100, int(uniform.group(2)) / 100)
+    if workload and int(workload.group(1)) <= 100:
+        return base, ("workload", int(workload.group(1)) / 100)
+    raise KitError(f"corner {name}: '{state}' is neither pLPnLN nor spSP with percentages "
+                   "from 0 to 100")
 
 
 @dataclass
@@ -142,14 +166,15 @@ class Kit:
         return self._file("libs.tech/ngspice/.spiceinit")
 
     def _corner(self, corner):
-        if corner not in CORNERS:
-            raise KitError(f"kit {self.name} has no corner {corner}, known corners are "
+        base, _ = ageing_state(corner)
+        if base not in CORNERS:
+            raise KitError(f"kit {self.name} has no corner {base}, known corners are "
                            f"{', '.join(CORNERS)}")
-        return CORNERS[corner]
+        return CORNERS[base]
 
     def corner(self, name) -> Corner:
         _, _, vdd, temp = self._corner(name)
-        return Corner(name, "tt", vdd, temp)
+        return Corner(name, "tt", vdd, temp, ageing_state(name)[1])
 
     def liberty(self, corner) -> Path:
         return self._file(f"{CELLS}/lib/{self._corner(corner)[0]}")

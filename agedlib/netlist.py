@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+AGED_MODELS = {"sg13_lv_nmos_aged": "n", "sg13_lv_pmos_aged": "p"}
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$")
@@ -127,13 +128,13 @@ def device(text, where):
     if len(nets) != 5:
         raise NetlistError(f"{where}: device needs four terminals and a model: '{text}'")
     model = nets[4].lower()
-    if model not in MODELS:
+    if model not in MODELS and model not in AGED_MODELS:
         raise NetlistError(f"{where}: unknown device model '{nets[4]}'")
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{where}: device without {key}: '{text}'")
     return Device(
-        name=words[0], kind=MODELS[model], drain=nets[0], gate=nets[1], source=nets[2],
+        name=words[0], kind={**MODELS, **AGED_MODELS}[model], drain=nets[0], gate=nets[1], source=nets[2],
         bulk=nets[3], model=model, w=value(params["w"], where), l=value(params["l"], where),
         ng=count(params.get("ng", "1"), "ng", where), m=count(params.get("m", "1"), "m", where))
 
@@ -174,3 +175,13 @@ def cell_names(path):
         if len(words) >= 2 and words[0].lower() == ".subckt":
             names.append(words[1])
     return names
+
+
+def write_netlist(kit, name, corner, build):
+    """The kit's subcircuit of a cell, unchanged, as build/CORNER/CELL.sp."""
+    cell = read_cell(kit.spice, name)
+    path = Path(build) / corner.name / f"{name}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {name} from {kit.spice}, unchanged, written by agedlib\n"
+                    + "\n".join(cell.lines) + "\n")
+    return path

@@ -180,8 +180,30 @@ def three_state_lines(releases_csv, enables_csv):
     return lines
 
 
+def aged_corner_lines(every):
+    """Worst re-simulated entry of each corner other than tt, from the sign-off's items."""
+    by_corner = {}
+    for entry in every:
+        corner = entry[0].split("/")[1]
+        if corner != "tt":
+            by_corner.setdefault(corner, []).append(entry)
+    if not by_corner:
+        return []
+    lines = ["## Aged corners against ngspice", "",
+             "The sign-off re-simulates the aged libraries on the aged netlists in the same way.", "",
+             "| corner | items | failed | worst item error |", "|---|---|---|---|"]
+    for corner, entries in sorted(by_corner.items()):
+        worst = max(entries, key=lambda entry: entry[6])
+        lines.append(f"| {corner} | {len(entries)} | {sum(1 for e in entries if e[1] != 'pass')} | "
+                     f"{worst[6]:.2f} % ({worst[0]}) |")
+    return lines + [""]
+
+
 def fresh_report(report_json, reference_csv, out, command, releases_csv, enables_csv):
-    report, arcs = arc_errors(report_json)
+    report, every = arc_errors(report_json)
+    arcs = [entry for entry in every if entry[0].split("/")[1] == "tt"]
+    if not arcs:
+        raise ReportError(f"{report_json}: the arcs check has no delay or slew item at tt")
     kit = kit_errors(reference_csv)
     three_state = three_state_lines(releases_csv, enables_csv)
     median = report.get("figures", {}).get("kit_median_error_tt_plain_pct")
@@ -230,6 +252,7 @@ def fresh_report(report_json, reference_csv, out, command, releases_csv, enables
         spread = f"{low:.2f}" if high - low < 0.005 else f"{low:.2f} to {high:.2f}"
         lines.append(f"| {name} | {table:.2f} ps | {spread} ps | {percent:.2f} % |")
     lines.append("")
+    lines += aged_corner_lines(every)
     lines += three_state
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines))
@@ -374,5 +397,81 @@ def device_sweep_report(rows, traps, corner, out, command):
                      f"{row.expected_fuo:.5f} | {row.measured_fuo:.5f} | "
                      f"{row.mobility_error:+.4f} |")
     lines.append("")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines))
+
+
+NEAR_ZERO_NS = 0.01
+
+
+def delay_changes(fresh_tables, aged_tables):
+    """Relative change in percent of every delay entry, of the state groups of an arc or of its
+    default group where it has none, as (key, slew, load, fresh, aged, change)."""
+    stated = {key[:4] for key in fresh_tables if key[4] != "default"}
+    found = []
+    for key, table in fresh_tables.items():
+        if not key[5].startswith("cell_") or (key[4] == "default" and key[:4] in stated):
+            continue
+        aged = aged_tables[key]
+        for i, slew in enumerate(table.index_1):
+            for j, load in enumerate(table.index_2):
+                before, after = table.values[i][j], aged.values[i][j]
+                if before == 0:
+                    raise ReportError(f"{'/'.join(key)} has a zero delay at {slew:g} ns and "
+                                      f"{load:g} pF, whose change has no share")
+                found.append((key, slew, load, before, after, 100 * (after - before) / abs(before)))
+    if not found:
+        raise ReportError("no delay entry to compare")
+    return found
+
+
+def change_lines(found):
+    changes = [entry[5] for entry in found]
+    lowest, highest = min(found, key=lambda e: e[5]), max(found, key=lambda e: e[5])
+
+    def where(entry):
+        key, slew, load = entry[:3]
+        return f"{key[0]} {key[2]} to {key[1]} {key[3]} {key[4]} {key[5]} at {slew:g} ns, {load:g} pF"
+
+    absolute = [1000 * (entry[4] - entry[3]) for entry in found]
+    near_zero = sum(1 for entry in found if abs(entry[3]) < NEAR_ZERO_NS)
+    lines = ["| figure | value |", "|---|---|",
+             f"| entries | {len(found)} |",
+             f"| median change | {statistics.median(changes):+.2f} % |",
+             f"| smallest change | {lowest[5]:+.2f} % ({where(lowest)}) |",
+             f"| largest change | {highest[5]:+.2f} % ({where(highest)}) |",
+             f"| entries whose fresh delay lies within {NEAR_ZERO_NS * 1000:g} ps of zero, where "
+             f"the share means little | {near_zero} |",
+             f"| change in ps, median, smallest and largest | {statistics.median(absolute):+.2f}, "
+             f"{min(absolute):+.2f}, {max(absolute):+.2f} |",
+             f"| entries whose delay improves | {sum(c < 0 for c in changes)} "
+             f"({100 * sum(c < 0 for c in changes) / len(changes):.1f} %) |", "",
+             "```", histogram(changes, [-math.inf, -10, -5, -2, 0, 2, 5, 10, 20, 50]), "```", ""]
+    return lines
+
+
+def ageing_report(fresh_library, aged_libraries, out, command):
+    from .family import check_family
+
+    libraries = check_family([fresh_library, *aged_libraries])
+    fresh = libraries[str(fresh_library)]
+    lines = [f"Written by `{command}` on commit {commit()}, from the libraries "
+             + ", ".join(f"`{path}`" for path in [fresh_library, *aged_libraries])
+             + " of the same build.", "",
+             "# Ageing impact on the first set", "",
+             "Every delay entry of an aged library is set against the same entry of the fresh "
+             "library, on the index that both share, as a change relative to the fresh delay. "
+             "An arc with `when` states is counted once for each state and its default group is "
+             "left out, and a three-state arc counts its one edge in each state. The change over "
+             "all 49 or more slew-load points is set beside the change at the one point of the "
+             "smallest slew and the smallest load, which is where a single operating point would "
+             "be taken.", ""]
+    for path in aged_libraries:
+        found = delay_changes(fresh, libraries[str(path)])
+        corner = Path(path).parent.name
+        smallest = [entry for entry in found
+                    if entry[1] == fresh[entry[0]].index_1[0] and entry[2] == fresh[entry[0]].index_2[0]]
+        lines += [f"## {corner}", "", "All entries:", ""] + change_lines(found)
+        lines += ["At the smallest slew and load alone:", ""] + change_lines(smallest)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines))

@@ -59,6 +59,7 @@ class Setup:
     conventions: Conventions
     drive: float
     depth: int
+    corner: str = ""
 
 
 @dataclass

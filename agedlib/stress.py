@@ -4,10 +4,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import logic
-from .characterise import write_netlist
 from .kit import Conventions
 from .runner import Job, fill, number, run_jobs
-from .netlist import read_cell
+from .netlist import read_cell, write_netlist
 
 NEAR = 0.1              # share of the supply either side of the limit within which a reading is named
 RAIL_MARGIN = 0.01      # share of the supply that a node may lie beyond a rail

@@ -56,12 +56,12 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - The 13 by 13 midpoint lattice costs about 2.9 times the grid, so three refined corners take 31 to 41 min on 2 cores and CI overruns 60 min.
      - high
      - Refinement runs once on the fresh and worst-case corners, the index is frozen, and aged corners run on it without the lattice. The duty-cycle sample names three arc states.
-     - ``.ci/run``, which prints the time of each step. The aged corners are not built yet (``agedlib:family:uniform``).
+     - ``.ci/run``, which prints the time of each step, ``tests/test_ageing.py::test_corners_refine_together`` (a split that one corner needs is taken by both, in either order) and ``test_frozen_arc_runs_its_index_alone``.
    * - 10
      - Refining each corner on its own lets one arc keep a different number of loads from one ageing state to the next, so the per-entry duty-cycle fit would pair unlike entries.
      - medium
      - The frozen index serves the whole family, and the fit stops with an error when indices differ.
-     - Not built yet (``agedlib:sigmoid:study``).
+     - ``tests/test_ageing.py::test_family_with_one_index_moved_fails`` (two libraries whose ``index_2`` differ for one table, in either order) and ``agedlib family-check`` on ``tt``, ``tt_p100n100`` and ``tt_sp50`` in ``.ci/run``. The duty-cycle fit that pairs the entries is not built yet (``agedlib:sigmoid:study``).
 
 A second review of the plan added three cases (Cases from a second review of the plan). Case 1 was run as an ngspice operating point of ``sg13g2_nor3_2`` at ``tt`` with A = 1, B = 0 and C = 1 (``tests/cases/nor3_middle_pmos.sp``, run by ``tests/test_stress.py::test_nor3_middle_pmos_against_a_single_instance``): both channel terminals of the middle pMOS (``net2`` and ``net3``) settle at 1.104 V, so that device sees 1.10 V across its oxide and the case holds. The stress analysis reads the same two voltages, within 1 mV, from its deck of eight instances. Cases 2 and 3 were worked through the plan and were not simulated, since the design flow is not built yet.
 

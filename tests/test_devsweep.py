@@ -148,3 +148,13 @@ def test_sweep_command_prints_every_spec_figure(capsys, tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     assert cli.main(["devsweep", "--build", str(tmp_path)]) == 1
     assert "without SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+def test_an_aged_corner_hands_the_sweep_a_fresh_device_again():
+    from agedlib.devsweep import placed
+
+    fresh = "XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1"
+    aged = "XN0 Y A VSS VSS sg13_lv_nmos_aged w=740.00n l=130.00n ng=1 m=1 dvt=0.02 fuo=0.98"
+    for line in (fresh, aged):
+        assert placed(line, "t1", Shift(0.01, 1.0)) == (
+            "xt1 d_t1 g 0 0 sg13_lv_nmos_aged w=740.00n l=130.00n ng=1 m=1 dvt=0.01 fuo=1")

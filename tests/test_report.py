@@ -193,3 +193,25 @@ def test_commit_without_git(monkeypatch):
     monkeypatch.setattr(subprocess, "run", missing)
     with pytest.raises(ReportError, match="cannot run git"):
         commit()
+
+
+def test_aged_corners_stand_apart_from_tt(tmp_path):
+    items = [item("a/tt/delay/A-Y/rise", 101.0, 100.0, 100.0),
+             item("a/tt_p100n100/delay/A-Y/rise", 104.0, 100.0, 100.0),
+             item("a/tt_p100n100/slew/A-Y/rise", 102.0, 100.0, 100.0),
+             item("a/tt_sp50/delay/A-Y/rise", 100.0, 100.0, 100.0, status="fail")]
+    write_csv(tmp_path / "reference.csv", [("a", 100, 100)])
+    for order in (items, items[::-1]):
+        write_report(tmp_path / "report.json", 0.0, order)
+        out = tmp_path / "fresh.md"
+        fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test",
+                     *three_state_files(tmp_path))
+        text = out.read_text()
+        assert "| delay and slew items re-simulated | 1 | |" in text
+        assert "| tt_p100n100 | 2 | 0 | 4.00 % (a/tt_p100n100/delay/A-Y/rise) |" in text
+        assert "| tt_sp50 | 1 | 1 | 0.00 % (a/tt_sp50/delay/A-Y/rise) |" in text
+
+    write_report(tmp_path / "report.json", 0.0, items[1:])
+    with pytest.raises(ReportError, match="no delay or slew item at tt"):
+        fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", tmp_path / "x.md",
+                     "test", *three_state_files(tmp_path))

@@ -5,9 +5,8 @@ from pathlib import Path
 import pytest
 
 from agedlib import cli
-from agedlib.characterise import write_netlist
 from agedlib.runner import Job, SimulationError, parse, run_jobs
-from agedlib.netlist import read_cell
+from agedlib.netlist import read_cell, write_netlist
 from agedlib.report import stress_report
 from agedlib.stress import (Case, CellStress, DeviceStress, Reading, Request, StressError,
                             cell_stress, operating_point_deck, plan, stressed)

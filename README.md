@@ -2,7 +2,7 @@
 
 agedlib writes Liberty for the IHP sg13g2 standard cells from their transistor netlists alone. Each cell's subcircuit is read from the kit's SPICE file, and its logic function, timing arcs, `when` conditions and sensitising side inputs are recovered from the transistors. Every arc is then characterised in ngspice on the kit's device models over a 7 by 7 slew-load grid, which gains points wherever bilinear interpolation misses a direct run. Thresholds, units and nominal conditions come from the header of the kit's Liberty file for the corner, and no table is taken from it. A cell or arc that misses is left out of the written library and listed with its measured error.
 
-The current build writes the fresh `tt` library for `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`. The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), and each stressed device can be shifted in threshold and mobility from its duty cycle, a shift that the device sweep proves on single devices (see Device shift). The aged families, the duty-cycle model, the CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
+The current build writes the first set, `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`, fresh at `tt` and aged at any corner of two ageing families (see Ageing states and corners). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), and each device is shifted in threshold and mobility from its duty cycle, a shift that the device sweep proves on single devices (see Device shift). CI builds and signs off `tt`, `tt_p100n100` and `tt_sp50`. The duty-cycle model, the CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
 
 The project is signed off by `signoff`, the sign-off command installed on the machine, configured in `signoff/sg13g2_aged.toml`. Only a last line of SIGNOFF PASS is signed off.
 
@@ -13,7 +13,8 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
     python3.11 -m venv .venv
     . .venv/bin/activate
     make test       # installs the package with its test extra, then runs the tests
-    make library    # characterises the first set and writes build/lib/tt/sg13g2_aged_tt.lib
+    make library    # characterises the first set at tt and tt_p100n100, build/lib/CORNER/
+    make aged       # tt_sp50 on the index of the tt library
     make signoff    # the sign-off of the written library
 
 `make library` runs one ngspice job per core unless `JOBS` is given. `.ci/run` runs the whole sequence on a fresh clone with an empty home folder. It fails when any step fails, and accepts a last sign-off line of SIGNOFF OPEN only while every open item stands on `signoff/pending`.
@@ -31,7 +32,10 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | command | does |
 |---|---|
 | `agedlib recognise CELL ...` | prints the recognised function, drive and arcs of each cell |
-| `agedlib library --corner tt -j N` | characterises the cells, writes the corner's library and its misses, and prints its seconds, decks and decks per second |
+| `agedlib library --corner tt [--corner tt_p100n100 ...] [--frozen LIB] -j N` | characterises the cells at each corner, the arcs of all corners given refining their index together, writes each corner's library and misses, and prints the seconds, decks and decks per second. With `--frozen` every arc takes the index of that written library and runs it without refinement |
+| `agedlib family uniform\|workload [--frozen LIB] -j N` | writes every corner of an ageing family on the frozen index, with a progress line for each corner |
+| `agedlib family-check LIB ...` | fails unless the libraries hold the same tables on the same index, table by table |
+| `agedlib ageing-report [--aged tt_p100n100 tt_sp50]` | writes `reports/ageing_impact.md`, the delay change of aged libraries against `tt` |
 | `agedlib disable-check --corner tt` | re-simulates every release table of the written library, prints each entry and the worst, and fails when an entry misses or an arc that the library lacks is not on `signoff/pending` |
 | `agedlib bench` | characterises the fresh `tt` first set at `-j 2` and at `-j` of every core under `build/bench/`, and prints the seconds, decks and decks per second of each. It is run for measurements and not in CI |
 | `agedlib stress CELL --sp A=0.3,... [--joint FILE] [--bus Z=0.5] [--corner tt]` | prints each device's type, gate net, channel nets, duty cycle, switch-level duty cycle and stressing vectors, then the disagreements with the switch-level rule and the readings near the limit |
@@ -45,10 +49,12 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 
 | make target | does |
 |---|---|
-| `install`, `test`, `library`, `bench` | as above |
+| `install`, `test`, `bench` | as above |
+| `library`, `aged` | `tt` and `tt_p100n100` refined together, then `tt_sp50` on the frozen index |
+| `family` | `agedlib family $(FAMILY)`, the uniform family by default |
 | `map` | maps the test design onto every `build/lib/*/*.lib` |
 | `signoff` | `signoff run signoff/sg13g2_aged.toml` |
-| `sample` | copies the built `tt` library to `liberty/`, where the sign-off compares it with the next build |
+| `sample` | copies the built `tt`, `tt_p100n100` and `tt_sp50` libraries to `liberty/`, where the sign-off compares them with the next build |
 | `reports` | writes the reports |
 
 ## Results
@@ -91,6 +97,18 @@ Each deck (`decks/arc.sp`) holds one arc state at one load, with two cell instan
 | failed runs | a non-zero exit, an error line, an undefined measurement or an unsettled output fails the arc, which is left out and listed |
 
 A refined arc carries its own `index_1` and `index_2`, and each such shape gets a `lu_table_template` of its own (`TIMING_DELAY_8x10`, for example), because ABC reads a table only when its index has the length of its template's.
+
+### Ageing states and corners
+
+| family | corner | ageing state |
+|---|---|---|
+| fresh | `tt` | the kit's devices |
+| uniform | `tt_pLPnLN`, `LP` and `LN` in percent from 0 to 100 in steps of 10, 121 corners | every pMOS at duty cycle `LP` and every nMOS at `LN`, as assumed in Reliability-Aware Design to Suppress Aging, Section 4.1 |
+| workload | `tt_spSP`, `SP` in percent from 0 to 100 in steps of 10 and at 5, 35, 65 and 95 | every input at signal probability `SP`, each device at the duty cycle that the stress analysis finds, three-state outputs held at a bus-high probability of 0.5 |
+
+Every corner keeps the process, supply and temperature of `tt`, and its library `sg13g2_aged_CORNER` keeps the kit's cell names, so a design maps unchanged onto any of them. An aged corner writes `build/CORNER/CELL.sp`, the cell on the aged wrappers with each device's own shift, and `build/CORNER/shifts.csv`, the duty cycle and shift of every device. The sign-off simulates these netlists, and marks the aged corners `unlike_kit`, because the kit's tables hold fresh cells.
+
+Refinement runs once for each arc, on `tt` and `tt_p100n100` together, and an interval splits where either corner misses. The resulting index is frozen, and every other corner runs the points of that index alone, so each entry of one ageing state pairs with the same entry of every other. `agedlib family-check` fails on two libraries of a family whose tables differ in an index or in presence.
 
 ### Three-state outputs
 
@@ -154,15 +172,16 @@ The sign-off runs the sweep as the bench `device_sweep` with a spec row for each
 
 | path | contents |
 |---|---|
-| `build/tt/CELL.sp` | the netlist of each cell that the sign-off simulates |
-| `build/lib/tt/sg13g2_aged_tt.lib` | the written library |
+| `build/CORNER/CELL.sp` | the netlist of each cell that the sign-off simulates |
+| `build/CORNER/shifts.csv` | the duty cycle and shift of every device at an aged corner |
+| `build/lib/CORNER/sg13g2_aged_CORNER.lib` | the written library of each corner |
 | `build/stress/tt/CELL.sp` | the operating-point deck of each cell whose stress was analysed |
 | `build/devsweep/tt/` | the device-sweep decks, their data and logs |
-| `build/lib/tt/misses.txt` | a row for each cell or arc left out, in the format of `signoff/pending` |
-| `build/lib/tt/releases.txt`, `releases.csv` | the release re-simulation that `agedlib library` made, one line for each table and slew, with the half-supply release and the current fall time |
-| `build/lib/tt/enables.csv` | the enable after the longer bus holds and from the drained start, beside the table |
+| `build/lib/CORNER/misses.txt` | a row for each cell or arc left out, in the format of `signoff/pending` |
+| `build/lib/CORNER/releases.txt`, `releases.csv` | the release re-simulation that `agedlib library` made, one line for each table and slew, with the half-supply release and the current fall time |
+| `build/lib/CORNER/enables.csv` | the enable after the longer bus holds and from the drained start, beside the table |
 | `build/map/LIBRARY/` | the mapped test design, its cell statistics and the Yosys log |
 | `build/signoff/sg13g2_aged/` | the sign-off's `report.json` and tool logs |
 | `reports/` | Markdown reports, committed with the run that made them named in their first line |
 | `build/reports/` | the same reports written afresh by `.ci/run` |
-| `liberty/sg13g2_aged_tt.lib` | the committed sample library |
+| `liberty/sg13g2_aged_tt.lib`, `_tt_p100n100.lib`, `_tt_sp50.lib` | the committed sample libraries |
