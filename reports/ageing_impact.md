@@ -1,0 +1,109 @@
+Written by `agedlib ageing-report` on commit bc03f55, from the libraries `build/lib/tt/sg13g2_aged_tt.lib`, `build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib`, `build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib` of the same build.
+
+# Ageing impact on the first set
+
+Every delay entry of an aged library is set against the same entry of the fresh library, on the index that both share, as a change relative to the fresh delay. An arc with `when` states is counted once for each state and its default group is left out, and a three-state arc counts its one edge in each state. The change over all 49 or more slew-load points is set beside the change at the one point of the smallest slew and the smallest load, which is where a single operating point would be taken.
+
+## tt_p100n100
+
+All entries:
+
+| figure | value |
+|---|---|
+| entries | 4194 |
+| median change | +12.01 % |
+| smallest change | -139.71 % (sg13g2_ebufn_2 TE_B to Z three_state_disable A cell_fall at 2.5074 ns, 0.001 pF) |
+| largest change | +5148.20 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.263 ns, 0.00171562 pF) |
+| entries whose fresh delay lies within 10 ps of zero, where the share means little | 4 |
+| change in ps, median, smallest and largest | +35.90, -143.98, +571.43 |
+| entries whose delay improves | 64 (1.5 %) |
+
+```
+[-inf, -10) % | #                                        44
+  [-10, -5) % |                                          10
+   [-5, -2) % |                                          7
+    [-2, 0) % |                                          3
+     [0, 2) % |                                          17
+     [2, 5) % | ####                                     200
+    [5, 10) % | ##############################           1423
+   [10, 20) % | ######################################## 1913
+   [20, 50) % | ##########                               484
+  [50, inf) % | ##                                       93
+```
+
+At the smallest slew and load alone:
+
+| figure | value |
+|---|---|
+| entries | 50 |
+| median change | +11.52 % |
+| smallest change | +3.61 % (sg13g2_nor3_2 A to Y combinational default cell_fall at 0.0186 ns, 0.001 pF) |
+| largest change | +16.74 % (sg13g2_nor3_2 C to Y combinational default cell_rise at 0.0186 ns, 0.001 pF) |
+| entries whose fresh delay lies within 10 ps of zero, where the share means little | 0 |
+| change in ps, median, smallest and largest | +6.66, +0.78, +17.95 |
+| entries whose delay improves | 0 (0.0 %) |
+
+```
+[-inf, -10) % |                                          0
+  [-10, -5) % |                                          0
+   [-5, -2) % |                                          0
+    [-2, 0) % |                                          0
+     [0, 2) % |                                          0
+     [2, 5) % | ######                                   5
+    [5, 10) % | ##################                       14
+   [10, 20) % | ######################################## 31
+   [20, 50) % |                                          0
+  [50, inf) % |                                          0
+```
+
+## tt_sp50
+
+All entries:
+
+| figure | value |
+|---|---|
+| entries | 4194 |
+| median change | +10.30 % |
+| smallest change | -125.72 % (sg13g2_ebufn_2 TE_B to Z three_state_disable A cell_fall at 2.5074 ns, 0.001 pF) |
+| largest change | +4576.73 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.263 ns, 0.00171562 pF) |
+| entries whose fresh delay lies within 10 ps of zero, where the share means little | 4 |
+| change in ps, median, smallest and largest | +31.05, -129.56, +459.06 |
+| entries whose delay improves | 63 (1.5 %) |
+
+```
+[-inf, -10) % | #                                        44
+  [-10, -5) % |                                          9
+   [-5, -2) % |                                          8
+    [-2, 0) % |                                          2
+     [0, 2) % | #                                        25
+     [2, 5) % | #########                                413
+    [5, 10) % | ###################################      1508
+   [10, 20) % | ######################################## 1748
+   [20, 50) % | ########                                 355
+  [50, inf) % | ##                                       82
+```
+
+At the smallest slew and load alone:
+
+| figure | value |
+|---|---|
+| entries | 50 |
+| median change | +10.15 % |
+| smallest change | +3.63 % (sg13g2_nor3_2 A to Y combinational default cell_fall at 0.0186 ns, 0.001 pF) |
+| largest change | +13.36 % (sg13g2_a21oi_1 B1 to Y combinational A1&!A2 cell_rise at 0.0186 ns, 0.001 pF) |
+| entries whose fresh delay lies within 10 ps of zero, where the share means little | 0 |
+| change in ps, median, smallest and largest | +5.40, +0.74, +15.50 |
+| entries whose delay improves | 0 (0.0 %) |
+
+```
+[-inf, -10) % |                                          0
+  [-10, -5) % |                                          0
+   [-5, -2) % |                                          0
+    [-2, 0) % |                                          0
+     [0, 2) % |                                          0
+     [2, 5) % | ###############                          10
+    [5, 10) % | ######################                   14
+   [10, 20) % | ######################################## 26
+   [20, 50) % |                                          0
+  [50, inf) % |                                          0
+```
