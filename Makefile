@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIBRARIES = $(wildcard build/lib/*/*.lib)
 
-.PHONY: install test library aged family bench map signoff sample reports traps
+.PHONY: install test library aged family study-sigmoid bench map signoff sample reports traps
 
 install:
 	$(PYTHON) -m pip install -e '.[test]'
@@ -17,6 +17,10 @@ aged: install
 
 family: install
 	agedlib family $(or $(FAMILY),uniform) $(if $(JOBS),-j $(JOBS))
+
+study-sigmoid: install
+	agedlib family workload $(if $(JOBS),-j $(JOBS))
+	agedlib duty-study --report reports/duty_cycle_model.md $(if $(JOBS),-j $(JOBS))
 
 bench: install
 	agedlib bench

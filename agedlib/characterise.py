@@ -115,16 +115,17 @@ class Characterisation:
 
 
 def characterise_library(kit, corner, names, workers, build, percent, picoseconds,
-                         rounds=ROUNDS, log=print, runner=None, frozen=None):
+                         rounds=ROUNDS, log=print, runner=None, frozen=None, labels=None):
     return characterise_corners(kit, [corner], names, workers, build, percent, picoseconds,
-                                rounds, log, runner, frozen)[0]
+                                rounds, log, runner, frozen, labels)[0]
 
 
 def characterise_corners(kit, corners, names, workers, build, percent, picoseconds,
-                         rounds=ROUNDS, log=print, runner=None, frozen=None):
+                         rounds=ROUNDS, log=print, runner=None, frozen=None, labels=None):
     """Libraries of several corners of one base, whose arcs refine their index together.
 
     With `frozen`, a written library, every arc takes that library's index and runs it alone.
+    With `labels`, only the arcs so labelled are characterised and written.
     """
     from .ageing import write_netlists
     from .kit import load_index, read_areas
@@ -156,6 +157,13 @@ def characterise_corners(kit, corners, names, workers, build, percent, picosecon
     tasks = {corner.name: arc_tasks(setups[corner.name],
                                     lambda drive, c=corner: load_index(headers[c.name], drive))
              for corner in corners}
+    if labels is not None:
+        known = {task.label for corner_tasks in tasks.values() for task in corner_tasks}
+        unknown = sorted(set(labels) - known)
+        if unknown:
+            raise CheckError(f"no recognised arc {', '.join(unknown)} in {', '.join(names)}")
+        tasks = {name: [task for task in corner_tasks if task.label in labels]
+                 for name, corner_tasks in tasks.items()}
     if frozen is not None:
         indices = frozen_indices(frozen)
         for corner_tasks in tasks.values():

@@ -104,7 +104,8 @@ def family_command(arguments):
         begun = time.time()
         result = characterise_library(kit, kit.corner(name), arguments.cells, arguments.jobs,
                                       Path(arguments.build), ARC_PERCENT, ARC_PICOSECONDS,
-                                      log=lambda line: None, frozen=arguments.frozen)
+                                      log=lambda line: None, frozen=arguments.frozen,
+                                      labels=arguments.arcs)
         write_result(kit, result, Path(arguments.build), arguments, verbose=False)
         print(f"corner {count} of {len(names)}: {name}, {time.time() - begun:.0f} s, "
               f"{result.decks} decks, {len(result.left_out)} left out, "
@@ -127,6 +128,22 @@ def ageing_report_command(arguments):
     ageing_report(library_path(build, "tt"), [library_path(build, name) for name in arguments.aged],
                   arguments.out, "agedlib ageing-report")
     print(f"wrote {arguments.out}")
+
+
+def duty_study_command(arguments):
+    from .dutystudy import duty_cycle_report, missed_arcs, run_study, summary_lines, write_outputs
+
+    studies = run_study(Path(arguments.fresh), Path(arguments.family), arguments.jobs)
+    missed = missed_arcs(studies)
+    write_outputs(studies, missed, arguments.outputs)
+    for line in summary_lines(studies):
+        print(line)
+    for (name, label), _ in sorted(missed.items()):
+        print(f"left out of the {'_'.join(name)} output: {label}")
+    if arguments.report:
+        duty_cycle_report(studies, missed, arguments.report, "agedlib duty-study",
+                          arguments.fresh, arguments.family)
+        print(f"wrote {arguments.report}")
 
 
 def disable_check_command(arguments):
@@ -312,6 +329,7 @@ def main(argv=None):
     command.add_argument("family", choices=sorted(FAMILIES))
     command.add_argument("--frozen", default="build/lib/tt/sg13g2_aged_tt.lib")
     command.add_argument("--cells", nargs="+", default=FIRST_SET)
+    command.add_argument("--arcs", nargs="+", help="only these arcs, as CELL/RELATED-PIN")
     command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.add_argument("--build", default="build")
     command.set_defaults(run=family_command)
@@ -327,6 +345,15 @@ def main(argv=None):
     command.add_argument("--build", default="build")
     command.add_argument("--out", default="reports/ageing_impact.md")
     command.set_defaults(run=ageing_report_command)
+
+    command = commands.add_parser("duty-study",
+                                  help="duty-cycle models fitted to the workload family")
+    command.add_argument("--fresh", default="build/lib/tt/sg13g2_aged_tt.lib")
+    command.add_argument("--family", default="build", help="build folder of the workload corners")
+    command.add_argument("--outputs", default="build/sigmoid")
+    command.add_argument("--report", help="write the Markdown report here")
+    command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.set_defaults(run=duty_study_command)
 
     command = commands.add_parser("disable-check",
                                   help="three_state_disable tables against a second simulation")

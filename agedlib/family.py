@@ -9,6 +9,8 @@ class FamilyError(Exception):
 
 def tables_of(path):
     """Every table of a library by cell, pin, related pin, timing type, when and kind."""
+    if not Path(path).is_file():
+        raise FamilyError(f"{path}: missing")
     found = {}
     for view in read_library(path):
         for pin in view.pins:

@@ -113,9 +113,9 @@ A third review took the operating-point stress rule and the freed time step. Fin
      - The convergence test tightens ``trtol``, the charge tolerance and the maximum step together by 4 at the smallest and the largest slew, within 0.1 % or 0.2 ps, on one arc of each cell of the first set.
      - ``tests/test_characterise.py::test_convergence`` and ``test_convergence_fails_with_a_loose_truncation_limit``.
 
-Two later reviews read the landed three-state build, a CI run under ``taskset -c 0,1`` and the changed plan. Findings 18 and 21 concern the CI budget, and findings 17, 20 and 22 the three-state release and enable. Finding 19 belongs to the duty-cycle model and is not built yet (``agedlib:sigmoid:study``).
+Two later reviews read the landed three-state build, a CI run under ``taskset -c 0,1`` and the changed plan. Findings 18 and 21 concern the CI budget, findings 17, 20 and 22 the three-state release and enable, and finding 19 the duty-cycle model.
 
-.. list-table:: Review of the CI budget and the three-state arcs
+.. list-table:: Review of the CI budget, the three-state arcs and the duty-cycle model
    :header-rows: 1
    :widths: 4 36 8 26 26
 
@@ -134,6 +134,11 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
      - high
      - ``.ci/run`` runs no ``agedlib bench``. The library step prints its own seconds, decks and decks per second, which are CI's throughput figure. ``agedlib bench`` stays as a command for measurements.
      - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone, with the time of each step (CIRUN).
+   * - 19
+     - The shift of one entry changes sign across the signal-probability family, because pull-up and pull-down age in turn (``inv_1`` cell_fall at 2.5074 ns and 1 fF shifts by -65.6 ps at DC = 0, -17.3 ps at 0.5 and +45.4 ps at 1). The paper's single term keeps the sign of ``dD(0.5)`` and misses DC = 0.05 there.
+     - high
+     - The paper's model is fitted and reported as printed, with every sign-changing entry named. The project's two-term model sums a rising and a falling bounded sigmoid. Both are held to the unseen-point bound, and an arc whose model misses is left out of that model's output and listed.
+     - ``tests/test_sigmoid.py`` (a synthetic sign-changing entry that the single term misses and the two-term model fits, the analytic limits, the worst-case pick in both orders) and ``tests/test_dutystudy.py``, and the duty-cycle sample in ``.ci/run``, where the paper's model misses all three arc states at DC = 0.05 (``sg13g2_inv_1`` cell_fall at 2.5074 ns and 1 fF by 15.18 ps against 5.21 ps) and the two-term model holds every entry.
    * - 20
      - The release transition taken from the driver current (80 % to 20 %, 1214 ps for the 1 to Z release at 2.5074 ns) becomes the slew of the output pin in OpenSTA and slows every arc driven from that net.
      - high

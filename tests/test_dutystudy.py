@@ -1,0 +1,106 @@
+from pathlib import Path
+
+import pytest
+
+from agedlib.dutystudy import (UNSEEN, StudyError, corner_name, load_family, missed_arcs,
+                               miss_rows, run_study, worst, write_outputs)
+from agedlib.family import FamilyError, library_path
+from agedlib.liberty import CellView, Pin, Table, TimingGroup, read_library, write_library
+from agedlib.sigmoid import DUTIES, term
+
+SLEWS = [0.02, 0.2, 2.0]
+LOADS = [0.001, 0.01, 0.1]
+
+
+def fresh_value(i, j):
+    return 0.02 + 0.05 * i + 0.3 * j + 0.01 * i * j
+
+
+def shift(duty, i, j):
+    """A shift that changes sign across the family, exactly of the two-term form."""
+    scale = 1 + 0.5 * i + 0.25 * j
+    return scale * (0.004 * term(duty, 0.4) - 0.006 * term(duty, -0.3))
+
+
+def library(path, header, value):
+    tables = {kind: Table(SLEWS, LOADS, [[value(i, j) * (1.5 if "transition" in kind else 1)
+                                          for j in range(3)] for i in range(3)])
+              for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    cell = CellView("sg13g2_inv_1", 5.4432, [
+        Pin("A", "input", capacitance=0.003),
+        Pin("Y", "output", function="!A", timing=[TimingGroup("A", "negative_unate", **tables)])])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_library(path, "sg13g2_aged_x", header, "tt", [cell], "tests")
+    return path
+
+
+@pytest.fixture(scope="module")
+def family(tmp_path_factory, header):
+    build = tmp_path_factory.mktemp("study")
+    fresh = library(build / "fresh.lib", header, fresh_value)
+    for duty in DUTIES + UNSEEN:
+        library(library_path(build, corner_name(duty)), header,
+                lambda i, j, d=duty: fresh_value(i, j) + shift(d, i, j))
+    return fresh, build
+
+
+@pytest.fixture(scope="module")
+def studies(family):
+    return run_study(*family)
+
+
+def test_two_term_follows_a_sign_change_that_the_paper_misses(studies):
+    assert len(studies) == 4 and {s.label for s in studies} == {"sg13g2_inv_1/A-Y"}
+    for study in studies:
+        for duty in UNSEEN:
+            assert study.errors[("two_term", "sc")][duty].passed
+        assert study.fits[("paper", "sc")].sign_changing
+    missed = missed_arcs(studies)
+    assert set(missed) == {(("paper", "sc"), "sg13g2_inv_1/A-Y"), (("paper", "wc"), "sg13g2_inv_1/A-Y")}
+    keys = [key for key, _ in miss_rows(missed)]
+    assert keys == ["agedlib:sigmoid:paper_sc/sg13g2_inv_1/A-Y", "agedlib:sigmoid:paper_wc/sg13g2_inv_1/A-Y"]
+
+
+def test_share_against_the_libraries_read_directly(studies, family):
+    fresh, build = family
+    direct = read_library(library_path(build, corner_name(0.35)))[0].pins[1].timing[0].cell_rise
+    half = read_library(library_path(build, corner_name(0.5)))[0].pins[1].timing[0].cell_rise
+    before = read_library(fresh)[0].pins[1].timing[0].cell_rise
+    study = next(s for s in studies if s.key[5] == "cell_rise")
+    check = study.errors["half"][0.35].checks[1][2]
+    expected = abs(half.values[1][2] - direct.values[1][2]) / abs(direct.values[1][2] - before.values[1][2])
+    assert check.share == pytest.approx(expected, rel=1e-9)
+    assert check.error == pytest.approx(half.values[1][2] - direct.values[1][2], rel=1e-9)
+
+
+def test_outputs_leave_out_the_arcs_that_miss(studies, tmp_path):
+    missed = missed_arcs(studies)
+    write_outputs(studies, missed, tmp_path)
+    for name in ("paper_sc", "paper_wc"):
+        assert len((tmp_path / f"{name}.csv").read_text().splitlines()) == 1
+    rows = (tmp_path / "two_term_sc.csv").read_text().splitlines()
+    assert len(rows) == 1 + 4 * 9 and "a_up=" in rows[1]
+    assert (tmp_path / "misses.txt").read_text().count("agedlib:sigmoid:paper_") == 2
+
+
+def test_worst_in_both_orders(studies):
+    entry = worst(studies, "half")
+    assert worst(studies[::-1], "half")[4] == entry[4]
+
+
+def test_family_that_cannot_be_read_fails(family, tmp_path, header):
+    fresh, build = family
+    with pytest.raises(FamilyError, match="missing"):
+        load_family(fresh, tmp_path)
+
+    # a member that holds one table more than the others
+    partial = tmp_path / "partial"
+    for duty in DUTIES + UNSEEN:
+        target = library_path(partial, corner_name(duty))
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(library_path(build, corner_name(duty)).read_text())
+    text = library_path(partial, corner_name(0.3)).read_text()
+    library_path(partial, corner_name(0.3)).write_text(
+        text.replace('timing_sense : negative_unate;', 'timing_sense : negative_unate;\n        when : "A";', 1))
+    with pytest.raises(StudyError, match="differ in table"):
+        load_family(fresh, partial)

@@ -2,7 +2,7 @@
 
 agedlib writes Liberty for the IHP sg13g2 standard cells from their transistor netlists alone. Each cell's subcircuit is read from the kit's SPICE file, and its logic function, timing arcs, `when` conditions and sensitising side inputs are recovered from the transistors. Every arc is then characterised in ngspice on the kit's device models over a 7 by 7 slew-load grid, which gains points wherever bilinear interpolation misses a direct run. Thresholds, units and nominal conditions come from the header of the kit's Liberty file for the corner, and no table is taken from it. A cell or arc that misses is left out of the written library and listed with its measured error.
 
-The current build writes the first set, `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`, fresh at `tt` and aged at any corner of two ageing families (see Ageing states and corners). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), and each device is shifted in threshold and mobility from its duty cycle, a shift that the device sweep proves on single devices (see Device shift). CI builds and signs off `tt`, `tt_p100n100` and `tt_sp50`. The duty-cycle model, the CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
+The current build writes the first set, `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`, fresh at `tt` and aged at any corner of two ageing families (see Ageing states and corners). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), and each device is shifted in threshold and mobility from its duty cycle, a shift that the device sweep proves on single devices (see Device shift). CI builds and signs off `tt`, `tt_p100n100` and `tt_sp50`. The bounded-sigmoid duty-cycle model of the workload paper and a two-term form of it are fitted to the workload family and held against direct runs at duty cycles that the fit never saw (see Duty-cycle model). The CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
 
 The project is signed off by `signoff`, the sign-off command installed on the machine, configured in `signoff/sg13g2_aged.toml`. Only a last line of SIGNOFF PASS is signed off.
 
@@ -25,7 +25,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | OpenSTA (`sta`) | reads every Liberty file written |
 | Yosys, with its ABC | reads Liberty and maps the test design (`flow/map.ys`) |
 | `signoff` | sign-off of the written libraries |
-| Python 3.11 with sympy | the tool itself (`tomllib` of the standard library reads the trap table) |
+| Python 3.11 with sympy, numpy and scipy | the tool itself (`tomllib` of the standard library reads the trap table, scipy fits the duty-cycle models) |
 
 ## Commands
 
@@ -33,7 +33,8 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 |---|---|
 | `agedlib recognise CELL ...` | prints the recognised function, drive and arcs of each cell |
 | `agedlib library --corner tt [--corner tt_p100n100 ...] [--frozen LIB] -j N` | characterises the cells at each corner, the arcs of all corners given refining their index together, writes each corner's library and misses, and prints the seconds, decks and decks per second. With `--frozen` every arc takes the index of that written library and runs it without refinement |
-| `agedlib family uniform\|workload [--frozen LIB] -j N` | writes every corner of an ageing family on the frozen index, with a progress line for each corner |
+| `agedlib family uniform\|workload [--frozen LIB] [--cells ...] [--arcs CELL/PIN-OUT ...] -j N` | writes every corner of an ageing family on the frozen index, with a progress line for each corner; with `--arcs` the libraries hold those arcs alone |
+| `agedlib duty-study [--family build] [--report FILE] -j N` | fits the duty-cycle models to the workload corners under `build/lib/`, compares them and the two predictions without a model with the unseen duty cycles, prints the worst error of each, and writes each model's parameters and the arcs that it leaves out under `build/sigmoid/` |
 | `agedlib family-check LIB ...` | fails unless the libraries hold the same tables on the same index, table by table |
 | `agedlib ageing-report [--aged tt_p100n100 tt_sp50]` | writes `reports/ageing_impact.md`, the delay change of aged libraries against `tt` |
 | `agedlib disable-check --corner tt` | re-simulates every release table of the written library, prints each entry and the worst, and fails when an entry misses or an arc that the library lacks is not on `signoff/pending` |
@@ -52,6 +53,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `install`, `test`, `bench` | as above |
 | `library`, `aged` | `tt` and `tt_p100n100` refined together, then `tt_sp50` on the frozen index |
 | `family` | `agedlib family $(FAMILY)`, the uniform family by default |
+| `study-sigmoid` | the workload family of the first set, then `agedlib duty-study`, which writes `reports/duty_cycle_model.md` |
 | `map` | maps the test design onto every `build/lib/*/*.lib` |
 | `signoff` | `signoff run signoff/sg13g2_aged.toml` |
 | `sample` | copies the built `tt`, `tt_p100n100` and `tt_sp50` libraries to `liberty/`, where the sign-off compares them with the next build |
@@ -168,12 +170,27 @@ The device sweep (`agedlib devsweep`, `decks/device_sweep.sp`) proves the shift 
 
 The sign-off runs the sweep as the bench `device_sweep` with a spec row for each figure, and plants the fault `tests/faults/pmos_shift_on_nmos.patch`, which hands the pMOS trap rows to nMOS devices in the shift's lookup and must fail the nMOS threshold row at a duty cycle of 1.
 
+### Duty-cycle model
+
+The shift of each delay and transition entry, aged less fresh, is modelled over the signal probability DC of the workload family, with `x = DC / (1 - DC)` and the limits at DC = 0 and 1 taken analytically.
+
+| model | form | exponents |
+|---|---|---|
+| paper | `dD(DC) = dD(0.5) * tanh(x^alpha) / tanh(1)` (Workload Dependent Reliability Timing Analysis Flow, Section II.A, as printed in Activity-Aware Prediction of Critical Paths Aging in FDSOI Technologies, Section III.A) | `alpha` fitted by least squares over the eleven corners from 0 to 1 |
+| two-term | `A_up * tanh(x^a_up) / tanh(1) + A_down * tanh(x^-a_down) / tanh(1)`, both exponents positive | amplitudes and exponents fitted per entry |
+
+Each model is fitted with a per-point exponent (`sc`, each entry its own) and a worst-case one (`wc`, the exponents of the entry with the largest relative shift at 0.5 applied to its whole table, the two-term amplitudes refitted per entry). An entry whose shift stays below 0.1 ps has no exponent and is predicted unshifted. The libraries of the family share the frozen index, and the fit stops with an error on two libraries whose tables differ. The two terms stand for the devices stressed while the signal is high and those stressed while it is low, because the shift of one entry can change sign across the family, which the paper's single term cannot follow.
+
+Every model, and the two predictions without a model (the value at 0.5 held at every DC, and the fresh value), is set against direct characterisation at DC = 0.05, 0.35, 0.65 and 0.95. The worst error over all entries, not the median, must lie within 5 % of the direct value or 2 ps, whichever is larger. An arc whose model misses is left out of that model's output (`build/sigmoid/MODEL_FORM.csv`) and stands on `signoff/pending` with its worst entry. CI runs the study on three arc states (`sg13g2_inv_1` A to Y, `sg13g2_nand2_1` A to Y and `sg13g2_nor3_2` B to Y) over the fifteen workload corners and fails when an arc that misses is not listed. `make study-sigmoid` runs the whole first set offline.
+
 ## Outputs
 
 | path | contents |
 |---|---|
 | `build/CORNER/CELL.sp` | the netlist of each cell that the sign-off simulates |
 | `build/CORNER/shifts.csv` | the duty cycle and shift of every device at an aged corner |
+| `build/sigmoid/` | each duty-cycle model's parameters (`paper_sc.csv` and the others) and `misses.txt`, the arcs that a model leaves out |
+| `build/study/` | the workload corners of the duty-cycle sample that CI builds |
 | `build/lib/CORNER/sg13g2_aged_CORNER.lib` | the written library of each corner |
 | `build/stress/tt/CELL.sp` | the operating-point deck of each cell whose stress was analysed |
 | `build/devsweep/tt/` | the device-sweep decks, their data and logs |
