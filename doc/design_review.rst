@@ -36,7 +36,7 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - The planted fault sat in ``agednet.py``, which receives finished shifts only. A one-device nMOS sweep holds no pMOS shift there, so the patch could only crash or change nothing.
      - medium
      - The patch sits on the device-type lookup of the trap rows in ``shift.py``, and the sweep computes its expected value from the trap file for the type that it placed.
-     - The ``[[fault]]`` entry ``tests/faults/pmos_shift_on_nmos.patch`` in ``signoff/sg13g2_aged.toml``, which ``signoff run`` plants and catches on the spec row ``nmos_dc100_threshold`` by its value (36.4 mV against a limit of 1 mV when first run), and ``tests/test_shift.py::test_rows_of_each_type_differ``.
+     - The ``[[fault]]`` entry ``tests/faults/pmos_shift_on_nmos.patch`` in ``signoff/sg13g2_aged.toml``, which ``signoff run`` plants and catches on the spec row ``nmos_dc100_threshold`` by its value (36.38 mV against a limit of 1 mV in the CI run on commit ecc67f8), and ``tests/test_shift.py::test_rows_of_each_type_differ``.
    * - 6
      - A drive taken as the sum of the output nMOS widths makes ``a21oi_1`` a drive of 2 and ``nor3_2`` a drive of 6, with loads up to 1.8 pF and slews near 11 ns, far beyond the slew index.
      - medium
@@ -133,7 +133,7 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
      - ``agedlib bench`` in ``.ci/run`` built the first set twice more, 1140 s of a 37 min CI run on 2 cores, so the aged corners, the duty-cycle sample and the design flow could not fit in 60 min.
      - high
      - ``.ci/run`` runs no ``agedlib bench``. The library step prints its own seconds, decks and decks per second, which are CI's throughput figure. ``agedlib bench`` stays as a command for measurements.
-     - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone, with the time of each step (CIRUN).
+     - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone, with the time of each step (the run on commit ecc67f8 passed in 2453 s).
    * - 19
      - The shift of one entry changes sign across the signal-probability family, because pull-up and pull-down age in turn (``inv_1`` cell_fall at 2.5074 ns and 1 fF shifts by -65.6 ps at DC = 0, -17.3 ps at 0.5 and +45.4 ps at 1). The paper's single term keeps the sign of ``dD(0.5)`` and misses DC = 0.05 there.
      - high
@@ -148,7 +148,7 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
      - An aged corner on the frozen indices of the written ``tt`` library costs more than the 2.5 min once budgeted, and the fresh corner took 957 s against 8 min, so the CI line for the characterisation was at least 23 min.
      - medium
      - Each corner is budgeted from its frozen index and the measured cost per deck, and the row ``agedlib:budget:fresh_tt`` on ``signoff/pending`` is recounted that way.
-     - The library step's decks and seconds in ``.ci/run`` (CIRUN) and the deck count of the frozen indices in ``agedlib:budget:fresh_tt``.
+     - The library step's decks and seconds in ``.ci/run`` (the run on commit ecc67f8 passed in 2453 s) and the deck count of the frozen indices in ``agedlib:budget:fresh_tt``.
    * - 22
      - After the bus hand-over the node between the series output devices of ``sg13g2_ebufn_2`` keeps draining, so the enable tables hold the fastest case of a short hold, and a user cannot see the margin to a longer one.
      - medium

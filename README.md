@@ -61,17 +61,24 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 
 ## Results
 
-The figures below come from `.ci/run` on commit c8eca07 in a fresh clone under `taskset -c 0,1` (2 cores), and are reported in `reports/fresh_tt.md`. The recognition figure comes from `agedlib recognition-report` on commit 257051c (`reports/recognition.md`).
+The figures below come from `.ci/run` on commit ecc67f8 in a fresh clone under `taskset -c 0,1` (2 cores), which passed in 2453 s with SIGNOFF PASS, and are reported in the `build/reports/` of that run (`fresh_tt.md`, `recognition.md`, `device_sweep.md`, `ageing_impact.md`), whose committed copies under `reports/` name the commit that wrote them.
 
 | figure | value | limit |
 |---|---|---|
 | kit cells whose recognised truth table equals the kit's `function` and `three_state` | 60 of 60 combinational cells | |
-| kit median error at `tt`, plain netlists | 2.95 % | 25 % |
-| sign-off delay, slew and capacitance items within bound | 265 of 265, the 16 `three_state_enable` items of `sg13g2_ebufn_2` included | every one |
-| worst re-simulated entry | 2.30 % | 5 % or 2 ps |
-| release check of `sg13g2_ebufn_2`, worst entry at the smallest slew | 3.6 % | 25 % |
-| release check of `sg13g2_ebufn_2`, worst entry at the largest slew | 30.7 % (1 to Z delay, arc left out) | 25 % |
-| fresh `tt` first set in `make library` at `-j 2` | 957 s, 942 decks, 0.98 decks/s | 8 min (the architecture's budget, not met, on `signoff/pending`) |
+| kit median error at `tt`, plain netlists | 3.01 % | 25 % |
+| sign-off delay, slew and capacitance items within bound at `tt`, `tt_p100n100` and `tt_sp50` | 795 of 795 | every one |
+| worst re-simulated entry at `tt` | 2.30 % (`sg13g2_a21oi_1` B1 at a point between grid points) | 5 % or 2 ps |
+| worst re-simulated entry at `tt_p100n100` and `tt_sp50` | 3.73 % and 2.92 % | 5 % or 2 ps |
+| worst release re-simulation entry, each corner | 2.80 ps against 10.06 ps at `tt` (`sg13g2_ebufn_2` 0 to Z at 1.8852 ns, between grid points) | 5 % or 2 ps |
+| device sweep, worst threshold and mobility error over 22 rows | +0.214 mV and +0.0014 % (pMOS at a duty cycle of 1) | 1 mV and 0.5 % |
+| planted fault `pmos_shift_on_nmos` | caught by the nMOS threshold row at a duty cycle of 1, 36.38 mV | |
+| median delay change against `tt` | +12.01 % at `tt_p100n100`, +10.30 % at `tt_sp50` | |
+| `tt` and `tt_p100n100` refined together at `-j 2` | 1947 s, 1916 decks, 0.98 decks/s | 8 min for `tt` alone (the architecture's budget, not met, on `signoff/pending`) |
+| `tt_sp50` on the frozen index at `-j 2` | 268 s, 292 decks, 1.09 decks/s | 3.6 min (not met, on `signoff/pending`) |
+| `.ci/run` on 2 cores | 2453 s (40 min 53 s) | 60 min |
+
+The duty-cycle sample was added to CI after that run, on commit 476b24e. Its own exploratory run on this machine (three arc states, fifteen workload corners at `-j 6`, not kept) gave a worst error of 1.97 ps against 5.33 ps for the two-term model with per-point exponents and misses of up to 23.3 ps against 7.5 ps for the paper's model, whose arcs are listed on `signoff/pending`.
 
 ## Method
 
