@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIBRARIES = $(wildcard build/lib/*/*.lib)
 
-.PHONY: install test library aged family study-sigmoid bench map signoff sample reports traps
+.PHONY: install test library aged family study-sigmoid peer flow bench map signoff sample reports traps
 
 install:
 	$(PYTHON) -m pip install -e '.[test]'
@@ -21,6 +21,13 @@ family: install
 study-sigmoid: install
 	agedlib family workload $(if $(JOBS),-j $(JOBS))
 	agedlib duty-study --report reports/duty_cycle_model.md $(if $(JOBS),-j $(JOBS))
+
+peer: install
+	$(PYTHON) -m agedlib.peer.charlib --cells sg13g2_inv_1 sg13g2_nand2_1
+
+flow: install
+	$(PYTHON) -m agedlib.flow --fresh build/lib/tt/sg13g2_aged_tt.lib \
+		--aged build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib --report reports/guardband.md
 
 bench: install
 	agedlib bench

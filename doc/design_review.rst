@@ -63,7 +63,7 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - The frozen index serves the whole family, and the fit stops with an error when indices differ.
      - ``tests/test_ageing.py::test_family_with_one_index_moved_fails`` (two libraries whose ``index_2`` differ for one table, in either order) and ``agedlib family-check`` on ``tt``, ``tt_p100n100`` and ``tt_sp50`` in ``.ci/run``. The duty-cycle fit that pairs the entries is not built yet (``agedlib:sigmoid:study``).
 
-A second review of the plan added three cases (Cases from a second review of the plan). Case 1 was run as an ngspice operating point of ``sg13g2_nor3_2`` at ``tt`` with A = 1, B = 0 and C = 1 (``tests/cases/nor3_middle_pmos.sp``, run by ``tests/test_stress.py::test_nor3_middle_pmos_against_a_single_instance``): both channel terminals of the middle pMOS (``net2`` and ``net3``) settle at 1.104 V, so that device sees 1.10 V across its oxide and the case holds. The stress analysis reads the same two voltages, within 1 mV, from its deck of eight instances. Cases 2 and 3 were worked through the plan and were not simulated, since the design flow is not built yet.
+A second review of the plan added three cases (Cases from a second review of the plan). Case 1 was run as an ngspice operating point of ``sg13g2_nor3_2`` at ``tt`` with A = 1, B = 0 and C = 1 (``tests/cases/nor3_middle_pmos.sp``, run by ``tests/test_stress.py::test_nor3_middle_pmos_against_a_single_instance``): both channel terminals of the middle pMOS (``net2`` and ``net3``) settle at 1.104 V, so that device sees 1.10 V across its oxide and the case holds. The stress analysis reads the same two voltages, within 1 mV, from its deck of eight instances. Cases 2 and 3 were worked through the plan by reading, and are now covered by the design flow's own checks.
 
 .. list-table:: Cases from the second review
    :header-rows: 1
@@ -80,11 +80,11 @@ A second review of the plan added three cases (Cases from a second review of the
    * - 2
      - The replay limit of 10 % on a whole path is wider than the guardband itself, so a replay that passes on the fresh and on the aged timing can still miss the guardband entirely.
      - One identical path is run fresh and aged in ngspice, and the difference of the two must lie within 25 % of the difference that OpenSTA gives.
-     - ``agedlib:flow:same_path``
+     - ``tests/test_flow.py`` (the 10 % and 25 % limits just past and just inside) and the design flow in ``.ci/run``, which replays the fresh critical path fresh and aged and fails when the difference misses 25 % of OpenSTA's.
    * - 3
      - An arc left out of the aged library removes every path through it from the aged timing, so the guardband comes out smaller than it is.
      - The flow refuses a guardband when an arc of a cell that the mapped design uses is missing from the aged library.
-     - ``agedlib:flow:missing_arc``
+     - ``tests/test_flow.py``, in which an aged library with one arc removed must fail before any timing.
 
 A third review took the operating-point stress rule and the freed time step. Findings 14, 15 and 16 are built.
 

@@ -2,7 +2,7 @@
 
 agedlib writes Liberty for the IHP sg13g2 standard cells from their transistor netlists alone. Each cell's subcircuit is read from the kit's SPICE file, and its logic function, timing arcs, `when` conditions and sensitising side inputs are recovered from the transistors. Every arc is then characterised in ngspice on the kit's device models over a 7 by 7 slew-load grid, which gains points wherever bilinear interpolation misses a direct run. Thresholds, units and nominal conditions come from the header of the kit's Liberty file for the corner, and no table is taken from it. A cell or arc that misses is left out of the written library and listed with its measured error.
 
-The current build writes the first set, `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`, fresh at `tt` and aged at any corner of two ageing families (see Ageing states and corners). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), and each device is shifted in threshold and mobility from its duty cycle, a shift that the device sweep proves on single devices (see Device shift). CI builds and signs off `tt`, `tt_p100n100` and `tt_sp50`. The bounded-sigmoid duty-cycle model of the workload paper and a two-term form of it are fitted to the workload family and held against direct runs at duty cycles that the fit never saw (see Duty-cycle model). The CharLib comparison and the guardband flow are not built yet, and each stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
+The current build writes the first set, `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`, fresh at `tt` and aged at any corner of two ageing families (see Ageing states and corners). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), and each device is shifted in threshold and mobility from its duty cycle, a shift that the device sweep proves on single devices (see Device shift). CI builds and signs off `tt`, `tt_p100n100` and `tt_sp50`. The bounded-sigmoid duty-cycle model of the workload paper and a two-term form of it are fitted to the workload family and held against direct runs at duty cycles that the fit never saw (see Duty-cycle model). CharLib runs as a peer on the fresh cells, though the PySpice that the registry serves returns it no measurements, so only its arc lists are compared (see Peer comparison). A small design is mapped onto the fresh and the aged library, timed by OpenSTA for its guardband, and its critical path is replayed in ngspice (see Design flow). What is not met stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
 
 The project is signed off by `signoff`, the sign-off command installed on the machine, configured in `signoff/sg13g2_aged.toml`. Only a last line of SIGNOFF PASS is signed off.
 
@@ -23,9 +23,10 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 |---|---|
 | ngspice 45, with the kit's OSDI device models | characterisation and stress |
 | OpenSTA (`sta`) | reads every Liberty file written |
+| CharLib 1.0.0 with PySpice 1.5, in `build/peer/venv` | the peer characteriser |
 | Yosys, with its ABC | reads Liberty and maps the test design (`flow/map.ys`) |
 | `signoff` | sign-off of the written libraries |
-| Python 3.11 with sympy, numpy and scipy | the tool itself (`tomllib` of the standard library reads the trap table, scipy fits the duty-cycle models) |
+| Python 3.11 with sympy, numpy, scipy and PyYAML | the tool itself (`tomllib` of the standard library reads the trap table, scipy fits the duty-cycle models) |
 
 ## Commands
 
@@ -42,6 +43,8 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `agedlib stress CELL --sp A=0.3,... [--joint FILE] [--bus Z=0.5] [--corner tt]` | prints each device's type, gate net, channel nets, duty cycle, switch-level duty cycle and stressing vectors, then the disagreements with the switch-level rule and the readings near the limit |
 | `agedlib stress-report` | writes `reports/stress_sp50.md`, the stress of the first set at probability 0.5 on every input |
 | `agedlib devsweep [--corner tt] [--traps FILE] [--report FILE]` | runs the device sweep and prints each row and the figures of the spec rows; under the sign-off it takes the corner, models and netlist that the sign-off hands it |
+| `python3 -m agedlib.peer.charlib --cells CELL ... [--no-timing]` | runs CharLib in its venv and compares its arcs and tables with the `tt` library, writing `reports/charlib_peer.md` and `build/peer/charlib_peer.csv` |
+| `python3 -m agedlib.flow --fresh LIB --aged LIB [--report FILE]` | the design flow: mapping, guardbands, SDF and its read-back, and the ngspice replay, writing `reports/guardband.md` |
 | `python3 -m agedlib.traps` | prints the illustrative trap table (`make traps` writes it to `stress/traps.toml`) |
 | `agedlib recognition-report` | writes `reports/recognition.md` |
 | `agedlib fresh-report` | writes `reports/fresh_tt.md` from the sign-off's `report.json` |
@@ -53,6 +56,8 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `install`, `test`, `bench` | as above |
 | `library`, `aged` | `tt` and `tt_p100n100` refined together, then `tt_sp50` on the frozen index |
 | `family` | `agedlib family $(FAMILY)`, the uniform family by default |
+| `flow` | the design flow on `tt` and `tt_p100n100`, writing `reports/guardband.md` |
+| `peer` | CharLib against agedlib on `sg13g2_inv_1` and `sg13g2_nand2_1`, writing `reports/charlib_peer.md` |
 | `study-sigmoid` | the workload family of the first set, then `agedlib duty-study`, which writes `reports/duty_cycle_model.md` |
 | `map` | maps the test design onto every `build/lib/*/*.lib` |
 | `signoff` | `signoff run signoff/sg13g2_aged.toml` |
@@ -190,6 +195,26 @@ Each model is fitted with a per-point exponent (`sc`, each entry its own) and a 
 
 Every model, and the two predictions without a model (the value at 0.5 held at every DC, and the fresh value), is set against direct characterisation at DC = 0.05, 0.35, 0.65 and 0.95. The worst error over all entries, not the median, must lie within 5 % of the direct value or 2 ps, whichever is larger. An arc whose model misses is left out of that model's output (`build/sigmoid/MODEL_FORM.csv`) and stands on `signoff/pending` with its worst entry. CI runs the study on three arc states (`sg13g2_inv_1` A to Y, `sg13g2_nand2_1` A to Y and `sg13g2_nor3_2` B to Y) over the fifteen workload corners and fails when an arc that misses is not listed. `make study-sigmoid` runs the whole first set offline.
 
+### Peer comparison
+
+CharLib 1.0.0 runs in a venv of its own under `build/peer/venv`, because its Liberty parser pins sympy 1.6.2. It is told each cell's function as agedlib recognises it and runs the kit's subcircuit under its upper-case name, on the `tt` models at the supply, temperature, thresholds and grid of the `tt` library. Its input ramp runs from 0 to 100 % over the index slew, so each of its entries is set beside agedlib's table at the same slew and at 0.6 of it. Every arc difference (a `related_pin`, `timing_sense`, `timing_type` or `when` on one side only) and the relative difference of every entry is reported, with the entries beyond 1 % named.
+
+CharLib imports PySpice without declaring it and reads measurements through a fork of PySpice that no package registry serves. The nearest served package, PySpice 1.5, is installed. With it the transients run but no measurement comes back, and `c4m-pyspice` installs under another module name that CharLib does not import, so CharLib writes no table. The arcs that it would write are then listed from its own configuration reader and test vectors, and compared. `python3 -m agedlib.peer.charlib` exits non-zero when CharLib gives no table and `agedlib:peer:charlib` is not on `signoff/pending`. CI runs it on `sg13g2_inv_1`, and `make peer` on `sg13g2_inv_1` and `sg13g2_nand2_1` with the time of each tool.
+
+### Design flow
+
+`python3 -m agedlib.flow` maps `tests/cases/adder_cmp.v` (an 8-bit adder with a comparator and a multiplexer tree) with Yosys and ABC onto the fresh `tt` library and onto `tt_p100n100`, and OpenSTA (`flow/guardband.tcl`) times each netlist with a virtual clock, zero input delays, an input slew of 0.0966 ns and a load of 0.0234 pF on every output, both grid points. OpenSTA writes SDF for every timing, and a second session (`flow/readsdf.tcl`) reads it back with no warning.
+
+| figure | definition |
+|---|---|
+| required guardband | worst path delay of the fresh-mapped netlist with the aged library, less that with the fresh library |
+| contained guardband | worst path delay of the aged-mapped netlist with the aged library, less that of the fresh-mapped netlist with the fresh library |
+| path ranking | the top 20 paths of the fresh timing and their ranks after ageing, and the delay change of the top 100 |
+
+Before timing, every arc of every cell that the mapped design uses is compared between the two libraries and the recognised arcs, and the flow fails on any that is missing, because a missing arc only removes paths and would shrink the guardband. The critical path of each timing is replayed in ngspice on the corner's cell netlists, each stage's side inputs at the state that gives the slowest delay at its slew and load, each stage output loaded with the input capacitance of its other fanout pins, and the start driven by a ramp of the input slew. The replayed delay must lie within 10 % of OpenSTA's. The fresh critical path is also replayed fresh and aged, and the difference of the two replays must lie within 25 % of OpenSTA's difference. Any warning of Yosys, OpenSTA or ngspice fails the flow unless it is named with its reason in the code.
+
+The path totals agree more closely than the stages do. On the critical path the nand2 stages replay 3 to 10 % slower than the tables and the `sg13g2_xnor2_1` stage about 30 % faster (71 ps against 102.5 ps in the run that wrote `reports/guardband.md`), because the default group of a non-unate arc holds the slowest state of either sense and OpenSTA applies it to both input edges, where the replay can hold only the state that fits the real edge. The 10 % gate is on the path, so errors of opposite sign in its stages partly cancel.
+
 ## Outputs
 
 | path | contents |
@@ -205,6 +230,7 @@ Every model, and the two predictions without a model (the value at 0.5 held at e
 | `build/lib/CORNER/releases.txt`, `releases.csv` | the release re-simulation that `agedlib library` made, one line for each table and slew, with the half-supply release and the current fall time |
 | `build/lib/CORNER/enables.csv` | the enable after the longer bus holds and from the drained start, beside the table |
 | `build/map/LIBRARY/` | the mapped test design, its cell statistics and the Yosys log |
+| `build/flow/` | the design flow's mapped netlists, OpenSTA scripts, JSON path reports, SDF and replay decks |
 | `build/signoff/sg13g2_aged/` | the sign-off's `report.json` and tool logs |
 | `reports/` | Markdown reports, committed with the run that made them named in their first line |
 | `build/reports/` | the same reports written afresh by `.ci/run` |
