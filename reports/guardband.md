@@ -1,4 +1,4 @@
-Written by `python3 -m agedlib.flow --fresh build/lib/tt/sg13g2_aged_tt.lib --aged build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib --build build/flow --report reports/guardband.md` on commit 0d72aef in 21 s.
+Written by `python3 -m agedlib.flow --fresh build/lib/tt/sg13g2_aged_tt.lib --aged build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib --build build/flow --report reports/guardband.md` on commit 40820de in 23 s.
 
 # Guardband of the test design
 
