@@ -83,7 +83,7 @@ The figures below come from `.ci/run` on commit ecc67f8 in a fresh clone under `
 | `tt_sp50` on the frozen index at `-j 2` | 268 s, 292 decks, 1.09 decks/s | 3.6 min (not met, on `signoff/pending`) |
 | `.ci/run` on 2 cores | 2453 s (40 min 53 s) | 60 min |
 
-The duty-cycle sample was added to CI after that run, on commit 476b24e. Its own exploratory run on this machine (three arc states, fifteen workload corners at `-j 6`, not kept) gave a worst error of 1.97 ps against 5.33 ps for the two-term model with per-point exponents and misses of up to 23.3 ps against 7.5 ps for the paper's model, whose arcs are listed on `signoff/pending`.
+The duty-cycle sample was added to CI after that run, on commit 476b24e. Over the whole first set (`reports/duty_cycle_model.md`, `agedlib duty-study` on commit 050c252 over the fifteen workload corners), the paper's model misses the unseen-point bound on 17 of the 18 arcs with per-point exponents and on all 18 with worst-case ones, by up to 16.5 ps against 2 ps, and the two-term model holds every combinational arc with per-point exponents and misses the three-state arcs of `sg13g2_ebufn_2` (worst 5.98 ps against 2 ps) and, with worst-case exponents, four combinational arcs as well. Every such arc and model stands on `signoff/pending` with its worst entry.
 
 ## Method
 
@@ -203,7 +203,7 @@ CharLib imports PySpice without declaring it and reads measurements through a fo
 
 ### Design flow
 
-`python3 -m agedlib.flow` maps `tests/cases/adder_cmp.v` (an 8-bit adder with a comparator and a multiplexer tree) with Yosys and ABC onto the fresh `tt` library and onto `tt_p100n100`, and OpenSTA (`flow/guardband.tcl`) times each netlist with a virtual clock, zero input delays, an input slew of 0.0966 ns and a load of 0.0234 pF on every output, both grid points. OpenSTA writes SDF for every timing, and a second session (`flow/readsdf.tcl`) reads it back with no warning.
+`python3 -m agedlib.flow` maps `tests/cases/adder_cmp.v` (an 8-bit adder with a comparator and a multiplexer tree) with Yosys and ABC onto the fresh `tt` library and onto `tt_p100n100`, and OpenSTA (`flow/guardband.tcl`) times each netlist with a virtual clock, zero input delays, an input slew of 0.0966 ns and a load of 0.0234 pF on every output, both grid points. OpenSTA writes SDF for every timing, and a second OpenSTA run (`flow/readsdf.tcl`) reads it back with no warning.
 
 | figure | definition |
 |---|---|
