@@ -1,4 +1,4 @@
-Written by `python3 -m agedlib.peer.charlib --cells sg13g2_inv_1 sg13g2_nand2_1 --library build/lib/tt/sg13g2_aged_tt.lib --out reports/charlib_peer.md --build build/peer` on commit 0d72aef, with CharLib 1.0.0 and PySpice 1.5 in CharLib's own venv.
+Written by `python3 -m agedlib.peer.charlib --cells sg13g2_inv_1 sg13g2_nand2_1` on commit 66edfa8, with CharLib 1.0.0 and PySpice 1.5 in CharLib's own venv.
 
 # CharLib against agedlib at tt
 
@@ -26,11 +26,11 @@ CharLib gave no table values, so only its arcs are compared, as its Liberty woul
 
 ## Run time
 
-Each tool ran once with one ngspice thread, on 1 core (7). agedlib's time covers its whole characterisation of the cell, with the index refinement and capacitances. CharLib's covers its capacitances and transients.
+Each tool ran once with one ngspice thread, on 1 core (6). agedlib's time covers its whole characterisation of the cell, with the index refinement and capacitances. CharLib's covers its capacitances and transients.
 
 | tool | cell | seconds | table entries | seconds per entry |
 |---|---|---|---|---|
-| CharLib | sg13g2_inv_1 | 40.9 | 196 simulated, none written | 0.209 |
-| agedlib | sg13g2_inv_1 | 29.6 | 360 written | 0.082 |
-| CharLib | sg13g2_nand2_1 | 3.6 | 0 simulated, none written | none |
-| agedlib | sg13g2_nand2_1 | 84.1 | 648 written | 0.130 |
+| CharLib | sg13g2_inv_1 | 46.5 | 196 simulated, none written | 0.237 |
+| agedlib | sg13g2_inv_1 | 25.4 | 360 written | 0.071 |
+| CharLib | sg13g2_nand2_1 | 3.5 | 0 simulated, none written | none |
+| agedlib | sg13g2_nand2_1 | 74.4 | 648 written | 0.115 |
