@@ -66,7 +66,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 
 ## Results
 
-The figures below come from `.ci/run` on commit ecc67f8 in a fresh clone under `taskset -c 0,1` (2 cores), which passed in 2453 s with SIGNOFF PASS, and are reported in the `build/reports/` of that run (`fresh_tt.md`, `recognition.md`, `device_sweep.md`, `ageing_impact.md`), whose committed copies under `reports/` name the commit that wrote them.
+The figures below come from `.ci/run` on commit 40820de in a fresh clone under `taskset -c 0,1` (2 cores), which passed in 3106 s with SIGNOFF PASS, and from the reports that it wrote under `build/reports/` (`fresh_tt.md`, `recognition.md`, `device_sweep.md`, `ageing_impact.md`, `duty_cycle_model.md`, `charlib_peer.md`, `guardband.md`). The committed copies under `reports/` name the commit that wrote them.
 
 | figure | value | limit |
 |---|---|---|
@@ -75,15 +75,22 @@ The figures below come from `.ci/run` on commit ecc67f8 in a fresh clone under `
 | sign-off delay, slew and capacitance items within bound at `tt`, `tt_p100n100` and `tt_sp50` | 795 of 795 | every one |
 | worst re-simulated entry at `tt` | 2.30 % (`sg13g2_a21oi_1` B1 at a point between grid points) | 5 % or 2 ps |
 | worst re-simulated entry at `tt_p100n100` and `tt_sp50` | 3.73 % and 2.92 % | 5 % or 2 ps |
-| worst release re-simulation entry, each corner | 2.80 ps against 10.06 ps at `tt` (`sg13g2_ebufn_2` 0 to Z at 1.8852 ns, between grid points) | 5 % or 2 ps |
+| worst release re-simulation entry | 2.80 ps against 10.06 ps at `tt`, 3.41 ps against 9.74 ps at `tt_p100n100`, 3.34 ps against 9.75 ps at `tt_sp50` (`sg13g2_ebufn_2` 0 to Z at 1.8852 ns, between grid points) | 5 % or 2 ps |
 | device sweep, worst threshold and mobility error over 22 rows | +0.214 mV and +0.0014 % (pMOS at a duty cycle of 1) | 1 mV and 0.5 % |
 | planted fault `pmos_shift_on_nmos` | caught by the nMOS threshold row at a duty cycle of 1, 36.38 mV | |
 | median delay change against `tt` | +12.01 % at `tt_p100n100`, +10.30 % at `tt_sp50` | |
-| `tt` and `tt_p100n100` refined together at `-j 2` | 1947 s, 1916 decks, 0.98 decks/s | 8 min for `tt` alone (the architecture's budget, not met, on `signoff/pending`) |
-| `tt_sp50` on the frozen index at `-j 2` | 268 s, 292 decks, 1.09 decks/s | 3.6 min (not met, on `signoff/pending`) |
-| `.ci/run` on 2 cores | 2453 s (40 min 53 s) | 60 min |
+| duty-cycle sample, worst unseen-point error of the two-term model | 1.97 ps against 5.33 ps (per-point), 6.50 ps against 9.76 ps (worst-case) | 5 % or 2 ps |
+| duty-cycle sample, worst unseen-point error of the paper's model | 22.32 ps against 7.50 ps (per-point), 23.33 ps against 7.50 ps (worst-case), its three arcs listed | 5 % or 2 ps |
+| duty-cycle sample, value at 0.5 held and fresh value | 36.12 ps against 6.99 ps and 110.26 ps against 11.17 ps | figures |
+| guardband of the test design, required and contained | 152.0 ps and 152.0 ps (12.6 % of 1.203 ns) | |
+| replayed critical path against OpenSTA, fresh and aged | +0.44 % and +0.87 % | 10 % |
+| same path aged less fresh, ngspice against OpenSTA | 158.5 ps against 152.0 ps (+4.28 %) | 25 % |
+| `tt` and `tt_p100n100` refined together at `-j 2` | 1955 s, 1916 decks, 0.98 decks/s | 8 min for `tt` alone (the architecture's budget, not met, on `signoff/pending`) |
+| `tt_sp50` on the frozen index at `-j 2` | 279 s, 292 decks, 1.05 decks/s | 3.6 min (not met, on `signoff/pending`) |
+| duty-cycle sample, CharLib step and design flow | 464 s, 121 s and 21 s | |
+| `.ci/run` on 2 cores | 3106 s (51 min 46 s) | 60 min |
 
-The duty-cycle sample was added to CI after that run, on commit 476b24e. Over the whole first set (`reports/duty_cycle_model.md`, `agedlib duty-study` on commit 050c252 over the fifteen workload corners), the paper's model misses the unseen-point bound on 17 of the 18 arcs with per-point exponents and on all 18 with worst-case ones, by up to 16.5 ps against 2 ps, and the two-term model holds every combinational arc with per-point exponents and misses the three-state arcs of `sg13g2_ebufn_2` (worst 5.98 ps against 2 ps) and, with worst-case exponents, four combinational arcs as well. Every such arc and model stands on `signoff/pending` with its worst entry.
+Over the whole first set (`reports/duty_cycle_model.md`, `agedlib duty-study` on commit 050c252 over the fifteen workload corners), the paper's model misses the unseen-point bound on 17 of the 18 arcs with per-point exponents and on all 18 with worst-case ones, by up to 16.5 ps against 2 ps, and the two-term model holds every combinational arc with per-point exponents and misses the three-state arcs of `sg13g2_ebufn_2` (worst 5.98 ps against 2 ps) and, with worst-case exponents, four combinational arcs as well. Every such arc and model stands on `signoff/pending` with its worst entry. CharLib gave no table values (`reports/charlib_peer.md`), so its comparison stands on `signoff/pending` too.
 
 ## Method
 
