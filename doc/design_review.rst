@@ -16,7 +16,7 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - Trap densities interpolated linearly between the duty-cycle rows 0 and 0.1 give 0.34 of the full shift at a duty cycle of 0.05, where the power law gives 0.61. The ``sg13g2_inv_1`` rise at signal probability 0.95 then misses the unseen-point bound (12.7 ps against 5.8 ps).
      - high
      - Power-law interpolation between rows, with the exponent of rows 0.1 and 0.2 extended below 0.1.
-     - ``tests/test_shift.py::test_shift_below_the_first_row_follows_the_power_law`` (0.607 and 0.516 of the full shift at duty cycles 0.05 and 0.019) and ``test_power_law_between_rows_and_in_the_last_interval``. The unseen-point run at signal probability 0.95 belongs to the duty-cycle study, which is not built yet (``agedlib:sigmoid:study``).
+     - ``tests/test_shift.py::test_shift_below_the_first_row_follows_the_power_law`` (0.607 and 0.516 of the full shift at duty cycles 0.05 and 0.019) and ``test_power_law_between_rows_and_in_the_last_interval``. The unseen points at signal probability 0.95 are predicted in the duty-cycle study (``tests/test_dutystudy.py`` and the duty-cycle sample in ``.ci/run``).
    * - 2
      - The three-state disable cross-check let the output move through 100 kOhm, whose RC time (6.4 ns at 0.6 pF) swamps a release of tens of picoseconds, so the check could only fail or be loosened.
      - high
@@ -61,7 +61,7 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - Refining each corner on its own lets one arc keep a different number of loads from one ageing state to the next, so the per-entry duty-cycle fit would pair unlike entries.
      - medium
      - The frozen index serves the whole family, and the fit stops with an error when indices differ.
-     - ``tests/test_ageing.py::test_family_with_one_index_moved_fails`` (two libraries whose ``index_2`` differ for one table, in either order) and ``agedlib family-check`` on ``tt``, ``tt_p100n100`` and ``tt_sp50`` in ``.ci/run``. The duty-cycle fit that pairs the entries is not built yet (``agedlib:sigmoid:study``).
+     - ``tests/test_ageing.py::test_family_with_one_index_moved_fails`` (two libraries whose ``index_2`` differ for one table, in either order) and ``agedlib family-check`` on ``tt``, ``tt_p100n100`` and ``tt_sp50`` in ``.ci/run``. The duty-cycle fit pairs the entries through the same check (``tests/test_dutystudy.py::test_family_that_cannot_be_read_fails`` and ``tests/test_sigmoid.py``).
 
 A second review of the plan added three cases (Cases from a second review of the plan). Case 1 was run as an ngspice operating point of ``sg13g2_nor3_2`` at ``tt`` with A = 1, B = 0 and C = 1 (``tests/cases/nor3_middle_pmos.sp``, run by ``tests/test_stress.py::test_nor3_middle_pmos_against_a_single_instance``): both channel terminals of the middle pMOS (``net2`` and ``net3``) settle at 1.104 V, so that device sees 1.10 V across its oxide and the case holds. The stress analysis reads the same two voltages, within 1 mV, from its deck of eight instances. Cases 2 and 3 were worked through the plan by reading, and are now covered by the design flow's own checks.
 
