@@ -2,11 +2,7 @@ read_liberty $liberty
 read_verilog $netlist
 link_design $top
 
-create_clock -name virtual -period 10
-set_input_delay -clock virtual 0 [all_inputs]
-set_input_transition $input_slew [all_inputs]
-set_output_delay -clock virtual 0 [all_outputs]
-set_load $output_load [all_outputs]
+source [file join [file dirname [info script]] constraints.tcl]
 
 # paths that differ only in their edges are dropped here, and those that differ only in their
 # conditional arcs by the caller

@@ -3,11 +3,7 @@ read_verilog $netlist
 link_design $top
 read_sdf $sdf
 
-create_clock -name virtual -period 10
-set_input_delay -clock virtual 0 [all_inputs]
-set_input_transition $input_slew [all_inputs]
-set_output_delay -clock virtual 0 [all_outputs]
-set_load $output_load [all_outputs]
+source [file join [file dirname [info script]] constraints.tcl]
 
 report_annotated_delay -report_unannotated > $out_dir/annotated.txt
 report_checks -path_delay max -format json > $out_dir/annotated.json
