@@ -1,7 +1,9 @@
 PYTHON ?= python3
 LIBRARIES = $(wildcard build/lib/*/*.lib)
 
-.PHONY: install test library aged family study-sigmoid peer flow bench map signoff sample reports traps
+SAMPLE = liberty/sg13g2_aged_tt.lib
+
+.PHONY: install test library refine aged family study-sigmoid peer flow bench map signoff sample reports traps
 
 install:
 	$(PYTHON) -m pip install -e '.[test]'
@@ -10,10 +12,16 @@ test: install
 	$(PYTHON) -m pytest -q
 
 library: install
+	agedlib library --corner tt --corner tt_sp50 --frozen $(SAMPLE) $(if $(JOBS),-j $(JOBS))
+
+# a new index for every arc, to be committed with every sample written on it
+refine: install
 	agedlib library --corner tt --corner tt_p100n100 $(if $(JOBS),-j $(JOBS))
+	agedlib library --corner tt_sp50 --frozen build/lib/tt/sg13g2_aged_tt.lib $(if $(JOBS),-j $(JOBS))
+	$(MAKE) sample
 
 aged: install
-	agedlib library --corner tt_sp50 --frozen build/lib/tt/sg13g2_aged_tt.lib $(if $(JOBS),-j $(JOBS))
+	agedlib library --corner tt_p100n100 --frozen $(SAMPLE) $(if $(JOBS),-j $(JOBS))
 
 family: install
 	agedlib family $(or $(FAMILY),uniform) $(if $(JOBS),-j $(JOBS))
@@ -27,7 +35,8 @@ peer: install
 
 flow: install
 	$(PYTHON) -m agedlib.flow --fresh build/lib/tt/sg13g2_aged_tt.lib \
-		--aged build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib --report reports/guardband.md
+		--aged build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib \
+		build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib --report reports/guardband.md
 
 bench: install
 	agedlib bench

@@ -386,7 +386,7 @@ def tables(index_1, index_2, points):
 def timing_groups(task):
     per_state = [task.cache[state] for state in task.states]
     groups = []
-    if len(task.states) > 1:
+    if any(state.side for state in task.states):
         for state, points in zip(task.states, per_state):
             side = logic.State(state.side, state.sense)
             groups.append(TimingGroup(task.arc.related_pin, f"{state.sense}_unate",

@@ -42,29 +42,45 @@ def frozen_indices(library):
     return found
 
 
-def freeze(tasks, indices, source):
-    """Put every task on the index of its arc in `indices`; an arc without one is left out."""
+def freeze(tasks, indices):
+    """Put every task on the index of its arc in `indices`. An arc that has none keeps the
+    named grid and is refined, and its label is returned."""
+    refined = []
     for task in tasks:
         if task.label not in indices:
-            task.miss = f"no frozen index, the arc is not in {source}"
-            task.done = True
+            refined.append(task.label)
             continue
         task.index_1, task.index_2 = (list(index) for index in indices[task.label])
         task.frozen = True
+    return refined
+
+
+def take_frozen(tasks, library, log=print):
+    """Every arc of `tasks` (by corner) on its index in a written library; the arcs that it
+    lacks are refined on the corners given together, and their labels returned."""
+    indices = frozen_indices(library)
+    refined = set()
+    for corner_tasks in tasks.values():
+        refined.update(freeze(corner_tasks, indices))
+    for label in sorted(refined):
+        log(f"{label} is not in {library}, so it is refined on {' and '.join(tasks)}")
+    return sorted(refined)
 
 
 def check_releases(tasks, run, percent, picoseconds):
-    """Re-simulation of every release arc, which is left out where a table misses."""
+    """Re-simulation of every release arc, which is left out where a table misses, with the
+    comparisons of each corner."""
     jobs, owners = [], []
+    found = {}
     for task in tasks:
+        found.setdefault(task.setup.corner, [])
         if task.arc.timing_type == "three_state_disable" and not task.miss:
             made = release_jobs(task.setup, task.states, task.index_1)
             jobs += made
             owners.append((task, made))
     if not jobs:
-        return []
+        return found
     results = run(jobs, "release")
-    found = []
     for task, made in owners:
         try:
             checked = release_check(timing_groups(task),
@@ -73,7 +89,7 @@ def check_releases(tasks, run, percent, picoseconds):
         except CheckError as error:
             task.miss = f"release re-simulation failed: {error}"
             continue
-        found += checked
+        found[task.setup.corner] += checked
         worst = worst_release(checked)
         if not worst.passed:
             task.miss = (f"release re-simulation misses: {worst.group} {worst.kind} at "
@@ -85,20 +101,21 @@ def check_releases(tasks, run, percent, picoseconds):
 
 def enable_figures(tasks, run):
     """Enables after the longer bus holds and from the drained start, at the smallest and the
-    largest slew and the smallest load of each enable arc that is written."""
+    largest slew and the smallest load of each enable arc that is written, by corner."""
     jobs, owners = [], []
+    found = {}
     for task in tasks:
+        found.setdefault(task.setup.corner, [])
         if task.arc.timing_type == "three_state_enable" and not task.miss:
             made = enable_hold_jobs(task.setup, task.states, [task.index_1[0], task.index_1[-1]],
                                     task.index_2[0])
             jobs += made
             owners.append((task, made))
     if not jobs:
-        return []
+        return found
     results = run(jobs, "enable holds")
-    found = []
     for task, made in owners:
-        found += enable_holds(made, results, task.cache)
+        found[task.setup.corner] += enable_holds(made, results, task.cache)
     return found
 
 
@@ -165,14 +182,11 @@ def characterise_corners(kit, corners, names, workers, build, percent, picosecon
         tasks = {name: [task for task in corner_tasks if task.label in labels]
                  for name, corner_tasks in tasks.items()}
     if frozen is not None:
-        indices = frozen_indices(frozen)
-        for corner_tasks in tasks.values():
-            freeze(corner_tasks, indices, frozen)
-    characterise_arcs([task for corner in corners for task in tasks[corner.name]], run, percent,
-                      picoseconds, rounds, log)
-    releases = {corner.name: check_releases(tasks[corner.name], run, percent, picoseconds)
-                for corner in corners}
-    holds = {corner.name: enable_figures(tasks[corner.name], run) for corner in corners}
+        take_frozen(tasks, frozen, log)
+    every = [task for corner in corners for task in tasks[corner.name]]
+    characterise_arcs(every, run, percent, picoseconds, rounds, log)
+    releases = check_releases(every, run, percent, picoseconds)
+    holds = enable_figures(every, run)
 
     # inputs in every side state, three-state outputs in every state that disables them
     capacitance_jobs, capacitance_states_by_pin = [], {}
@@ -189,7 +203,8 @@ def characterise_corners(kit, corners, names, workers, build, percent, picosecon
 
     return [assemble(corner, headers[corner.name], setups[corner.name], tasks[corner.name],
                      capacitance_results, capacitance_states_by_pin, areas, decks,
-                     releases[corner.name], holds[corner.name]) for corner in corners]
+                     releases.get(corner.name, []), holds.get(corner.name, []))
+            for corner in corners]
 
 
 def assemble(corner, header, setups, tasks, capacitance_results, capacitance_states_by_pin, areas,

@@ -94,22 +94,26 @@ FAMILIES = {
 
 
 def family_command(arguments):
-    from .characterise import characterise_library
+    from .characterise import characterise_corners
     from .kit import Kit
 
     kit = Kit(arguments.kit)
     names = FAMILIES[arguments.family]
     started = time.time()
-    for count, name in enumerate(names, 1):
-        begun = time.time()
-        result = characterise_library(kit, kit.corner(name), arguments.cells, arguments.jobs,
-                                      Path(arguments.build), ARC_PERCENT, ARC_PICOSECONDS,
-                                      log=lambda line: None, frozen=arguments.frozen,
-                                      labels=arguments.arcs)
+
+    # the corners' decks share one pool, so no worker idles at the end of a corner
+    results = characterise_corners(kit, [kit.corner(name) for name in names], arguments.cells,
+                                   arguments.jobs, Path(arguments.build), ARC_PERCENT,
+                                   ARC_PICOSECONDS, log=print, frozen=arguments.frozen,
+                                   labels=arguments.arcs)
+    for count, result in enumerate(results, 1):
         write_result(kit, result, Path(arguments.build), arguments, verbose=False)
-        print(f"corner {count} of {len(names)}: {name}, {time.time() - begun:.0f} s, "
-              f"{result.decks} decks, {len(result.left_out)} left out, "
-              f"{time.time() - started:.0f} s so far", flush=True)
+        print(f"corner {count} of {len(names)}: {result.corner.name}, "
+              f"{len(result.left_out)} left out", flush=True)
+    seconds = time.time() - started
+    decks = results[0].decks
+    print(f"{arguments.family} family, {len(names)} corners in {seconds:.0f} s, {decks} decks, "
+          f"{decks / seconds:.2f} decks/s at -j {arguments.jobs}")
 
 
 def family_check_command(arguments):

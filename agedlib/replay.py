@@ -205,12 +205,14 @@ class Plan:
 
 
 def plan_path(path, cells, netlists):
+    """Edge and side state of every stage, from a folder of CELL.sp netlists or one file of all."""
+    netlists = Path(netlists)
     stages = path.stages()
     edges = path_edges(stages, cells)
     plans, incoming = [], None
     for stage, edge in zip(stages, edges):
         where = f"{stage.instance} ({stage.cell})"
-        netlist = Path(netlists) / f"{stage.cell}.sp"
+        netlist = netlists / f"{stage.cell}.sp" if netlists.is_dir() else netlists
         try:
             cell = read_cell(netlist, stage.cell)
             arcs = [arc for arc in logic.recognise(cell).arcs if arc.related_pin == stage.related

@@ -15,7 +15,7 @@ from agedlib.family import FamilyError, check_family
 from agedlib.kit import Corner, KitError, ageing_state, load_index
 from agedlib.liberty import TABLES, read_library, write_library
 from agedlib.netlist import read_cell
-from agedlib.report import ReportError, ageing_report, delay_changes
+from agedlib.report import ReportError, ageing_report, change_lines, delay_changes
 from agedlib.runner import parse, run_jobs
 from agedlib.shift import device_shift, oxide_capacitance
 from agedlib.traps import read_traps
@@ -143,7 +143,7 @@ def test_corners_refine_together(setups, header, conventions):
 def test_frozen_arc_runs_its_index_alone(setups, header, conventions):
     tasks = two_corner_tasks(setups, header, ("tt_sp50",))
     index = (list(conventions.slews), sorted(header.index_2 + [0.0519]))
-    freeze(tasks, {tasks[0].label: index}, "a library")
+    assert freeze(tasks, {tasks[0].label: index}) == []
     task = tasks[0]
     assert task.frozen and (task.index_1, task.index_2) == index
     jobs = point_jobs(task)
@@ -152,11 +152,6 @@ def test_frozen_arc_runs_its_index_alone(setups, header, conventions):
                       ARC_PICOSECONDS, log=lambda line: None)
     assert task.done and task.miss is None and task.rounds == 0
     assert len(next(iter(task.cache.values()))) == 7 * 8
-
-    # an arc that the frozen library lacks is left out
-    other, = two_corner_tasks(setups, header, ("tt_sp50",))
-    freeze([other], {}, "liberty/x.lib")
-    assert other.done and other.miss == "no frozen index, the arc is not in liberty/x.lib"
 
 
 def test_frozen_indices_of_the_sample():
@@ -237,6 +232,14 @@ def test_ageing_report_by_hand(tmp_path, header):
 def read_tables(path):
     from agedlib.family import tables_of
     return tables_of(path)
+
+
+def test_entries_near_a_zero_delay_either_side():
+    key = ("sg13g2_ebufn_2", "Z", "TE_B", "three_state_disable", "A", "cell_fall")
+    fresh = [0.0099, -0.0099, 0.001, 0.0101, -0.01]
+    found = [(key, 0.0186, 0.001, before, 1.1 * before, 10.0) for before in fresh]
+    assert ("| entries whose fresh delay lies within 10 ps of zero, where the share means little "
+            "| 3 |") in change_lines(found)
 
 
 def test_ageing_report_refuses_a_zero_delay(tmp_path, header):

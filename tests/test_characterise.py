@@ -11,12 +11,12 @@ from agedlib import logic
 from agedlib.arcs import (ArcState, arc_job, arc_tasks, arc_values, bound, centre_split,
                           characterise_arcs, lattice, middle, misses, slowest, split)
 from agedlib.capacitance import capacitance_job, capacitance_values, pin_capacitance
-from agedlib.characterise import cell_setup, characterise_library
+from agedlib.characterise import cell_setup, characterise_library, check_written_releases
 from agedlib.kit import Conventions, Corner
-from agedlib.liberty import TABLES
+from agedlib.liberty import TABLES, CellView, Pin, Table, TimingGroup, write_library
 from agedlib.runner import EDGES, SOLVER, T_START, SimulationError, parse, run_deck, run_jobs
 from agedlib.cli import ARC_PERCENT, ARC_PICOSECONDS, FIRST_SET
-from agedlib.kit import KitError, load_index
+from agedlib.kit import KitError, load_index, read_areas
 from agedlib.netlist import read_cell
 
 CASES = Path(__file__).parent / "cases"
@@ -322,7 +322,7 @@ def convergence(kit, setups, header, conventions, tmp_path_factory):
 
 
 def worst_against_tightened(results, name, case):
-    worst = (0.0, None)
+    found = []
     for (cell, kind, load), values in results.items():
         if cell != name or kind != case:
             continue
@@ -331,10 +331,10 @@ def worst_against_tightened(results, name, case):
             if measure.startswith(("v_", "b_", "i0_")):
                 continue
             ratio = abs(value - reference[measure]) / convergence_limit(reference[measure])
-            worst = max(worst, (ratio, f"{measure} at {load:g} pF: {value * 1e12:.3f} ps "
-                                       f"against {reference[measure] * 1e12:.3f} ps"))
-    assert worst[1] is not None, f"no {case} results for {name}"
-    return worst
+            found.append((ratio, f"{measure} at {load:g} pF: {value * 1e12:.3f} ps "
+                                 f"against {reference[measure] * 1e12:.3f} ps"))
+    assert found, f"no {case} results for {name}"
+    return max(found, key=lambda pair: pair[0])
 
 
 @pytest.mark.parametrize("name", FIRST_SET + [f"sg13g2_ebufn_2 {t}" for t in THREE_STATE])
@@ -358,6 +358,11 @@ def test_convergence_limit_just_past():
     assert worst_against_tightened(results, "c", "production")[0] > 1.0
     with pytest.raises(AssertionError, match="no production results"):
         worst_against_tightened(results, "other", "production")
+
+    # a perfect agreement is a ratio of exactly 0, and it passes
+    results[("c", "production", 0.01)] = dict(results[("c", "tightened", 0.01)])
+    ratio, where = worst_against_tightened(results, "c", "production")
+    assert ratio == 0.0 and where.startswith("d_rise_0 at 0.01 pF")
 
 
 def test_solver_settings():
@@ -621,11 +626,11 @@ def test_characterise_library_writes_every_output(kit, header, conventions, tmp_
     assert sorted(views) == ["sg13g2_a21oi_1", "sg13g2_ebufn_2", "sg13g2_inv_1"]
 
     for name, expected in (("sg13g2_inv_1", {("A", "combinational"): [None]}),
-                           ("sg13g2_a21oi_1", {("A1", "combinational"): [None],
-                                               ("A2", "combinational"): [None],
+                           ("sg13g2_a21oi_1", {("A1", "combinational"): ["A2&!B1", None],
+                                               ("A2", "combinational"): ["A1&!B1", None],
                                                ("B1", "combinational"): ["!A1&!A2", "!A1&A2",
                                                                          "A1&!A2", None]}),
-                           ("sg13g2_ebufn_2", {("A", "combinational"): [None],
+                           ("sg13g2_ebufn_2", {("A", "combinational"): ["!TE_B", None],
                                                ("TE_B", "three_state_enable"): ["!A", "A", None],
                                                ("TE_B", "three_state_disable"): ["!A", "A", None]})):
         pins = {pin.name: pin for pin in views[name].pins}
@@ -668,6 +673,53 @@ def test_characterise_library_writes_every_output(kit, header, conventions, tmp_
     assert views["sg13g2_ebufn_2"].pins[-1].three_state == "TE_B"
     assert len(result.releases) == 24 and all(r.error < 1e-6 for r in result.releases)
     assert len(result.holds) == 4
+
+
+def recorded_releases(jobs, workers, folder, kit, label):
+    """Release runs of 30 ps to a rising and 40 ps to a falling table, in place of ngspice."""
+    results = {}
+    for job in jobs:
+        delay = 30e-12 if job.key[1].table_edge == "rise" else 40e-12
+        if job.kind == "release":
+            results[job.key] = {"i0": 1e-4, "d": delay, "s": 2e-11}
+        else:
+            results[job.key] = {}
+            for j in range(len(job.key[2])):
+                results[job.key].update({f"i0_{j}": 1e-4, f"d_{j}": delay})
+    return results
+
+
+def test_written_release_arc_of_one_group(kit, header, conventions, setups, build, tmp_path,
+                                          monkeypatch):
+    def flat(value):
+        slews = list(conventions.slews)
+        return Table(slews, [0.001, 0.3], [[value, value]] * len(slews))
+
+    def check(rise, fall):
+        group = TimingGroup("TE_B", "positive_unate", "three_state_disable",
+                            cell_rise=flat(rise), rise_transition=flat(rise),
+                            cell_fall=flat(fall), fall_transition=flat(fall))
+        pins = [Pin("A", "input", capacitance=0.003), Pin("TE_B", "input", capacitance=0.006),
+                Pin("Z", "output", function="A", three_state="TE_B", capacitance=0.005,
+                    timing=[group])]
+        library = tmp_path / "sg13g2_aged_tt.lib"
+        write_library(library, "sg13g2_aged_tt", header, "tt",
+                      [CellView("sg13g2_ebufn_2", read_areas(kit.lef)["sg13g2_ebufn_2"], pins)],
+                      "tests")
+        return check_written_releases(kit, kit.corner("tt"), library, build, 1, lambda key: False,
+                                      ARC_PERCENT, ARC_PICOSECONDS)
+
+    monkeypatch.setattr("agedlib.characterise.run_jobs", recorded_releases)
+    found, absent = check(0.030, 0.040)
+    assert absent == [] and len(found) == 4 * 3
+    assert {(r.kind, round(r.table * 1000, 6), round(r.run * 1000, 6)) for r in found} == {
+        ("cell_rise", 30.0, 30.0), ("rise_transition", 30.0, 30.0),
+        ("cell_fall", 40.0, 40.0), ("fall_transition", 40.0, 40.0)}
+    assert all(release.passed for release in found)
+
+    # the edges swapped miss by 10 ps against a bound of 2 ps
+    found, _ = check(0.040, 0.030)
+    assert not any(release.passed for release in found)
 
 
 def test_corner_conditions_come_from_the_header(kit, header):

@@ -1,12 +1,17 @@
+import math
+import re
 from pathlib import Path
 
 import pytest
+from bins import drawn, edge_values
 
-from agedlib.dutystudy import (UNSEEN, StudyError, corner_name, load_family, missed_arcs,
-                               miss_rows, run_study, worst, write_outputs)
+from agedlib.dutystudy import (BASELINES, MODELS, UNSEEN, StudyError, TableStudy, corner_name,
+                               duty_cycle_report, load_family, missed_arcs, miss_rows, run_study,
+                               worst, write_outputs)
 from agedlib.family import FamilyError, library_path
 from agedlib.liberty import CellView, Pin, Table, TimingGroup, read_library, write_library
-from agedlib.sigmoid import DUTIES, term
+from agedlib.sigmoid import DUTIES, Check, Comparison, Fit, Sigmoid, TwoTerm, term
+
 
 SLEWS = [0.02, 0.2, 2.0]
 LOADS = [0.001, 0.01, 0.1]
@@ -104,3 +109,57 @@ def test_family_that_cannot_be_read_fails(family, tmp_path, header):
         text.replace('timing_sense : negative_unate;', 'timing_sense : negative_unate;\n        when : "A";', 1))
     with pytest.raises(StudyError, match="differ in table"):
         load_family(fresh, partial)
+
+
+# the written report
+
+def made_study(errors, shares, alphas, ups, held=None):
+    """A study whose every predictor has `errors` (ps) and `shares` (%) at each unseen duty
+    cycle, and `held` in place of the errors of the value at 0.5 held."""
+    def comparison(values):
+        return Comparison([[Check(error / 1000, 1.0, True, None if share is None else share / 100)
+                            for error, share in zip(values, shares)]], (0, 0), True)
+
+    size = max(len(errors), len(alphas), len(ups))
+    paper = Fit([0.02], [0.001 * (k + 1) for k in range(size)],
+                [[Sigmoid(0.1, 0.01, alpha) for alpha in alphas]], None, [])
+    two_term = Fit([0.02], paper.index_2,
+                   [[TwoTerm(0.1, 0.01, 0.01, up, 0.01, up) for up in ups]], None, [])
+    fits = {name: paper if name[0] == "paper" else two_term for name in MODELS}
+    found = {name: {duty: comparison(held if name == "half" and held else errors)
+                    for duty in UNSEEN} for name in list(MODELS) + list(BASELINES)}
+    return TableStudy(("sg13g2_inv_1", "Y", "A", "combinational", "default", "cell_rise"), fits,
+                      found)
+
+
+def test_report_bin_edges(tmp_path):
+    errors, error_bins = edge_values([-math.inf, -10, -5, -2, -1, 0, 1, 2, 5, 10])
+    shares, share_bins = edge_values([0, 5, 10, 25, 50, 100, 200])
+    alphas, alpha_bins = edge_values([-math.inf, -1, -0.5, -0.2, 0, 0.2, 0.5, 1, 2])
+    ups, up_bins = edge_values([0, 0.2, 0.5, 1, 2, 5, 10])
+    shares += [None] * (len(errors) - len(shares))
+    out = tmp_path / "report.md"
+    duty_cycle_report([made_study(errors, shares, alphas, ups)], {}, out, "test", "fresh.lib",
+                      "build")
+    text = out.read_text()
+    errors_part, shares_part = text.split("## Error histograms")[1].split("Error as a share")
+    by_duty = len(UNSEEN)
+    for name in ("paper sc", "paper wc", "two-term sc", "two-term wc", "value at 0.5 held",
+                 "fresh value"):
+        assert drawn(errors_part, f"{name}:") == [(label, count * by_duty)
+                                                  for label, count in error_bins]
+        assert drawn(shares_part, f"{name}:") == [(label, count * by_duty)
+                                                  for label, count in share_bins]
+    assert drawn(text, f"paper alpha, {len(alphas)} entries:") == alpha_bins
+    assert drawn(text, f"two-term a_up, {len(ups)} entries:") == up_bins
+    assert drawn(text, f"two-term a_down, {len(ups)} entries:") == up_bins
+
+
+def test_report_row_of_each_unseen_duty_cycle(tmp_path):
+    out = tmp_path / "report.md"
+    duty_cycle_report([made_study([1.0, -3.0], [10.0, 30.0], [0.5], [0.5], held=[2.0, -2.0])], {},
+                      out, "test", "fresh.lib", "build")
+    rows = [line for line in out.read_text().splitlines()
+            if re.match(r"\| (0.05|0.35|0.65|0.95) \|", line)]
+    cells = ["3.00 ps, 20.0 %, beats held 50 %"] * 4 + ["2.00 ps, 20.0 %", "3.00 ps, 20.0 %"]
+    assert rows == [f"| {duty:g} | " + " | ".join(cells) + " |" for duty in UNSEEN]

@@ -1,10 +1,21 @@
 import json
+import math
+import statistics
 import subprocess
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
+from bins import drawn, edge_values
 
-from agedlib.report import (ReportError, arc_errors, commit, fresh_report, histogram, kit_errors,
-                            three_state_lines)
+from agedlib.devsweep import Row
+from agedlib.report import (ReportError, arc_errors, change_lines, commit, device_sweep_report,
+                            fresh_report, histogram, kit_errors, stress_report, three_state_lines)
+from agedlib.shift import Shift
+from agedlib.stress import Case, CellStress, DeviceStress, Reading
+from agedlib.traps import read_traps
+
+ROOT = Path(__file__).parent.parent
 
 
 def test_histogram_bins_at_their_edges():
@@ -215,3 +226,53 @@ def test_aged_corners_stand_apart_from_tt(tmp_path):
     with pytest.raises(ReportError, match="no delay or slew item at tt"):
         fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", tmp_path / "x.md",
                      "test", *three_state_files(tmp_path))
+
+
+# bin edges of every histogram that the reports draw
+
+def test_fresh_report_bin_edges(tmp_path):
+    kit, kit_bins = edge_values([0, 1, 2, 5, 10, 25, 50])
+    ngspice, ngspice_bins = edge_values([0, 0.5, 1, 2, 3, 4, 5])
+    write_csv(tmp_path / "reference.csv", [("c", 100 + value, 100) for value in kit])
+    write_report(tmp_path / "report.json", statistics.median(kit),
+                 [item(f"c/tt/delay/A-Y/rise/{k}", 100 + value, 100.0, 100.0)
+                  for k, value in enumerate(ngspice)])
+    out = tmp_path / "fresh.md"
+    fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test",
+                 *three_state_files(tmp_path))
+    text = out.read_text()
+    assert drawn(text, "## Error against the kit's tables") == kit_bins
+    assert drawn(text, "## Error against ngspice") == ngspice_bins
+
+
+def test_stress_report_bin_edges(tmp_path):
+    duties, bins = edge_values([k / 10 for k in range(10)], top=1)
+    devices = [DeviceStress(SimpleNamespace(name=f"X{kind.upper()}{k}", kind=kind, gate="A",
+                                            drain="Y", source="VSS"),
+                            [Reading(Case((("A", 1),)), duty, 0.9, 0.0, 0.0, 0.9, True, True)])
+               for kind in ("n", "p") for k, duty in enumerate(duties)]
+    result = CellStress(SimpleNamespace(name="sg13g2_inv_1"), "tt", 1.2, 25.0, Path("deck.sp"),
+                        devices)
+    stress_report([result], tmp_path / "stress.md", "test")
+    text = (tmp_path / "stress.md").read_text()
+    assert drawn(text, f"nMOS, {len(duties)} devices:") == bins
+    assert drawn(text, f"pMOS, {len(duties)} devices:") == bins
+
+
+def test_device_sweep_report_bin_edges(tmp_path):
+    thresholds, threshold_bins = edge_values([-math.inf, -1, -0.5, -0.25, 0, 0.25, 0.5, 1])
+    mobilities, mobility_bins = edge_values([-math.inf, -0.5, -0.25, -0.1, 0, 0.1, 0.25, 0.5])
+    rows = [Row("n", 1.0, Shift(0.02, 0.98), 0.02, 0.98, 0.02 + threshold / 1000,
+                0.98 * (1 + mobility / 100)) for threshold, mobility in zip(thresholds, mobilities)]
+    device_sweep_report(rows, read_traps(ROOT / "stress" / "traps.toml"), "tt",
+                        tmp_path / "sweep.md", "test")
+    text = (tmp_path / "sweep.md").read_text()
+    assert drawn(text, "## Threshold error") == threshold_bins
+    assert drawn(text, "## Mobility error") == mobility_bins
+
+
+def test_delay_change_bin_edges():
+    changes, bins = edge_values([-math.inf, -10, -5, -2, 0, 2, 5, 10, 20, 50])
+    key = ("sg13g2_inv_1", "Y", "A", "combinational", "default", "cell_rise")
+    found = [(key, 0.0186, 0.001, 0.1, 0.1 * (1 + change / 100), change) for change in changes]
+    assert drawn("\n".join(change_lines(found)), "| figure | value |") == bins

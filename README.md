@@ -13,11 +13,10 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
     python3.11 -m venv .venv
     . .venv/bin/activate
     make test       # installs the package with its test extra, then runs the tests
-    make library    # characterises the first set at tt and tt_p100n100, build/lib/CORNER/
-    make aged       # tt_sp50 on the index of the tt library
-    make signoff    # the sign-off of the written library
+    make library    # the first set at tt and tt_sp50 on the committed index, build/lib/CORNER/
+    make signoff    # the sign-off of the written libraries
 
-`make library` runs one ngspice job per core unless `JOBS` is given. `.ci/run` runs the whole sequence on a fresh clone with an empty home folder. It fails when any step fails, and accepts a last sign-off line of SIGNOFF OPEN only while every open item stands on `signoff/pending`.
+`make test` installs the package and its dependencies (sympy, numpy, scipy, PyYAML and pytest) from the Python package registry. The project sets `PDK` to `ihp-sg13g2` for every ngspice run it starts, because the kit's `.spiceinit` reads it and a shell may carry another kit's `PDK`. Yosys writes its command history under `HOME`. `make library` runs one ngspice job per core unless `JOBS` is given. `.ci/run` runs the whole sequence on a fresh clone with an empty home folder. It fails when any step fails, and accepts a last sign-off line of SIGNOFF OPEN only while every open item stands on `signoff/pending`.
 
 | tool | use |
 |---|---|
@@ -33,8 +32,8 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | command | does |
 |---|---|
 | `agedlib recognise CELL ...` | prints the recognised function, drive and arcs of each cell |
-| `agedlib library --corner tt [--corner tt_p100n100 ...] [--frozen LIB] -j N` | characterises the cells at each corner, the arcs of all corners given refining their index together, writes each corner's library and misses, and prints the seconds, decks and decks per second. With `--frozen` every arc takes the index of that written library and runs it without refinement |
-| `agedlib family uniform\|workload [--frozen LIB] [--cells ...] [--arcs CELL/PIN-OUT ...] -j N` | writes every corner of an ageing family on the frozen index, with a progress line for each corner; with `--arcs` the libraries hold those arcs alone |
+| `agedlib library --corner tt [--corner tt_sp50 ...] [--frozen LIB] -j N` | characterises the cells at each corner, the decks of all corners in one job pool, writes each corner's library and misses, and prints the seconds, decks and decks per second. Without `--frozen` the arcs of all corners given refine their index together. With `--frozen` every arc takes the index of that written library and runs it without refinement, and an arc that the library lacks is refined on the corners given |
+| `agedlib family uniform\|workload [--frozen LIB] [--cells ...] [--arcs CELL/PIN-OUT ...] -j N` | writes every corner of an ageing family on the frozen index, all corners' decks in one job pool, with a line for each corner written; with `--arcs` the libraries hold those arcs alone |
 | `agedlib duty-study [--family build] [--report FILE] -j N` | fits the duty-cycle models to the workload corners under `build/lib/`, compares them and the two predictions without a model with the unseen duty cycles, prints the worst error of each, and writes each model's parameters and the arcs that it leaves out under `build/sigmoid/` |
 | `agedlib family-check LIB ...` | fails unless the libraries hold the same tables on the same index, table by table |
 | `agedlib ageing-report [--aged tt_p100n100 tt_sp50]` | writes `reports/ageing_impact.md`, the delay change of aged libraries against `tt` |
@@ -44,7 +43,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `agedlib stress-report` | writes `reports/stress_sp50.md`, the stress of the first set at probability 0.5 on every input |
 | `agedlib devsweep [--corner tt] [--traps FILE] [--report FILE]` | runs the device sweep and prints each row and the figures of the spec rows; under the sign-off it takes the corner, models and netlist that the sign-off hands it |
 | `python3 -m agedlib.peer.charlib --cells CELL ... [--no-timing]` | runs CharLib in its venv and compares its arcs and tables with the `tt` library, writing `reports/charlib_peer.md` and `build/peer/charlib_peer.csv` |
-| `python3 -m agedlib.flow --fresh LIB --aged LIB [--report FILE]` | the design flow: mapping, guardbands, SDF and its read-back, and the ngspice replay, writing `reports/guardband.md` |
+| `python3 -m agedlib.flow --fresh LIB --aged LIB [LIB ...] [--report FILE]` | the design flow: mapping, guardbands, SDF and its read-back, and the ngspice replay, writing `reports/guardband.md` |
 | `python3 -m agedlib.traps` | prints the illustrative trap table (`make traps` writes it to `stress/traps.toml`) |
 | `agedlib recognition-report` | writes `reports/recognition.md` |
 | `agedlib fresh-report` | writes `reports/fresh_tt.md` from the sign-off's `report.json` |
@@ -54,14 +53,16 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | make target | does |
 |---|---|
 | `install`, `test`, `bench` | as above |
-| `library`, `aged` | `tt` and `tt_p100n100` refined together, then `tt_sp50` on the frozen index |
+| `library` | `tt` and `tt_sp50` on the index of the committed `tt` sample, as in CI |
+| `refine` | `tt` and `tt_p100n100` refined together, `tt_sp50` on their new index, and `make sample` |
+| `aged` | `tt_p100n100` on the index of the committed `tt` sample, which `make flow` needs |
 | `family` | `agedlib family $(FAMILY)`, the uniform family by default |
-| `flow` | the design flow on `tt` and `tt_p100n100`, writing `reports/guardband.md` |
+| `flow` | the design flow on `tt` against `tt_sp50` and `tt_p100n100` (after `make library` and `make aged`), writing `reports/guardband.md` |
 | `peer` | CharLib against agedlib on `sg13g2_inv_1` and `sg13g2_nand2_1`, writing `reports/charlib_peer.md` |
 | `study-sigmoid` | the workload family of the first set, then `agedlib duty-study`, which writes `reports/duty_cycle_model.md` |
 | `map` | maps the test design onto every `build/lib/*/*.lib` |
 | `signoff` | `signoff run signoff/sg13g2_aged.toml` |
-| `sample` | copies the built `tt`, `tt_p100n100` and `tt_sp50` libraries to `liberty/`, where the sign-off compares them with the next build |
+| `sample` | copies the built `tt`, `tt_p100n100` and `tt_sp50` libraries to `liberty/`, where the sign-off compares the `tt` and `tt_sp50` samples with the next build |
 | `reports` | writes the reports |
 
 ## Results
@@ -96,7 +97,7 @@ Over the whole first set (`reports/duty_cycle_model.md`, `agedlib duty-study` on
 
 ### Netlist and recognition
 
-The netlist reader takes one subcircuit from the kit's SPICE file and classes its ports by what they touch: the rails by the bulks of the pMOS and nMOS devices, inputs by gates alone, outputs by channels. Recognition is a switch-level evaluation over every input vector, which gives each output's truth table, its `function` (minimal sum of products, with the high-impedance vectors as don't-cares) and its `three_state` condition. An arc runs from an input to an output for every state of the other inputs in which the output is driven both ways and follows the input. An arc with more than one such state gets one timing group per state (`when` and `sdf_cond`) and a group without `when` that holds, at each point, the largest delay and the largest slew over the states. The slew of the slowest state is not used there, because the slowest state changes from one point to the next and its slew then jumps.
+The netlist reader takes one subcircuit from the kit's SPICE file and classes its ports by what they touch: the rails by the bulks of the pMOS and nMOS devices, inputs by gates alone, outputs by channels. Recognition is a switch-level evaluation over every input vector, which gives each output's truth table, its `function` (minimal sum of products, with the high-impedance vectors as don't-cares) and its `three_state` condition. An arc runs from an input to an output for every state of the other inputs in which the output is driven both ways and follows the input. An arc whose states set other inputs gets one timing group per state (`when` and `sdf_cond`), a single-state arc included, and a group without `when` that holds, at each point, the largest delay and the largest slew over the states. The state groups serve a timing tool that drops the group without `when` beside conditional ones (OpenSTA with `sta_cond_default_arcs_enabled` set to 0), and the default group serves one that ignores conditions. The slew of the slowest state is not used there, because the slowest state changes from one point to the next and its slew then jumps.
 
 ### Characterisation
 
@@ -129,7 +130,9 @@ A refined arc carries its own `index_1` and `index_2`, and each such shape gets 
 
 Every corner keeps the process, supply and temperature of `tt`, and its library `sg13g2_aged_CORNER` keeps the kit's cell names, so a design maps unchanged onto any of them. An aged corner writes `build/CORNER/CELL.sp`, the cell on the aged wrappers with each device's own shift, and `build/CORNER/shifts.csv`, the duty cycle and shift of every device. The sign-off simulates these netlists, and marks the aged corners `unlike_kit`, because the kit's tables hold fresh cells.
 
-Refinement runs once for each arc, on `tt` and `tt_p100n100` together, and an interval splits where either corner misses. The resulting index is frozen, and every other corner runs the points of that index alone, so each entry of one ageing state pairs with the same entry of every other. `agedlib family-check` fails on two libraries of a family whose tables differ in an index or in presence.
+Refinement runs once for each arc, on `tt` and `tt_p100n100` together, and an interval splits where either corner misses. The resulting index is frozen in the committed `tt` sample (`liberty/sg13g2_aged_tt.lib`), and every corner, `tt` included, is then characterised on the points of that index alone, without the midpoint lattice, so each entry of one ageing state pairs with the same entry of every other. CI builds on the committed index, and the sign-off's runs between grid points judge whether it still holds. An arc that the committed sample does not hold yet (a new cell, or one that an earlier build left out) is refined on the corners built with it before it is characterised, in CI too.
+
+`make refine` rebuilds the index, and must be run whenever a cell, a deck or the solver settings change. It writes the `tt`, `tt_p100n100` and `tt_sp50` samples under `liberty/`, and a changed index means committing all of them again, because the sign-off compares the committed `tt` and `tt_sp50` samples with what CI builds. `agedlib family-check` fails on two libraries of a family whose tables differ in an index or in presence.
 
 ### Three-state outputs
 
@@ -210,17 +213,20 @@ CharLib imports PySpice without declaring it and reads measurements through a fo
 
 ### Design flow
 
-`python3 -m agedlib.flow` maps `tests/cases/adder_cmp.v` (an 8-bit adder with a comparator and a multiplexer tree) with Yosys and ABC onto the fresh `tt` library and onto `tt_p100n100`, and OpenSTA (`flow/guardband.tcl`) times each netlist with a virtual clock, zero input delays, an input slew of 0.0966 ns and a load of 0.0234 pF on every output, both grid points. OpenSTA writes SDF for every timing, and a second OpenSTA run (`flow/readsdf.tcl`) reads it back with no warning.
+`python3 -m agedlib.flow --fresh LIB --aged LIB [LIB ...]` maps `tests/cases/adder_cmp.v` (an 8-bit adder with a comparator and a multiplexer tree) with Yosys and ABC onto the fresh `tt` library and onto each aged library. OpenSTA (`flow/guardband.tcl`) times each netlist with a virtual clock, zero input delays, an input slew of 0.0966 ns and a load of 0.0234 pF on every output, both grid points. Every netlist is timed twice, with `sta_cond_default_arcs_enabled` at 1 (default groups) and at 0 (conditional groups), which `flow/constraints.tcl` sets for every OpenSTA run. With default groups OpenSTA applies the default group of a state-dependent arc to both input edges. With conditional groups each stage takes the groups with `when` of its own edges, and OpenSTA disables the group without `when` of every cell that has a conditional group, which is why every arc with side inputs carries a state group even where it has one state. OpenSTA writes SDF for every timing, and a second OpenSTA run (`flow/readsdf.tcl`) reads it back with no warning. In CI the aged library is `tt_sp50`, and the committed `reports/guardband.md` gives `tt_sp50` and `tt_p100n100`, each in a section of its own.
 
 | figure | definition |
 |---|---|
-| required guardband | worst path delay of the fresh-mapped netlist with the aged library, less that with the fresh library |
-| contained guardband | worst path delay of the aged-mapped netlist with the aged library, less that of the fresh-mapped netlist with the fresh library |
-| path ranking | the top 20 paths of the fresh timing and their ranks after ageing, and the delay change of the top 100 |
+| required guardband | worst path delay of the fresh-mapped netlist with the aged library, less that with the fresh library, under each setting |
+| contained guardband | worst path delay of the aged-mapped netlist with the aged library, less that of the fresh-mapped netlist with the fresh library, under each setting |
+| path ranking | the top 20 paths of the fresh timing with default groups and their ranks after ageing, and the delay change of the top 100 |
+| stage error | ngspice delay of a replayed stage against OpenSTA's delay of the same stage on the same edges, as a histogram for each setting |
 
-Before timing, every arc of every cell that the mapped design uses is compared between the two libraries and the recognised arcs, and the flow fails on any that is missing, because a missing arc only removes paths and would shrink the guardband. The critical path of each timing is replayed in ngspice on the corner's cell netlists, each stage's side inputs at the state that gives the slowest delay at its slew and load, each stage output loaded with the input capacitance of its other fanout pins, and the start driven by a ramp of the input slew. The replayed delay must lie within 10 % of OpenSTA's. The fresh critical path is also replayed fresh and aged, and the difference of the two replays must lie within 25 % of OpenSTA's difference. Any warning of Yosys, OpenSTA or ngspice fails the flow unless it is named with its reason in the code.
+Before timing, every arc of every cell that the mapped design uses is compared between the libraries and the recognised arcs, and the flow fails on any that is missing, because a missing arc only removes paths and would shrink the guardband. For the same reason every timing fails when `report_disabled_edges` lists an edge other than a default group dropped under conditional timing, or such a group whose pin pair keeps no other edge.
 
-The path totals agree more closely than the stages do. On the critical path the nand2 stages replay 3 to 10 % slower than the tables and the `sg13g2_xnor2_1` stage about 30 % faster (71 ps against 102.5 ps in the run that wrote `reports/guardband.md`), because the default group of a non-unate arc holds the slowest state of either sense and OpenSTA applies it to both input edges, where the replay can hold only the state that fits the real edge. The 10 % gate is on the path, so errors of opposite sign in its stages partly cancel.
+The critical path of each timing with default groups is replayed in ngspice on the corner's cell netlists, and the fresh critical path is replayed again with the aged netlists. Each stage's side inputs are held at the state that gives the slowest delay at its slew and load, each stage output is loaded with the input capacitance of its other fanout pins, and the start is driven by a ramp of the input slew. `flow/stages.tcl` then times every replayed path on the edges of its replay under both settings, each stage with `report_edges`. With default groups these delays must be those of the timed path, and with conditional groups every stage must keep an arc, or the flow fails. For every aged corner and both settings the replayed path must lie within 10 % of OpenSTA's delay, and the difference of the fresh path replayed aged and fresh must lie within 25 % of OpenSTA's difference. Any warning of Yosys, OpenSTA or ngspice fails the flow unless it is named with its reason in the code.
+
+Stage errors are reported and not bounded, because errors of opposite sign cancel in a path. With default groups the `sg13g2_xnor2_1` B to Y stage of the fresh critical path is timed about 30 % slower than it replays, because the default group of a non-unate arc holds the slowest state of either sense; with conditional groups it takes its own state's table. Conditional groups fix which table a stage's delay comes from, but not its slew, which OpenSTA takes as the worst over every arc into the pin, conditional arcs whose `when` is false included. The report therefore times every stage again on copies of the libraries without the state groups of single-state arcs (`BUILD/without/`), and names the stages that the added groups make worse and those that are not timed without them. The wiring test of the flow replays a recorded run of a two-bit version of the design (`tests/cases/flow_run.json`, written by `tests/record_flow_run.py`).
 
 ## Outputs
 
