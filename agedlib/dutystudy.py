@@ -38,7 +38,29 @@ def load_family(fresh_library, build):
     missing = sorted(keys - set(fresh_tables))
     if missing:
         raise StudyError(f"{fresh_library} lacks {'/'.join(missing[0])}")
+    keys -= repeated_defaults(keys, [fresh_tables, *members.values()])
     return {key: fresh_tables[key] for key in keys}, members
+
+
+def repeated_defaults(keys, libraries):
+    """Default tables of single-state arcs, which repeat their state's table in every library,
+    so that no entry is fitted and counted twice."""
+    states = {}
+    for key in keys:
+        if key[4] != "default":
+            states.setdefault(key[:4] + key[5:], []).append(key)
+    repeated = set()
+    for key in keys:
+        if key[4] == "default" and len(states.get(key[:4] + key[5:], [])) == 1:
+            state = states[key[:4] + key[5:]][0]
+            if all(same_table(tables[key], tables[state]) for tables in libraries):
+                repeated.add(key)
+    return repeated
+
+
+def same_table(first, second):
+    return (first.index_1 == second.index_1 and first.index_2 == second.index_2
+            and first.values == second.values)
 
 
 @dataclass

@@ -6,8 +6,8 @@ import pytest
 from bins import drawn, edge_values
 
 from agedlib.dutystudy import (BASELINES, MODELS, UNSEEN, StudyError, TableStudy, corner_name,
-                               duty_cycle_report, load_family, missed_arcs, miss_rows, run_study,
-                               worst, write_outputs)
+                               duty_cycle_report, load_family, missed_arcs, miss_rows,
+                               repeated_defaults, run_study, worst, write_outputs)
 from agedlib.family import FamilyError, library_path
 from agedlib.liberty import CellView, Pin, Table, TimingGroup, read_library, write_library
 from agedlib.sigmoid import DUTIES, Check, Comparison, Fit, Sigmoid, TwoTerm, term
@@ -163,3 +163,25 @@ def test_report_row_of_each_unseen_duty_cycle(tmp_path):
             if re.match(r"\| (0.05|0.35|0.65|0.95) \|", line)]
     cells = ["3.00 ps, 20.0 %, beats held 50 %"] * 4 + ["2.00 ps, 20.0 %", "3.00 ps, 20.0 %"]
     assert rows == [f"| {duty:g} | " + " | ".join(cells) + " |" for duty in UNSEEN]
+
+
+# single-state arcs
+
+def test_default_of_a_single_state_arc_is_studied_once():
+    def table(offset):
+        return Table(SLEWS, LOADS, [[fresh_value(i, j) + offset for j in range(3)]
+                                     for i in range(3)])
+
+    arc = ("sg13g2_nand2_1", "Y", "A", "combinational")
+    default, state = arc + ("default", "cell_rise"), arc + ("B", "cell_rise")
+    other = ("sg13g2_xnor2_1", "Y", "B", "combinational")
+    pair = [other + ("default", "cell_rise"), other + ("A", "cell_rise"),
+            other + ("!A", "cell_rise")]
+    same = {default: table(0.0), state: table(0.0), **{key: table(0.0) for key in pair}}
+    keys = set(same)
+    assert repeated_defaults(keys, [same, same]) == {default}
+
+    # a default that differs in one library, in either order, is studied on its own
+    moved = {**same, default: table(0.001)}
+    assert repeated_defaults(keys, [same, moved]) == set()
+    assert repeated_defaults(keys, [moved, same]) == set()

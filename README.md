@@ -203,7 +203,7 @@ The shift of each delay and transition entry, aged less fresh, is modelled over 
 
 Each model is fitted with a per-point exponent (`sc`, each entry its own) and a worst-case one (`wc`, the exponents of the entry with the largest relative shift at 0.5 applied to its whole table, the two-term amplitudes refitted per entry). An entry whose shift stays below 0.1 ps has no exponent and is predicted unshifted. The libraries of the family share the frozen index, and the fit stops with an error on two libraries whose tables differ. The two terms stand for the devices stressed while the signal is high and those stressed while it is low, because the shift of one entry can change sign across the family, which the paper's single term cannot follow.
 
-Every model, and the two predictions without a model (the value at 0.5 held at every DC, and the fresh value), is set against direct characterisation at DC = 0.05, 0.35, 0.65 and 0.95. The worst error over all entries, not the median, must lie within 5 % of the direct value or 2 ps, whichever is larger. An arc whose model misses is left out of that model's output (`build/sigmoid/MODEL_FORM.csv`) and stands on `signoff/pending` with its worst entry. CI runs the study on three arc states (`sg13g2_inv_1` A to Y, `sg13g2_nand2_1` A to Y and `sg13g2_nor3_2` B to Y) over the fifteen workload corners and fails when an arc that misses is not listed. `make study-sigmoid` runs the whole first set offline.
+Every model, and the two predictions without a model (the value at 0.5 held at every DC, and the fresh value), is set against direct characterisation at DC = 0.05, 0.35, 0.65 and 0.95. The worst error over all entries, not the median, must lie within 5 % of the direct value or 2 ps, whichever is larger. An arc whose model misses is left out of that model's output (`build/sigmoid/MODEL_FORM.csv`) and stands on `signoff/pending` with its worst entry. The default group of a single-state arc repeats its state group's tables, so it is left out of the study, and no entry is fitted or counted twice. CI runs the study on two arc states (`sg13g2_inv_1` A to Y and `sg13g2_nor3_2` B to Y) over the fifteen workload corners, whose decks go through one job pool, and fails when an arc that misses is not listed. `sg13g2_nand2_1` A to Y left the sample because the three arcs took 523 s on 2 cores (the CI run on commit 317b7e4), against the 5 min budget, where the two take 284 s (185 s for the family and 99 s for the fits, on the same commit under `taskset` on 2 cores). `make study-sigmoid` runs the whole first set offline.
 
 ### Peer comparison
 
