@@ -154,3 +154,23 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
      - medium
      - The tables state their bus hold (1 ns), and the enable after 20 ns and 1 us of hold and from the drained start stands beside the table at the smallest and the largest slew and the smallest load.
      - ``tests/test_three_state.py::test_enable_hold_decks`` and ``test_enable_holds_beside_the_table``, and the three-state section of ``reports/fresh_tt.md``.
+
+.. list-table:: Review of hot-carrier stress, sequential cells and the committed index
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The second set's own counts did not fit its CI line (``sg13g2_dlhq_1`` has four constraint tables of 16 entries, ``sg13g2_dfrbp_1`` was in the sample but not in the count, three corners were built), so CI would take 64 to 86 min on 2 cores.
+     - high
+     - Built so far, the CI part: every corner that CI builds is characterised on the index of the committed ``tt`` sample without the midpoint lattice, ``tt_p100n100`` leaves CI and is written with the other samples by ``make refine``, and the duty-cycle sample runs its fifteen corners through one job pool. The second-set sample comes with the sequential cells (``agedlib:sequential:cells``).
+     - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone, with the time of each step (1483 s on commit 317b7e4, the library step 595 s for ``tt`` and ``tt_sp50``); ``tests/test_refine.py`` (one lattice round on ngspice that splits where interpolation misses and not where it holds, and a sample with one cell removed whose arcs are refined).
+   * - 28
+     - Timing with ``sta_cond_default_arcs_enabled`` at 0 drops every group without ``when`` of a cell that has a conditional group, so ``sg13g2_a21oi_1`` A1 and A2 and ``sg13g2_ebufn_2`` A to Z lose their only arcs. With default groups a path through ``sg13g2_xnor2_1`` B takes the default group's rise transition of 201 ps where the state gives 80 ps.
+     - high
+     - Every arc whose states set other inputs carries a group with ``when`` for each state, a single-state arc included, beside its default group. The flow times every netlist under both settings, fails when a disabled edge leaves a pin pair without an arc or a stage of a replayed path goes untimed, and reports the stage errors under both settings and on copies of the libraries without the added groups.
+     - ``tests/test_flow.py::test_conditional_timing_reaches_every_stage`` and ``test_conditional_timing_fails_on_a_lost_arc`` on the committed sample, ``test_disabled_edges``, ``test_stages_made_worse``, and the two-setting tables of ``reports/guardband.md``.
