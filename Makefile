@@ -31,7 +31,7 @@ study-sigmoid: install
 	agedlib duty-study --report reports/duty_cycle_model.md $(if $(JOBS),-j $(JOBS))
 
 peer: install
-	$(PYTHON) -m agedlib.peer.charlib --cells sg13g2_inv_1 sg13g2_nand2_1
+	$(PYTHON) -m agedlib.peer.charlib --cells sg13g2_inv_1 sg13g2_nand2_1 --library $(SAMPLE)
 
 flow: install
 	$(PYTHON) -m agedlib.flow --fresh build/lib/tt/sg13g2_aged_tt.lib \

@@ -2,7 +2,7 @@
 
 agedlib writes Liberty for the IHP sg13g2 standard cells from their transistor netlists alone. Each cell's subcircuit is read from the kit's SPICE file, and its logic function, timing arcs, `when` conditions and sensitising side inputs are recovered from the transistors. Every arc is then characterised in ngspice on the kit's device models over a 7 by 7 slew-load grid, which gains points wherever bilinear interpolation misses a direct run. Thresholds, units and nominal conditions come from the header of the kit's Liberty file for the corner, and no table is taken from it. A cell or arc that misses is left out of the written library and listed with its measured error.
 
-The current build writes the first set, `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`, fresh at `tt` and aged at any corner of two ageing families (see Ageing states and corners). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), and each device is shifted in threshold and mobility from its duty cycle, a shift that the device sweep proves on single devices (see Device shift). CI builds and signs off `tt`, `tt_p100n100` and `tt_sp50`. The bounded-sigmoid duty-cycle model of the workload paper and a two-term form of it are fitted to the workload family and held against direct runs at duty cycles that the fit never saw (see Duty-cycle model). CharLib runs as a peer on the fresh cells, though the PySpice that the registry serves returns it no measurements, so only its arc lists are compared (see Peer comparison). A small design is mapped onto the fresh and the aged library, timed by OpenSTA for its guardband, and its critical path is replayed in ngspice (see Design flow). What is not met stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
+The current build writes the first set, `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`, fresh at `tt` and aged at any corner of two ageing families (see Ageing states and corners). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), and each device is shifted in threshold and mobility from its duty cycle, a shift that the device sweep proves on single devices (see Device shift). CI builds and signs off `tt`, `tt_p100n100` and `tt_sp50`. The bounded-sigmoid duty-cycle model of the workload paper and a two-term form of it are fitted to the workload family and held against direct runs at duty cycles that the fit never saw (see Duty-cycle model). CharLib runs as a peer on the fresh cells through a run-time adapter for PySpice 1.5, and its arcs, tables and pin capacitances are compared with agedlib's (see Peer comparison). A small design is mapped onto the fresh and the aged library, timed by OpenSTA for its guardband, and its critical path is replayed in ngspice (see Design flow). What is not met stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
 
 The project is signed off by `signoff`, the sign-off command installed on the machine, configured in `signoff/sg13g2_aged.toml`. Only a last line of SIGNOFF PASS is signed off.
 
@@ -22,7 +22,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 |---|---|
 | ngspice 45, with the kit's OSDI device models | characterisation and stress |
 | OpenSTA (`sta`) | reads every Liberty file written |
-| CharLib 1.0.0 with PySpice 1.5, in `build/peer/venv` | the peer characteriser |
+| CharLib 1.0.0 with PySpice 1.5, in `build/peer/venv`, and the project's PySpice adapter (`agedlib/peer/pyspice/`) | the peer characteriser |
 | Yosys, with its ABC | reads Liberty and maps the test design (`flow/map.ys`) |
 | `signoff` | sign-off of the written libraries |
 | Python 3.11 with sympy, numpy, scipy and PyYAML | the tool itself (`tomllib` of the standard library reads the trap table, scipy fits the duty-cycle models) |
@@ -42,7 +42,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `agedlib stress CELL --sp A=0.3,... [--joint FILE] [--bus Z=0.5] [--corner tt]` | prints each device's type, gate net, channel nets, duty cycle, switch-level duty cycle and stressing vectors, then the disagreements with the switch-level rule and the readings near the limit |
 | `agedlib stress-report` | writes `reports/stress_sp50.md`, the stress of the first set at probability 0.5 on every input |
 | `agedlib devsweep [--corner tt] [--traps FILE] [--report FILE]` | runs the device sweep and prints each row and the figures of the spec rows; under the sign-off it takes the corner, models and netlist that the sign-off hands it |
-| `python3 -m agedlib.peer.charlib --cells CELL ... [--no-timing]` | runs CharLib in its venv and compares its arcs and tables with the `tt` library, writing `reports/charlib_peer.md` and `build/peer/charlib_peer.csv` |
+| `python3 -m agedlib.peer.charlib --cells CELL ... [--library LIB] [--no-timing]` | runs CharLib in its venv with the PySpice adapter, compares its arcs, tables and pin capacitances with the `tt` library, runs every entry beyond 1 % again in agedlib's own deck, and writes `reports/charlib_peer.md` and `build/peer/charlib_peer.csv`. It fails when CharLib writes no table for a cell |
 | `python3 -m agedlib.flow --fresh LIB --aged LIB [LIB ...] [--report FILE]` | the design flow: mapping, guardbands, SDF and its read-back, and the ngspice replay, writing `reports/guardband.md` |
 | `python3 -m agedlib.traps` | prints the illustrative trap table (`make traps` writes it to `stress/traps.toml`) |
 | `agedlib recognition-report` | writes `reports/recognition.md` |
@@ -58,7 +58,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `aged` | `tt_p100n100` on the index of the committed `tt` sample, which `make flow` needs |
 | `family` | `agedlib family $(FAMILY)`, the uniform family by default |
 | `flow` | the design flow on `tt` against `tt_sp50` and `tt_p100n100` (after `make library` and `make aged`), writing `reports/guardband.md` |
-| `peer` | CharLib against agedlib on `sg13g2_inv_1` and `sg13g2_nand2_1`, writing `reports/charlib_peer.md` |
+| `peer` | CharLib against agedlib on `sg13g2_inv_1` and `sg13g2_nand2_1` with the run time of each tool, writing `reports/charlib_peer.md` |
 | `study-sigmoid` | the workload family of the first set, then `agedlib duty-study`, which writes `reports/duty_cycle_model.md` |
 | `map` | maps the test design onto every `build/lib/*/*.lib` |
 | `signoff` | `signoff run signoff/sg13g2_aged.toml` |
@@ -207,9 +207,17 @@ Every model, and the two predictions without a model (the value at 0.5 held at e
 
 ### Peer comparison
 
-CharLib 1.0.0 runs in a venv of its own under `build/peer/venv`, because its Liberty parser pins sympy 1.6.2. It is told each cell's function as agedlib recognises it and runs the kit's subcircuit under its upper-case name, on the `tt` models at the supply, temperature, thresholds and grid of the `tt` library. Its input ramp runs from 0 to 100 % over the index slew, so each of its entries is set beside agedlib's table at the same slew and at 0.6 of it. Every arc difference (a `related_pin`, `timing_sense`, `timing_type` or `when` on one side only) and the relative difference of every entry is reported, with the entries beyond 1 % named.
+CharLib 1.0.0 runs in a venv of its own under `build/peer/venv`, because its Liberty parser pins sympy 1.6.2. It is told each cell's function as agedlib recognises it, and runs the kit's subcircuit under its upper-case name on the `tt` models, at the supply, temperature, thresholds and grid of the `tt` library. Its input ramp runs from 0 to 100 % over the index slew, so each of its entries is set beside agedlib's default group at the same slew and at 0.6 of it. The report gives every arc difference (a `related_pin`, `timing_sense`, `timing_type` or `when` on one side only), and for each of the four tables the count, median and worst difference under both readings, with a histogram each. It also gives the pin capacitance of every input, and every entry beyond 1 % at 0.6 of the slew with its point. Each such entry is run again in agedlib's own arc deck exactly at its point, with the index slew at 0.6 of CharLib's slew so that the ramp is CharLib's, and the difference is put down to CharLib or to the interpolation of agedlib's table according to which of the two lies more than 1 % from that run.
 
-CharLib imports PySpice without declaring it and reads measurements through a fork of PySpice that no package registry serves. The nearest served package, PySpice 1.5, is installed. With it the transients run but no measurement comes back, and `c4m-pyspice` installs under another module name that CharLib does not import, so CharLib writes no table. The arcs that it would write are then listed from its own configuration reader and test vectors, and compared. `python3 -m agedlib.peer.charlib` exits non-zero when CharLib gives no table and `agedlib:peer:charlib` is not on `signoff/pending`. CI runs it on `sg13g2_inv_1`, and `make peer` on `sg13g2_inv_1` and `sg13g2_nand2_1` with the time of each tool.
+CharLib reads its measurements through a fork of PySpice that no package registry serves. PySpice 1.5, which the registry serves, reads no `.meas` result back (ngspice 45 prints them on standard output after `Measurements for`), and fails a command on any standard-error line that is not a warning, the notes that ngspice writes while it steps gmin for the input capacitance of `sg13g2_nand2_1` included. The adapter `agedlib/peer/pyspice/pyspice_adapter.py` stands in for the fork. The runner puts its folder on CharLib's `PYTHONPATH` and installs it before CharLib is imported, and it patches PySpice in memory, so no installed file is changed.
+
+| PySpice 1.5 | with the adapter |
+|---|---|
+| every standard-error line but a warning fails the command | a line that starts with `Note:` is logged and passes, and an `Error:` line, a failed `.meas` or any other line still fails it |
+| `.meas` results are lost | the results after `Measurements for` are read from the run's output and kept on the analysis, and a declared `.meas` without a number fails the run |
+| `Analysis` finds nodes, branches, elements and internal parameters | it falls back to the measurements |
+
+The adapter's tests read transcripts of real ngspice runs through PySpice 1.5 (`tests/cases/pyspice_meas.out` and `pyspice_meas_failed.out`, written by `tests/record_pyspice_meas.py` with the venv's python from the decks beside them), so they need neither CharLib nor PySpice. `python3 -m agedlib.peer.charlib` exits non-zero when CharLib writes no table for a cell (no Liberty, a time or capacitance unit other than agedlib's, or no timing table), after writing the report with CharLib's message and the arcs that its own test vectors would give. A cell that CharLib cannot characterise, such as one with a three-state output, also makes it fail. CI runs it on `sg13g2_inv_1` without the timing, and `make peer` on `sg13g2_inv_1` and `sg13g2_nand2_1` with the run time, transients and seconds per table entry of each tool on one core.
 
 ### Design flow
 
