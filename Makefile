@@ -3,7 +3,7 @@ LIBRARIES = $(wildcard build/lib/*/*.lib)
 
 SAMPLE = liberty/sg13g2_aged_tt.lib
 
-.PHONY: install test library refine aged family study-sigmoid peer flow bench map signoff sample reports traps
+.PHONY: install test library refine aged family study-sigmoid peer flow bench map signoff sample reports traps hotcarrier
 
 install:
 	$(PYTHON) -m pip install -e '.[test]'
@@ -12,16 +12,17 @@ test: install
 	$(PYTHON) -m pytest -q
 
 library: install
-	agedlib library --corner tt --corner tt_sp50 --frozen $(SAMPLE) $(if $(JOBS),-j $(JOBS))
+	agedlib library --corner tt --corner tt_sp50_a10 --frozen $(SAMPLE) $(if $(JOBS),-j $(JOBS))
 
 # a new index for every arc, to be committed with every sample written on it
 refine: install
 	agedlib library --corner tt --corner tt_p100n100 $(if $(JOBS),-j $(JOBS))
-	agedlib library --corner tt_sp50 --frozen build/lib/tt/sg13g2_aged_tt.lib $(if $(JOBS),-j $(JOBS))
+	agedlib library --corner tt_sp50 --corner tt_sp50_a10 --frozen build/lib/tt/sg13g2_aged_tt.lib \
+		$(if $(JOBS),-j $(JOBS))
 	$(MAKE) sample
 
 aged: install
-	agedlib library --corner tt_p100n100 --frozen $(SAMPLE) $(if $(JOBS),-j $(JOBS))
+	agedlib library --corner tt_p100n100 --corner tt_sp50 --frozen $(SAMPLE) $(if $(JOBS),-j $(JOBS))
 
 family: install
 	agedlib family $(or $(FAMILY),uniform) $(if $(JOBS),-j $(JOBS))
@@ -35,7 +36,7 @@ peer: install
 
 flow: install
 	$(PYTHON) -m agedlib.flow --fresh build/lib/tt/sg13g2_aged_tt.lib \
-		--aged build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib \
+		--aged build/lib/tt_sp50_a10/sg13g2_aged_tt_sp50_a10.lib \
 		build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib --report reports/guardband.md
 
 bench: install
@@ -51,7 +52,8 @@ signoff:
 sample:
 	mkdir -p liberty
 	cp build/lib/tt/sg13g2_aged_tt.lib build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib \
-		build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib liberty/
+		build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib build/lib/tt_sp50_a10/sg13g2_aged_tt_sp50_a10.lib \
+		liberty/
 
 reports: install
 	agedlib recognition-report
@@ -59,6 +61,10 @@ reports: install
 	agedlib stress-report
 	agedlib devsweep --report reports/device_sweep.md
 	agedlib ageing-report
+	agedlib hotcarrier-report
 
 traps:
 	$(PYTHON) -m agedlib.traps > stress/traps.toml
+
+hotcarrier:
+	$(PYTHON) -m agedlib.hotcarrier > stress/hotcarrier.toml

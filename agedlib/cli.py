@@ -90,6 +90,7 @@ def write_result(kit, result, build, arguments, verbose=True):
 FAMILIES = {
     "uniform": [f"tt_p{pmos}n{nmos}" for pmos in range(0, 101, 10) for nmos in range(0, 101, 10)],
     "workload": [f"tt_sp{sp}" for sp in sorted(set(range(0, 101, 10)) | {5, 35, 65, 95})],
+    "hotcarrier": [f"tt_sp50_a{toggle}" for toggle in (0, 5, 10, 20, 50, 100)],
 }
 
 
@@ -131,6 +132,30 @@ def ageing_report_command(arguments):
     build = Path(arguments.build)
     ageing_report(library_path(build, "tt"), [library_path(build, name) for name in arguments.aged],
                   arguments.out, "agedlib ageing-report")
+    print(f"wrote {arguments.out}")
+
+
+def hotcarrier_report_command(arguments):
+    from .hotcarrier import read_table
+    from .kit import Kit, ageing_state
+    from .report import (HOT_CORNER, STUDY_CELLS, WORKLOAD_CORNER, family_changes,
+                         hot_carrier_shifts, hotcarrier_report, read_operating_points,
+                         run_operating_points)
+
+    kit = Kit(arguments.kit)
+    build = Path(arguments.build)
+    corners = FAMILIES["hotcarrier"]
+    aged_csv = build / HOT_CORNER / "shifts.csv"
+    workload_csv = build / WORKLOAD_CORNER / "shifts.csv"
+    shifts = hot_carrier_shifts(aged_csv, workload_csv, FIRST_SET)
+    changes = family_changes(build, WORKLOAD_CORNER, corners)
+    toggles = {corner: ageing_state(corner)[1][2] for corner in corners}
+    points = run_operating_points(kit, STUDY_CELLS, arguments.jobs, build, read_table())
+    sources = (f"{aged_csv} and {workload_csv}, the libraries under {build / 'lib'} of "
+               f"{WORKLOAD_CORNER} and the hotcarrier family, and the operating-point decks that "
+               f"it ran ({points})")
+    hotcarrier_report(shifts, changes, toggles, read_operating_points(points), sources,
+                      arguments.out, "agedlib hotcarrier-report")
     print(f"wrote {arguments.out}")
 
 
@@ -255,6 +280,33 @@ def devsweep_command(arguments):
         print(f"wrote {arguments.report}")
 
 
+def event_charge_command(arguments):
+    from .hotcarrier import BENCH_CELL, BENCH_LOAD, bench_figures, event_charges, plan_events
+    from .kit import Kit
+    from .runner import run_jobs
+
+    kit = Kit(arguments.kit)
+    if os.environ.get("SIGNOFF_HEADER"):
+        from .devsweep import reference_netlist
+
+        names = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_NETLIST")
+        if not all(os.environ.get(name) for name in names):
+            raise RuntimeError("SIGNOFF_HEADER is set without " + ", ".join(names))
+        corner = kit.corner(os.environ["SIGNOFF_CORNER"])
+        build = Path(os.environ["SIGNOFF_DIR"]) / "event_charge"
+        netlist = reference_netlist(os.environ["SIGNOFF_NETLIST"])
+        models = f".include '{os.environ['SIGNOFF_HEADER']}'"
+    else:
+        corner = kit.corner(arguments.corner)
+        build, netlist, models = Path(arguments.build) / "event_charge", None, None
+    slew = kit.header(corner.base).index_1[0]
+    plan = plan_events(kit, corner, BENCH_CELL, build, slew, BENCH_LOAD, netlist=netlist,
+                       models=models)
+    outcome = run_jobs([plan.job], 1, build / "runs", kit, "event charge")[plan.job.key]
+    for name, value in bench_figures(plan, event_charges(plan, outcome)).items():
+        print(f"{name} = {value:.6g}")
+
+
 def stress_command(arguments):
     from .kit import Kit
     from .stress import NEAR, Request, analyse, device_table, parse_levels, reading_line, text_table
@@ -274,6 +326,38 @@ def stress_command(arguments):
         print(f"{len(found)} readings {title}")
         for device, reading in found:
             print("  " + reading_line(device, reading, result.limit))
+    if arguments.toggle:
+        hot_carrier_lines(kit, corner, arguments, request, result)
+
+
+def hot_carrier_lines(kit, corner, arguments, request, result):
+    from .hotcarrier import HotCarrierError, cell_traps, parse_toggles, read_table
+    from .stress import text_table
+
+    if request.probabilities is None:
+        raise HotCarrierError("--toggle needs the signal probabilities of --sp")
+    table = read_table(arguments.hotcarrier)
+    toggles = parse_toggles(arguments.toggle)
+    bus = {out: request.bus.get(out, 0.5) for out in result.cell.outputs}
+    [plan], found = cell_traps(kit, corner, [request.name], lambda name: request.probabilities,
+                               lambda name: toggles, lambda name: bus, table, 1,
+                               Path(arguments.build))
+    duty = result.duty
+    print(f"hot-carrier events of {request.name} at {plan.slew:g} ns and {plan.load:g} pF in "
+          f"{plan.deck}, {table.frequency:g} Hz over {table.lifetime_years:g} years ({table.path})")
+    rows = [("device", "type", "duty", "event", "rate /s", "charge fC/um")]
+    for entry in found[request.name]:
+        device = entry.device
+        for event, rate, charge in zip(plan.events, entry.rates, entry.charges):
+            rows.append((device.name, device.kind + "MOS", f"{duty[device.name]:.4g}",
+                         event.label, f"{rate:.6g}", f"{charge * 1e15:.4f}"))
+    print(text_table(rows))
+    rows = [("device", "type", "duty", "damage C/um", "hot-carrier traps cm^-2")]
+    for entry in found[request.name]:
+        device = entry.device
+        rows.append((device.name, device.kind + "MOS", f"{duty[device.name]:.4g}",
+                     f"{entry.damage:.6g}", f"{entry.traps:.6g}"))
+    print(text_table(rows))
 
 
 def stress_report_command(arguments):
@@ -345,10 +429,17 @@ def main(argv=None):
 
     command = commands.add_parser("ageing-report",
                                   help="delay change of aged libraries against the fresh one")
-    command.add_argument("--aged", nargs="+", default=["tt_p100n100", "tt_sp50"])
+    command.add_argument("--aged", nargs="+", default=["tt_p100n100", "tt_sp50", "tt_sp50_a10"])
     command.add_argument("--build", default="build")
     command.add_argument("--out", default="reports/ageing_impact.md")
     command.set_defaults(run=ageing_report_command)
+
+    command = commands.add_parser("hotcarrier-report",
+                                  help="hot-carrier shift, family delay change and operating points")
+    command.add_argument("--build", default="build")
+    command.add_argument("--out", default="reports/hotcarrier.md")
+    command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.set_defaults(run=hotcarrier_report_command)
 
     command = commands.add_parser("duty-study",
                                   help="duty-cycle models fitted to the workload family")
@@ -379,11 +470,20 @@ def main(argv=None):
     command.add_argument("--report", help="write the Markdown report here")
     command.set_defaults(run=devsweep_command)
 
+    command = commands.add_parser("event-charge",
+                                  help="hot-carrier charge of sg13g2_inv_1 into 50 fF, by edge")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=event_charge_command)
+
     command = commands.add_parser("stress", help="device duty cycles of a cell from its operating points")
     command.add_argument("cell")
     command.add_argument("--sp", help="input signal probabilities, A=0.3,B=0.5")
     command.add_argument("--joint", help="joint probability table over the input vectors")
     command.add_argument("--bus", help="bus-high probability of three-state outputs, Z=0.5")
+    command.add_argument("--toggle", help="input toggle rates per clock cycle, A=0.1,B=0.2, "
+                                          "for the hot-carrier events")
+    command.add_argument("--hotcarrier", default="stress/hotcarrier.toml")
     command.add_argument("--corner", default="tt")
     command.add_argument("--build", default="build")
     command.set_defaults(run=stress_command)

@@ -25,7 +25,8 @@ class Corner:
     """A corner's own name and conditions; a condition left None is taken from the header.
 
     An aged corner keeps its base corner's process, supply and temperature and adds an ageing
-    state: ("uniform", pMOS duty, nMOS duty) or ("workload", input signal probability).
+    state: ("uniform", pMOS duty, nMOS duty), ("workload", input signal probability) or
+    ("hotcarrier", input signal probability, input toggle rate).
     """
     name: str
     process: str = "tt"
@@ -38,19 +39,35 @@ class Corner:
         return self.name.split("_", 1)[0]
 
 
+def toggle_limit(probability):
+    """Highest toggle rate of an input that changes at most once a cycle: it spends a cycle at
+    each level between two changes."""
+    return 2 * min(probability, 1 - probability)
+
+
 def ageing_state(name):
-    """Base corner and ageing state of a corner name: tt, tt_pLPnLN or tt_spSP in percent."""
+    """Base corner and ageing state of a corner name: tt, tt_pLPnLN, tt_spSP or tt_spSP_aAA
+    in percent."""
     base, _, state = name.partition("_")
     if not state:
         return base, ()
     uniform = re.fullmatch(r"p(\d{1,3})n(\d{1,3})", state)
     workload = re.fullmatch(r"sp(\d{1,3})", state)
+    hot = re.fullmatch(r"sp(\d{1,3})_a(\d{1,3})", state)
     if uniform and all(int(v) <= 100 for v in uniform.groups()):
         return base, ("uniform", int(uniform.group(1)) / 100, int(uniform.group(2)) / 100)
     if workload and int(workload.group(1)) <= 100:
         return base, ("workload", int(workload.group(1)) / 100)
-    raise KitError(f"corner {name}: '{state}' is neither pLPnLN nor spSP with percentages "
-                   "from 0 to 100")
+    if hot and int(hot.group(1)) <= 100:
+        probability, toggle = int(hot.group(1)) / 100, int(hot.group(2)) / 100
+        limit = toggle_limit(probability)
+        if toggle > limit + 1e-12:
+            raise KitError(f"corner {name}: toggle rate {toggle:g} exceeds {limit:g}, twice the "
+                           f"smaller of the signal probabilities {probability:g} and "
+                           f"{1 - probability:g}")
+        return base, ("hotcarrier", probability, toggle)
+    raise KitError(f"corner {name}: '{state}' is none of pLPnLN, spSP and spSP_aAA with "
+                   "percentages from 0 to 100")
 
 
 @dataclass

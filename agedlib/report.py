@@ -1,8 +1,10 @@
 import csv
+import itertools
 import json
 import math
 import statistics
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 BAR_WIDTH = 40
@@ -475,3 +477,415 @@ def ageing_report(fresh_library, aged_libraries, out, command):
         lines += ["At the smallest slew and load alone:", ""] + change_lines(smallest)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines))
+
+
+# hot-carrier report
+
+HOT_CORNER = "tt_sp50_a10"
+WORKLOAD_CORNER = "tt_sp50"
+STUDY_CORNER = "tt"
+STUDY_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
+CHARGE_FLOOR = 0.01           # of the cell's largest charge at the reference point
+SHIFT_COLUMNS = ("cell", "device", "type", "duty", "dvt_mv")
+HOT_SHIFT_COLUMNS = SHIFT_COLUMNS + ("hc_damage_c_per_um", "hc_traps_cm2", "fuo")
+POINT_COLUMNS = ("cell", "device", "type", "event", "slew_ns", "load_pf", "charge_c_per_um",
+                 "reference")
+HOT_PART_EDGES = [0, 1, 2, 5, 10, 20, 50]                    # mV
+FAMILY_CHANGE_EDGES = [-math.inf, -1, 0, 0.5, 1, 2, 5, 10, 20]  # %
+RATIO_EDGES = [0, 0.1, 0.2, 0.5, 0.8, 1, 1.25, 2, 5, 10, 20]
+
+
+def extremes(items, key):
+    """Least and largest item by key, the first one met on a tie."""
+    items = list(items)
+    if not items:
+        raise ReportError("nothing to pick the least and largest of")
+    return min(items, key=key), max(items, key=key)
+
+
+def read_shifts(path, columns):
+    """Rows of a corner's shifts.csv by cell and device."""
+    text = ("cell", "device", "type")
+    found = {}
+    for number, row in enumerate(read_rows(path, columns, [c for c in columns if c not in text]),
+                                 2):
+        for column in columns:
+            if column not in text and not math.isfinite(row[column]):
+                raise ReportError(f"{path}:{number}: {column} is {row[column]}")
+        key = (row["cell"], row["device"])
+        if key in found:
+            raise ReportError(f"{path}:{number}: {key[0]} {key[1]} stands twice")
+        found[key] = row
+    return found
+
+
+@dataclass
+class HotShift:
+    cell: str
+    device: str
+    kind: str
+    duty: float
+    damage: float                 # C/um
+    traps: float                  # cm^-2
+    workload_mv: float
+    aged_mv: float
+
+    @property
+    def hot_mv(self):
+        return self.aged_mv - self.workload_mv
+
+    @property
+    def share(self):
+        return 100 * self.hot_mv / self.aged_mv if self.aged_mv else 0.0
+
+
+def hot_carrier_shifts(aged_csv, workload_csv, cells):
+    """Every device of the cells at the hot-carrier corner beside the same device at its
+    workload corner, which must hold the same devices at the same duty cycles."""
+    aged = read_shifts(aged_csv, HOT_SHIFT_COLUMNS)
+    workload = read_shifts(workload_csv, SHIFT_COLUMNS)
+    rows = []
+    for cell in cells:
+        devices = [key for key in aged if key[0] == cell]
+        if not devices:
+            raise ReportError(f"{aged_csv}: no device of {cell}")
+        others = {key for key in workload if key[0] == cell}
+        for key in sorted(others ^ set(devices)):
+            holder, lacking = (aged_csv, workload_csv) if key in aged else (workload_csv, aged_csv)
+            raise ReportError(f"{key[0]} {key[1]} is in {holder} and not in {lacking}")
+        for key in devices:
+            after, before = aged[key], workload[key]
+            if after["type"] != before["type"] or abs(after["duty"] - before["duty"]) > 1e-9:
+                raise ReportError(f"{key[0]} {key[1]} is {after['type']} at duty cycle "
+                                  f"{after['duty']:g} in {aged_csv} and {before['type']} at "
+                                  f"{before['duty']:g} in {workload_csv}")
+            if after["hc_damage_c_per_um"] < 0 or after["hc_traps_cm2"] < 0:
+                raise ReportError(f"{aged_csv}: {key[0]} {key[1]} has a negative damage or trap "
+                                  "density")
+            rows.append(HotShift(cell, key[1], after["type"], after["duty"],
+                                 after["hc_damage_c_per_um"], after["hc_traps_cm2"],
+                                 before["dvt_mv"], after["dvt_mv"]))
+    return rows
+
+
+def hot_shift_lines(rows):
+    largest = extremes(rows, lambda r: r.aged_mv)[1]
+    least_part, largest_part = extremes(rows, lambda r: r.hot_mv)
+    lines = ["| figure | value |", "|---|---|",
+             f"| devices | {len(rows)} |",
+             f"| largest shift at {HOT_CORNER} | {largest.aged_mv:.2f} mV ({largest.cell} "
+             f"{largest.device}, {largest.workload_mv:.2f} mV at {WORKLOAD_CORNER}) |",
+             f"| largest hot-carrier part | {largest_part.hot_mv:.2f} mV ({largest_part.cell} "
+             f"{largest_part.device}, {largest_part.share:.1f} % of its shift) |",
+             f"| least hot-carrier part | {least_part.hot_mv:.2f} mV ({least_part.cell} "
+             f"{least_part.device}) |"]
+    for kind in ("nMOS", "pMOS"):
+        parts = [row for row in rows if row.kind == kind]
+        if parts:
+            lines.append(f"| {kind} hot-carrier part, median | "
+                         f"{statistics.median(r.hot_mv for r in parts):.2f} mV "
+                         f"({statistics.median(r.share for r in parts):.1f} % of the shift) |")
+    lines += ["", "Hot-carrier part of the shift, in mV:", "", "```",
+              histogram([row.hot_mv for row in rows], HOT_PART_EDGES, "mV"), "```", "",
+              "| cell | device | type | duty cycle | damage (C/um) | hot-carrier traps (cm^-2) | "
+              f"shift at {WORKLOAD_CORNER} (mV) | shift at {HOT_CORNER} (mV) | "
+              "hot-carrier part (mV) | share |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.cell} | {row.device} | {row.kind} | {row.duty:.4g} | "
+                     f"{row.damage:.4g} | {row.traps:.4g} | {row.workload_mv:.2f} | "
+                     f"{row.aged_mv:.2f} | {row.hot_mv:.2f} | {row.share:.1f} % |")
+    return lines + [""]
+
+
+def family_changes(build, workload, corners):
+    """Delay changes of every corner's library against the workload corner's, on one index."""
+    from .family import check_family, library_path
+
+    base = library_path(build, workload)
+    paths = {corner: library_path(build, corner) for corner in corners}
+    libraries = check_family([base, *paths.values()])
+    return {corner: delay_changes(libraries[str(base)], libraries[str(path)])
+            for corner, path in paths.items()}
+
+
+def unchanged(found):
+    return sum(1 for entry in found if entry[4] == entry[3])
+
+
+def family_lines(changes, toggles):
+    """Summary and histogram of each corner's delay changes, and the exact-zero figure of the
+    corners at toggle rate 0, which must hold the workload corner's tables."""
+    def where(entry):
+        key, slew, load = entry[:3]
+        return f"{key[0]} {key[2]} to {key[1]} {key[4]} {key[5]} at {slew:g} ns, {load:g} pF"
+
+    lines = ["| corner | toggle rate | entries | unchanged | median | smallest | largest |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, found in changes.items():
+        lowest, highest = extremes(found, lambda e: e[5])
+        lines.append(f"| {corner} | {toggles[corner]:g} | {len(found)} | {unchanged(found)} | "
+                     f"{statistics.median(e[5] for e in found):+.2f} % | {lowest[5]:+.2f} % | "
+                     f"{highest[5]:+.2f} % ({where(highest)}) |")
+    lines.append("")
+    for corner, found in changes.items():
+        if toggles[corner] == 0:
+            difference = max(abs(entry[4] - entry[3]) for entry in found)
+            lines += [f"At {corner}, toggle rate 0, {unchanged(found)} of {len(found)} entries "
+                      f"equal those of {WORKLOAD_CORNER} exactly, and the largest difference is "
+                      f"{1000 * difference:g} ps.", ""]
+    for corner, found in changes.items():
+        lines += [f"### {corner}", "", "```",
+                  histogram([entry[5] for entry in found], FAMILY_CHANGE_EDGES), "```", ""]
+    return lines
+
+
+@dataclass
+class PointStudy:
+    cell: str
+    slews: list                   # ns
+    loads: list                   # pF
+    reference: tuple              # (slew position, load position)
+    charges: dict                 # (device, type, event) to C/um by slew and load position
+
+
+def read_operating_points(path):
+    """Charges of every device and event of each cell at every grid point, from the
+    operating-point study's CSV, by cell. The grid must be complete and hold exactly one
+    reference point."""
+    rows = read_rows(path, POINT_COLUMNS, ("slew_ns", "load_pf", "charge_c_per_um", "reference"))
+    cells = {}
+    for number, row in enumerate(rows, 2):
+        if not math.isfinite(row["charge_c_per_um"]) or row["charge_c_per_um"] < 0:
+            raise ReportError(f"{path}:{number}: charge {row['charge_c_per_um']} is not a "
+                              "charge")
+        if row["reference"] not in (0, 1):
+            raise ReportError(f"{path}:{number}: reference {row['reference']:g} is neither 0 nor 1")
+        cells.setdefault(row["cell"], []).append(row)
+    studies = []
+    for cell, found in cells.items():
+        slews = sorted({row["slew_ns"] for row in found})
+        loads = sorted({row["load_pf"] for row in found})
+        marked = {(row["slew_ns"], row["load_pf"]) for row in found if row["reference"]}
+        if len(marked) != 1:
+            raise ReportError(f"{path}: {cell} has {len(marked)} reference points, not one")
+        [(slew, load)] = marked
+        charges = {}
+        for row in found:
+            key = (row["device"], row["type"], row["event"])
+            grid = charges.setdefault(key, [[None] * len(loads) for _ in slews])
+            i, j = slews.index(row["slew_ns"]), loads.index(row["load_pf"])
+            if grid[i][j] is not None:
+                raise ReportError(f"{path}: {cell} {' '.join(key)} stands twice at "
+                                  f"{row['slew_ns']:g} ns, {row['load_pf']:g} pF")
+            if bool(row["reference"]) != ((row["slew_ns"], row["load_pf"]) == (slew, load)):
+                raise ReportError(f"{path}: {cell} {' '.join(key)} at {row['slew_ns']:g} ns, "
+                                  f"{row['load_pf']:g} pF disagrees on the reference point")
+            grid[i][j] = row["charge_c_per_um"]
+        for key, grid in charges.items():
+            for i, j in itertools.product(range(len(slews)), range(len(loads))):
+                if grid[i][j] is None:
+                    raise ReportError(f"{path}: {cell} {' '.join(key)} has no charge at "
+                                      f"{slews[i]:g} ns, {loads[j]:g} pF")
+        studies.append(PointStudy(cell, slews, loads, (slews.index(slew), loads.index(load)),
+                                  charges))
+    return studies
+
+
+def charge_ratios(study, floor=CHARGE_FLOOR):
+    """Charge of every device and event at every grid point over its charge at the reference
+    point, and apart those whose reference charge lies below `floor` of the cell's largest."""
+    i0, j0 = study.reference
+    largest = max(grid[i0][j0] for grid in study.charges.values())
+    if largest <= 0:
+        raise ReportError(f"{study.cell}: no device carries charge at the reference point")
+    divided, apart = {}, {}
+    for key, grid in study.charges.items():
+        if grid[i0][j0] < floor * largest:
+            apart[key] = grid
+        else:
+            divided[key] = [[value / grid[i0][j0] for value in row] for row in grid]
+    return divided, apart
+
+
+def device_totals(study):
+    """Each device's charge summed over its events at every grid point, by device and type."""
+    totals = {}
+    for (device, kind, _), grid in study.charges.items():
+        total = totals.setdefault((device, kind), [[0.0] * len(study.loads) for _ in study.slews])
+        for i, row in enumerate(grid):
+            for j, value in enumerate(row):
+                total[i][j] += value
+    return totals
+
+
+def device_gains(study, floor=CHARGE_FLOOR):
+    """Each device's charge summed over its events, at every grid point over that at the
+    reference point, the damage gain at equal event rates. A device whose summed reference
+    charge lies below `floor` of the cell's largest is left out."""
+    totals = {key + ("",): grid for key, grid in device_totals(study).items()}
+    ratios, _ = charge_ratios(PointStudy(study.cell, study.slews, study.loads, study.reference,
+                                         totals), floor)
+    return {key[:2]: grid for key, grid in ratios.items()}
+
+
+def grid_extremes(study, grid):
+    """Least and largest value of a grid, with the slew and load where each lies."""
+    points = [(grid[i][j], study.slews[i], study.loads[j])
+              for i in range(len(study.slews)) for j in range(len(study.loads))]
+    return extremes(points, lambda point: point[0])
+
+
+def gain_leaders(studies, floor=CHARGE_FLOOR):
+    """The device that gains most along the slowest slew and along the largest load through
+    the reference point, over all cells, as (ratio, cell, device, type, slew, load, summed
+    reference charge, its share of the cell's largest)."""
+    slow, heavy = [], []
+    for study in studies:
+        i0, j0 = study.reference
+        totals = device_totals(study)
+        largest = max(grid[i0][j0] for grid in totals.values())
+        for (device, kind), grid in device_gains(study, floor).items():
+            charge = totals[(device, kind)][i0][j0]
+            slow.append((grid[-1][j0], study.cell, device, kind, study.slews[-1], study.loads[j0],
+                         charge, charge / largest))
+            heavy.append((grid[i0][-1], study.cell, device, kind, study.slews[i0],
+                          study.loads[-1], charge, charge / largest))
+    if not slow:
+        raise ReportError("no device above the charge floor")
+    return max(slow, key=lambda x: x[0]), max(heavy, key=lambda x: x[0])
+
+
+def leader_text(leader):
+    ratio, cell, device, kind, _, _, charge, share = leader
+    return (f"{device} of {cell} ({kind}) gains most, to {ratio:.3g} times its charge at the "
+            f"reference point summed over its events, which is {charge * 1e15:.4g} fC/um "
+            f"({100 * share:.3g} % of the cell's largest device there)")
+
+
+def operating_point_lines(studies, floor=CHARGE_FLOOR):
+    every = []
+    lines = []
+    slow, heavy = gain_leaders(studies, floor)
+    lines += [f"At the slowest slew ({slow[4]:g} ns) and the reference load ({slow[5]:g} pF), "
+              f"{leader_text(slow)}. At the largest load ({heavy[5]:g} pF) and the reference "
+              f"slew ({heavy[4]:g} ns), {leader_text(heavy)}.", ""]
+    for study in studies:
+        i0, j0 = study.reference
+        divided, apart = charge_ratios(study, floor)
+        gains = device_gains(study, floor)
+        lines += [f"### {study.cell}", "",
+                  f"Reference point {study.slews[i0]:g} ns and {study.loads[j0]:g} pF, grid "
+                  f"{len(study.slews)} by {len(study.loads)} from {study.slews[0]:g} to "
+                  f"{study.slews[-1]:g} ns and from {study.loads[0]:g} to {study.loads[-1]:g} pF.",
+                  "", "Each device's charge summed over its events, against the reference point:",
+                  "", "| device | type | slowest slew | largest load | both largest | least | "
+                  "largest |", "|---|---|---|---|---|---|---|"]
+        for (device, kind), grid in gains.items():
+            least, most = grid_extremes(study, grid)
+            lines.append(f"| {device} | {kind} | {grid[-1][j0]:.3g} | {grid[i0][-1]:.3g} | "
+                         f"{grid[-1][-1]:.3g} | {least[0]:.3g} ({least[1]:g} ns, {least[2]:g} pF) "
+                         f"| {most[0]:.3g} ({most[1]:g} ns, {most[2]:g} pF) |")
+        lines += ["", "Each device and event, the ratio at the four corners of the grid (slew "
+                  "then load, s for the smallest and L for the largest) and its least and largest "
+                  "over the grid:", "",
+                  "| device | type | event | reference (fC/um) | s s | s L | L s | L L | least | "
+                  "largest |", "|---|---|---|---|---|---|---|---|---|---|"]
+        for (device, kind, event), grid in divided.items():
+            least, most = grid_extremes(study, grid)
+            every += [value for row in grid for value in row]
+            lines.append(f"| {device} | {kind} | {event} | "
+                         f"{study.charges[(device, kind, event)][i0][j0] * 1e15:.4g} | "
+                         f"{grid[0][0]:.3g} | {grid[0][-1]:.3g} | {grid[-1][0]:.3g} | "
+                         f"{grid[-1][-1]:.3g} | {least[0]:.3g} ({least[1]:g} ns, {least[2]:g} pF) "
+                         f"| {most[0]:.3g} ({most[1]:g} ns, {most[2]:g} pF) |")
+        lines.append("")
+        if apart:
+            lines += [f"Below the floor of {100 * floor:g} % of the cell's largest reference "
+                      "charge, and not divided:", "",
+                      "| device | type | event | reference (fC/um) | largest over the grid "
+                      "(fC/um) |", "|---|---|---|---|---|"]
+            for (device, kind, event), grid in apart.items():
+                most = grid_extremes(study, grid)[1]
+                where = f"{most[1]:g} ns, {most[2]:g} pF" if most[0] else "every point"
+                lines.append(f"| {device} | {kind} | {event} | {grid[i0][j0] * 1e15:.4g} | "
+                             f"{most[0] * 1e15:.4g} ({where}) |")
+            lines.append("")
+    return lines + ["### Every ratio", "",
+                    f"The ratios of every device and event above the floor, {len(every)} "
+                    "in all:", "", "```", histogram(every, RATIO_EDGES, unit=""), "```", ""]
+
+
+def run_operating_points(kit, names, workers, build, table):
+    """Charge of every device and event of each cell at every point of its grid, one deck for
+    each cell and point, written to build/hotcarrier/tt/operating_points.csv."""
+    from .hotcarrier import event_charges, plan_events, reference_point
+    from .kit import load_index
+    from .logic import drive
+    from .netlist import read_cell
+    from .runner import run_jobs
+
+    corner = kit.corner(STUDY_CORNER)
+    header = kit.header(corner.base)
+    inverter = read_cell(kit.spice, "sg13g2_inv_1")
+    plans = []
+    for name in names:
+        cell = read_cell(kit.spice, name)
+        reference = reference_point(kit, corner, cell, table)
+        loads = load_index(header, drive(cell, inverter))
+        for i, slew in enumerate(header.index_1, 1):
+            for j, load in enumerate(loads, 1):
+                plan = plan_events(kit, corner, name, build, slew, load, label=f"_s{i}_l{j}")
+                plans.append((plan, (slew, load) == reference))
+    folder = Path(build) / "hotcarrier" / corner.name
+    results = run_jobs([plan.job for plan, _ in plans], workers, folder / "operating_points", kit,
+                       "operating points")
+    rows = []
+    for plan, reference in plans:
+        for entry in event_charges(plan, results[plan.job.key]):
+            for event, charge in zip(plan.events, entry.charges):
+                rows.append([plan.cell.name, entry.device.name, f"{entry.device.kind}MOS",
+                             event.label, f"{plan.slew:.9g}", f"{plan.load:.9g}", f"{charge:.6g}",
+                             int(reference)])
+    path = folder / "operating_points.csv"
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(POINT_COLUMNS)
+        writer.writerows(rows)
+    return path
+
+
+def hotcarrier_report(shifts, changes, toggles, studies, sources, out, command):
+    """Writes the report, then fails if a corner at toggle rate 0 differs from the workload
+    corner, so that the figure stands in the report."""
+    lines = [f"Written by `{command}` on commit {commit()}, from {sources}.", "",
+             "# Hot-carrier stress of the first set", "",
+             f"A hot-carrier corner adds to each device's bias-temperature traps the interface "
+             f"traps of its hot-carrier damage, the charge that it carries with more than half the "
+             f"supply across its channel in every event of its cell, times the event's rate, over "
+             f"the lifetime. The shift of every device at {HOT_CORNER} stands beside its shift at "
+             f"{WORKLOAD_CORNER}, the same signal probability without switching, so the "
+             f"difference is the hot-carrier part. Damage is in C per um of device width, and "
+             f"the trap coefficients are the illustrative ones of the hot-carrier table.", "",
+             f"## Device shift at {HOT_CORNER}", ""]
+    lines += hot_shift_lines(shifts)
+    lines += [f"## Delay change against {WORKLOAD_CORNER}", "",
+              f"Every delay entry of each library of the hotcarrier family against the same entry "
+              f"of {WORKLOAD_CORNER}, as a change relative to the {WORKLOAD_CORNER} delay, on the "
+              "index that they share. An arc with `when` states is counted once for each state and "
+              "its default group is left out.", ""]
+    lines += family_lines(changes, toggles)
+    lines += ["## Operating point", "",
+              f"The event charges are taken at one reference point of each cell. Here the charge "
+              f"of every device in every event of {' and '.join(s.cell for s in studies)} is "
+              f"simulated at every point of the cell's own slew-load grid on the fresh cell at "
+              f"{STUDY_CORNER}, one deck for each point, and set against its value at the "
+              f"reference point. An event whose reference charge lies below "
+              f"{100 * CHARGE_FLOOR:g} % of the cell's largest is listed apart and not divided.",
+              ""]
+    lines += operating_point_lines(studies)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines))
+    for corner, found in changes.items():
+        if toggles[corner] == 0 and unchanged(found) != len(found):
+            raise ReportError(f"{corner} is at toggle rate 0, yet {len(found) - unchanged(found)} "
+                              f"of its {len(found)} delay entries differ from {WORKLOAD_CORNER}")

@@ -114,8 +114,10 @@ def mobility_factor(alpha, interface):
     return 1 / (1 + alpha * interface)
 
 
-def device_shift(traps, oxide, kind, duty):
+def device_shift(traps, oxide, kind, duty, hot=0.0):
+    """Shift from the bias-temperature traps at `duty` and `hot`, the interface traps that
+    hot carriers add (cm^-2)."""
     rows = traps.types[kind]
     interface, trapped = rows.at(duty)
-    return Shift(threshold_shift(oxide[kind], interface, trapped),
-                 mobility_factor(rows.alpha, interface))
+    return Shift(threshold_shift(oxide[kind], interface + hot, trapped),
+                 mobility_factor(rows.alpha, interface + hot))

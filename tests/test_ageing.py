@@ -64,9 +64,11 @@ def test_uniform_corner_ages_each_type_at_its_own_duty(kit, tmp_path):
     assert {d.model for d in aged.devices} == {"sg13_lv_nmos_aged", "sg13_lv_pmos_aged"}
     traps, oxide = read_traps(ROOT / "stress" / "traps.toml"), oxide_capacitance(kit, "tt")
     shifts = (tmp_path / "tt_p30n70" / "shifts.csv").read_text().splitlines()
-    assert shifts[0] == "cell,device,type,duty,dvt_mv,fuo" and len(shifts) == 1 + len(cell.devices)
+    assert shifts[0] == "cell,device,type,duty,hc_damage_c_per_um,hc_traps_cm2,dvt_mv,fuo"
+    assert len(shifts) == 1 + len(cell.devices)
     for row in shifts[1:]:
-        _, name, kind, duty, dvt, fuo = row.split(",")
+        _, name, kind, duty, damage, hot, dvt, fuo = row.split(",")
+        assert float(damage) == float(hot) == 0
         expected = device_shift(traps, oxide, kind[0], float(duty))
         assert float(duty) == (0.3 if kind == "pMOS" else 0.7)
         assert float(dvt) == pytest.approx(expected.dvt * 1000, abs=1e-4)

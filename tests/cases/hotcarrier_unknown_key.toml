@@ -1,0 +1,17 @@
+# hot-carrier table with a key that the law does not have
+frequency_hz = 1e+08
+lifetime_years = 10
+slew_point = 4
+load_point = 4
+source = "test table"
+
+[nmos]
+coefficient_cm2 = 1.92401e+11
+damage_reference_c_per_um = 86.3273
+exponent = 0.5
+slope = 1.0
+
+[pmos]
+coefficient_cm2 = 5.46913e+10
+damage_reference_c_per_um = 57.4983
+exponent = 0.5

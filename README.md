@@ -2,7 +2,7 @@
 
 agedlib writes Liberty for the IHP sg13g2 standard cells from their transistor netlists alone. Each cell's subcircuit is read from the kit's SPICE file, and its logic function, timing arcs, `when` conditions and sensitising side inputs are recovered from the transistors. Every arc is then characterised in ngspice on the kit's device models over a 7 by 7 slew-load grid, which gains points wherever bilinear interpolation misses a direct run. Thresholds, units and nominal conditions come from the header of the kit's Liberty file for the corner, and no table is taken from it. A cell or arc that misses is left out of the written library and listed with its measured error.
 
-The current build writes the first set, `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`, fresh at `tt` and aged at any corner of two ageing families (see Ageing states and corners). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), and each device is shifted in threshold and mobility from its duty cycle, a shift that the device sweep proves on single devices (see Device shift). CI builds and signs off `tt`, `tt_p100n100` and `tt_sp50`. The bounded-sigmoid duty-cycle model of the workload paper and a two-term form of it are fitted to the workload family and held against direct runs at duty cycles that the fit never saw (see Duty-cycle model). CharLib runs as a peer on the fresh cells through a run-time adapter for PySpice 1.5, and its arcs, tables and pin capacitances are compared with agedlib's (see Peer comparison). A small design is mapped onto the fresh and the aged library, timed by OpenSTA for its guardband, and its critical path is replayed in ngspice (see Design flow). What is not met stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
+The current build writes the first set, `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`, fresh at `tt` and aged at any corner of three ageing families (see Ageing states and corners). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), its hot-carrier damage from the charge that it carries in every input edge at a stated toggle rate (see Hot-carrier stress), and each device is shifted in threshold and mobility from both, a shift that the device sweep proves on single devices (see Device shift). CI builds and signs off `tt` and `tt_sp50_a10`, on the index of the committed `tt` sample. The bounded-sigmoid duty-cycle model of the workload paper and a two-term form of it are fitted to the workload family and held against direct runs at duty cycles that the fit never saw (see Duty-cycle model). CharLib runs as a peer on the fresh cells through a run-time adapter for PySpice 1.5, and its arcs, tables and pin capacitances are compared with agedlib's (see Peer comparison). A small design is mapped onto the fresh and the aged library, timed by OpenSTA for its guardband, and its critical path is replayed in ngspice (see Design flow). What is not met stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
 
 The project is signed off by `signoff`, the sign-off command installed on the machine, configured in `signoff/sg13g2_aged.toml`. Only a last line of SIGNOFF PASS is signed off.
 
@@ -13,7 +13,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
     python3.11 -m venv .venv
     . .venv/bin/activate
     make test       # installs the package with its test extra, then runs the tests
-    make library    # the first set at tt and tt_sp50 on the committed index, build/lib/CORNER/
+    make library    # the first set at tt and tt_sp50_a10 on the committed index, build/lib/CORNER/
     make signoff    # the sign-off of the written libraries
 
 `make test` installs the package and its dependencies (sympy, numpy, scipy, PyYAML and pytest) from the Python package registry. The project sets `PDK` to `ihp-sg13g2` for every ngspice run it starts, because the kit's `.spiceinit` reads it and a shell may carry another kit's `PDK`. Yosys writes its command history under `HOME`. `make library` runs one ngspice job per core unless `JOBS` is given. `.ci/run` runs the whole sequence on a fresh clone with an empty home folder. It fails when any step fails, and accepts a last sign-off line of SIGNOFF OPEN only while every open item stands on `signoff/pending`.
@@ -33,18 +33,21 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 |---|---|
 | `agedlib recognise CELL ...` | prints the recognised function, drive and arcs of each cell |
 | `agedlib library --corner tt [--corner tt_sp50 ...] [--frozen LIB] -j N` | characterises the cells at each corner, the decks of all corners in one job pool, writes each corner's library and misses, and prints the seconds, decks and decks per second. Without `--frozen` the arcs of all corners given refine their index together. With `--frozen` every arc takes the index of that written library and runs it without refinement, and an arc that the library lacks is refined on the corners given |
-| `agedlib family uniform\|workload [--frozen LIB] [--cells ...] [--arcs CELL/PIN-OUT ...] -j N` | writes every corner of an ageing family on the frozen index, all corners' decks in one job pool, with a line for each corner written; with `--arcs` the libraries hold those arcs alone |
+| `agedlib family uniform\|workload\|hotcarrier [--frozen LIB] [--cells ...] [--arcs CELL/PIN-OUT ...] -j N` | writes every corner of an ageing family on the frozen index, all corners' decks in one job pool, with a line for each corner written; with `--arcs` the libraries hold those arcs alone |
 | `agedlib duty-study [--family build] [--report FILE] -j N` | fits the duty-cycle models to the workload corners under `build/lib/`, compares them and the two predictions without a model with the unseen duty cycles, prints the worst error of each, and writes each model's parameters and the arcs that it leaves out under `build/sigmoid/` |
 | `agedlib family-check LIB ...` | fails unless the libraries hold the same tables on the same index, table by table |
-| `agedlib ageing-report [--aged tt_p100n100 tt_sp50]` | writes `reports/ageing_impact.md`, the delay change of aged libraries against `tt` |
+| `agedlib ageing-report [--aged tt_p100n100 tt_sp50 tt_sp50_a10]` | writes `reports/ageing_impact.md`, the delay change of aged libraries against `tt` |
+| `agedlib hotcarrier-report [--build build] [--out reports/hotcarrier.md] -j N` | writes `reports/hotcarrier.md`: the device shifts of the first set at `tt_sp50_a10` beside `tt_sp50`, the delay change of the hotcarrier family against `tt_sp50`, and the operating-point study of the event charges, whose 98 decks it runs |
 | `agedlib disable-check --corner tt` | re-simulates every release table of the written library, prints each entry and the worst, and fails when an entry misses or an arc that the library lacks is not on `signoff/pending` |
 | `agedlib bench` | characterises the fresh `tt` first set at `-j 2` and at `-j` of every core under `build/bench/`, and prints the seconds, decks and decks per second of each. It is run for measurements and not in CI |
-| `agedlib stress CELL --sp A=0.3,... [--joint FILE] [--bus Z=0.5] [--corner tt]` | prints each device's type, gate net, channel nets, duty cycle, switch-level duty cycle and stressing vectors, then the disagreements with the switch-level rule and the readings near the limit |
+| `agedlib stress CELL --sp A=0.3,... [--joint FILE] [--bus Z=0.5] [--toggle A=0.1,...] [--corner tt]` | prints each device's type, gate net, channel nets, duty cycle, switch-level duty cycle and stressing vectors, then the disagreements with the switch-level rule and the readings near the limit; with `--toggle` also each device's hot-carrier charge and rate in every event, its damage and its hot-carrier traps |
+| `agedlib event-charge [--corner tt]` | the event-charge bench: the charge of each device of `sg13g2_inv_1` on each output edge into 50 fF; under the sign-off it takes the corner, models and netlist that the sign-off hands it |
 | `agedlib stress-report` | writes `reports/stress_sp50.md`, the stress of the first set at probability 0.5 on every input |
 | `agedlib devsweep [--corner tt] [--traps FILE] [--report FILE]` | runs the device sweep and prints each row and the figures of the spec rows; under the sign-off it takes the corner, models and netlist that the sign-off hands it |
 | `python3 -m agedlib.peer.charlib --cells CELL ... [--library LIB] [--no-timing]` | runs CharLib in its venv with the PySpice adapter, compares its arcs, tables and pin capacitances with the `tt` library, runs every entry beyond 1 % again in agedlib's own deck, and writes `reports/charlib_peer.md` and `build/peer/charlib_peer.csv`. It fails when CharLib writes no table for a cell |
 | `python3 -m agedlib.flow --fresh LIB --aged LIB [LIB ...] [--report FILE]` | the design flow: mapping, guardbands, SDF and its read-back, and the ngspice replay, writing `reports/guardband.md` |
 | `python3 -m agedlib.traps` | prints the illustrative trap table (`make traps` writes it to `stress/traps.toml`) |
+| `python3 -m agedlib.hotcarrier` | simulates `sg13g2_inv_1`'s events and prints the illustrative hot-carrier table (`make hotcarrier` writes it to `stress/hotcarrier.toml`) |
 | `agedlib recognition-report` | writes `reports/recognition.md` |
 | `agedlib fresh-report` | writes `reports/fresh_tt.md` from the sign-off's `report.json` |
 | `python3 -m agedlib.mapping LIB ...` | maps `tests/cases/adder_cmp.v` onto each library and prints the cell count |
@@ -53,16 +56,16 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | make target | does |
 |---|---|
 | `install`, `test`, `bench` | as above |
-| `library` | `tt` and `tt_sp50` on the index of the committed `tt` sample, as in CI |
-| `refine` | `tt` and `tt_p100n100` refined together, `tt_sp50` on their new index, and `make sample` |
-| `aged` | `tt_p100n100` on the index of the committed `tt` sample, which `make flow` needs |
+| `library` | `tt` and `tt_sp50_a10` on the index of the committed `tt` sample, as in CI |
+| `refine` | `tt` and `tt_p100n100` refined together, `tt_sp50` and `tt_sp50_a10` on their new index, and `make sample` |
+| `aged` | `tt_p100n100` and `tt_sp50` on the index of the committed `tt` sample, which `make flow` and `make reports` need |
 | `family` | `agedlib family $(FAMILY)`, the uniform family by default |
 | `flow` | the design flow on `tt` against `tt_sp50` and `tt_p100n100` (after `make library` and `make aged`), writing `reports/guardband.md` |
 | `peer` | CharLib against agedlib on `sg13g2_inv_1` and `sg13g2_nand2_1` with the run time of each tool, writing `reports/charlib_peer.md` |
 | `study-sigmoid` | the workload family of the first set, then `agedlib duty-study`, which writes `reports/duty_cycle_model.md` |
 | `map` | maps the test design onto every `build/lib/*/*.lib` |
 | `signoff` | `signoff run signoff/sg13g2_aged.toml` |
-| `sample` | copies the built `tt`, `tt_p100n100` and `tt_sp50` libraries to `liberty/`, where the sign-off compares the `tt` and `tt_sp50` samples with the next build |
+| `sample` | copies the built `tt`, `tt_p100n100`, `tt_sp50` and `tt_sp50_a10` libraries to `liberty/`, where the sign-off compares the `tt` and `tt_sp50_a10` samples with the next build |
 | `reports` | writes the reports |
 
 ## Results
@@ -127,12 +130,13 @@ A refined arc carries its own `index_1` and `index_2`, and each such shape gets 
 | fresh | `tt` | the kit's devices |
 | uniform | `tt_pLPnLN`, `LP` and `LN` in percent from 0 to 100 in steps of 10, 121 corners | every pMOS at duty cycle `LP` and every nMOS at `LN`, as assumed in Reliability-Aware Design to Suppress Aging, Section 4.1 |
 | workload | `tt_spSP`, `SP` in percent from 0 to 100 in steps of 10 and at 5, 35, 65 and 95 | every input at signal probability `SP`, each device at the duty cycle that the stress analysis finds, three-state outputs held at a bus-high probability of 0.5 |
+| hotcarrier | `tt_spSP_aAA`, `AA` the toggle rate in percent; the family is `tt_sp50` at 0, 5, 10, 20, 50 and 100 | the workload state at `SP` plus the hot-carrier traps of every device at toggle rate `AA` on every input (see Hot-carrier stress) |
 
 Every corner keeps the process, supply and temperature of `tt`, and its library `sg13g2_aged_CORNER` keeps the kit's cell names, so a design maps unchanged onto any of them. An aged corner writes `build/CORNER/CELL.sp`, the cell on the aged wrappers with each device's own shift, and `build/CORNER/shifts.csv`, the duty cycle and shift of every device. The sign-off simulates these netlists, and marks the aged corners `unlike_kit`, because the kit's tables hold fresh cells.
 
 Refinement runs once for each arc, on `tt` and `tt_p100n100` together, and an interval splits where either corner misses. The resulting index is frozen in the committed `tt` sample (`liberty/sg13g2_aged_tt.lib`), and every corner, `tt` included, is then characterised on the points of that index alone, without the midpoint lattice, so each entry of one ageing state pairs with the same entry of every other. CI builds on the committed index, and the sign-off's runs between grid points judge whether it still holds. An arc that the committed sample does not hold yet (a new cell, or one that an earlier build left out) is refined on the corners built with it before it is characterised, in CI too.
 
-`make refine` rebuilds the index, and must be run whenever a cell, a deck or the solver settings change. It writes the `tt`, `tt_p100n100` and `tt_sp50` samples under `liberty/`, and a changed index means committing all of them again, because the sign-off compares the committed `tt` and `tt_sp50` samples with what CI builds. `agedlib family-check` fails on two libraries of a family whose tables differ in an index or in presence.
+`make refine` rebuilds the index, and must be run whenever a cell, a deck or the solver settings change. It writes the `tt`, `tt_p100n100`, `tt_sp50` and `tt_sp50_a10` samples under `liberty/`, and a changed index means committing all of them again, because the sign-off compares the committed `tt` and `tt_sp50_a10` samples with what CI builds. `agedlib family-check` fails on two libraries of a family whose tables differ in an index or in presence.
 
 ### Three-state outputs
 
@@ -192,6 +196,29 @@ The device sweep (`agedlib devsweep`, `decks/device_sweep.sp`) proves the shift 
 
 The sign-off runs the sweep as the bench `device_sweep` with a spec row for each figure, and plants the fault `tests/faults/pmos_shift_on_nmos.patch`, which hands the pMOS trap rows to nMOS devices in the shift's lookup and must fail the nMOS threshold row at a duty cycle of 1.
 
+### Hot-carrier stress
+
+Hot-carrier injection damages a device while it carries current with a large voltage across its channel, which happens only on edges, so its stress follows the toggle rate of each input (`a`, transitions per clock cycle) and not the duty cycle. An event is one edge of one input in one state of the other inputs, events that leave the output still included, because an internal stage may still switch (the select inverter of `sg13g2_mux2_1` when A0 equals A1). Every event of a cell is simulated once, at the reference point of `stress/hotcarrier.toml` (the fourth slew of the index and the fourth load of the cell's own load index), in one deck per cell with one instance per event (`decks/hotcarrier.sp`). The deck's netlist has a 0 V source in series with every drain and is written for this deck alone.
+
+| item | rule |
+|---|---|
+| event charge `Q` | integral of the drain current's magnitude over the times when the drain to source voltage exceeds half the supply, divided by the device width `w * m` (the kit's `w` is the width of all fingers), in C/um |
+| disabled three-state output | held by a 100 Ohm switch at each bus value in turn, weighted by the bus-high probability (0.5), the switch opening before an edge that enables the output and staying closed through one that does not |
+| event rate | `a * f / 2` for each edge, times the probability of the state of the other inputs |
+| damage | `D = lifetime * sum over events of rate * Q`, in C/um |
+| hot-carrier traps | `dN_IT_HC = K * (D / D_ref)^n`, with `K`, `D_ref` and `n` stated for each device type |
+| shift | the hot-carrier traps are added to the interface traps of the device's duty cycle, in the threshold shift and in the mobility factor, so each device keeps one shift per corner and one aged netlist |
+| toggle rate bound | a rate above twice the smaller of `sp` and `1 - sp` is refused, naming the input, because an input that changes at most once a cycle cannot toggle more often |
+| hot-carrier table | `frequency_hz`, `lifetime_years` (that of the trap table), `slew_point`, `load_point`, `source`, and for `nmos` and `pmos` `coefficient_cm2`, `damage_reference_c_per_um` and `exponent`. A missing key, an unknown key or type, or a value that is not a positive number is an error that names the key |
+
+The shipped table is illustrative and is not measured data. It is written by `python3 -m agedlib.hotcarrier` (`make hotcarrier`), which simulates the events of `sg13g2_inv_1` at the reference point and sets each type's reference damage to that of the inverter's own device at a toggle rate of 0.1 at 100 MHz over ten years, and its coefficient to give 20 mV (nMOS) and 5 mV (pMOS) there with an exponent of 0.5. A user replaces it with the coefficients of a hot-carrier model for the clock and lifetime of the design.
+
+The hot-carrier corners `tt_spSP_aAA` hold every input at signal probability `SP` and toggle rate `AA`, both in percent, and age each device by its duty cycle at `SP` and its hot-carrier damage at `AA`. `agedlib family hotcarrier` writes `tt_sp50` at toggle rates of 0, 5, 10, 20, 50 and 100 %, and at a rate of 0 a corner's tables equal those of `tt_sp50`. `agedlib stress CELL --sp ... --toggle A=0.1,...` prints each device's charge and rate in every event beside its duty cycle, then its damage and hot-carrier traps.
+
+The event-charge bench (`agedlib event-charge`) holds the charge to a hand value at every corner of the sign-off. `sg13g2_inv_1` is driven at the smallest index slew into 50 fF, and on each output edge the conducting device carries the load's charge while the output moves through half the supply, so its `Q * w` must lie within 10 % of `50 fF * VDD / 2` (30 fC at `tt`), and the other device's below a tenth of that. The sign-off plants `tests/faults/hotcarrier_full_swing.patch`, which drops the drain to source window and must fail the nMOS row of the falling edge.
+
+`agedlib hotcarrier-report` writes `reports/hotcarrier.md` from a build that holds the hotcarrier family and `tt_sp50`. The shift of every device of the first set at `tt_sp50_a10` is set beside its shift at `tt_sp50`, so the difference is the hot-carrier part, and the delay change of each corner of the family against `tt_sp50` is given over every delay entry, with a histogram for each corner. A corner at toggle rate 0 must hold the tables of `tt_sp50` exactly, and the command writes the report and then fails when it does not. The operating-point study simulates every event of `sg13g2_inv_1` and `sg13g2_nand2_1` at each point of the cell's own 7 by 7 grid, one deck for each cell and point, and divides each device's charge in each event by its charge at the reference point. An event whose reference charge lies below 1 % of the largest of its cell is listed apart and not divided. A device's charge summed over its events is its damage gain at equal event rates, and the report names the device that gains most at the slowest slew and the one that gains most at the largest load. The report needs the whole family and is written offline, not in CI.
+
 ### Duty-cycle model
 
 The shift of each delay and transition entry, aged less fresh, is modelled over the signal probability DC of the workload family, with `x = DC / (1 - DC)` and the limits at DC = 0 and 1 taken analytically.
@@ -221,7 +248,7 @@ The adapter's tests read transcripts of real ngspice runs through PySpice 1.5 (`
 
 ### Design flow
 
-`python3 -m agedlib.flow --fresh LIB --aged LIB [LIB ...]` maps `tests/cases/adder_cmp.v` (an 8-bit adder with a comparator and a multiplexer tree) with Yosys and ABC onto the fresh `tt` library and onto each aged library. OpenSTA (`flow/guardband.tcl`) times each netlist with a virtual clock, zero input delays, an input slew of 0.0966 ns and a load of 0.0234 pF on every output, both grid points. Every netlist is timed twice, with `sta_cond_default_arcs_enabled` at 1 (default groups) and at 0 (conditional groups), which `flow/constraints.tcl` sets for every OpenSTA run. With default groups OpenSTA applies the default group of a state-dependent arc to both input edges. With conditional groups each stage takes the groups with `when` of its own edges, and OpenSTA disables the group without `when` of every cell that has a conditional group, which is why every arc with side inputs carries a state group even where it has one state. OpenSTA writes SDF for every timing, and a second OpenSTA run (`flow/readsdf.tcl`) reads it back with no warning. In CI the aged library is `tt_sp50`, and the committed `reports/guardband.md` gives `tt_sp50` and `tt_p100n100`, each in a section of its own.
+`python3 -m agedlib.flow --fresh LIB --aged LIB [LIB ...]` maps `tests/cases/adder_cmp.v` (an 8-bit adder with a comparator and a multiplexer tree) with Yosys and ABC onto the fresh `tt` library and onto each aged library. OpenSTA (`flow/guardband.tcl`) times each netlist with a virtual clock, zero input delays, an input slew of 0.0966 ns and a load of 0.0234 pF on every output, both grid points. Every netlist is timed twice, with `sta_cond_default_arcs_enabled` at 1 (default groups) and at 0 (conditional groups), which `flow/constraints.tcl` sets for every OpenSTA run. With default groups OpenSTA applies the default group of a state-dependent arc to both input edges. With conditional groups each stage takes the groups with `when` of its own edges, and OpenSTA disables the group without `when` of every cell that has a conditional group, which is why every arc with side inputs carries a state group even where it has one state. OpenSTA writes SDF for every timing, and a second OpenSTA run (`flow/readsdf.tcl`) reads it back with no warning. In CI the aged library is `tt_sp50_a10`, and the committed `reports/guardband.md` gives `tt_sp50_a10` and `tt_p100n100`, each in a section of its own.
 
 | figure | definition |
 |---|---|
@@ -241,11 +268,13 @@ Stage errors are reported and not bounded, because errors of opposite sign cance
 | path | contents |
 |---|---|
 | `build/CORNER/CELL.sp` | the netlist of each cell that the sign-off simulates |
-| `build/CORNER/shifts.csv` | the duty cycle and shift of every device at an aged corner |
+| `build/CORNER/shifts.csv` | the duty cycle, hot-carrier damage and traps, and shift of every device at an aged corner |
 | `build/sigmoid/` | each duty-cycle model's parameters (`paper_sc.csv` and the others) and `misses.txt`, the arcs that a model leaves out |
 | `build/study/` | the workload corners of the duty-cycle sample that CI builds |
 | `build/lib/CORNER/sg13g2_aged_CORNER.lib` | the written library of each corner |
 | `build/stress/tt/CELL.sp` | the operating-point deck of each cell whose stress was analysed |
+| `build/hotcarrier/CORNER/CELL.sp` | the hot-carrier event deck of each cell, with its runs under `runs/` |
+| `build/hotcarrier/tt/CELL_sI_lJ.sp`, `operating_points.csv` | the operating-point study's deck of each cell at slew position I and load position J, and the charge in C/um of every device and event of `sg13g2_inv_1` and `sg13g2_nand2_1` at every grid point |
 | `build/devsweep/tt/` | the device-sweep decks, their data and logs |
 | `build/lib/CORNER/misses.txt` | a row for each cell or arc left out, in the format of `signoff/pending` |
 | `build/lib/CORNER/releases.txt`, `releases.csv` | the release re-simulation that `agedlib library` made, one line for each table and slew, with the half-supply release and the current fall time |
@@ -255,4 +284,4 @@ Stage errors are reported and not bounded, because errors of opposite sign cance
 | `build/signoff/sg13g2_aged/` | the sign-off's `report.json` and tool logs |
 | `reports/` | Markdown reports, committed with the run that made them named in their first line |
 | `build/reports/` | the same reports written afresh by `.ci/run` |
-| `liberty/sg13g2_aged_tt.lib`, `_tt_p100n100.lib`, `_tt_sp50.lib` | the committed sample libraries |
+| `liberty/sg13g2_aged_tt.lib`, `_tt_p100n100.lib`, `_tt_sp50.lib`, `_tt_sp50_a10.lib` | the committed sample libraries |
