@@ -168,17 +168,17 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
      - The second set's own counts did not fit its CI line (``sg13g2_dlhq_1`` has four constraint tables of 16 entries, ``sg13g2_dfrbp_1`` was in the sample but not in the count, three corners were built), so CI would take 64 to 86 min on 2 cores.
      - high
      - Built so far, the CI part: every corner that CI builds is characterised on the index of the committed ``tt`` sample without the midpoint lattice, ``tt_p100n100`` leaves CI and is written with the other samples by ``make refine``, and the duty-cycle sample runs its fifteen corners through one job pool. The second-set sample comes with the sequential cells (``agedlib:sequential:cells``).
-     - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone, with the time of each step (1483 s on commit 317b7e4, the library step 595 s for ``tt`` and ``tt_sp50``); ``tests/test_refine.py`` (one lattice round on ngspice that splits where interpolation misses and not where it holds, and a sample with one cell removed whose arcs are refined).
+     - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone, with the time of each step (1483 s on commit 317b7e4, the library step 595 s for ``tt`` and ``tt_sp50``; 1093 s on commit d148f87, the library step 485 s for ``tt`` and ``tt_sp50_a10``); ``tests/test_refine.py`` (one lattice round on ngspice that splits where interpolation misses and not where it holds, and a sample with one cell removed whose arcs are refined).
    * - 24
      - The hot-carrier charge was divided by ``w * ng * m``, but the kit's ``w`` is already the width of all fingers, so ``sg13g2_buf_8`` XN1 (``w=5.92u``, ``ng=8``) would get an eighth of the charge per micrometre of ``sg13g2_inv_1``, whose ``ng=1`` hides the fault.
      - high
      - The event charge is divided by ``w * m``.
-     - ``tests/test_hotcarrier.py``, in which ``sg13g2_buf_8`` XN1 and ``sg13g2_inv_1`` XN0, each at its own fourth load, give the same charge per micrometre within 10 %, and the event-charge bench of the sign-off with its planted fault ``hotcarrier_full_swing``.
+     - ``tests/test_hotcarrier.py::test_charge_per_micrometre_of_all_fingers`` (``sg13g2_buf_8`` XN1 and ``sg13g2_inv_1`` XN0, each at its own fourth load, within 10 % of each other) and ``test_charge_divides_by_w_times_m``, and the event-charge bench of the sign-off with its planted fault ``hotcarrier_full_swing``.
    * - 25
      - A clock at ``a = 2`` breaks the toggle-rate bound, a corner's ``AA`` on every input gives a clock too few edges, and an event list without the stored value makes a flip-flop's output-stage charge a full event or nothing.
      - high
      - Built so far, the combinational part: a toggle rate above twice the smaller of ``sp`` and ``1 - sp`` is refused with the input named, and at a toggle rate of 0 a combinational cell takes exactly the tables of its workload corner. The clock's exemption and the stored values come with the sequential cells (``agedlib:sequential:cells``).
-     - ``tests/test_hotcarrier.py`` (a rate just past the bound refused and one just inside accepted, for the corner name and the ``--toggle`` rates, and ``tt_sp50_a0`` against ``tt_sp50`` on ``sg13g2_inv_1``).
+     - ``tests/test_hotcarrier.py::test_toggle_rate_bound``, ``test_hot_carrier_corner_inside_the_bound`` and ``test_hot_carrier_corner_past_the_bound_fails`` (a rate just past the bound refused and one just inside accepted, both sides of 0.5), and ``test_zero_toggle_rate_keeps_the_workload_tables`` (``tt_sp50_a0`` against ``tt_sp50`` on ``sg13g2_inv_1``).
    * - 28
      - Timing with ``sta_cond_default_arcs_enabled`` at 0 drops every group without ``when`` of a cell that has a conditional group, so ``sg13g2_a21oi_1`` A1 and A2 and ``sg13g2_ebufn_2`` A to Z lose their only arcs. With default groups a path through ``sg13g2_xnor2_1`` B takes the default group's rise transition of 201 ps where the state gives 80 ps.
      - high

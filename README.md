@@ -32,7 +32,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | command | does |
 |---|---|
 | `agedlib recognise CELL ...` | prints the recognised function, drive and arcs of each cell |
-| `agedlib library --corner tt [--corner tt_sp50 ...] [--frozen LIB] -j N` | characterises the cells at each corner, the decks of all corners in one job pool, writes each corner's library and misses, and prints the seconds, decks and decks per second. Without `--frozen` the arcs of all corners given refine their index together. With `--frozen` every arc takes the index of that written library and runs it without refinement, and an arc that the library lacks is refined on the corners given |
+| `agedlib library --corner tt [--corner tt_sp50_a10 ...] [--frozen LIB] -j N` | characterises the cells at each corner, the decks of all corners in one job pool, writes each corner's library and misses, and prints the seconds, decks and decks per second. Without `--frozen` the arcs of all corners given refine their index together. With `--frozen` every arc takes the index of that written library and runs it without refinement, and an arc that the library lacks is refined on the corners given |
 | `agedlib family uniform\|workload\|hotcarrier [--frozen LIB] [--cells ...] [--arcs CELL/PIN-OUT ...] -j N` | writes every corner of an ageing family on the frozen index, all corners' decks in one job pool, with a line for each corner written; with `--arcs` the libraries hold those arcs alone |
 | `agedlib duty-study [--family build] [--report FILE] -j N` | fits the duty-cycle models to the workload corners under `build/lib/`, compares them and the two predictions without a model with the unseen duty cycles, prints the worst error of each, and writes each model's parameters and the arcs that it leaves out under `build/sigmoid/` |
 | `agedlib family-check LIB ...` | fails unless the libraries hold the same tables on the same index, table by table |
@@ -60,7 +60,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `refine` | `tt` and `tt_p100n100` refined together, `tt_sp50` and `tt_sp50_a10` on their new index, and `make sample` |
 | `aged` | `tt_p100n100` and `tt_sp50` on the index of the committed `tt` sample, which `make flow` and `make reports` need |
 | `family` | `agedlib family $(FAMILY)`, the uniform family by default |
-| `flow` | the design flow on `tt` against `tt_sp50` and `tt_p100n100` (after `make library` and `make aged`), writing `reports/guardband.md` |
+| `flow` | the design flow on `tt` against `tt_sp50_a10` and `tt_p100n100` (after `make library` and `make aged`), writing `reports/guardband.md` |
 | `peer` | CharLib against agedlib on `sg13g2_inv_1` and `sg13g2_nand2_1` with the run time of each tool, writing `reports/charlib_peer.md` |
 | `study-sigmoid` | the workload family of the first set, then `agedlib duty-study`, which writes `reports/duty_cycle_model.md` |
 | `map` | maps the test design onto every `build/lib/*/*.lib` |
@@ -70,31 +70,40 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 
 ## Results
 
-The figures below come from `.ci/run` on commit 40820de in a fresh clone under `taskset -c 0,1` (2 cores), which passed in 3106 s with SIGNOFF PASS, and from the reports that it wrote under `build/reports/` (`fresh_tt.md`, `recognition.md`, `device_sweep.md`, `ageing_impact.md`, `duty_cycle_model.md`, `charlib_peer.md`, `guardband.md`). The committed copies under `reports/` name the commit that wrote them.
+The figures below come from `.ci/run` on commit d148f87 in a fresh clone under `taskset -c 0,1` (2 cores), which passed in 1093 s with SIGNOFF PASS, and from the reports that it wrote under `build/reports/`. The committed reports under `reports/` were written from the same commit, the offline libraries and families built with `-j 5`, and each names the command that wrote it.
 
 | figure | value | limit |
 |---|---|---|
 | kit cells whose recognised truth table equals the kit's `function` and `three_state` | 60 of 60 combinational cells | |
-| kit median error at `tt`, plain netlists | 3.01 % | 25 % |
-| sign-off delay, slew and capacitance items within bound at `tt`, `tt_p100n100` and `tt_sp50` | 795 of 795 | every one |
-| worst re-simulated entry at `tt` | 2.30 % (`sg13g2_a21oi_1` B1 at a point between grid points) | 5 % or 2 ps |
-| worst re-simulated entry at `tt_p100n100` and `tt_sp50` | 3.73 % and 2.92 % | 5 % or 2 ps |
-| worst release re-simulation entry | 2.80 ps against 10.06 ps at `tt`, 3.41 ps against 9.74 ps at `tt_p100n100`, 3.34 ps against 9.75 ps at `tt_sp50` (`sg13g2_ebufn_2` 0 to Z at 1.8852 ns, between grid points) | 5 % or 2 ps |
+| kit median error at `tt`, plain netlists | 3.18 % over 12740 entries | 25 % |
+| sign-off delay, slew and capacitance items within bound at `tt` and `tt_sp50_a10` | 658 of 658 | every one |
+| worst re-simulated entry at `tt` | 3.11 % (`sg13g2_a21oi_1` A2 fall slew, between grid points) | 5 % or 2 ps |
+| worst release re-simulation entry | 2.80 ps against 10.06 ps at `tt`, 3.43 ps against 10.39 ps at `tt_sp50_a10` (`sg13g2_ebufn_2` 0 to Z at 1.8852 ns, between grid points) | 5 % or 2 ps |
 | device sweep, worst threshold and mobility error over 22 rows | +0.214 mV and +0.0014 % (pMOS at a duty cycle of 1) | 1 mV and 0.5 % |
+| event-charge bench, conducting device on the falling and the rising output edge | +6.07 % and +5.41 % at `tt`, +6.18 % and +5.55 % at `tt_sp50_a10` | 10 % |
+| event-charge bench, the other device's share | 0.016 and 0.013 | 0.1 |
 | planted fault `pmos_shift_on_nmos` | caught by the nMOS threshold row at a duty cycle of 1, 36.38 mV | |
-| median delay change against `tt` | +12.01 % at `tt_p100n100`, +10.30 % at `tt_sp50` | |
-| duty-cycle sample, worst unseen-point error of the two-term model | 1.97 ps against 5.33 ps (per-point), 6.50 ps against 9.76 ps (worst-case) | 5 % or 2 ps |
-| duty-cycle sample, worst unseen-point error of the paper's model | 22.32 ps against 7.50 ps (per-point), 23.33 ps against 7.50 ps (worst-case), its three arcs listed | 5 % or 2 ps |
-| duty-cycle sample, value at 0.5 held and fresh value | 36.12 ps against 6.99 ps and 110.26 ps against 11.17 ps | figures |
-| guardband of the test design, required and contained | 152.0 ps and 152.0 ps (12.6 % of 1.203 ns) | |
-| replayed critical path against OpenSTA, fresh and aged | +0.44 % and +0.87 % | 10 % |
-| same path aged less fresh, ngspice against OpenSTA | 158.5 ps against 152.0 ps (+4.28 %) | 25 % |
-| `tt` and `tt_p100n100` refined together at `-j 2` | 1955 s, 1916 decks, 0.98 decks/s | 8 min for `tt` alone (the architecture's budget, not met, on `signoff/pending`) |
-| `tt_sp50` on the frozen index at `-j 2` | 279 s, 292 decks, 1.05 decks/s | 3.6 min (not met, on `signoff/pending`) |
-| duty-cycle sample, CharLib step and design flow | 464 s, 121 s and 21 s | |
-| `.ci/run` on 2 cores | 3106 s (51 min 46 s) | 60 min |
+| planted fault `hotcarrier_full_swing` | caught by the nMOS charge row of the falling edge, +107.77 % | |
+| median delay change against `tt` (`reports/ageing_impact.md`) | +12.01 % at `tt_p100n100`, +10.30 % at `tt_sp50`, +13.41 % at `tt_sp50_a10` | |
+| hotcarrier family against `tt_sp50`, median delay change (`reports/hotcarrier.md`) | 0 (every entry equal) at a toggle rate of 0, +1.38 %, +1.96 %, +2.78 %, +4.46 % and +6.39 % at 0.05, 0.1, 0.2, 0.5 and 1 | |
+| duty-cycle sample, worst unseen-point error of the two-term model | 2.02 ps against 7.01 ps (per-point), 6.50 ps against 9.76 ps (worst-case) | 5 % or 2 ps |
+| duty-cycle sample, worst unseen-point error of the paper's model | 22.32 ps against 7.50 ps (per-point), 23.33 ps against 7.50 ps (worst-case), both arcs listed | 5 % or 2 ps |
+| duty-cycle sample, value at 0.5 held and fresh value | 36.12 ps against 6.99 ps and 93.23 ps against 9.82 ps | figures |
+| guardband of the test design at `tt_sp50_a10`, required and contained | 164.0 ps (13.63 % of 1.203 ns) with default groups, 157.0 ps (13.43 % of 1.169 ns) with conditional groups | |
+| replayed critical path against OpenSTA at `tt_sp50_a10`, fresh and aged | +0.44 % and +0.79 % with default groups, +3.36 % and +3.91 % with conditional groups | 10 % |
+| same path aged less fresh, ngspice against OpenSTA | 169.5 ps against 164.0 ps (+3.37 %) with default groups, against 157.0 ps (+7.98 %) with conditional groups | 25 % |
+| worst replayed stage | `sg13g2_xnor2_1` B to Y, -32.1 % with default groups; `sg13g2_a21oi_1` B1 to Y, +13.5 % with conditional groups | reported |
+| CharLib against agedlib at 0.6 of the slew (`reports/charlib_peer.md`, 504 entries of `sg13g2_inv_1` and `sg13g2_nand2_1`) | median -0.01 %, worst +2.99 % (0.5 ps), largest +14.5 ps (+1.26 %), 111 beyond 1 % | |
+| the same at the same index, 588 entries | median -11.45 % | |
+| entries beyond 1 %, run again in agedlib's deck | 87 the interpolation's (every delay entry), 7 CharLib's, 17 within 1 % on both sides | |
+| CharLib pin capacitance against agedlib's | -10.20 % to -14.05 % | |
+| CharLib seconds per table entry over agedlib's, one core each | 2.85 (`sg13g2_inv_1`) and 2.60 (`sg13g2_nand2_1`) | |
+| `tt` and `tt_sp50_a10` on the committed index at `-j 2` | 485 s, 584 decks, 1.21 decks/s, of which 20 s for the hot-carrier events | 5 min a corner, 1 min for the events |
+| duty-cycle sample at `-j 2` | 238 s (155 s for the fifteen corners, 360 decks) | 5 min |
+| tests, CharLib step, design flow and sign-off | 156 s, 95 s, 20 s and 45 s | |
+| `.ci/run` on 2 cores | 1093 s (18 min 13 s) | 35 min |
 
-Over the whole first set (`reports/duty_cycle_model.md`, `agedlib duty-study` on commit 050c252 over the fifteen workload corners), the paper's model misses the unseen-point bound on 17 of the 18 arcs with per-point exponents and on all 18 with worst-case ones, by up to 16.5 ps against 2 ps, and the two-term model holds every combinational arc with per-point exponents and misses the three-state arcs of `sg13g2_ebufn_2` (worst 5.98 ps against 2 ps) and, with worst-case exponents, four combinational arcs as well. Every such arc and model stands on `signoff/pending` with its worst entry. CharLib gave no table values (`reports/charlib_peer.md`), so its comparison stands on `signoff/pending` too.
+Over the whole first set (`reports/duty_cycle_model.md`, `agedlib duty-study` on commit d148f87 over the fifteen workload corners, 124 tables), the paper's model misses the unseen-point bound on 17 of the 18 arcs with per-point exponents and on all 18 with worst-case ones, and the two-term model holds every combinational arc with per-point exponents and misses the three-state arcs of `sg13g2_ebufn_2` (worst 5.98 ps against 2 ps) and, with worst-case exponents, four combinational arcs as well. Every such arc and model stands on `signoff/pending` with its worst entry. Over the hotcarrier family the hot-carrier part of the shift at `tt_sp50_a10` has a median of 6.66 mV for nMOS and 1.55 mV for pMOS, and reaches 24.60 mV on the output nMOS of `sg13g2_mux2_1` (`reports/hotcarrier.md`). CharLib's tables agree with agedlib's at 0.6 of the slew to a median of -0.01 %, and every delay entry beyond 1 % comes from the interpolation of agedlib's table between its widest slew points (`reports/charlib_peer.md`).
 
 ## Method
 
@@ -230,7 +239,7 @@ The shift of each delay and transition entry, aged less fresh, is modelled over 
 
 Each model is fitted with a per-point exponent (`sc`, each entry its own) and a worst-case one (`wc`, the exponents of the entry with the largest relative shift at 0.5 applied to its whole table, the two-term amplitudes refitted per entry). An entry whose shift stays below 0.1 ps has no exponent and is predicted unshifted. The libraries of the family share the frozen index, and the fit stops with an error on two libraries whose tables differ. The two terms stand for the devices stressed while the signal is high and those stressed while it is low, because the shift of one entry can change sign across the family, which the paper's single term cannot follow.
 
-Every model, and the two predictions without a model (the value at 0.5 held at every DC, and the fresh value), is set against direct characterisation at DC = 0.05, 0.35, 0.65 and 0.95. The worst error over all entries, not the median, must lie within 5 % of the direct value or 2 ps, whichever is larger. An arc whose model misses is left out of that model's output (`build/sigmoid/MODEL_FORM.csv`) and stands on `signoff/pending` with its worst entry. The default group of a single-state arc repeats its state group's tables, so it is left out of the study, and no entry is fitted or counted twice. CI runs the study on two arc states (`sg13g2_inv_1` A to Y and `sg13g2_nor3_2` B to Y) over the fifteen workload corners, whose decks go through one job pool, and fails when an arc that misses is not listed. `sg13g2_nand2_1` A to Y left the sample because the three arcs took 523 s on 2 cores (the CI run on commit 317b7e4), against the 5 min budget, where the two take 284 s (185 s for the family and 99 s for the fits, on the same commit under `taskset` on 2 cores). `make study-sigmoid` runs the whole first set offline.
+Every model, and the two predictions without a model (the value at 0.5 held at every DC, and the fresh value), is set against direct characterisation at DC = 0.05, 0.35, 0.65 and 0.95. The worst error over all entries, not the median, must lie within 5 % of the direct value or 2 ps, whichever is larger. An arc whose model misses is left out of that model's output (`build/sigmoid/MODEL_FORM.csv`) and stands on `signoff/pending` with its worst entry. The default group of a single-state arc repeats its state group's tables, so it is left out of the study, and no entry is fitted or counted twice. CI runs the study on two arc states (`sg13g2_inv_1` A to Y and `sg13g2_nor3_2` B to Y) over the fifteen workload corners, whose decks go through one job pool, and fails when an arc that misses is not listed. `sg13g2_nand2_1` A to Y left the sample because the three arcs took 523 s on 2 cores (the CI run on commit 317b7e4) against the 5 min budget, where the two took 238 s in the CI run on commit d148f87, 155 s of it for the fifteen corners. `make study-sigmoid` runs the whole first set offline.
 
 ### Peer comparison
 

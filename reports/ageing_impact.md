@@ -1,4 +1,4 @@
-Written by `agedlib ageing-report` on commit bc03f55, from the libraries `build/lib/tt/sg13g2_aged_tt.lib`, `build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib`, `build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib` of the same build.
+Written by `agedlib ageing-report` on commit d148f87, from the libraries `build/lib/tt/sg13g2_aged_tt.lib`, `build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib`, `build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib`, `build/lib/tt_sp50_a10/sg13g2_aged_tt_sp50_a10.lib` of the same build.
 
 # Ageing impact on the first set
 
@@ -13,7 +13,7 @@ All entries:
 | entries | 4194 |
 | median change | +12.01 % |
 | smallest change | -139.71 % (sg13g2_ebufn_2 TE_B to Z three_state_disable A cell_fall at 2.5074 ns, 0.001 pF) |
-| largest change | +5148.20 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.263 ns, 0.00171562 pF) |
+| largest change | +5148.52 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.263 ns, 0.00171562 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 4 |
 | change in ps, median, smallest and largest | +35.90, -143.98, +571.43 |
 | entries whose delay improves | 64 (1.5 %) |
@@ -37,8 +37,8 @@ At the smallest slew and load alone:
 |---|---|
 | entries | 50 |
 | median change | +11.52 % |
-| smallest change | +3.61 % (sg13g2_nor3_2 A to Y combinational default cell_fall at 0.0186 ns, 0.001 pF) |
-| largest change | +16.74 % (sg13g2_nor3_2 C to Y combinational default cell_rise at 0.0186 ns, 0.001 pF) |
+| smallest change | +3.61 % (sg13g2_nor3_2 A to Y combinational !B&!C cell_fall at 0.0186 ns, 0.001 pF) |
+| largest change | +16.74 % (sg13g2_nor3_2 C to Y combinational !A&!B cell_rise at 0.0186 ns, 0.001 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 0 |
 | change in ps, median, smallest and largest | +6.66, +0.78, +17.95 |
 | entries whose delay improves | 0 (0.0 %) |
@@ -65,7 +65,7 @@ All entries:
 | entries | 4194 |
 | median change | +10.30 % |
 | smallest change | -125.72 % (sg13g2_ebufn_2 TE_B to Z three_state_disable A cell_fall at 2.5074 ns, 0.001 pF) |
-| largest change | +4576.73 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.263 ns, 0.00171562 pF) |
+| largest change | +4577.01 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.263 ns, 0.00171562 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 4 |
 | change in ps, median, smallest and largest | +31.05, -129.56, +459.06 |
 | entries whose delay improves | 63 (1.5 %) |
@@ -89,7 +89,7 @@ At the smallest slew and load alone:
 |---|---|
 | entries | 50 |
 | median change | +10.15 % |
-| smallest change | +3.63 % (sg13g2_nor3_2 A to Y combinational default cell_fall at 0.0186 ns, 0.001 pF) |
+| smallest change | +3.63 % (sg13g2_nor3_2 A to Y combinational !B&!C cell_fall at 0.0186 ns, 0.001 pF) |
 | largest change | +13.36 % (sg13g2_a21oi_1 B1 to Y combinational A1&!A2 cell_rise at 0.0186 ns, 0.001 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 0 |
 | change in ps, median, smallest and largest | +5.40, +0.74, +15.50 |
@@ -104,6 +104,58 @@ At the smallest slew and load alone:
      [2, 5) % | ###############                          10
     [5, 10) % | ######################                   14
    [10, 20) % | ######################################## 26
+   [20, 50) % |                                          0
+  [50, inf) % |                                          0
+```
+
+## tt_sp50_a10
+
+All entries:
+
+| figure | value |
+|---|---|
+| entries | 4194 |
+| median change | +13.41 % |
+| smallest change | -124.88 % (sg13g2_ebufn_2 TE_B to Z three_state_disable A cell_fall at 2.5074 ns, 0.001 pF) |
+| largest change | +4623.49 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.263 ns, 0.00171562 pF) |
+| entries whose fresh delay lies within 10 ps of zero, where the share means little | 4 |
+| change in ps, median, smallest and largest | +43.08, -128.70, +477.00 |
+| entries whose delay improves | 43 (1.0 %) |
+
+```
+[-inf, -10) % | #                                        35
+  [-10, -5) % |                                          7
+   [-5, -2) % |                                          1
+    [-2, 0) % |                                          0
+     [0, 2) % |                                          7
+     [2, 5) % |                                          8
+    [5, 10) % | ############                             807
+   [10, 20) % | ######################################## 2796
+   [20, 50) % | ######                                   452
+  [50, inf) % | #                                        81
+```
+
+At the smallest slew and load alone:
+
+| figure | value |
+|---|---|
+| entries | 50 |
+| median change | +12.05 % |
+| smallest change | +6.61 % (sg13g2_nor3_2 C to Y combinational !A&!B cell_fall at 0.0186 ns, 0.001 pF) |
+| largest change | +16.59 % (sg13g2_mux2_1 A1 to X combinational !A0&S cell_fall at 0.0186 ns, 0.001 pF) |
+| entries whose fresh delay lies within 10 ps of zero, where the share means little | 0 |
+| change in ps, median, smallest and largest | +6.17, +1.21, +19.55 |
+| entries whose delay improves | 0 (0.0 %) |
+
+```
+[-inf, -10) % |                                          0
+  [-10, -5) % |                                          0
+   [-5, -2) % |                                          0
+    [-2, 0) % |                                          0
+     [0, 2) % |                                          0
+     [2, 5) % |                                          0
+    [5, 10) % | ################                         14
+   [10, 20) % | ######################################## 36
    [20, 50) % |                                          0
   [50, inf) % |                                          0
 ```

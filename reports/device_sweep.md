@@ -1,4 +1,4 @@
-Written by `agedlib devsweep --report` on commit 906abdd, from the device sweeps that it ran at `tt` with the trap table stress/traps.toml.
+Written by `agedlib devsweep --report` on commit d148f87, from the device sweeps that it ran at `tt` with the trap table stress/traps.toml.
 
 # Device sweep of the BTI shift
 

@@ -1,4 +1,4 @@
-Written by `agedlib fresh-report` on commit c8eca07, from the sign-off's report.json (signoff 1.6c, verdict PASS) and models/reference.tt.csv of the same run.
+Written by `agedlib fresh-report` on commit d148f87, from the sign-off's report.json (signoff 1.6c, verdict PASS) and models/reference.tt.csv of the same run, and from the release and enable figures of the library build that the sign-off judged.
 
 # Fresh tt library against the kit and ngspice
 
@@ -6,11 +6,11 @@ The sign-off compares every delay and slew entry of the written `tt` library tha
 
 | figure | value | limit |
 |---|---|---|
-| kit median error, plain netlists | 2.95 % | 25 % |
-| entries compared with the kit | 10020 | |
-| delay and slew items re-simulated | 248 | |
+| kit median error, plain netlists | 3.18 % | 25 % |
+| entries compared with the kit | 12740 | |
+| delay and slew items re-simulated | 312 | |
 | items failed | 0 | 0 |
-| worst item error | 2.30 % (sg13g2_a21oi_1/tt/delay/B1-Y@A1&!A2/rise/between) | 5 % or 2 ps |
+| worst item error | 3.11 % (sg13g2_a21oi_1/tt/slew/A2-Y@A1&!B1/fall/between) | 5 % or 2 ps |
 
 ## Error against the kit's tables
 
@@ -18,23 +18,23 @@ Relative difference of each entry from the kit's value, by cell.
 
 | cell | entries | median | largest |
 |---|---|---|---|
-| sg13g2_a21oi_1 | 2048 | 3.76 % | 22.0 % |
+| sg13g2_a21oi_1 | 2656 | 3.51 % | 22.0 % |
 | sg13g2_buf_8 | 252 | 5.94 % | 27.5 % |
-| sg13g2_ebufn_2 | 1544 | 7.40 % | 132.5 % |
+| sg13g2_ebufn_2 | 1768 | 5.98 % | 132.5 % |
 | sg13g2_inv_1 | 360 | 5.42 % | 21.0 % |
 | sg13g2_mux2_1 | 2436 | 1.69 % | 32.6 % |
-| sg13g2_nand2_1 | 648 | 4.00 % | 22.5 % |
-| sg13g2_nor3_2 | 1004 | 4.62 % | 26.5 % |
-| sg13g2_xnor2_1 | 1728 | 1.65 % | 19.7 % |
+| sg13g2_nand2_1 | 1360 | 4.25 % | 22.5 % |
+| sg13g2_nor3_2 | 2072 | 4.65 % | 26.5 % |
+| sg13g2_xnor2_1 | 1836 | 1.70 % | 19.7 % |
 
 ```
-          0 to 1 % | #####################################    2177
-          1 to 2 % | ################################         1894
-          2 to 5 % | ######################################## 2332
-         5 to 10 % | #################################        1911
-        10 to 25 % | ####################                     1173
-        25 to 50 % | ########                                 446
-     50 % and over | #                                        87
+   [0, 1) % | ###################################      2678
+   [1, 2) % | ##############################           2289
+   [2, 5) % | ######################################## 3032
+  [5, 10) % | ###################################      2624
+ [10, 25) % | #####################                    1576
+ [25, 50) % | ######                                   453
+[50, inf) % | #                                        88
 ```
 
 ## Error against ngspice
@@ -42,24 +42,68 @@ Relative difference of each entry from the kit's value, by cell.
 Distance of each re-simulated table entry from the ngspice result (from the range over side states, for a group without `when`).
 
 ```
-        0 to 0.5 % | ######################################## 198
-        0.5 to 1 % | #####                                    23
-          1 to 2 % | #####                                    23
-          2 to 3 % | #                                        4
-          3 to 4 % |                                          0
-          4 to 5 % |                                          0
-      5 % and over |                                          0
+[0, 0.5) % | ######################################## 249
+[0.5, 1) % | #####                                    29
+  [1, 2) % | ####                                     26
+  [2, 3) % | #                                        7
+  [3, 4) % |                                          1
+  [4, 5) % |                                          0
+[5, inf) % |                                          0
 ```
 
 | item | table | ngspice | error |
 |---|---|---|---|
+| sg13g2_a21oi_1/tt/slew/A2-Y@A1&!B1/fall/between | 152.70 ps | 157.59 ps | 3.11 % |
+| sg13g2_a21oi_1/tt/delay/A2-Y@A1&!B1/fall/between | 226.78 ps | 232.86 ps | 2.61 % |
+| sg13g2_nor3_2/tt/slew/A-Y@!B&!C/fall/between | 142.30 ps | 145.95 ps | 2.50 % |
 | sg13g2_a21oi_1/tt/delay/B1-Y@A1&!A2/rise/between | 897.77 ps | 918.94 ps | 2.30 % |
 | sg13g2_mux2_1/tt/slew/A1-X@!A0&S/fall/between | 40.01 ps | 40.93 ps | 2.26 % |
 | sg13g2_a21oi_1/tt/delay/B1-Y@A1&!A2/fall/between | 162.16 ps | 165.85 ps | 2.23 % |
+| sg13g2_nor3_2/tt/delay/A-Y@!B&!C/fall/between | 171.14 ps | 174.89 ps | 2.14 % |
 | sg13g2_a21oi_1/tt/slew/B1-Y@A1&!A2/rise/between | 741.12 ps | 757.20 ps | 2.12 % |
-| sg13g2_xnor2_1/tt/delay/B-Y/rise/between | 107.49 ps | 100.97 to 105.44 ps | 1.95 % |
 | sg13g2_nor3_2/tt/slew/C-Y/fall/between | 88.66 ps | 90.38 ps | 1.91 % |
 | sg13g2_a21oi_1/tt/slew/B1-Y@A1&!A2/fall/between | 132.31 ps | 134.89 ps | 1.91 % |
-| sg13g2_nor3_2/tt/slew/A-Y/fall/between | 303.37 ps | 297.86 ps | 1.85 % |
-| sg13g2_buf_8/tt/slew/A-X/fall/between | 89.83 ps | 91.51 ps | 1.84 % |
-| sg13g2_mux2_1/tt/delay/A0-X@A1&!S/rise/between | 407.90 ps | 415.43 ps | 1.81 % |
+
+## Aged corners against ngspice
+
+The sign-off re-simulates the aged libraries on the aged netlists in the same way.
+
+| corner | items | failed | worst item error |
+|---|---|---|---|
+| tt_sp50_a10 | 312 | 0 | 3.00 % (sg13g2_a21oi_1/tt_sp50_a10/delay/B1-Y@!A1&!A2/fall/between) |
+
+## Three-state outputs
+
+The enable tables hold the enable after a bus hand-over in which the next driver holds the output at the other rail for 1 ns. The node between the series output devices keeps draining while the bus holds the output, so a longer hold gives a slower enable. The enable after 20 ns and 1 us of hold, and from the operating point of the disabled driver (drained), stands beside the table at the smallest and the largest slew and the smallest load, as the margin that a user may add.
+
+| state | slew (ns) | load (pF) | table (ps) | 20 ns hold (ps) | 1 us hold (ps) | drained (ps) |
+|---|---|---|---|---|---|---|
+| sg13g2_ebufn_2/TE_B->Z/!A/three_state_enable | 0.0186 | 0.001 | 46.39 | 47.15 | 48.02 | 48.25 |
+| sg13g2_ebufn_2/TE_B->Z/!A/three_state_enable | 2.5074 | 0.001 | 201.98 | 206.34 | 212.36 | 213.90 |
+| sg13g2_ebufn_2/TE_B->Z/A/three_state_enable | 0.0186 | 0.001 | 29.27 | 29.99 | 30.73 | 30.84 |
+| sg13g2_ebufn_2/TE_B->Z/A/three_state_enable | 2.5074 | 0.001 | -218.52 | -204.67 | -190.48 | -188.59 |
+
+The release tables hold the delay from the enable input's threshold to the moment the driver current falls to 10 % of its value before the edge, with the output tied to the opposite rail as the next driver holds it, and the transition tables hold the same delay. Each table is re-simulated in a deck of one instance and one slew at the smallest and the largest grid slew and at the midpoint of the last interval. The delay with the output held at half the supply and the fall time of the driver current from 80 % to 20 % are figures, not checks.
+
+| figure | value | limit |
+|---|---|---|
+| release entries re-simulated | 24 | |
+| entries beyond the bound | 0 | 0 |
+| worst entry | 2.80 ps against 10.06 ps (sg13g2_ebufn_2/TE_B->Z/!A cell_rise at 1.8852 ns) | 5 % or 2 ps |
+
+| group | table | slew (ns) | table (ps) | re-simulated (ps) | error (ps) | bound (ps) | half supply (ps) | current fall (ps) |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_ebufn_2/TE_B->Z/!A | cell_rise | 0.0186 | 38.67 | 38.67 | 0.00 | 2.00 | 39.18 | 11.88 |
+| sg13g2_ebufn_2/TE_B->Z/!A | cell_rise | 1.8852 | 198.45 | 201.25 | 2.80 | 10.06 | 202.72 | 143.93 |
+| sg13g2_ebufn_2/TE_B->Z/!A | cell_rise | 2.5074 | 224.70 | 224.70 | 0.00 | 11.23 | 226.49 | 175.07 |
+| sg13g2_ebufn_2/TE_B->Z/A | cell_fall | 0.0186 | 24.62 | 24.62 | 0.00 | 2.00 | 25.51 | 19.60 |
+| sg13g2_ebufn_2/TE_B->Z/A | cell_fall | 1.8852 | 82.30 | 82.32 | 0.02 | 4.12 | 106.21 | 914.47 |
+| sg13g2_ebufn_2/TE_B->Z/A | cell_fall | 2.5074 | 103.05 | 103.05 | 0.00 | 5.15 | 134.66 | 1214.50 |
+| sg13g2_ebufn_2/TE_B->Z/default | cell_rise | 0.0186 | 38.67 | 38.67 | 0.00 | 2.00 | 39.18 | 11.88 |
+| sg13g2_ebufn_2/TE_B->Z/default | cell_rise | 1.8852 | 198.45 | 201.25 | 2.80 | 10.06 | 202.72 | 143.93 |
+| sg13g2_ebufn_2/TE_B->Z/default | cell_rise | 2.5074 | 224.70 | 224.70 | 0.00 | 11.23 | 226.49 | 175.07 |
+| sg13g2_ebufn_2/TE_B->Z/default | cell_fall | 0.0186 | 24.62 | 24.62 | 0.00 | 2.00 | 25.51 | 19.60 |
+| sg13g2_ebufn_2/TE_B->Z/default | cell_fall | 1.8852 | 82.30 | 82.32 | 0.02 | 4.12 | 106.21 | 914.47 |
+| sg13g2_ebufn_2/TE_B->Z/default | cell_fall | 2.5074 | 103.05 | 103.05 | 0.00 | 5.15 | 134.66 | 1214.50 |
+
+The transition rows equal the delay rows and are left out of the table above.

@@ -1,11 +1,14 @@
-Written by `agedlib stress-report` on commit 850e715, from the operating-point decks that it ran at `tt` (under build/stress/tt/).
+Written by `agedlib stress-report` on commit d148f87, from the operating-point decks that it ran at `tt` (under build/stress/tt/).
 
 # Device stress at signal probability 0.5
 
-Every input of each cell has a signal probability of 0.5, independent of the others, and a three-state output that a vector disables is held at 0 and at 1 by a source, with a bus-high probability of 0.5. A device is stressed in a vector when its gate to channel voltage in its conducting direction, read from the DC operating point at `tt` (1.2 V), exceeds half the supply (0.6 V). Its duty cycle is the summed probability of the vectors that stress it. The switch-level duty cycle counts the vectors where the gate is on and a channel net is at the device's own rail.
+Every input of each cell has a signal probability of 0.5, independent of the others, and a three-state output that a vector disables is held at 0 and at 1 by a source, with a bus-high probability of 0.5. A device is stressed in a vector when its gate to channel voltage in its conducting direction, read from the DC operating point at `tt` (1.2 V, 25 C), exceeds half the supply (0.6 V). Its duty cycle is the summed probability of the vectors that stress it. The switch-level duty cycle counts the vectors where the gate is on and a channel net is at the device's own rail.
 
 | figure | value |
 |---|---|
+| supply | 1.2 V |
+| temperature | 25 C |
+| stress limit, gate to channel | 0.6 V |
 | cells | 8 |
 | devices | 52 (26 nMOS, 26 pMOS) |
 | device readings (device, vector and bus value) | 308 |
@@ -21,40 +24,40 @@ Every input of each cell has a signal probability of 0.5, independent of the oth
 
 ## Readings near the limit
 
-No reading lies within 0.12 V (a tenth of the supply) of the limit. The closest is XP1 of sg13g2_nor3_2 at A=1 B=0 C=0, 0.2135 V from gate to channel.
+No reading lies within 0.12 V (a tenth of the supply) of the limit. The closest is XP1 of sg13g2_nor3_2 at A=1 B=0 C=0, 0.2135 V from gate to channel, a margin of 0.3865 V (limit minus reading).
 
 ## Duty cycles by device type
+
+Devices by duty cycle, in bins closed below and open above, the last closed at 1.
 
 nMOS, 26 devices:
 
 ```
-         0 to 10 % |                                          0
-        10 to 20 % |                                          0
-        20 to 30 % | ####                                     2
-        30 to 40 % | ########                                 4
-        40 to 50 % |                                          0
-        50 to 60 % | ######################################## 20
-        60 to 70 % |                                          0
-        70 to 80 % |                                          0
-        80 to 90 % |                                          0
-       90 to 100 % |                                          0
-    100 % and over |                                          0
+  [0, 0.1) |                                          0
+[0.1, 0.2) |                                          0
+[0.2, 0.3) | ####                                     2
+[0.3, 0.4) | ########                                 4
+[0.4, 0.5) |                                          0
+[0.5, 0.6) | ######################################## 20
+[0.6, 0.7) |                                          0
+[0.7, 0.8) |                                          0
+[0.8, 0.9) |                                          0
+  [0.9, 1] |                                          0
 ```
 
 pMOS, 26 devices:
 
 ```
-         0 to 10 % |                                          0
-        10 to 20 % | ##                                       1
-        20 to 30 % | ####                                     2
-        30 to 40 % | ###########                              5
-        40 to 50 % |                                          0
-        50 to 60 % | ######################################## 18
-        60 to 70 % |                                          0
-        70 to 80 % |                                          0
-        80 to 90 % |                                          0
-       90 to 100 % |                                          0
-    100 % and over |                                          0
+  [0, 0.1) |                                          0
+[0.1, 0.2) | ##                                       1
+[0.2, 0.3) | ####                                     2
+[0.3, 0.4) | ###########                              5
+[0.4, 0.5) |                                          0
+[0.5, 0.6) | ######################################## 18
+[0.6, 0.7) |                                          0
+[0.7, 0.8) |                                          0
+[0.8, 0.9) |                                          0
+  [0.9, 1] |                                          0
 ```
 
 ## Devices
