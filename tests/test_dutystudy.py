@@ -4,12 +4,13 @@ from pathlib import Path
 
 import pytest
 from bins import drawn, edge_values
+from inverters import inverter_library
 
 from agedlib.dutystudy import (BASELINES, MODELS, UNSEEN, StudyError, TableStudy, corner_name,
                                duty_cycle_report, load_family, missed_arcs, miss_rows,
                                repeated_defaults, run_study, worst, write_outputs)
 from agedlib.family import FamilyError, library_path
-from agedlib.liberty import CellView, Pin, Table, TimingGroup, read_library, write_library
+from agedlib.liberty import Table, read_library
 from agedlib.sigmoid import DUTIES, Check, Comparison, Fit, Sigmoid, TwoTerm, term
 
 
@@ -28,15 +29,8 @@ def shift(duty, i, j):
 
 
 def library(path, header, value):
-    tables = {kind: Table(SLEWS, LOADS, [[value(i, j) * (1.5 if "transition" in kind else 1)
-                                          for j in range(3)] for i in range(3)])
-              for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-    cell = CellView("sg13g2_inv_1", 5.4432, [
-        Pin("A", "input", capacitance=0.003),
-        Pin("Y", "output", function="!A", timing=[TimingGroup("A", "negative_unate", **tables)])])
-    path.parent.mkdir(parents=True, exist_ok=True)
-    write_library(path, "sg13g2_aged_x", header, "tt", [cell], "tests")
-    return path
+    return inverter_library(path, header, SLEWS, LOADS,
+                            lambda kind, i, j: value(i, j) * (1.5 if "transition" in kind else 1))
 
 
 @pytest.fixture(scope="module")

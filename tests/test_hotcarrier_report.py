@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 from bins import drawn, edge_values
+from inverters import inverter_library
 
 from agedlib import cli
 from agedlib.family import FamilyError, library_path
-from agedlib.liberty import CellView, Pin, Table, TimingGroup, write_library
 from agedlib.report import (POINT_COLUMNS, HotShift, PointStudy, ReportError, charge_ratios,
                             device_gains, extremes, family_changes, family_lines, gain_leaders,
                             grid_extremes, hot_carrier_shifts, hot_shift_lines, hotcarrier_report,
@@ -106,15 +106,8 @@ KEY = ("sg13g2_inv_1", "Y", "A", "combinational", "default", "cell_rise")
 
 
 def library(path, header, scale):
-    tables = {kind: Table(SLEWS, LOADS, [[(0.02 + 0.05 * i + 0.3 * j) * scale(i, j)
-                                          for j in range(2)] for i in range(2)])
-              for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-    cell = CellView("sg13g2_inv_1", 5.4432, [
-        Pin("A", "input", capacitance=0.003),
-        Pin("Y", "output", function="!A", timing=[TimingGroup("A", "negative_unate", **tables)])])
-    path.parent.mkdir(parents=True, exist_ok=True)
-    write_library(path, "sg13g2_aged_x", header, "tt", [cell], "tests")
-    return path
+    return inverter_library(path, header, SLEWS, LOADS,
+                            lambda kind, i, j: (0.02 + 0.05 * i + 0.3 * j) * scale(i, j))
 
 
 @pytest.fixture
