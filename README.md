@@ -70,7 +70,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 
 ## Results
 
-The figures below come from `.ci/run` on commit d148f87 in a fresh clone under `taskset -c 0,1` (2 cores), which passed in 1093 s with SIGNOFF PASS, and from the reports that it wrote under `build/reports/`. The committed reports under `reports/` were written from the same commit, the offline libraries and families built with `-j 5`, and each names the command that wrote it.
+The figures below come from `.ci/run` on commit d148f87 in a fresh clone under `taskset -c 0,1` (2 cores), which passed in 1093 s with SIGNOFF PASS, and from the reports that it wrote under `build/reports/`. The same script on commit f6e2237, whose product code is that of d148f87, passed in 1362 s with SIGNOFF PASS, and its step times are given beside those of d148f87, because the machine's speed moved by up to 30 % between the two runs. The committed reports under `reports/` were written from the same commit, the offline libraries and families built with `-j 5`, and each names the command that wrote it.
 
 | figure | value | limit |
 |---|---|---|
@@ -98,10 +98,10 @@ The figures below come from `.ci/run` on commit d148f87 in a fresh clone under `
 | entries beyond 1 %, run again in agedlib's deck | 87 the interpolation's (every delay entry), 7 CharLib's, 17 within 1 % on both sides | |
 | CharLib pin capacitance against agedlib's | -10.20 % to -14.05 % | |
 | CharLib seconds per table entry over agedlib's, one core each | 2.85 (`sg13g2_inv_1`) and 2.60 (`sg13g2_nand2_1`) | |
-| `tt` and `tt_sp50_a10` on the committed index at `-j 2` | 485 s, 584 decks, 1.21 decks/s, of which 20 s for the hot-carrier events | 5 min a corner, 1 min for the events |
-| duty-cycle sample at `-j 2` | 238 s (155 s for the fifteen corners, 360 decks) | 5 min |
+| `tt` and `tt_sp50_a10` on the committed index at `-j 2` | 485 s, 584 decks, 1.21 decks/s, of which 20 s for the hot-carrier events; 620 s (0.94 decks/s) and 22 s in the run on f6e2237 | 5 min a corner (not met in the run on f6e2237, on `signoff/pending`), 1 min for the events |
+| duty-cycle sample at `-j 2` | 238 s (155 s for the fifteen corners, 360 decks); 310 s (200 s) in the run on f6e2237 | 5 min (not met in the run on f6e2237, on `signoff/pending`) |
 | tests, CharLib step, design flow and sign-off | 156 s, 95 s, 20 s and 45 s | |
-| `.ci/run` on 2 cores | 1093 s (18 min 13 s) | 35 min |
+| `.ci/run` on 2 cores | 1093 s (18 min 13 s); 1362 s (22 min 42 s) on f6e2237 | 35 min |
 
 Over the whole first set (`reports/duty_cycle_model.md`, `agedlib duty-study` on commit d148f87 over the fifteen workload corners, 124 tables), the paper's model misses the unseen-point bound on 17 of the 18 arcs with per-point exponents and on all 18 with worst-case ones, and the two-term model holds every combinational arc with per-point exponents and misses the three-state arcs of `sg13g2_ebufn_2` (worst 5.98 ps against 2 ps) and, with worst-case exponents, four combinational arcs as well. Every such arc and model stands on `signoff/pending` with its worst entry. Over the hotcarrier family the hot-carrier part of the shift at `tt_sp50_a10` has a median of 6.66 mV for nMOS and 1.55 mV for pMOS, and reaches 24.60 mV on the output nMOS of `sg13g2_mux2_1` (`reports/hotcarrier.md`). CharLib's tables agree with agedlib's at 0.6 of the slew to a median of -0.01 %, and every delay entry beyond 1 % comes from the interpolation of agedlib's table between its widest slew points (`reports/charlib_peer.md`).
 
