@@ -270,7 +270,7 @@ Before timing, every arc of every cell that the mapped design uses is compared b
 
 The critical path of each timing with default groups is replayed in ngspice on the corner's cell netlists, and the fresh critical path is replayed again with the aged netlists. Each stage's side inputs are held at the state that gives the slowest delay at its slew and load, each stage output is loaded with the input capacitance of its other fanout pins, and the start is driven by a ramp of the input slew. `flow/stages.tcl` then times every replayed path on the edges of its replay under both settings, each stage with `report_edges`. With default groups these delays must be those of the timed path, and with conditional groups every stage must keep an arc, or the flow fails. For every aged corner and both settings the replayed path must lie within 10 % of OpenSTA's delay, and the difference of the fresh path replayed aged and fresh must lie within 25 % of OpenSTA's difference. Any warning of Yosys, OpenSTA or ngspice fails the flow unless it is named with its reason in the code.
 
-Stage errors are reported and not bounded, because errors of opposite sign cancel in a path. With default groups the `sg13g2_xnor2_1` B to Y stage of the fresh critical path is timed about 30 % slower than it replays, because the default group of a non-unate arc holds the slowest state of either sense; with conditional groups it takes its own state's table. Conditional groups fix which table a stage's delay comes from, but not its slew, which OpenSTA takes as the worst over every arc into the pin, conditional arcs whose `when` is false included. The report therefore times every stage again on copies of the libraries without the state groups of single-state arcs (`BUILD/without/`), and names the stages that the added groups make worse and those that are not timed without them. The wiring test of the flow replays a recorded run of a two-bit version of the design (`tests/cases/flow_run.json`, written by `tests/record_flow_run.py`).
+Stage errors are reported and not bounded, because errors of opposite sign cancel in a path. With default groups the `sg13g2_xnor2_1` B to Y stage of the fresh critical path is timed about 30 % slower than it replays (102.9 ps against 71.3 ps in `reports/guardband.md` on commit d148f87), because the default group of a non-unate arc holds the slowest state of either sense; with conditional groups it takes its own state's table. Conditional groups fix which table a stage's delay comes from, but not its slew, which OpenSTA takes as the worst over every arc into the pin, conditional arcs whose `when` is false included. The report therefore times every stage again on copies of the libraries without the state groups of single-state arcs (`BUILD/without/`), and names the stages that the added groups make worse and those that are not timed without them. The wiring test of the flow replays a recorded run of a two-bit version of the design (`tests/cases/flow_run.json`, written by `tests/record_flow_run.py`).
 
 ## Outputs
 
