@@ -2,6 +2,7 @@ PYTHON ?= python3
 LIBRARIES = $(wildcard build/lib/*/*.lib)
 
 SAMPLE = liberty/sg13g2_aged_tt.lib
+SEQUENTIAL = sg13g2_dfrbpq_1 sg13g2_dlhq_1
 
 .PHONY: install test library refine aged family study-sigmoid peer flow bench map signoff sample reports traps hotcarrier
 
@@ -12,17 +13,20 @@ test: install
 	$(PYTHON) -m pytest -q
 
 library: install
-	agedlib library --corner tt --corner tt_sp50_a10 --frozen $(SAMPLE) $(if $(JOBS),-j $(JOBS))
+	agedlib library --corner tt --corner tt_sp50_a10 --sequential $(SEQUENTIAL) --frozen $(SAMPLE) \
+		$(if $(JOBS),-j $(JOBS))
 
 # a new index for every arc, to be committed with every sample written on it
 refine: install
-	agedlib library --corner tt --corner tt_p100n100 $(if $(JOBS),-j $(JOBS))
+	agedlib library --corner tt --corner tt_p100n100 --sequential $(SEQUENTIAL) sg13g2_dfrbp_1 \
+		$(if $(JOBS),-j $(JOBS))
 	agedlib library --corner tt_sp50 --corner tt_sp50_a10 --frozen build/lib/tt/sg13g2_aged_tt.lib \
 		$(if $(JOBS),-j $(JOBS))
 	$(MAKE) sample
 
 aged: install
-	agedlib library --corner tt_p100n100 --corner tt_sp50 --frozen $(SAMPLE) $(if $(JOBS),-j $(JOBS))
+	agedlib library --corner tt_p100n100 --corner tt_sp50 --sequential $(SEQUENTIAL) sg13g2_dfrbp_1 \
+		--frozen $(SAMPLE) $(if $(JOBS),-j $(JOBS))
 
 family: install
 	agedlib family $(or $(FAMILY),uniform) $(if $(JOBS),-j $(JOBS))

@@ -2,6 +2,7 @@ from collections import namedtuple
 from dataclasses import dataclass, field
 
 from . import logic
+from .clocked import CLOCKED, arc_instances, clocked_job, clocked_values
 from .liberty import TABLES, Table, TimingGroup, bilinear
 from .runner import (SETTLE_TOLERANCE, SOLVER, T_START, Job, Setup, SimulationError, fill, instance,
                      number, ramp, settle_time, side_sources)
@@ -56,6 +57,8 @@ def ramp_sources(setup, slew):
 
 def arc_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry=True):
     """One deck for one arc state and one load, with a transient for each slew."""
+    if state.timing_type in CLOCKED:
+        return clocked_job(setup, state, slews, load, solver, settle_scale, retry)
     if state.timing_type == "three_state_enable":
         return enable_job(setup, state, slews, load, solver, settle_scale, retry)
     if state.timing_type == "three_state_disable":
@@ -111,11 +114,14 @@ def arc_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry=Tr
     return Job("arc", (state, load, tuple(slews)), deck, names, checks, longer)
 
 
-def arc_values(state, slews, load, values, conventions):
+def arc_values(state, slews, load, values, conventions, setup=None):
     """Per (slew, load) point: output-edge keyed delay and slew in ns.
 
     A release run serves every load, so `load` is then the tuple of loads.
     """
+    if state.timing_type in CLOCKED:
+        return clocked_values(state, slews, load, values, conventions,
+                              arc_instances(setup.storage, state))
     if state.timing_type != "combinational":
         loads = load if isinstance(load, tuple) else (load,)
         return three_state_values(state, slews, loads, values, conventions)
@@ -325,7 +331,8 @@ def characterise_arcs(tasks, runner, percent, picoseconds, rounds=ROUNDS, log=pr
                     if not isinstance(outcome, Exception):
                         try:
                             task.cache[state].update(arc_values(state, slews, load, outcome,
-                                                                task.setup.conventions))
+                                                                task.setup.conventions,
+                                                                task.setup))
                             continue
                         except SimulationError as error:
                             outcome = error
@@ -386,7 +393,7 @@ def tables(index_1, index_2, points):
 def timing_groups(task):
     per_state = [task.cache[state] for state in task.states]
     groups = []
-    if any(state.side for state in task.states):
+    if task.arc.timing_type not in CLOCKED and any(state.side for state in task.states):
         for state, points in zip(task.states, per_state):
             side = logic.State(state.side, state.sense)
             groups.append(TimingGroup(task.arc.related_pin, f"{state.sense}_unate",

@@ -6,8 +6,9 @@ from . import logic
 from .arcs import (ROUNDS, arc_label, arc_states, arc_tasks, characterise_arcs, group_label,
                    timing_groups)
 from .capacitance import ArcMiss, capacitance_job, capacitance_values, pin_capacitance
+from .clocked import characterise_constraints, constraint_groups, recognise_cell, sequential
 from .kit import Conventions
-from .liberty import CellView, Pin, read_library
+from .liberty import CellView, Pin, Storage, read_library
 from .netlist import read_cell, write_netlist
 from .runner import Setup, run_jobs
 from .three_state import (CheckError, enable_hold_jobs, enable_holds, release_check, release_jobs,
@@ -32,8 +33,8 @@ def frozen_indices(library):
     for view in read_library(library):
         for pin in view.pins:
             for group in pin.timing:
-                if group.when is None:
-                    table = group.cell_rise or group.cell_fall
+                table = group.cell_rise or group.cell_fall
+                if group.when is None and table is not None:
                     label = group_label(view.name, group.related_pin, pin.name,
                                         group.timing_type)
                     found[label] = (list(table.index_1), list(table.index_2))
@@ -129,6 +130,7 @@ class Characterisation:
     releases: list = field(default_factory=list)
     holds: list = field(default_factory=list)
     corner: object = None
+    constraints: list = field(default_factory=list)
 
 
 def characterise_library(kit, corner, names, workers, build, percent, picoseconds,
@@ -142,7 +144,8 @@ def characterise_corners(kit, corners, names, workers, build, percent, picosecon
     """Libraries of several corners of one base, whose arcs refine their index together.
 
     With `frozen`, a written library, every arc takes that library's index and runs it alone.
-    With `labels`, only the arcs so labelled are characterised and written.
+    With `labels`, only the arcs so labelled are characterised and written. `names` is a list
+    of cells, or a list for each corner by name.
     """
     from .ageing import write_netlists
     from .kit import load_index, read_areas
@@ -165,11 +168,14 @@ def characterise_corners(kit, corners, names, workers, build, percent, picosecon
     setups = {}
     for corner in corners:
         conventions = Conventions.from_header(headers[corner.name], corner)
-        netlists = write_netlists(kit, corner, names, workers, build)
+        cells = names[corner.name] if isinstance(names, dict) else names
+        netlists = write_netlists(kit, corner, cells, workers, build)
         setups[corner.name] = []
-        for name in names:
+        for name in cells:
             setup = netlist_setup(kit, netlists[name], name, corner, conventions, reference)
-            setups[corner.name].append((setup, logic.recognise(setup.cell)))
+            recognised = recognise_cell(setup.cell)
+            setup.storage = sequential(recognised)
+            setups[corner.name].append((setup, recognised))
 
     tasks = {corner.name: arc_tasks(setups[corner.name],
                                     lambda drive, c=corner: load_index(headers[c.name], drive))
@@ -178,7 +184,7 @@ def characterise_corners(kit, corners, names, workers, build, percent, picosecon
         known = {task.label for corner_tasks in tasks.values() for task in corner_tasks}
         unknown = sorted(set(labels) - known)
         if unknown:
-            raise CheckError(f"no recognised arc {', '.join(unknown)} in {', '.join(names)}")
+            raise CheckError(f"no recognised arc {', '.join(unknown)} in the cells given")
         tasks = {name: [task for task in corner_tasks if task.label in labels]
                  for name, corner_tasks in tasks.items()}
     if frozen is not None:
@@ -187,6 +193,7 @@ def characterise_corners(kit, corners, names, workers, build, percent, picosecon
     characterise_arcs(every, run, percent, picoseconds, rounds, log)
     releases = check_releases(every, run, percent, picoseconds)
     holds = enable_figures(every, run)
+    constraints = characterise_constraints(setups, headers, run, log)
 
     # inputs in every side state, three-state outputs in every state that disables them
     capacitance_jobs, capacitance_states_by_pin = [], {}
@@ -203,12 +210,13 @@ def characterise_corners(kit, corners, names, workers, build, percent, picosecon
 
     return [assemble(corner, headers[corner.name], setups[corner.name], tasks[corner.name],
                      capacitance_results, capacitance_states_by_pin, areas, decks,
-                     releases.get(corner.name, []), holds.get(corner.name, []))
+                     releases.get(corner.name, []), holds.get(corner.name, []),
+                     constraints.get(corner.name, []))
             for corner in corners]
 
 
 def assemble(corner, header, setups, tasks, capacitance_results, capacitance_states_by_pin, areas,
-             decks, releases, holds):
+             decks, releases, holds, constraints=()):
     from .kit import load_index
 
     conventions = setups[0][0].conventions
@@ -231,13 +239,19 @@ def assemble(corner, header, setups, tasks, capacitance_results, capacitance_sta
     views = []
     for setup, recognised in setups:
         cell = setup.cell
+        storage = setup.storage
+        checks, missed = constraint_groups([c for c in constraints
+                                            if c.constraint.cell == cell.name])
+        left_out += missed
         pins = []
         for pin in cell.inputs:
             found = capacitance(cell, pin)
             if found:
                 mean, rise, fall = found
                 pins.append(Pin(pin, "input", capacitance=mean, rise_capacitance=rise,
-                                fall_capacitance=fall, max_transition=conventions.slews[-1]))
+                                fall_capacitance=fall, max_transition=conventions.slews[-1],
+                                clock=storage is not None and pin == storage.clock,
+                                timing=checks.get(pin, [])))
         outputs = {out: capacitance(cell, out) if out in recognised.three_state else ()
                    for out in cell.outputs}
         if len(pins) < len(cell.inputs) or None in outputs.values():
@@ -258,8 +272,10 @@ def assemble(corner, header, setups, tasks, capacitance_results, capacitance_sta
                             three_state=recognised.three_state.get(out), capacitance=mean,
                             rise_capacitance=rise, fall_capacitance=fall,
                             max_capacitance=load_index(header, setup.drive)[-1], timing=groups))
-        views.append(CellView(cell.name, areas[cell.name], pins))
-    return Characterisation(header, views, tasks, left_out, decks, releases, holds, corner)
+        held = Storage(storage.kind, ("IQ", "IQN"), dict(storage.attributes)) if storage else None
+        views.append(CellView(cell.name, areas[cell.name], pins, storage=held))
+    return Characterisation(header, views, tasks, left_out, decks, releases, holds, corner,
+                            [c for c in constraints])
 
 
 def check_written_releases(kit, corner, library, build, workers, listed, percent, picoseconds):
@@ -278,7 +294,7 @@ def check_written_releases(kit, corner, library, build, workers, listed, percent
         if not netlist.is_file():
             raise CheckError(f"{netlist}: missing, the netlist of {view.name} in {library}")
         setup = netlist_setup(kit, netlist, view.name, corner, conventions, reference)
-        recognised = logic.recognise(setup.cell)
+        recognised = recognise_cell(setup.cell)
         pins = {pin.name: pin for pin in view.pins}
         for arc in recognised.arcs:
             if arc.timing_type != "three_state_disable":

@@ -7,6 +7,7 @@ from pathlib import Path
 
 FIRST_SET = ["sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_nor3_2",
              "sg13g2_ebufn_2", "sg13g2_buf_8", "sg13g2_inv_1", "sg13g2_nand2_1"]
+SECOND_SET = ["sg13g2_dfrbpq_1", "sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
 ARC_PERCENT = 5.0
 ARC_PICOSECONDS = 2.0
 
@@ -41,7 +42,17 @@ def library_command(arguments):
     started = time.time()
     kit = Kit(arguments.kit)
     corners = [kit.corner(name) for name in arguments.corner or ["tt"]]
-    results = characterise_corners(kit, corners, arguments.cells, arguments.jobs,
+    names = {}
+    for corner in corners:
+        names[corner.name] = list(arguments.cells)
+        if not corner.ageing or corner.ageing[0] == "uniform":
+            names[corner.name] += arguments.sequential
+        elif arguments.sequential:
+            # the stress of a stored state is not built, so a workload corner has no operating
+            # point for a sequential cell
+            print(f"corner {corner.name}: {' '.join(arguments.sequential)} left out, sequential "
+                  "cells are aged at fresh and uniform corners only")
+    results = characterise_corners(kit, corners, names, arguments.jobs,
                                    Path(arguments.build), ARC_PERCENT, ARC_PICOSECONDS,
                                    frozen=arguments.frozen)
     paths = [write_result(kit, result, Path(arguments.build), arguments) for result in results]
@@ -52,6 +63,7 @@ def library_command(arguments):
 
 
 def write_result(kit, result, build, arguments, verbose=True):
+    from .clocked import check_line
     from .liberty import write_library
 
     corner = result.corner
@@ -65,6 +77,8 @@ def write_result(kit, result, build, arguments, verbose=True):
     (folder / "misses.txt").write_text("".join(f"{key}  {reason}\n"
                                                for key, reason in result.left_out))
     (folder / "releases.txt").write_text("".join(f"{release}\n" for release in result.releases))
+    (folder / "constraints.txt").write_text("".join(f"{check_line(c)}\n"
+                                                    for c in result.constraints))
     write_csv(folder / "releases.csv", RELEASE_COLUMNS,
               [release_row(release) for release in result.releases])
     write_csv(folder / "enables.csv", ENABLE_COLUMNS, [hold.row() for hold in result.holds])
@@ -78,6 +92,8 @@ def write_result(kit, result, build, arguments, verbose=True):
               + (f": {task.miss}" if task.miss else ""))
     for release in result.releases:
         print(f"release {release}")
+    for constraint in result.constraints:
+        print(f"constraint {check_line(constraint)}")
     for hold in result.holds:
         print("enable " + "  ".join(f"{name} {value}" for name, value in zip(ENABLE_COLUMNS,
                                                                              hold.row())))
@@ -120,7 +136,7 @@ def family_command(arguments):
 def family_check_command(arguments):
     from .family import check_family
 
-    libraries = check_family(arguments.libraries)
+    libraries = check_family(arguments.libraries, arguments.cells)
     count = len(next(iter(libraries.values())))
     print(f"{len(libraries)} libraries hold the same {count} tables on the same index")
 
@@ -205,6 +221,36 @@ def disable_check_command(arguments):
         print(f"worst entry: {worst_release(found)}")
     if missed:
         raise RuntimeError(f"{len(missed)} release tables of {library} miss their re-simulation")
+
+
+def constraint_check_command(arguments):
+    from .clocked import check_line, check_written_constraints
+    from .kit import Kit
+    from .pending import covers, read_rows, Row
+
+    kit = Kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    build = Path(arguments.build)
+    library = build / "lib" / corner.name / f"sg13g2_aged_{corner.name}.lib"
+    rows = read_rows(arguments.pending)
+
+    def listed(key):
+        return any(covers(row, Row(key, "", "", 0)) for row in rows)
+
+    results, absent = check_written_constraints(kit, corner, library, build, arguments.jobs,
+                                                listed)
+    if not results and not absent:
+        raise RuntimeError(f"{library} has no sequential cell with a constraint to check")
+    for result in results:
+        print(check_line(result))
+    for key in absent:
+        print(f"left out and listed: {key}")
+    missed = [result for result in results if result.miss]
+    print(f"{len(results)} constraint tables searched again between grid points, {len(missed)} "
+          f"beyond 5 % or 2 ps, {len(absent)} left out and listed")
+    if missed:
+        raise RuntimeError(f"{len(missed)} constraint tables of {library} miss their search "
+                           "between grid points")
 
 
 RELEASE_COLUMNS = ["group", "table", "slew_ns", "table_ps", "resimulated_ps", "error_ps",
@@ -409,6 +455,8 @@ def main(argv=None):
                          help="a corner, tt by default; corners given together refine together")
     command.add_argument("--frozen", help="a written library whose index every arc takes")
     command.add_argument("--cells", nargs="+", default=FIRST_SET)
+    command.add_argument("--sequential", nargs="*", default=[], metavar="CELL",
+                         help="sequential cells, at the fresh and uniform corners given")
     command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.add_argument("--build", default="build")
     command.set_defaults(run=library_command)
@@ -425,6 +473,7 @@ def main(argv=None):
     command = commands.add_parser("family-check",
                                   help="libraries of one family on the same index, table by table")
     command.add_argument("libraries", nargs="+")
+    command.add_argument("--cells", nargs="+", help="the cells of the family, default every cell")
     command.set_defaults(run=family_check_command)
 
     command = commands.add_parser("ageing-report",
@@ -457,6 +506,14 @@ def main(argv=None):
     command.add_argument("--build", default="build")
     command.add_argument("--pending", default="signoff/pending")
     command.set_defaults(run=disable_check_command)
+
+    command = commands.add_parser("constraint-check",
+                                  help="constraint tables against a search between grid points")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.add_argument("--build", default="build")
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=constraint_check_command)
 
     command = commands.add_parser("bench", help="time the fresh tt first set at -j 2 and every core")
     command.add_argument("--build", default="build/bench")

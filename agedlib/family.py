@@ -7,12 +7,15 @@ class FamilyError(Exception):
     pass
 
 
-def tables_of(path):
-    """Every table of a library by cell, pin, related pin, timing type, when and kind."""
+def tables_of(path, cells=None):
+    """Every table of a library by cell, pin, related pin, timing type, when and kind; with
+    `cells`, of those cells only."""
     if not Path(path).is_file():
         raise FamilyError(f"{path}: missing")
     found = {}
     for view in read_library(path):
+        if cells is not None and view.name not in cells:
+            continue
         for pin in view.pins:
             for group in pin.timing:
                 for kind in TABLES:
@@ -26,12 +29,13 @@ def tables_of(path):
     return found
 
 
-def check_family(paths):
+def check_family(paths, cells=None):
     """Libraries of one family must hold the same tables on the same index, so that an entry of
-    one ageing state pairs with the same entry of every other. Returns the tables by library."""
+    one ageing state pairs with the same entry of every other. Returns the tables by library.
+    With `cells`, the family is those cells."""
     if len(paths) < 2:
         raise FamilyError(f"a family check needs two libraries or more, {len(paths)} given")
-    libraries = {str(path): tables_of(path) for path in paths}
+    libraries = {str(path): tables_of(path, cells) for path in paths}
     first, reference = next(iter(libraries.items()))
     for name, tables in libraries.items():
         for key in sorted(set(reference) ^ set(tables)):

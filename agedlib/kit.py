@@ -2,7 +2,7 @@ from __future__ import annotations
 
 import os
 import re
-from dataclasses import dataclass, fields
+from dataclasses import MISSING, dataclass, fields
 from pathlib import Path
 
 from agedlib.liberty import LibertyError, parse
@@ -12,6 +12,8 @@ CELLS = "libs.ref/sg13g2_stdcell"
 # corner: kit Liberty file, model section, stated supply (V) and temperature (C)
 CORNERS = {"tt": ("sg13g2_stdcell_typ_1p20V_25C.lib", "mos_tt", 1.2, 25.0)}
 TEMPLATE = "TIMING_DELAY_7x7ds1"
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+MPW_TEMPLATE = "mpw_CONSTRAINT_4x4"
 UNIT = re.compile(r"[0-9.]+\s*[A-Za-z]+")
 CELL_START = re.compile(r"\s*cell\s*\(")
 
@@ -97,6 +99,14 @@ class Header:
     index_1: list[float]
     index_2: list[float]
     template: str = TEMPLATE
+    constraint_template: str | None = None
+    constraint_variable_1: str | None = None
+    constraint_variable_2: str | None = None
+    constraint_index_1: list[float] | None = None
+    constraint_index_2: list[float] | None = None
+    mpw_template: str | None = None
+    mpw_variable_1: str | None = None
+    mpw_index_1: list[float] | None = None
 
 
 @dataclass
@@ -172,6 +182,10 @@ class Kit:
         return self._file(f"{CELLS}/verilog/sg13g2_stdcell.v")
 
     @property
+    def udp(self) -> Path:
+        return self._file(f"{CELLS}/verilog/sg13g2_udp.v")
+
+    @property
     def models_dir(self) -> Path:
         path = self.root / "libs.tech/ngspice/models"
         if not path.is_dir():
@@ -201,7 +215,7 @@ class Kit:
         return self._file("libs.tech/ngspice/models/cornerMOSlv.lib"), section
 
     def header(self, corner) -> Header:
-        return read_header(self.liberty(corner))
+        return read_header(self.liberty(corner), sequential=True)
 
     def env(self) -> dict[str, str]:
         # the kit's .spiceinit finds the OSDI models through $PDK_ROOT/$PDK, so the folder must carry the kit name
@@ -219,7 +233,9 @@ def _header_lines(handle):
         yield line
 
 
-def read_header(path) -> Header:
+def read_header(path, sequential=False) -> Header:
+    """The constraint templates are required only with `sequential`, because a library that
+    agedlib wrote declares them only when some table uses them, and its header is read too."""
     source = str(path)
     try:
         with open(path) as handle:
@@ -234,30 +250,42 @@ def read_header(path) -> Header:
         raise KitError(f"{source}: no library group in the header")
     library = libraries[0]
 
-    templates = [group for group in library.children("lu_table_template")
-                 if group.arguments == [TEMPLATE]]
-    if not templates:
-        raise KitError(f"{source}: lu_table_template ({TEMPLATE}) is missing from the header")
-    template = templates[0]
-
-    def text(group, name):
+    def text(group, name, owner="the header"):
         value = group.attributes.get(name)
         if value is None:
-            raise KitError(f"{source}: {name} is missing from the header")
+            raise KitError(f"{source}: {name} is missing from {owner}")
         return value
 
-    def index(name):
-        given = template.complex_values(name)
+    def index(group, template, name):
+        given = group.complex_values(name)
         if not given or len(given[-1]) != 1:
-            raise KitError(f"{source}: {name} of {TEMPLATE} is missing or not one list")
+            raise KitError(f"{source}: {name} of {template} is missing or not one list")
         try:
             values = [float(value) for value in given[-1][0].split(",")]
         except ValueError:
-            raise KitError(f"{source}: {name} of {TEMPLATE} '{given[-1][0]}' is not a list "
+            raise KitError(f"{source}: {name} of {template} '{given[-1][0]}' is not a list "
                            "of numbers") from None
         if any(later <= earlier for earlier, later in zip(values, values[1:])):
-            raise KitError(f"{source}: {name} of {TEMPLATE} is not increasing")
+            raise KitError(f"{source}: {name} of {template} is not increasing")
         return values
+
+    def template(name, axes, required=True):
+        found = [group for group in library.children("lu_table_template")
+                 if group.arguments == [name]]
+        if not found:
+            if required:
+                raise KitError(f"{source}: lu_table_template ({name}) is missing from the header")
+            return {}
+        group, read = found[0], {}
+        for axis in (1, 2):
+            variable, axis_index = f"variable_{axis}", f"index_{axis}"
+            if axis <= axes:
+                read[variable] = text(group, variable, name)
+                read[axis_index] = index(group, name, axis_index)
+            elif variable in group.attributes or group.complex_values(axis_index):
+                raise KitError(f"{source}: {name} has {variable} or {axis_index}, which a "
+                               f"template of {axes} axis must not have")
+        return read
 
     def capacitive_load_unit():
         given = library.complex_values("capacitive_load_unit")
@@ -272,12 +300,20 @@ def read_header(path) -> Header:
 
     values = {"library": library.arguments[0],
               "capacitive_load_unit": capacitive_load_unit(),
-              "variable_1": text(template, "variable_1"),
-              "variable_2": text(template, "variable_2"),
-              "index_1": index("index_1"),
-              "index_2": index("index_2")}
+              **template(TEMPLATE, 2)}
+
+    # constraint templates
+    constraint = template(CONSTRAINT_TEMPLATE, 2, sequential)
+    if constraint:
+        values["constraint_template"] = CONSTRAINT_TEMPLATE
+        values.update({f"constraint_{name}": value for name, value in constraint.items()})
+    pulse = template(MPW_TEMPLATE, 1, sequential)
+    if pulse:
+        values["mpw_template"] = MPW_TEMPLATE
+        values.update({f"mpw_{name}": value for name, value in pulse.items()})
+
     for item in fields(Header):
-        if item.name in values or item.name == "template":
+        if item.name in values or item.default is not MISSING:
             continue
         value = text(library, item.name)
         if item.name.endswith("_unit"):

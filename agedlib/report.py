@@ -453,9 +453,11 @@ def change_lines(found):
 
 
 def ageing_report(fresh_library, aged_libraries, out, command):
-    from .family import check_family
+    from .family import check_family, tables_of
 
-    libraries = check_family([fresh_library, *aged_libraries])
+    # the second set is not aged at every corner yet, so the family is the aged cells
+    cells = {key[0] for key in tables_of(aged_libraries[0])}
+    libraries = check_family([fresh_library, *aged_libraries], cells)
     fresh = libraries[str(fresh_library)]
     lines = [f"Written by `{command}` on commit {commit()}, from the libraries "
              + ", ".join(f"`{path}`" for path in [fresh_library, *aged_libraries])

@@ -11,6 +11,7 @@ from pathlib import Path
 from .kit import Conventions
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
+MEASURE_FAILED = re.compile(r"^\s*error:\s*measure\s+(\w+)\s", re.IGNORECASE)
 RESULT = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)")
 TRAN = re.compile(r"^(\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)n$", re.MULTILINE)
 EDGES = ("rise", "fall")
@@ -60,6 +61,7 @@ class Setup:
     drive: float
     depth: int
     corner: str = ""
+    storage: object = None        # a sequential cell's recognised storage
 
 
 @dataclass
@@ -70,6 +72,7 @@ class Job:
     names: list
     settle: list = field(default_factory=list)
     longer: object = None         # the same job with twice the settling time
+    optional: tuple = ()          # measurements that may find no crossing
 
 
 # ngspice runs
@@ -90,9 +93,9 @@ def start_worker(counter, root, kit_env, spiceinit):
     os.environ.update(kit_env)
 
 
-def run_deck(deck, names, folder, settle=()):
+def run_deck(deck, names, folder, settle=(), optional=()):
     try:
-        return run_once(deck, names, folder, settle)
+        return run_once(deck, names, folder, settle, optional)
     except SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
@@ -102,29 +105,33 @@ def run_deck(deck, names, folder, settle=()):
     shorter, count = TRAN.subn(lambda m: f"{m.group(1)}{number(float(m.group(2)) * 0.75)}n", deck)
     if not count:
         raise SimulationError("timestep too small, and the deck has no tran line to shorten")
-    return run_once(shorter, names, folder, settle)
+    return run_once(shorter, names, folder, settle, optional)
 
 
-def run_once(deck, names, folder, settle):
+def run_once(deck, names, folder, settle, optional=()):
     folder = Path(folder)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                             text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     output = result.stdout + result.stderr
     (folder / "deck.log").write_text(output)
-    return parse(output, names, result.returncode, settle)
+    return parse(output, names, result.returncode, settle, optional)
 
 
-def parse(output, names, returncode=0, settle=()):
+def parse(output, names, returncode=0, settle=(), optional=()):
     stalled = [l for l in output.splitlines() if "timestep too small" in l.lower()]
     if stalled:
         raise SimulationError(f"ngspice: {stalled[0].strip()}")
     if returncode != 0:
         raise SimulationError(f"ngspice exited with {returncode}: {last_error(output)}")
+    allowed = {n.lower() for n in optional}
     for line in output.splitlines():
+        failed = MEASURE_FAILED.match(line)
+        if failed and failed.group(1).lower() in allowed:
+            continue
         if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE):
             raise SimulationError(f"ngspice: {line.strip()}")
-    values, wanted = {}, {n.lower() for n in names}
+    values, wanted = {}, {n.lower() for n in [*names, *optional]}
     for line in output.splitlines():
         match = RESULT.match(line.strip())
         if not match:
@@ -140,7 +147,9 @@ def parse(output, names, returncode=0, settle=()):
     for name, target, tolerance in settle:
         if abs(values[name.lower()] - target) > tolerance:
             raise SimulationError(f"output not settled: {name} = {values[name.lower()]:.4g} V")
-    return {n: values[n.lower()] for n in names}
+    found = {n: values[n.lower()] for n in names}
+    found.update({n: values[n.lower()] for n in optional if n.lower() in values})
+    return found
 
 
 def last_error(output):
@@ -151,7 +160,7 @@ def last_error(output):
 
 def run_job(job):
     try:
-        return job.key, run_deck(job.deck, job.names, worker_folder, job.settle)
+        return job.key, run_deck(job.deck, job.names, worker_folder, job.settle, job.optional)
     except SimulationError as error:
         if not job.longer or "not settled" not in str(error):
             return job.key, error
@@ -159,7 +168,8 @@ def run_job(job):
     # the settling time is a low estimate, so an output still moving gets one longer run
     try:
         longer = job.longer
-        return job.key, run_deck(longer.deck, longer.names, worker_folder, longer.settle)
+        return job.key, run_deck(longer.deck, longer.names, worker_folder, longer.settle,
+                                 longer.optional)
     except SimulationError as error:
         return job.key, error
 

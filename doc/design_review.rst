@@ -184,3 +184,18 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
      - high
      - Every arc whose states set other inputs carries a group with ``when`` for each state, a single-state arc included, beside its default group. The flow times every netlist under both settings, fails when a disabled edge leaves a pin pair without an arc or a stage of a replayed path goes untimed, and reports the stage errors under both settings and on copies of the libraries without the added groups.
      - ``tests/test_flow.py::test_conditional_timing_reaches_every_stage`` and ``test_conditional_timing_fails_on_a_lost_arc`` on the committed sample, ``test_disabled_edges``, ``test_stages_made_worse``, and the two-setting tables of ``reports/guardband.md``.
+   * - 26
+     - A constraint judged by the clock-to-output delay has no reference where the passing cell makes no edge: a ``sg13g2_dlhq_1`` whose output already followed the data before the latch closed, and a removal where the output stays cleared. Four latch tables and the removal table would be dropped.
+     - high
+     - The pass is defined for each kind: the new value and a delay at most 10 % above the settled one for flip-flop setup, hold and recovery (the hold with the output starting opposite to the captured value, so that it makes an edge) and for pulse widths; the data-to-output delay and the value held after the close for latch setup; no excursion beyond 10 % of the supply for latch hold and flip-flop removal.
+     - ``tests/test_clocked.py::test_defined_entries`` (one ``sg13g2_dlhq_1`` setup entry, one hold entry and one ``sg13g2_dfrbpq_1`` removal entry searched in ngspice), ``test_pushout_limit`` and ``test_excursion_limit`` (each criterion just past and just inside 10 %), and the sign-off's runs at each constraint and 30 % short of it.
+   * - 27
+     - A hold searched only after the clock edge finds no crossing where the hold is negative (most entries of a flip-flop's hold and removal tables), and a 2 ns bracket from zero cannot hold the pulse widths at the slowest slews.
+     - medium
+     - Setup, hold, recovery and removal are searched from -1 ns to +1 ns about the clock edge and pulse widths from the ramp time less 1 ns to the ramp time plus 1 ns. Without a straddling pair one more run widens the bracket by 2 ns on the failing side, a pulse width down to minus its ramp time where no pulse is left, and an entry that still has none fails with its bracket named.
+     - ``tests/test_clocked.py::test_search_outside_the_bracket_fails`` (a crossing past either end), ``test_search_widens_once``, ``tests/test_sequential.py::test_widened_pulse_width_has_no_pulse``, and the sign-off's runs at each constraint and 30 % short of it.
+   * - 29
+     - Sixteen offsets in one deck cost 7.1 s against 0.42 s for one instance, because one matrix takes the time steps of every instance's edges, so the fresh second-set sample would take about 27 min on 2 cores.
+     - high
+     - Bisection over one-instance runs, both ends first and then eleven halvings to 1 ps from the 2 ns bracket, every open entry of every table in one round of the job pool. A run takes ``trtol=0.1`` and a 20 ps maximum step, which keep its clock-to-output delay within 0.01 ps of the arc decks' solver settings.
+     - The timing of one ``sg13g2_dfrbpq_1`` constraint run in the README, ``tests/test_clocked.py::test_search_finds_a_crossing_within_a_picosecond`` (thirteen runs) and ``test_clock_to_output_against_a_long_setup``, and ``.ci/run`` under ``taskset -c 0,1`` with the time of each step.

@@ -192,6 +192,15 @@ def test_family_with_one_index_moved_fails(tmp_path):
         check_family([first, dropped])
 
 
+def test_family_of_named_cells(tmp_path):
+    first = edited_copy(tmp_path, "a.lib", "", "")
+    dropped = edited_copy(tmp_path, "d.lib", 'when : "!A1&!A2";', 'when : "!A2&!A1";')
+    others = {"sg13g2_inv_1", "sg13g2_nand2_1"}
+    assert len(check_family([first, dropped], others)) == 2
+    with pytest.raises(FamilyError, match="sg13g2_a21oi_1"):
+        check_family([first, dropped], others | {"sg13g2_a21oi_1"})
+
+
 # ageing report
 
 def scaled_library(tmp_path, header, factor_of):

@@ -536,7 +536,7 @@ def test_unsettled_output_gets_one_longer_run(setups, conventions, monkeypatch, 
     job = arc_job(setup, only_state(setup.cell), [conventions.slews[0]], 0.3)
     stops = []
 
-    def fake(deck, names, folder, settle):
+    def fake(deck, names, folder, settle, optional=()):
         stops.append(float(re.search(r"^tran \S+ (\S+)n", deck, re.MULTILINE)[1]))
         if len(stops) < limit:
             raise SimulationError("output not settled: v_fall_0 = 1.1 V")
@@ -560,7 +560,7 @@ def test_stalled_step_gets_one_shorter_run(monkeypatch):
 
     steps = []
 
-    def fake(deck, names, folder, settle):
+    def fake(deck, names, folder, settle, optional=()):
         steps.append([float(step) for step in
                       re.findall(r"^\.?tran \S+ \S+ \S+ (\S+)n$", deck, re.MULTILINE)])
         if len(steps) < limit:

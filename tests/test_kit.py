@@ -54,6 +54,31 @@ def test_kit_header(kit):
     assert (header.nom_process, header.nom_voltage, header.nom_temperature) == (1, 1.2, 25)
     assert header.default_max_transition == 2.5074
 
+    # constraint templates
+    constraint_index = [0.0186, 0.51636, 1.263, 2.5074]
+    assert header.constraint_template == "CONSTRAINT_4x4"
+    assert (header.constraint_variable_1, header.constraint_variable_2) == (
+        "constrained_pin_transition", "related_pin_transition")
+    assert header.constraint_index_1 == header.constraint_index_2 == constraint_index
+    assert (header.mpw_template, header.mpw_variable_1) == ("mpw_CONSTRAINT_4x4",
+                                                            "constrained_pin_transition")
+    assert header.mpw_index_1 == constraint_index
+    assert kit.header("tt") == header
+
+
+def test_header_constraint_templates():
+    header = read_header(CASES / "header_sequential.lib", sequential=True)
+    assert header.constraint_template == "CONSTRAINT_4x4"
+    assert header.constraint_index_1 == [0.02, 0.3, 0.9, 2]
+    assert header.constraint_index_2 == [0.02, 0.4, 1, 2]
+    assert (header.mpw_template, header.mpw_index_1) == ("mpw_CONSTRAINT_4x4", [0.03, 0.3, 0.9, 2])
+
+    # a library written without sequential cells declares neither template
+    header = read_header(CASES / "header_missing_constraint.lib")
+    assert (header.constraint_template, header.constraint_index_1) == (None, None)
+    assert header.mpw_template == "mpw_CONSTRAINT_4x4"
+    assert read_header(CASES / "header_small.lib").mpw_template is None
+
 
 def test_header_stops_at_first_cell():
     header = read_header(CASES / "header_small.lib")
@@ -70,6 +95,24 @@ def test_header_stops_at_first_cell():
 def test_header_errors(case, attribute):
     with pytest.raises(KitError, match=f"{case}.lib.*{attribute}"):
         read_header(CASES / f"{case}.lib")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("header_missing_constraint", r"lu_table_template \(CONSTRAINT_4x4\) is missing"),
+    ("header_missing_mpw", r"lu_table_template \(mpw_CONSTRAINT_4x4\) is missing"),
+    ("header_small", r"lu_table_template \(CONSTRAINT_4x4\) is missing"),
+    ("header_garbled_constraint", "index_2 of CONSTRAINT_4x4 '0.02, 0.4, 1 2' is not a list"),
+    ("header_constraint_variable", "variable_2 is missing from CONSTRAINT_4x4"),
+    ("header_mpw_two_axes", "mpw_CONSTRAINT_4x4 has variable_2 or index_2"),
+])
+def test_header_constraint_errors(case, message):
+    with pytest.raises(KitError, match=f"{case}.lib: {message}"):
+        read_header(CASES / f"{case}.lib", sequential=True)
+
+    # a garbled template fails even where the templates are not required
+    if "missing" not in message:
+        with pytest.raises(KitError, match=f"{case}.lib: {message}"):
+            read_header(CASES / f"{case}.lib")
 
 
 def test_areas(kit):

@@ -1,0 +1,6 @@
+`ifdef SOMETHING
+module hidden (Y, A);
+	output Y;
+	input A;
+	not (Y, A);
+endmodule

@@ -1,0 +1,5 @@
+module unended (Y, A);
+	output Y;
+	input A;
+	not (Y, A)
+endmodule

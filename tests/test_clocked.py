@@ -1,0 +1,224 @@
+import os
+
+import pytest
+
+from agedlib.arcs import arc_states
+from agedlib.characterise import cell_setup
+from agedlib.clocked import (BRACKET, EXCURSION, PUSHOUT, ConstraintTable, Entry, Event,
+                             SearchError, Worst, arc_instances, bracket, check_written_constraints,
+                             clocked_job, clocked_values, constraint_groups, constraints_of,
+                             interpolation_miss, passes, probe_job, recognise_cell, search)
+from agedlib.liberty import Table
+from agedlib.netlist import read_cell
+from agedlib.runner import run_jobs
+
+WORKERS = min(4, len(os.sched_getaffinity(0)))
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    return tmp_path_factory.mktemp("build")
+
+
+def sequential_setup(kit, corner, conventions, build, name):
+    reference = read_cell(kit.spice, "sg13g2_inv_1")
+    setup = cell_setup(kit, name, corner, build, conventions, reference)
+    setup.storage = recognise_cell(setup.cell).storage
+    return setup
+
+
+@pytest.fixture(scope="module")
+def latch(kit, corner, conventions, build):
+    return sequential_setup(kit, corner, conventions, build, "sg13g2_dlhq_1")
+
+
+@pytest.fixture(scope="module")
+def flop(kit, corner, conventions, build):
+    return sequential_setup(kit, corner, conventions, build, "sg13g2_dfrbpq_1")
+
+
+def runner(kit, build, name):
+    def run(jobs, label):
+        return run_jobs(jobs, WORKERS, build / "run" / name, kit, label)
+    return run
+
+
+def one(setup, timing_type, edge):
+    return next(c for c in constraints_of(setup.storage, "tt")
+                if c.timing_type == timing_type and c.edge == edge)
+
+
+# pass criteria
+
+def pushout_event(target=1):
+    return Event({}, {}, 0, "Q", 1 - target, target, ("CLK", "rise"))
+
+
+def held_event(level):
+    return Event({}, {}, level, "Q", level, level, None)
+
+
+@pytest.mark.parametrize("delay, expected", [(100e-12 * (1 + PUSHOUT) * 0.999, True),
+                                             (100e-12 * (1 + PUSHOUT) * 1.001, False)])
+def test_pushout_limit(delay, expected):
+    values = {"i": 0.0, "f": 1.2, "hi": 1.2, "lo": 0.0, "d": delay}
+    assert passes(pushout_event(), values, 1.2, 100e-12)[0] is expected
+
+
+def test_pushout_needs_the_new_value_and_a_delay():
+    assert passes(pushout_event(), {"f": 1.2 * (1 - EXCURSION) * 0.99, "d": 1e-10}, 1.2)[0] is False
+    assert passes(pushout_event(), {"f": 1.2}, 1.2)[0] is False
+    assert passes(pushout_event(), {"f": 1.2, "d": 1e-10}, 1.2) == (True, 1e-10)
+
+
+@pytest.mark.parametrize("level, extreme, expected", [
+    (0, 1.2 * EXCURSION * 0.999, True), (0, 1.2 * EXCURSION * 1.001, False),
+    (1, 1.2 * (1 - EXCURSION) * 1.001, True), (1, 1.2 * (1 - EXCURSION) * 0.999, False)])
+def test_excursion_limit(level, extreme, expected):
+    values = {"hi": extreme if level == 0 else 1.2, "lo": extreme if level == 1 else 0.0,
+              "f": level * 1.2}
+    assert passes(held_event(level), values, 1.2)[0] is expected
+
+
+# search on a synthetic cell whose pass begins at a chosen offset
+
+def synthetic(crossing, vdd=1.2):
+    def run(jobs, label):
+        results = {}
+        for job in jobs:
+            offset = job.key[-1]
+            good = offset >= crossing
+            results[job.key] = {"i": 0.0, "f": vdd if good else 0.0, "hi": vdd, "lo": 0.0,
+                                "d": 100e-12 if good else None}
+            if results[job.key]["d"] is None:
+                del results[job.key]["d"]
+        return results
+    return run
+
+
+def entries_at(setup, constraint):
+    low, high = bracket(constraint, setup.conventions, 0.0186)
+    return [Entry(setup, constraint, 0.0186, 0.0186, low, high)]
+
+
+def test_search_finds_a_crossing_within_a_picosecond(flop):
+    entries = search(entries_at(flop, one(flop, "setup_rising", "rise")), synthetic(0.3141),
+                     log=lambda text: None)
+    entry = entries[0]
+    assert entry.error is None and entry.runs == 13
+    assert 0.3141 <= entry.value <= 0.3141 + 0.001
+
+
+def test_search_widens_once(flop):
+    entries = search(entries_at(flop, one(flop, "setup_rising", "rise")), synthetic(1.5),
+                     log=lambda text: None)
+    assert entries[0].error is None and entries[0].runs == 14
+    assert 1.5 <= entries[0].value <= 1.501
+
+
+@pytest.mark.parametrize("crossing", [BRACKET + 2.5, -BRACKET - 2.5])
+def test_search_outside_the_bracket_fails(flop, crossing):
+    entries = search(entries_at(flop, one(flop, "setup_rising", "rise")), synthetic(crossing),
+                     log=lambda text: None)
+    assert entries[0].value is None
+    assert "widened once" in entries[0].error and "ns" in entries[0].error
+
+
+# interpolation check
+
+def test_interpolation_miss_just_past_the_bound():
+    table = Table([0.0, 1.0], [0.0, 1.0], [[0.1, 0.2], [0.3, 0.5]])
+    check = Entry(None, None, 0.5, 0.5, 0, 0)
+    for share, missed in ((0.0501, True), (0.0499, False), (-0.0501, True), (-0.0499, False)):
+        check.value = table.lookup(0.5, 0.5) / (1 - share)
+        assert (interpolation_miss(table, check) is not None) is missed
+
+
+# ngspice runs
+
+def test_defined_entries(flop, latch, kit, build):
+    wanted = [(latch, one(latch, "setup_falling", "rise")),
+              (latch, one(latch, "hold_falling", "fall")),
+              (flop, one(flop, "removal_rising", "rise"))]
+    entries = []
+    for setup, constraint in wanted:
+        low, high = bracket(constraint, setup.conventions, 0.51636)
+        entries.append(Entry(setup, constraint, 0.51636, 0.51636, low, high))
+    search(entries, runner(kit, build, "defined"), log=lambda text: None)
+    for entry in entries:
+        assert entry.error is None, entry.error
+        assert -BRACKET < entry.value < BRACKET
+
+
+def test_clock_to_output_against_a_long_setup(flop, kit, build, conventions):
+    """The rising_edge table entry against the clock-to-output delay of a one-instance setup
+    run whose data arrive 1 ns before the clock."""
+    arc = next(a for a in recognise_cell(flop.cell).arcs if a.timing_type == "rising_edge")
+    state = arc_states(flop.cell.name, arc, "tt")[0]
+    slew, load = conventions.slews[3], conventions.loads[0]
+    run = runner(kit, build, "clock")
+    job = clocked_job(flop, state, [slew], load)
+    table = clocked_values(state, [slew], load, run([job], "arc")[job.key], conventions,
+                           arc_instances(flop.storage, state))[(slew, load)]
+    for edge in ("rise", "fall"):
+        constraint = one(flop, "setup_rising", edge)
+        job, _ = probe_job(flop, constraint, conventions.slews[0], slew, BRACKET, (edge,))
+        delay = run([job], "setup")[(edge,)]["d"]
+        assert delay * 1e9 == pytest.approx(table[f"cell_{edge}"], rel=0.01)
+
+
+def test_written_check_needs_the_netlist(kit, corner, tmp_path):
+    sample = tmp_path / "lib" / "tt" / "sg13g2_aged_tt.lib"
+    sample.parent.mkdir(parents=True)
+    latch_library(kit, sample)
+    with pytest.raises(SearchError, match="missing"):
+        check_written_constraints(kit, corner, sample, tmp_path, 1, lambda key: True)
+
+
+@pytest.mark.parametrize("values", [(0.2, 0.3), (0.3, 0.2)])
+def test_worst_takes_the_largest_variant(values):
+    entries = []
+    for value in values:
+        entry = Entry(None, None, 0.5, 0.5, 0, 0)
+        entry.value = value
+        entries.append(entry)
+    assert Worst(entries).value == 0.3
+    entries[1].value, entries[1].error = None, "failed"
+    assert Worst(entries).value is None and Worst(entries).error == "failed"
+
+
+def latch_library(kit, path):
+    from agedlib.liberty import CellView, Storage, write_library
+
+    write_library(path, "sample", kit.header("tt"), "tt",
+                  [CellView("sg13g2_dlhq_1", 1.0, [], storage=Storage("latch", ("IQ", "IQN"),
+                                                                      {"enable": "GATE",
+                                                                       "data_in": "D"}))],
+                  "test")
+
+
+def test_written_check_of_a_lacking_library(kit, corner, tmp_path):
+    from agedlib.netlist import write_netlist
+
+    sample = tmp_path / "lib" / "tt" / "sg13g2_aged_tt.lib"
+    sample.parent.mkdir(parents=True)
+    latch_library(kit, sample)
+    write_netlist(kit, "sg13g2_dlhq_1", corner, tmp_path)
+    with pytest.raises(SearchError, match="is not listed"):
+        check_written_constraints(kit, corner, sample, tmp_path, 1, lambda key: False)
+    results, absent = check_written_constraints(kit, corner, sample, tmp_path, 1, lambda key: True)
+    assert results == [] and len(absent) == 5
+    assert "agedlib:arc:sg13g2_dlhq_1/GATE-D/setup_falling/rise_constraint/tt" in absent
+
+
+def test_missed_table_leaves_its_group_out(latch):
+    made = constraints_of(latch.storage, "tt")
+    table = Table([0.1, 0.2], [0.1, 0.2], [[0.1, 0.2], [0.3, 0.4]])
+    results = [ConstraintTable(constraint, table) for constraint in made]
+    results[0].miss = "interpolation misses"
+    groups, left_out = constraint_groups(results)
+    missed = made[0]
+    assert left_out == [(f"agedlib:arc:{missed.label}/{missed.table}/tt", "interpolation misses")]
+    assert all(group.timing_type != missed.timing_type for group in groups[missed.pin])
+    assert sum(len(found) for found in groups.values()) == len({(c.pin, c.timing_type)
+                                                                for c in made}) - 1

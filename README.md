@@ -2,7 +2,7 @@
 
 agedlib writes Liberty for the IHP sg13g2 standard cells from their transistor netlists alone. Each cell's subcircuit is read from the kit's SPICE file, and its logic function, timing arcs, `when` conditions and sensitising side inputs are recovered from the transistors. Every arc is then characterised in ngspice on the kit's device models over a 7 by 7 slew-load grid, which gains points wherever bilinear interpolation misses a direct run. Thresholds, units and nominal conditions come from the header of the kit's Liberty file for the corner, and no table is taken from it. A cell or arc that misses is left out of the written library and listed with its measured error.
 
-The current build writes the first set, `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`, fresh at `tt` and aged at any corner of three ageing families (see Ageing states and corners). The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), its hot-carrier damage from the charge that it carries in every input edge at a stated toggle rate (see Hot-carrier stress), and each device is shifted in threshold and mobility from both, a shift that the device sweep proves on single devices (see Device shift). CI builds and signs off `tt` and `tt_sp50_a10`, on the index of the committed `tt` sample. The bounded-sigmoid duty-cycle model of the workload paper and a two-term form of it are fitted to the workload family and held against direct runs at duty cycles that the fit never saw (see Duty-cycle model). CharLib runs as a peer on the fresh cells through a run-time adapter for PySpice 1.5, and its arcs, tables and pin capacitances are compared with agedlib's (see Peer comparison). A small design is mapped onto the fresh and the aged library, timed by OpenSTA for its guardband, and its critical path is replayed in ngspice (see Design flow). What is not met stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
+The current build writes the first set, `sg13g2_a21oi_1`, `sg13g2_mux2_1`, `sg13g2_xnor2_1`, `sg13g2_nor3_2`, `sg13g2_ebufn_2`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1`, fresh at `tt` and aged at any corner of three ageing families (see Ageing states and corners). The second set, the flip-flops `sg13g2_dfrbpq_1` and `sg13g2_dfrbp_1` and the latch `sg13g2_dlhq_1`, is recognised from its transistors as storage and written with clock-to-output, clear and latch arcs and setup, hold, recovery, removal and pulse-width tables at `tt` and at the uniform corners (see Sequential cells). Its stress with a stored state, and so its workload and hot-carrier corners, are not built yet. The duty cycle of every device under bias-temperature stress is read from the operating points of the cell (see Device stress), its hot-carrier damage from the charge that it carries in every input edge at a stated toggle rate (see Hot-carrier stress), and each device is shifted in threshold and mobility from both, a shift that the device sweep proves on single devices (see Device shift). CI builds and signs off `tt` and `tt_sp50_a10`, on the index of the committed `tt` sample, with `sg13g2_dfrbpq_1` and `sg13g2_dlhq_1` at `tt`. The bounded-sigmoid duty-cycle model of the workload paper and a two-term form of it are fitted to the workload family and held against direct runs at duty cycles that the fit never saw (see Duty-cycle model). CharLib runs as a peer on the fresh cells through a run-time adapter for PySpice 1.5, and its arcs, tables and pin capacitances are compared with agedlib's (see Peer comparison). A small design is mapped onto the fresh and the aged library, timed by OpenSTA for its guardband, and its critical path is replayed in ngspice (see Design flow). What is not met stands as a row on the list of unmet figures (`signoff/pending`). Power and leakage tables are not characterised yet, so the written libraries hold timing and pin capacitance only.
 
 The project is signed off by `signoff`, the sign-off command installed on the machine, configured in `signoff/sg13g2_aged.toml`. Only a last line of SIGNOFF PASS is signed off.
 
@@ -32,13 +32,14 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | command | does |
 |---|---|
 | `agedlib recognise CELL ...` | prints the recognised function, drive and arcs of each cell |
-| `agedlib library --corner tt [--corner tt_sp50_a10 ...] [--frozen LIB] -j N` | characterises the cells at each corner, the decks of all corners in one job pool, writes each corner's library and misses, and prints the seconds, decks and decks per second. Without `--frozen` the arcs of all corners given refine their index together. With `--frozen` every arc takes the index of that written library and runs it without refinement, and an arc that the library lacks is refined on the corners given |
+| `agedlib library --corner tt [--corner tt_sp50_a10 ...] [--sequential CELL ...] [--frozen LIB] -j N` | characterises the cells at each corner, the decks of all corners in one job pool, writes each corner's library, misses and constraint checks, and prints the seconds, decks and decks per second. Without `--frozen` the arcs of all corners given refine their index together. With `--frozen` every arc takes the index of that written library and runs it without refinement, and an arc that the library lacks is refined on the corners given. The `--sequential` cells are built at the fresh and uniform corners given and left out, with a printed line, at the others |
 | `agedlib family uniform\|workload\|hotcarrier [--frozen LIB] [--cells ...] [--arcs CELL/PIN-OUT ...] -j N` | writes every corner of an ageing family on the frozen index, all corners' decks in one job pool, with a line for each corner written; with `--arcs` the libraries hold those arcs alone |
 | `agedlib duty-study [--family build] [--report FILE] -j N` | fits the duty-cycle models to the workload corners under `build/lib/`, compares them and the two predictions without a model with the unseen duty cycles, prints the worst error of each, and writes each model's parameters and the arcs that it leaves out under `build/sigmoid/` |
-| `agedlib family-check LIB ...` | fails unless the libraries hold the same tables on the same index, table by table |
+| `agedlib family-check LIB ... [--cells CELL ...]` | fails unless the libraries hold the same tables on the same index, table by table, of every cell or of the cells given |
 | `agedlib ageing-report [--aged tt_p100n100 tt_sp50 tt_sp50_a10]` | writes `reports/ageing_impact.md`, the delay change of aged libraries against `tt` |
 | `agedlib hotcarrier-report [--build build] [--out reports/hotcarrier.md] -j N` | writes `reports/hotcarrier.md`: the device shifts of the first set at `tt_sp50_a10` beside `tt_sp50`, the delay change of the hotcarrier family against `tt_sp50`, and the operating-point study of the event charges, whose 98 decks it runs |
 | `agedlib disable-check --corner tt` | re-simulates every release table of the written library, prints each entry and the worst, and fails when an entry misses or an arc that the library lacks is not on `signoff/pending` |
+| `agedlib constraint-check --corner tt` | searches every constraint table of the written library again at the middle of its last interval, prints each comparison, and fails when one misses 5 % or 2 ps or a constraint that the library lacks is not on `signoff/pending` |
 | `agedlib bench` | characterises the fresh `tt` first set at `-j 2` and at `-j` of every core under `build/bench/`, and prints the seconds, decks and decks per second of each. It is run for measurements and not in CI |
 | `agedlib stress CELL --sp A=0.3,... [--joint FILE] [--bus Z=0.5] [--toggle A=0.1,...] [--corner tt]` | prints each device's type, gate net, channel nets, duty cycle, switch-level duty cycle and stressing vectors, then the disagreements with the switch-level rule and the readings near the limit; with `--toggle` also each device's hot-carrier charge and rate in every event, its damage and its hot-carrier traps |
 | `agedlib event-charge [--corner tt]` | the event-charge bench: the charge of each device of `sg13g2_inv_1` on each output edge into 50 fF; under the sign-off it takes the corner, models and netlist that the sign-off hands it |
@@ -50,15 +51,15 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `python3 -m agedlib.hotcarrier` | simulates `sg13g2_inv_1`'s events and prints the illustrative hot-carrier table (`make hotcarrier` writes it to `stress/hotcarrier.toml`) |
 | `agedlib recognition-report` | writes `reports/recognition.md` |
 | `agedlib fresh-report` | writes `reports/fresh_tt.md` from the sign-off's `report.json` |
-| `python3 -m agedlib.mapping LIB ...` | maps `tests/cases/adder_cmp.v` onto each library and prints the cell count |
+| `python3 -m agedlib.mapping LIB ...` | reads each library in OpenSTA with no warning allowed, maps `tests/cases/adder_cmp.v` onto each library and the registered design `tests/cases/registered.v` (`dfflibmap` and `abc`) onto each library that holds a flip-flop, and prints the cell counts. It fails when no library holds a flip-flop or a register stays unmapped |
 | `python3 -m agedlib.pending check signoff/pending --misses FILE` | fails when a row names an accuracy check or a miss is not on the list |
 
 | make target | does |
 |---|---|
 | `install`, `test`, `bench` | as above |
-| `library` | `tt` and `tt_sp50_a10` on the index of the committed `tt` sample, as in CI |
-| `refine` | `tt` and `tt_p100n100` refined together, `tt_sp50` and `tt_sp50_a10` on their new index, and `make sample` |
-| `aged` | `tt_p100n100` and `tt_sp50` on the index of the committed `tt` sample, which `make flow` and `make reports` need |
+| `library` | `tt` and `tt_sp50_a10` on the index of the committed `tt` sample, with `sg13g2_dfrbpq_1` and `sg13g2_dlhq_1` at `tt`, as in CI |
+| `refine` | `tt` and `tt_p100n100` refined together, the second set with them, `tt_sp50` and `tt_sp50_a10` on their new index, and `make sample` |
+| `aged` | `tt_p100n100` and `tt_sp50` on the index of the committed `tt` sample, the second set at `tt_p100n100`, which `make flow` and `make reports` need |
 | `family` | `agedlib family $(FAMILY)`, the uniform family by default |
 | `flow` | the design flow on `tt` against `tt_sp50_a10` and `tt_p100n100` (after `make library` and `make aged`), writing `reports/guardband.md` |
 | `peer` | CharLib against agedlib on `sg13g2_inv_1` and `sg13g2_nand2_1` with the run time of each tool, writing `reports/charlib_peer.md` |
@@ -131,6 +132,33 @@ Each deck (`decks/arc.sp`) holds one arc state at one load, with two cell instan
 | failed runs | a non-zero exit, an error line, an undefined measurement or an unsettled output fails the arc, which is left out and listed |
 
 A refined arc carries its own `index_1` and `index_2`, and each such shape gets a `lu_table_template` of its own (`TIMING_DELAY_8x10`, for example), because ABC reads a table only when its index has the length of its template's.
+
+### Sequential cells
+
+A cell whose switch-level evaluation leaves a gate net floating holds state. Its storage nets are the fewest nets, taken from the floating nets that lie on a loop through gates, whose held values break every such loop and let every input vector and every held state settle (`agedlib/sequential.py`). A held net keeps its value while no conducting path reaches a rail. One storage net that follows the other inputs at one level of a clock input and holds at the other is a latch (`latch (IQ, IQN)` with `enable` and `data_in`). Two nets that open at opposite clock levels, the first following the inputs and the second following the first, are a flip-flop (`ff (IQ, IQN)`), whose `clocked_on` is the edge that opens the second and whose `next_state` is the value that the second then takes. An input that sets every storage net to one level, whatever the other inputs and the state, is `clear` or `preset` at its active level. IQ takes the polarity of the first output that copies the last storage net, and every output function is written over the inputs, `IQ` and `IQN`. A cell whose storage needs more than three held nets, whose loop no held net resolves, or that has no input to act as a clock is refused with the net named.
+
+The recognised group of every sequential cell of the kit is compared with the kit's Verilog model (`agedlib/verilog.py`, which reads the kit's UDPs, their tables and the gates around them): the kind, each group attribute, and each output function, evaluated over every assignment (`reports/recognition.md`).
+
+| arc | `timing_type` | deck and event |
+|---|---|---|
+| clock to output | `rising_edge` | `decks/clocked.sp`, one instance for each output edge at each load, a transient for each clock slew. The data change over the smallest index slew 1 ns before the clock edge and the stored value starts opposite to them (`.nodeset` of every net from the switch-level state, checked at the start of the run) |
+| latch data to output | `combinational`, `when` the enable is active, beside the default group | `decks/arc.sp`, as a combinational arc with the enable held open |
+| clear to output | `clear` (output to 0) or `preset` (output to 1) | `decks/clocked.sp`, the clock idle and the stored value opposite to the cleared one |
+| setup, hold | `setup_rising`, `hold_rising`; `setup_falling`, `hold_falling` for a latch open while its enable is high | a one-instance run for each offset, `rise_constraint` and `fall_constraint` over the data slew (`index_1`) and the clock slew (`index_2`) of the header's `CONSTRAINT_4x4` |
+| recovery, removal | `recovery_rising`, `removal_rising` | as setup and hold, with the clear input's release against the clock |
+| pulse width | `min_pulse_width` | `mpw_CONSTRAINT_4x4`, `rise_constraint` for a high pulse and `fall_constraint` for a low one, on the clock and on the clear input |
+
+A constraint is the offset between the 50 % points of the two edges at which the cell just passes, the output carrying the smallest load of the index.
+
+| constraint | the cell passes when |
+|---|---|
+| flip-flop setup, recovery | the output takes the new value with a clock-to-output delay at most 10 % above that of the run at the passing end of the bracket |
+| flip-flop hold | the output, which starts opposite to the value captured before the data change, takes that value with a delay at most 10 % above the reference |
+| latch setup | the output follows the data with a data-to-output delay at most 10 % above the reference and still holds the new value at the end of the run |
+| latch hold, flip-flop removal | the output keeps its value to within 10 % of the supply over the whole run |
+| pulse width | the output takes the new value with a delay from the pulse's first edge at most 10 % above that of the reference |
+
+Each entry is found by bisection over one-instance runs: both ends of the bracket (-1 ns to +1 ns about the clock edge; a pulse width from the full ramp time less 1 ns to the ramp time plus 1 ns), then eleven halvings to under 1 ps, the value written being the passing end. Where the two ends do not straddle the pass, one more run widens the bracket by 2 ns on the failing side (a pulse width down to minus its ramp time, where no pulse is left), and an entry that still has none fails with its bracket named. Every open entry of every table runs in one round of the job pool. A run has `reltol=1e-4`, `trtol=0.1` and a 20 ps maximum step. The table of each constraint is then searched once more at the middle of the last interval of each axis, and bilinear interpolation must meet that search within 5 % or 2 ps, or the arc is left out and listed. `agedlib library` writes these comparisons to `build/lib/CORNER/constraints.txt`, and `agedlib constraint-check` repeats the search on the written library in `.ci/run`.
 
 ### Ageing states and corners
 
