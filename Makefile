@@ -3,6 +3,7 @@ LIBRARIES = $(wildcard build/lib/*/*.lib)
 
 SAMPLE = liberty/sg13g2_aged_tt.lib
 SEQUENTIAL = sg13g2_dfrbpq_1 sg13g2_dlhq_1
+OFFLINE = sg13g2_dfrbp_1
 
 .PHONY: install test library refine aged family study-sigmoid peer flow bench map signoff sample reports traps hotcarrier
 
@@ -18,15 +19,16 @@ library: install
 
 # a new index for every arc, to be committed with every sample written on it
 refine: install
-	agedlib library --corner tt --corner tt_p100n100 --sequential $(SEQUENTIAL) sg13g2_dfrbp_1 \
-		$(if $(JOBS),-j $(JOBS))
+	agedlib library --corner tt --corner tt_p100n100 --sequential $(SEQUENTIAL) $(if $(JOBS),-j $(JOBS))
+	agedlib library --corner tt --corner tt_p100n100 --cells --sequential $(OFFLINE) --suffix offline \
+		--build build/offline $(if $(JOBS),-j $(JOBS))
 	agedlib library --corner tt_sp50 --corner tt_sp50_a10 --frozen build/lib/tt/sg13g2_aged_tt.lib \
 		$(if $(JOBS),-j $(JOBS))
 	$(MAKE) sample
 
 aged: install
-	agedlib library --corner tt_p100n100 --corner tt_sp50 --sequential $(SEQUENTIAL) sg13g2_dfrbp_1 \
-		--frozen $(SAMPLE) $(if $(JOBS),-j $(JOBS))
+	agedlib library --corner tt_p100n100 --corner tt_sp50 --sequential $(SEQUENTIAL) --frozen $(SAMPLE) \
+		$(if $(JOBS),-j $(JOBS))
 
 family: install
 	agedlib family $(or $(FAMILY),uniform) $(if $(JOBS),-j $(JOBS))
@@ -57,7 +59,8 @@ sample:
 	mkdir -p liberty
 	cp build/lib/tt/sg13g2_aged_tt.lib build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib \
 		build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib build/lib/tt_sp50_a10/sg13g2_aged_tt_sp50_a10.lib \
-		liberty/
+		build/offline/lib/tt/sg13g2_aged_tt_offline.lib \
+		build/offline/lib/tt_p100n100/sg13g2_aged_tt_p100n100_offline.lib liberty/
 
 reports: install
 	agedlib recognition-report

@@ -13,8 +13,9 @@ ARC_PICOSECONDS = 2.0
 
 
 def recognise_command(arguments):
+    from .clocked import recognise_cell, sequential
     from .kit import Kit
-    from .logic import recognise, drive
+    from .logic import drive
     from .netlist import read_cell
 
     kit = Kit(arguments.kit)
@@ -22,9 +23,13 @@ def recognise_command(arguments):
     reference = read_cell(kit.spice, "sg13g2_inv_1")
     for name in arguments.cells:
         cell = read_cell(spice, name)
-        result = recognise(cell)
+        result = recognise_cell(cell)
         print(f"cell {cell.name}  inputs {' '.join(cell.inputs)}  outputs {' '.join(cell.outputs)}"
               f"  drive {drive(cell, reference):g}")
+        storage = sequential(result)
+        if storage:
+            print(f"  {storage.kind} (IQ, IQN) on nets {' '.join(storage.nodes)}  "
+                  + "  ".join(f'{key} "{value}"' for key, value in storage.attributes.items()))
         for pin, function in result.functions.items():
             print(f"  {pin} function \"{function}\"")
             if pin in result.three_state:
@@ -35,6 +40,21 @@ def recognise_command(arguments):
                 print(f"      when \"{state.when or ''}\"  {state.sense}")
 
 
+def corner_cells(corners, cells, sequential, log=print):
+    """Cells of each corner: the sequential ones at the fresh and uniform corners only, because
+    the stress of a stored state is not built and a workload corner has no operating point for
+    them."""
+    names = {}
+    for corner in corners:
+        names[corner.name] = list(cells)
+        if not corner.ageing or corner.ageing[0] == "uniform":
+            names[corner.name] += sequential
+        elif sequential:
+            log(f"corner {corner.name}: {' '.join(sequential)} left out, sequential cells are "
+                "built at fresh and uniform corners only")
+    return names
+
+
 def library_command(arguments):
     from .characterise import characterise_corners
     from .kit import Kit
@@ -42,16 +62,7 @@ def library_command(arguments):
     started = time.time()
     kit = Kit(arguments.kit)
     corners = [kit.corner(name) for name in arguments.corner or ["tt"]]
-    names = {}
-    for corner in corners:
-        names[corner.name] = list(arguments.cells)
-        if not corner.ageing or corner.ageing[0] == "uniform":
-            names[corner.name] += arguments.sequential
-        elif arguments.sequential:
-            # the stress of a stored state is not built, so a workload corner has no operating
-            # point for a sequential cell
-            print(f"corner {corner.name}: {' '.join(arguments.sequential)} left out, sequential "
-                  "cells are aged at fresh and uniform corners only")
+    names = corner_cells(corners, arguments.cells, arguments.sequential)
     results = characterise_corners(kit, corners, names, arguments.jobs,
                                    Path(arguments.build), ARC_PERCENT, ARC_PICOSECONDS,
                                    frozen=arguments.frozen)
@@ -68,7 +79,8 @@ def write_result(kit, result, build, arguments, verbose=True):
 
     corner = result.corner
     folder = build / "lib" / corner.name
-    name = f"sg13g2_aged_{corner.name}"
+    suffix = getattr(arguments, "suffix", None)
+    name = f"sg13g2_aged_{corner.name}" + (f"_{suffix}" if suffix else "")
     path = folder / f"{name}.lib"
     how = f" on the frozen index of {arguments.frozen}" if arguments.frozen else ""
     write_library(path, name, result.header, corner.name, result.views,
@@ -454,9 +466,11 @@ def main(argv=None):
     command.add_argument("--corner", action="append",
                          help="a corner, tt by default; corners given together refine together")
     command.add_argument("--frozen", help="a written library whose index every arc takes")
-    command.add_argument("--cells", nargs="+", default=FIRST_SET)
+    command.add_argument("--cells", nargs="*", default=FIRST_SET)
     command.add_argument("--sequential", nargs="*", default=[], metavar="CELL",
                          help="sequential cells, at the fresh and uniform corners given")
+    command.add_argument("--suffix", help="libraries named sg13g2_aged_CORNER_SUFFIX, for cells "
+                                          "that are built apart from the sample")
     command.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     command.add_argument("--build", default="build")
     command.set_defaults(run=library_command)

@@ -159,7 +159,8 @@ def test_frozen_arc_runs_its_index_alone(setups, header, conventions):
 def test_frozen_indices_of_the_sample():
     indices = frozen_indices(SAMPLE)
     assert indices["sg13g2_ebufn_2/TE_B-Z/three_state_enable"][0][0] == 0.0186
-    assert len(indices) == 18
+    assert indices["sg13g2_dfrbpq_1/RESET_B-Q/clear"][1][0] == 0.001
+    assert len(indices) == 18 + 4
 
 
 # family check

@@ -222,3 +222,15 @@ def test_missed_table_leaves_its_group_out(latch):
     assert all(group.timing_type != missed.timing_type for group in groups[missed.pin])
     assert sum(len(found) for found in groups.values()) == len({(c.pin, c.timing_type)
                                                                 for c in made}) - 1
+
+
+def test_sequential_cells_at_fresh_and_uniform_corners(kit):
+    from agedlib.cli import corner_cells
+
+    lines = []
+    corners = [kit.corner(name) for name in ("tt", "tt_p100n100", "tt_sp50", "tt_sp50_a10")]
+    names = corner_cells(corners, ["sg13g2_inv_1"], ["sg13g2_dlhq_1"], lines.append)
+    assert names == {"tt": ["sg13g2_inv_1", "sg13g2_dlhq_1"],
+                     "tt_p100n100": ["sg13g2_inv_1", "sg13g2_dlhq_1"],
+                     "tt_sp50": ["sg13g2_inv_1"], "tt_sp50_a10": ["sg13g2_inv_1"]}
+    assert len(lines) == 2 and all("sg13g2_dlhq_1 left out" in line for line in lines)

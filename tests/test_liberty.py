@@ -497,10 +497,10 @@ def test_tools_read_committed_sample():
                             capture_output=True, text=True, timeout=60)
     output = result.stdout + result.stderr
     assert result.returncode == 0 and quiet(output), output
-    assert "cells 8" in output
+    assert "cells 10" in output
 
     result = subprocess.run(["yosys", "-p", f"read_liberty -lib {SAMPLE}"],
                             capture_output=True, text=True, timeout=60)
     output = result.stdout + result.stderr
     assert result.returncode == 0 and quiet(output), output
-    assert "Imported 8 cell types" in output
+    assert "Imported 10 cell types" in output

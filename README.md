@@ -58,7 +58,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 |---|---|
 | `install`, `test`, `bench` | as above |
 | `library` | `tt` and `tt_sp50_a10` on the index of the committed `tt` sample, with `sg13g2_dfrbpq_1` and `sg13g2_dlhq_1` at `tt`, as in CI |
-| `refine` | `tt` and `tt_p100n100` refined together, the second set with them, `tt_sp50` and `tt_sp50_a10` on their new index, and `make sample` |
+| `refine` | `tt` and `tt_p100n100` refined together with `sg13g2_dfrbpq_1` and `sg13g2_dlhq_1`, `sg13g2_dfrbp_1` refined on the same two corners into the libraries `sg13g2_aged_CORNER_offline`, `tt_sp50` and `tt_sp50_a10` on their new index, and `make sample` |
 | `aged` | `tt_p100n100` and `tt_sp50` on the index of the committed `tt` sample, the second set at `tt_p100n100`, which `make flow` and `make reports` need |
 | `family` | `agedlib family $(FAMILY)`, the uniform family by default |
 | `flow` | the design flow on `tt` against `tt_sp50_a10` and `tt_p100n100` (after `make library` and `make aged`), writing `reports/guardband.md` |
@@ -66,7 +66,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `study-sigmoid` | the workload family of the first set, then `agedlib duty-study`, which writes `reports/duty_cycle_model.md` |
 | `map` | maps the test design onto every `build/lib/*/*.lib` |
 | `signoff` | `signoff run signoff/sg13g2_aged.toml` |
-| `sample` | copies the built `tt`, `tt_p100n100`, `tt_sp50` and `tt_sp50_a10` libraries to `liberty/`, where the sign-off compares the `tt` and `tt_sp50_a10` samples with the next build |
+| `sample` | copies the built `tt`, `tt_p100n100`, `tt_sp50` and `tt_sp50_a10` libraries and the offline `sg13g2_aged_tt_offline` and `sg13g2_aged_tt_p100n100_offline` libraries to `liberty/`, where the sign-off compares the `tt` and `tt_sp50_a10` samples with the next build |
 | `reports` | writes the reports |
 
 ## Results
@@ -143,7 +143,7 @@ The recognised group of every sequential cell of the kit is compared with the ki
 |---|---|---|
 | clock to output | `rising_edge` | `decks/clocked.sp`, one instance for each output edge at each load, a transient for each clock slew. The data change over the smallest index slew 1 ns before the clock edge and the stored value starts opposite to them (`.nodeset` of every net from the switch-level state, checked at the start of the run) |
 | latch data to output | `combinational`, `when` the enable is active, beside the default group | `decks/arc.sp`, as a combinational arc with the enable held open |
-| clear to output | `clear` (output to 0) or `preset` (output to 1) | `decks/clocked.sp`, the clock idle and the stored value opposite to the cleared one |
+| clear to output | `clear` (output to 0) or `preset` (output to 1) | `decks/clocked.sp`, one instance in each state of the clock and the data, the stored value opposite to the cleared one, and the table holding the slowest state at each point, as the sign-off requires of a group without `when` |
 | setup, hold | `setup_rising`, `hold_rising`; `setup_falling`, `hold_falling` for a latch open while its enable is high | a one-instance run for each offset, `rise_constraint` and `fall_constraint` over the data slew (`index_1`) and the clock slew (`index_2`) of the header's `CONSTRAINT_4x4` |
 | recovery, removal | `recovery_rising`, `removal_rising` | as setup and hold, with the clear input's release against the clock |
 | pulse width | `min_pulse_width` | `mpw_CONSTRAINT_4x4`, `rise_constraint` for a high pulse and `fall_constraint` for a low one, on the clock and on the clear input |
@@ -156,9 +156,9 @@ A constraint is the offset between the 50 % points of the two edges at which the
 | flip-flop hold | the output, which starts opposite to the value captured before the data change, takes that value with a delay at most 10 % above the reference |
 | latch setup | the output follows the data with a data-to-output delay at most 10 % above the reference and still holds the new value at the end of the run |
 | latch hold, flip-flop removal | the output keeps its value to within 10 % of the supply over the whole run |
-| pulse width | the output takes the new value with a delay from the pulse's first edge at most 10 % above that of the reference |
+| pulse width | the output takes the new value with a delay from the pulse's first edge at most 10 % above that of the reference. A clock pulse is searched for either captured value and a clear pulse at either clock level, and the table holds the larger |
 
-Each entry is found by bisection over one-instance runs: both ends of the bracket (-1 ns to +1 ns about the clock edge; a pulse width from the full ramp time less 1 ns to the ramp time plus 1 ns), then eleven halvings to under 1 ps, the value written being the passing end. Where the two ends do not straddle the pass, one more run widens the bracket by 2 ns on the failing side (a pulse width down to minus its ramp time, where no pulse is left), and an entry that still has none fails with its bracket named. Every open entry of every table runs in one round of the job pool. A run has `reltol=1e-4`, `trtol=0.1` and a 20 ps maximum step. The table of each constraint is then searched once more at the middle of the last interval of each axis, and bilinear interpolation must meet that search within 5 % or 2 ps, or the arc is left out and listed. `agedlib library` writes these comparisons to `build/lib/CORNER/constraints.txt`, and `agedlib constraint-check` repeats the search on the written library in `.ci/run`.
+Each entry is found by bisection over one-instance runs: both ends of the bracket (-1 ns to +1 ns about the clock edge; a pulse width from the full ramp time less 1 ns to the ramp time plus 1 ns), then eleven halvings to under 1 ps, the value written being the passing end. Where the two ends do not straddle the pass, one more run widens the bracket by 2 ns on the failing side (a pulse width down to minus its ramp time, where no pulse is left), and an entry that still has none fails with its bracket named. Every open entry of every table runs in one round of the job pool. A run has `reltol=1e-4`, `trtol=0.1` and a 20 ps maximum step. One `sg13g2_dfrbpq_1` run (the D rise setup at 0.51636 ns on both pins) takes 0.48 s, the median of twenty runs at offsets from -0.3 to +0.65 ns on one otherwise idle core (0.29 to 0.64 s), timed with the deck of commit cfd877e, against the 0.42 s of one instance that the plan's budget of 8 min for the fresh second set assumed. The table of each constraint is then searched once more at the middle of the last interval of each axis, and bilinear interpolation must meet that search within 5 % or 2 ps, or the arc is left out and listed. `agedlib library` writes these comparisons to `build/lib/CORNER/constraints.txt`, and `agedlib constraint-check` repeats the search on the written library in `.ci/run`.
 
 ### Ageing states and corners
 
@@ -173,7 +173,7 @@ Every corner keeps the process, supply and temperature of `tt`, and its library 
 
 Refinement runs once for each arc, on `tt` and `tt_p100n100` together, and an interval splits where either corner misses. The resulting index is frozen in the committed `tt` sample (`liberty/sg13g2_aged_tt.lib`), and every corner, `tt` included, is then characterised on the points of that index alone, without the midpoint lattice, so each entry of one ageing state pairs with the same entry of every other. CI builds on the committed index, and the sign-off's runs between grid points judge whether it still holds. An arc that the committed sample does not hold yet (a new cell, or one that an earlier build left out) is refined on the corners built with it before it is characterised, in CI too.
 
-`make refine` rebuilds the index, and must be run whenever a cell, a deck or the solver settings change. It writes the `tt`, `tt_p100n100`, `tt_sp50` and `tt_sp50_a10` samples under `liberty/`, and a changed index means committing all of them again, because the sign-off compares the committed `tt` and `tt_sp50_a10` samples with what CI builds. `agedlib family-check` fails on two libraries of a family whose tables differ in an index or in presence.
+`make refine` rebuilds the index, and must be run whenever a cell, a deck or the solver settings change. It writes the `tt`, `tt_p100n100`, `tt_sp50` and `tt_sp50_a10` samples under `liberty/`, and `sg13g2_dfrbp_1` at `tt` and `tt_p100n100` in libraries of their own (`liberty/sg13g2_aged_tt_offline.lib` and `liberty/sg13g2_aged_tt_p100n100_offline.lib`), because CI does not build that cell and the sign-off compares the committed `tt` sample with CI's build cell for cell, and a changed index means committing all of them again, because the sign-off compares the committed `tt` and `tt_sp50_a10` samples with what CI builds. `agedlib family-check` fails on two libraries of a family whose tables differ in an index or in presence.
 
 ### Three-state outputs
 
