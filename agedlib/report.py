@@ -92,12 +92,14 @@ def read_rows(path, fields, numeric):
     return rows
 
 
-def kit_errors(reference_csv):
+def kit_errors(reference_csv, constraints=False):
+    """Entries of the delay and slew tables, or with `constraints` of the constraint tables,
+    with their relative error against the kit's."""
     rows = read_rows(reference_csv, ("cell", "arc", "table", "own_ps", "kit_ps"),
                      ("own_ps", "kit_ps"))
     return [(row["cell"], row["arc"], row["table"], row["own_ps"], row["kit_ps"],
              100 * abs(row["own_ps"] - row["kit_ps"]) / max(abs(row["kit_ps"]), 1e-3))
-            for row in rows]
+            for row in rows if row["table"].endswith("_constraint") == constraints]
 
 
 def arc_errors(report_json):
@@ -207,10 +209,14 @@ def fresh_report(report_json, reference_csv, out, command, releases_csv, enables
     if not arcs:
         raise ReportError(f"{report_json}: the arcs check has no delay or slew item at tt")
     kit = kit_errors(reference_csv)
+    checks = kit_errors(reference_csv, constraints=True)
     three_state = three_state_lines(releases_csv, enables_csv)
-    median = report.get("figures", {}).get("kit_median_error_tt_plain_pct")
-    if median is None:
-        raise ReportError(f"{report_json}: no kit_median_error_tt_plain_pct figure")
+    figures = {}
+    for key in ("kit_median_error_tt_plain_pct", "kit_median_error_tt_constraints_pct"):
+        figures[key] = report.get("figures", {}).get(key)
+        if figures[key] is None and (checks or key.endswith("plain_pct")):
+            raise ReportError(f"{report_json}: no {key} figure")
+    median = figures["kit_median_error_tt_plain_pct"]
     own_median = statistics.median(row[5] for row in kit)
     for key in ("version", "verdict"):
         if key not in report:
@@ -228,6 +234,9 @@ def fresh_report(report_json, reference_csv, out, command, releases_csv, enables
              "| figure | value | limit |", "|---|---|---|",
              f"| kit median error, plain netlists | {median:.2f} % | 25 % |",
              f"| entries compared with the kit | {len(kit)} | |",
+             *([f"| kit median error of the constraint tables, not judged by the sign-off | "
+                f"{figures['kit_median_error_tt_constraints_pct']:.2f} % over {len(checks)} "
+                "entries | |"] if checks else []),
              f"| delay and slew items re-simulated | {len(arcs)} | |",
              f"| items failed | {sum(1 for a in arcs if a[1] != 'pass')} | 0 |",
              f"| worst item error | {max(a[6] for a in arcs):.2f} % ({max(arcs, key=lambda a: a[6])[0]}) | 5 % or 2 ps |",
@@ -235,6 +244,12 @@ def fresh_report(report_json, reference_csv, out, command, releases_csv, enables
     if abs(own_median - median) > 0.01:
         raise ReportError(f"median of the csv rows {own_median:.3f} % differs from the "
                           f"report's {median:.3f} %")
+    if checks:
+        own_checks = statistics.median(row[5] for row in checks)
+        stated = figures["kit_median_error_tt_constraints_pct"]
+        if abs(own_checks - stated) > 0.01:
+            raise ReportError(f"median of the csv constraint rows {own_checks:.3f} % differs from "
+                              f"the report's {stated:.3f} %")
 
     lines += ["## Error against the kit's tables", "",
               "Relative difference of each entry from the kit's value, by cell.", "",

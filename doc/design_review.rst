@@ -167,7 +167,7 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
    * - 23
      - The second set's own counts did not fit its CI line (``sg13g2_dlhq_1`` has four constraint tables of 16 entries, ``sg13g2_dfrbp_1`` was in the sample but not in the count, three corners were built), so CI would take 64 to 86 min on 2 cores.
      - high
-     - Built so far, the CI part: every corner that CI builds is characterised on the index of the committed ``tt`` sample without the midpoint lattice, ``tt_p100n100`` leaves CI and is written with the other samples by ``make refine``, and the duty-cycle sample runs its fifteen corners through one job pool. The second-set sample comes with the sequential cells (``agedlib:sequential:cells``).
+     - Built so far, the CI part: every corner that CI builds is characterised on the index of the committed ``tt`` sample without the midpoint lattice, ``tt_p100n100`` leaves CI and is written with the other samples by ``make refine``, and the duty-cycle sample runs its fifteen corners through one job pool. CI builds ``sg13g2_dfrbpq_1`` and ``sg13g2_dlhq_1`` at ``tt`` on the committed index, and ``sg13g2_dfrbp_1`` is refined offline on ``tt`` and ``tt_p100n100`` into libraries of its own, because the sign-off compares the committed ``tt`` sample with CI's build cell for cell. The aged second-set sample comes with the stress of a stored state (``agedlib:sequential:cells``).
      - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone, with the time of each step (1483 s on commit 317b7e4, the library step 595 s for ``tt`` and ``tt_sp50``; 1093 s on commit d148f87, the library step 485 s for ``tt`` and ``tt_sp50_a10``); ``tests/test_refine.py`` (one lattice round on ngspice that splits where interpolation misses and not where it holds, and a sample with one cell removed whose arcs are refined).
    * - 24
      - The hot-carrier charge was divided by ``w * ng * m``, but the kit's ``w`` is already the width of all fingers, so ``sg13g2_buf_8`` XN1 (``w=5.92u``, ``ng=8``) would get an eighth of the charge per micrometre of ``sg13g2_inv_1``, whose ``ng=1`` hides the fault.

@@ -276,3 +276,17 @@ def test_delay_change_bin_edges():
     key = ("sg13g2_inv_1", "Y", "A", "combinational", "default", "cell_rise")
     found = [(key, 0.0186, 0.001, 0.1, 0.1 * (1 + change / 100), change) for change in changes]
     assert drawn("\n".join(change_lines(found)), "| figure | value |") == bins
+
+
+def test_kit_errors_keep_constraints_apart(tmp_path):
+    from agedlib.report import kit_errors
+
+    path = tmp_path / "reference.tt.csv"
+    path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                    "c,A-Y,combinational,cell_rise,0 0,11,10\n"
+                    "c,A-Y,combinational,rise_transition,0 0,12,10\n"
+                    "c,CLK-D,setup_rising,rise_constraint,0 0,150,100\n")
+    delays = kit_errors(path)
+    checks = kit_errors(path, constraints=True)
+    assert [round(row[5], 6) for row in delays] == [10.0, 20.0]
+    assert [round(row[5], 6) for row in checks] == [50.0]

@@ -158,7 +158,7 @@ A constraint is the offset between the 50 % points of the two edges at which the
 | latch hold, flip-flop removal | the output keeps its value to within 10 % of the supply over the whole run |
 | pulse width | the output takes the new value with a delay from the pulse's first edge at most 10 % above that of the reference. A clock pulse is searched for either captured value and a clear pulse at either clock level, and the table holds the larger |
 
-Each entry is found by bisection over one-instance runs: both ends of the bracket (-1 ns to +1 ns about the clock edge; a pulse width from the full ramp time less 1 ns to the ramp time plus 1 ns), then eleven halvings to under 1 ps, the value written being the passing end. Where the two ends do not straddle the pass, one more run widens the bracket by 2 ns on the failing side (a pulse width down to minus its ramp time, where no pulse is left), and an entry that still has none fails with its bracket named. Every open entry of every table runs in one round of the job pool. A run has `reltol=1e-4`, `trtol=0.1` and a 20 ps maximum step. One `sg13g2_dfrbpq_1` run (the D rise setup at 0.51636 ns on both pins) takes 0.48 s, the median of twenty runs at offsets from -0.3 to +0.65 ns on one otherwise idle core (0.29 to 0.64 s), timed with the deck of commit cfd877e, against the 0.42 s of one instance that the plan's budget of 8 min for the fresh second set assumed. The table of each constraint is then searched once more at the middle of the last interval of each axis, and bilinear interpolation must meet that search within 5 % or 2 ps, or the arc is left out and listed. `agedlib library` writes these comparisons to `build/lib/CORNER/constraints.txt`, and `agedlib constraint-check` repeats the search on the written library in `.ci/run`.
+Each entry is found by bisection over one-instance runs: both ends of the bracket (-1 ns to +1 ns about the clock edge; a pulse width from the full ramp time less 1 ns to the ramp time plus 1 ns), then eleven halvings to under 1 ps, the value written being the passing end. Where the two ends do not straddle the pass, one more run widens the bracket by 2 ns on the failing side (a pulse width down to minus its ramp time, where no pulse is left), and an entry that still has none fails with its bracket named. Every open entry of every table runs in one round of the job pool. A run has `reltol=1e-4`, `trtol=0.1` and a 20 ps maximum step. One `sg13g2_dfrbpq_1` run (the D rise setup at 0.51636 ns on both pins) takes 0.48 s, the median of twenty runs at offsets from -0.3 to +0.65 ns on one otherwise idle core (0.29 to 0.64 s), timed with the deck of commit cfd877e, against the 0.42 s of one instance on which the agedlib architecture (section Budgets) counts its 8 min for the fresh second set. The table of each constraint is then searched once more at the middle of the last interval of each axis, and bilinear interpolation must meet that search within 5 % or 2 ps, or the arc is left out and listed. `agedlib library` writes these comparisons to `build/lib/CORNER/constraints.txt`, and `agedlib constraint-check` repeats the search on the written library in `.ci/run`.
 
 ### Ageing states and corners
 
