@@ -104,6 +104,22 @@ The figures below come from `.ci/run` on commit d148f87 in a fresh clone under `
 | tests, CharLib step, design flow and sign-off | 156 s, 95 s, 20 s and 45 s | |
 | `.ci/run` on 2 cores | 1093 s (18 min 13 s); 1362 s (22 min 42 s) on f6e2237 | 35 min |
 
+The second set's figures come from `.ci/run` on commit 726956e in a fresh clone under `taskset -c 0,1`, which passed in 2271 s with SIGNOFF OPEN, and from `reports/recognition.md` and `reports/fresh_tt.md` that it wrote. The verdict is OPEN and not PASS because the sign-off judges every cell of its list at every corner, and `sg13g2_dfrbpq_1` and `sg13g2_dlhq_1` are not built at `tt_sp50_a10` yet. Their two `present` rows on `signoff/pending` are the only open items, and every item at `tt` passed. The run on commit c57ae74 (the same library code) gave the constraint-search figures, and that run stopped at its reports step on the fresh report's kit median, which counted the constraint tables with the delays (mended in 726956e).
+
+| figure | value | limit |
+|---|---|---|
+| kit cells that hold state, recognised as a flip-flop or latch and equal to the kit's Verilog | 16 of 17 (`sg13g2_sighold` refused: storage with no clock) | |
+| sign-off delay, slew, constraint and capacitance items at `tt` and `tt_sp50_a10` | 713 of 713, with `sg13g2_dfrbpq_1` and `sg13g2_dlhq_1` at `tt` | every one |
+| kit median error at `tt` with the second set, plain netlists | 2.96 % over 13622 entries | 25 % |
+| kit median error of the constraint tables at `tt` (not judged by the sign-off) | 3.97 % over 176 entries | |
+| constraint tables searched again between grid points at `tt` | 14 of 14 within bound, worst +1.2 ps against 2.0 ps (`sg13g2_dlhq_1` D fall setup) | 5 % or 2 ps |
+| registered design (`tests/cases/registered.v`) on the fresh library | 107 cells, all 18 registers on `sg13g2_dfrbpq_1` | every register |
+| constraint searches of the second set at `tt` at `-j 2` (run on c57ae74) | 2794 runs in 579 s, 210 searches | |
+| `tt` and `tt_sp50_a10` with the second set at `tt`, at `-j 2` | 1154 s on c57ae74, 1473 s on 726956e (beside offline builds on the other cores) | 8 min for the second set (not met, on `signoff/pending`) |
+| `.ci/run` on 2 cores | 2271 s (37 min 51 s) on 726956e | 60 min |
+
+The kit's pulse widths at slow slews are the ramp time itself, while agedlib's are the 50 % width of the shortest pulse that still captures, a pulse shorter than its ramp being a clipped triangle. The sign-off, which simulates each pulse width and 30 % short of it, passes them. The kit's clock low pulse of `sg13g2_dfrbpq_1` at 0.51636 ns is 852 ps where agedlib's is 259 ps (`models/reference.tt.csv` of the run on 726956e).
+
 Over the whole first set (`reports/duty_cycle_model.md`, `agedlib duty-study` on commit d148f87 over the fifteen workload corners, 124 tables), the paper's model misses the unseen-point bound on 17 of the 18 arcs with per-point exponents and on all 18 with worst-case ones, and the two-term model holds every combinational arc with per-point exponents and misses the three-state arcs of `sg13g2_ebufn_2` (worst 5.98 ps against 2 ps) and, with worst-case exponents, four combinational arcs as well. Every such arc and model stands on `signoff/pending` with its worst entry. Over the hotcarrier family the hot-carrier part of the shift at `tt_sp50_a10` has a median of 6.66 mV for nMOS and 1.55 mV for pMOS, and reaches 24.60 mV on the output nMOS of `sg13g2_mux2_1` (`reports/hotcarrier.md`). CharLib's tables agree with agedlib's at 0.6 of the slew to a median of -0.01 %, and every delay entry beyond 1 % comes from the interpolation of agedlib's table between its widest slew points (`reports/charlib_peer.md`).
 
 ## Method

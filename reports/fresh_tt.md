@@ -1,4 +1,4 @@
-Written by `agedlib fresh-report` on commit d148f87, from the sign-off's report.json (signoff 1.6c, verdict PASS) and models/reference.tt.csv of the same run, and from the release and enable figures of the library build that the sign-off judged.
+Written by `agedlib fresh-report` on commit 726956e, from the sign-off's report.json (signoff 1.6c, verdict OPEN) and models/reference.tt.csv of the same run, and from the release and enable figures of the library build that the sign-off judged.
 
 # Fresh tt library against the kit and ngspice
 
@@ -6,9 +6,10 @@ The sign-off compares every delay and slew entry of the written `tt` library tha
 
 | figure | value | limit |
 |---|---|---|
-| kit median error, plain netlists | 3.18 % | 25 % |
-| entries compared with the kit | 12740 | |
-| delay and slew items re-simulated | 312 | |
+| kit median error, plain netlists | 2.96 % | 25 % |
+| entries compared with the kit | 13622 | |
+| kit median error of the constraint tables, not judged by the sign-off | 3.97 % over 176 entries | |
+| delay and slew items re-simulated | 348 | |
 | items failed | 0 | 0 |
 | worst item error | 3.11 % (sg13g2_a21oi_1/tt/slew/A2-Y@A1&!B1/fall/between) | 5 % or 2 ps |
 
@@ -20,6 +21,8 @@ Relative difference of each entry from the kit's value, by cell.
 |---|---|---|---|
 | sg13g2_a21oi_1 | 2656 | 3.51 % | 22.0 % |
 | sg13g2_buf_8 | 252 | 5.94 % | 27.5 % |
+| sg13g2_dfrbpq_1 | 294 | 1.52 % | 8.9 % |
+| sg13g2_dlhq_1 | 588 | 1.13 % | 9.8 % |
 | sg13g2_ebufn_2 | 1768 | 5.98 % | 132.5 % |
 | sg13g2_inv_1 | 360 | 5.42 % | 21.0 % |
 | sg13g2_mux2_1 | 2436 | 1.69 % | 32.6 % |
@@ -28,11 +31,11 @@ Relative difference of each entry from the kit's value, by cell.
 | sg13g2_xnor2_1 | 1836 | 1.70 % | 19.7 % |
 
 ```
-   [0, 1) % | ###################################      2678
-   [1, 2) % | ##############################           2289
-   [2, 5) % | ######################################## 3032
-  [5, 10) % | ###################################      2624
- [10, 25) % | #####################                    1576
+   [0, 1) % | #####################################    3059
+   [1, 2) % | ##############################           2445
+   [2, 5) % | ######################################## 3290
+  [5, 10) % | #################################        2711
+ [10, 25) % | ###################                      1576
  [25, 50) % | ######                                   453
 [50, inf) % | #                                        88
 ```
@@ -42,9 +45,9 @@ Relative difference of each entry from the kit's value, by cell.
 Distance of each re-simulated table entry from the ngspice result (from the range over side states, for a group without `when`).
 
 ```
-[0, 0.5) % | ######################################## 249
-[0.5, 1) % | #####                                    29
-  [1, 2) % | ####                                     26
+[0, 0.5) % | ######################################## 275
+[0.5, 1) % | ######                                   38
+  [1, 2) % | ####                                     27
   [2, 3) % | #                                        7
   [3, 4) % |                                          1
   [4, 5) % |                                          0
