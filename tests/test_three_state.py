@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from agedlib import logic
+from agedlib.ageing import write_netlists
 from agedlib.arcs import ArcState, arc_job, arc_tasks, arc_values, timing_groups
 from agedlib.capacitance import capacitance_job, capacitance_values
 from agedlib.characterise import cell_setup, check_written_releases
@@ -17,11 +18,12 @@ from agedlib.three_state import (DRAINED, HANDOVER, LONGER_HOLDS, CheckError, Re
                                  release_check, release_job, release_jobs, release_runs,
                                  release_slews, three_state_values, worst_release)
 from agedlib.cli import ARC_PERCENT, ARC_PICOSECONDS, main
-from agedlib.kit import load_index, read_areas
+from agedlib.kit import Conventions, load_index, read_areas
 from agedlib.liberty import TABLES, CellView, Pin, Table, TimingGroup, read_library, write_library
 from agedlib.netlist import read_cell
 
 CASES = Path(__file__).parent / "cases"
+LIBERTY = Path(__file__).parent.parent / "liberty"
 MEASURE = re.compile(r"^meas tran (\w+) (.*)$", re.MULTILINE)
 BUFFER = "sg13g2_ebufn_2"
 
@@ -528,6 +530,65 @@ def test_enable_from_a_drained_stack_is_slower(kit, setup, recognised, conventio
     assert float(values["delay"]) > 1.04 * handover
 
 
+def steady_enable(kit, corner, netlist, level, slew, load, folder):
+    """Delay and slew in ns of an enable from the operating point of the disabled driver, the
+    output held at the other rail, in a deck written apart from the library's."""
+    conventions = Conventions.from_header(kit.header(corner.base), corner)
+    vdd = conventions.vdd
+    edge = "rise" if level else "fall"
+    model_lib, model_section = kit.model_lib(corner.name)
+    end = T_START + conventions.ramp(slew)
+    low, high = conventions.slew_lower[edge] * vdd, conventions.slew_upper[edge] * vdd
+    deck = (CASES / "enable_steady.sp").read_text().format(
+        model_lib=model_lib, model_section=model_section, netlist=netlist,
+        temp=f"{conventions.temp:g}", vdd=f"{vdd:g}", a=f"{vdd * level:g}", end=f"{end:.9g}",
+        load=f"{load:g}", held=f"{vdd * (1 - level):g}", stop=f"{end + 2:.9g}",
+        input_level=f"{conventions.input_threshold['fall'] * vdd:g}",
+        output_level=f"{conventions.output_threshold[edge] * vdd:g}", edge=edge,
+        first=f"{low if level else high:g}", second=f"{high if level else low:g}")
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
+    (folder / "steady.sp").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "steady.sp"], cwd=folder, capture_output=True,
+                            text=True, env={**os.environ, **kit.env()})
+    values = dict(re.findall(r"^(start|delay|slew)\s*=\s*(\S+)", output.stdout, re.M))
+    assert set(values) == {"start", "delay", "slew"}, output.stdout[-2000:]
+    assert abs(float(values["start"]) - vdd * (1 - level)) < 0.02 * vdd
+    return float(values["delay"]) * 1e9, float(values["slew"]) * 1e9 / conventions.derate
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "tt_sp50_a10"])
+def test_enable_tables_start_from_the_steady_disabled_driver(kit, corner_name, tmp_path):
+    """The committed enable tables at the smallest load and the two slowest grid slews against
+    the enable of a driver that has been disabled for good, the output held at the other rail,
+    within 5 % or 2 ps."""
+    corner = kit.corner(corner_name)
+    netlist = write_netlists(kit, corner, [BUFFER], 1, tmp_path / "build")[BUFFER]
+    view = next(v for v in read_library(LIBERTY / f"sg13g2_aged_{corner_name}.lib")
+                if v.name == BUFFER)
+    groups = [g for pin in view.pins for g in pin.timing if g.timing_type == "three_state_enable"]
+    assert {g.when for g in groups} == {None, "A", "!A"}
+    load = next(g for g in groups if g.when is None).cell_rise.index_2[0]
+    runs = {(level, slew): steady_enable(kit, corner, netlist, level, slew, load,
+                                         tmp_path / f"{level}_{slew}")
+            for level in (1, 0) for slew in (1.263, 2.5074)}
+    misses = []
+    for group in groups:
+        for (level, slew), found in runs.items():
+            if group.when not in (None, "A" if level else "!A"):
+                continue
+            edge = "rise" if level else "fall"
+            for kind, run_ns in ((f"cell_{edge}", found[0]), (f"{edge}_transition", found[1])):
+                table = getattr(group, kind).lookup(slew, load)
+                bound = max(abs(run_ns) * ARC_PERCENT / 100, ARC_PICOSECONDS / 1000)
+                line = (f"{group.when or 'default'} {kind} at {slew:g} ns, {load:g} pF: table "
+                        f"{table * 1000:.2f} ps, steady start {run_ns * 1000:.2f} ps")
+                print(line)
+                if abs(table - run_ns) > bound:
+                    misses.append(line)
+    assert not misses, misses
+
+
 def test_disable_check_command(kit, header, conventions, setup, releases, tmp_path, capsys):
     build = tmp_path / "build"
     (build / "tt").mkdir(parents=True)
@@ -569,7 +630,7 @@ def test_disable_check_command(kit, header, conventions, setup, releases, tmp_pa
 
 # the release arc in OpenSTA
 
-SAMPLE = Path(__file__).parent.parent / "liberty" / "sg13g2_aged_tt.lib"
+SAMPLE = LIBERTY / "sg13g2_aged_tt.lib"
 DATA_STAGES = re.compile(r"^\s*([-\d.]+)\s+([-\d.]+)\s+[-\d.]+ [v^] (u1/Z|u2/Y) ", re.MULTILINE)
 
 
