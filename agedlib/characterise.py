@@ -101,8 +101,8 @@ def check_releases(tasks, run, percent, picoseconds):
 
 
 def enable_figures(tasks, run):
-    """Enables after the longer bus holds and from the drained start, at the smallest and the
-    largest slew and the smallest load of each enable arc that is written, by corner."""
+    """Enables after each bus hold, at the smallest and the largest slew and the smallest load of
+    each enable arc that is written, by corner."""
     jobs, owners = [], []
     found = {}
     for task in tasks:

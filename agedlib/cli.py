@@ -267,8 +267,8 @@ def constraint_check_command(arguments):
 
 RELEASE_COLUMNS = ["group", "table", "slew_ns", "table_ps", "resimulated_ps", "error_ps",
                    "bound_ps", "half_supply_ps", "current_fall_ps"]
-ENABLE_COLUMNS = ["state", "slew_ns", "load_pf", "table_ps", "hold_20ns_ps", "hold_1us_ps",
-                  "drained_ps"]
+ENABLE_COLUMNS = ["state", "slew_ns", "load_pf", "table_ps", "hold_1ns_ps", "hold_20ns_ps",
+                  "hold_1us_ps"]
 
 
 def release_row(release):

@@ -67,8 +67,8 @@ def commit():
 
 RELEASE_FIELDS = ("group", "table", "slew_ns", "table_ps", "resimulated_ps", "error_ps", "bound_ps",
                   "half_supply_ps", "current_fall_ps")
-ENABLE_FIELDS = ("state", "slew_ns", "load_pf", "table_ps", "hold_20ns_ps", "hold_1us_ps",
-                 "drained_ps")
+ENABLE_FIELDS = ("state", "slew_ns", "load_pf", "table_ps", "hold_1ns_ps", "hold_20ns_ps",
+                 "hold_1us_ps")
 
 
 def read_rows(path, fields, numeric):
@@ -145,18 +145,18 @@ def three_state_lines(releases_csv, enables_csv):
     missed = [r for r in releases if r["error_ps"] > r["bound_ps"]]
     worst = max(releases, key=lambda r: r["error_ps"] / r["bound_ps"])
     lines = ["## Three-state outputs", "",
-             "The enable tables hold the enable after a bus hand-over in which the next driver "
-             "holds the output at the other rail for 1 ns. The node between the series output "
-             "devices keeps draining while the bus holds the output, so a longer hold gives a "
-             "slower enable. The enable after 20 ns and 1 us of hold, and from the operating "
-             "point of the disabled driver (drained), stands beside the table at the smallest and "
-             "the largest slew and the smallest load, as the margin that a user may add.", "",
-             "| state | slew (ns) | load (pF) | table (ps) | 20 ns hold (ps) | 1 us hold (ps) | "
-             "drained (ps) |", "|---|---|---|---|---|---|---|"]
+             "The enable tables start from the operating point of the disabled driver with the "
+             "output held at the other rail. After a bus hand-over the node between the series "
+             "output devices is still charged, so the enable is faster the shorter the next "
+             "driver held the output. The enable after 1 ns, 20 ns and 1 us of bus hold stands "
+             "beside the table at the smallest and the largest slew and the smallest load, as a "
+             "figure for hold checks.", "",
+             "| state | slew (ns) | load (pF) | table (ps) | 1 ns hold (ps) | 20 ns hold (ps) | "
+             "1 us hold (ps) |", "|---|---|---|---|---|---|---|"]
     for row in enables:
         lines.append(f"| {row['state']} | {row['slew_ns']:g} | {row['load_pf']:g} | "
-                     f"{row['table_ps']:.2f} | {row['hold_20ns_ps']:.2f} | "
-                     f"{row['hold_1us_ps']:.2f} | {row['drained_ps']:.2f} |")
+                     f"{row['table_ps']:.2f} | {row['hold_1ns_ps']:.2f} | "
+                     f"{row['hold_20ns_ps']:.2f} | {row['hold_1us_ps']:.2f} |")
     lines += ["",
               "The release tables hold the delay from the enable input's threshold to the moment "
               "the driver current falls to 10 % of its value before the edge, with the output "

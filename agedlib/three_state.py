@@ -6,9 +6,8 @@ from .runner import (SETTLE_TOLERANCE, SOLVER, T_START, Job, SimulationError, fi
 
 RELEASE = 0.1
 LEAST_DRIVE_CURRENT = 1e-6
-HANDOVER = {"pull": 0.3, "release": 1.3, "edge": 1.5, "ohms": 100.0}
-LONGER_HOLDS = (20.0, 1000.0)
-DRAINED = "drained"
+HANDOVER = {"pull": 0.3, "gap": 0.2, "ohms": 100.0}
+HOLDS = (1.0, 20.0, 1000.0)
 
 
 class CheckError(Exception):
@@ -19,18 +18,17 @@ class CheckError(Exception):
 
 def bus_times(hold):
     """Pull, release and enabling-edge times in ns of a bus that holds the output for `hold`."""
-    if hold is None:
-        return HANDOVER["pull"], HANDOVER["release"], HANDOVER["edge"]
     pull = HANDOVER["pull"]
-    return pull, pull + hold, pull + hold + HANDOVER["edge"] - HANDOVER["release"]
+    return pull, pull + hold, pull + hold + HANDOVER["gap"]
 
 
 def enable_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry=True, hold=None):
     """One deck for an enable state and load, with a transient for each slew.
 
-    `hold` None is the table's bus hand-over, a number the time in ns that the bus holds the
-    output at the other rail before the enabling edge, and DRAINED a start from the operating
-    point of the disabled driver.
+    `hold` None starts from the operating point of the disabled driver with the output held at
+    the other rail, which gives the tables. A number is a bus hand-over instead: the driver
+    drives the final level, is disabled, and the bus holds the output at the other rail for
+    `hold` ns before the enabling edge.
     """
     conventions = setup.conventions
     vdd = conventions.vdd
@@ -43,7 +41,7 @@ def enable_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry
     final = vdd if out_edge == "rise" else 0.0
     enabled, disabled = (vdd, 0.0) if in_edge == "rise" else (0.0, vdd)
     rail = "vss" if out_edge == "rise" else "vdd"
-    if hold == DRAINED:
+    if hold is None:
         edge = T_START
         bus = f".ic v(out)={number(vdd - final)}"
     else:
@@ -58,7 +56,7 @@ def enable_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry
     for j, slew in enumerate(slews):
         end = edge + conventions.ramp(slew)
         stop = end + settle
-        if hold == DRAINED:
+        if hold is None:
             runs.append(f"alter @vedge[pwl] = [ 0 {number(disabled)} {number(edge)}n "
                         f"{number(disabled)} {number(end)}n {number(enabled)} ]")
         else:
@@ -81,7 +79,7 @@ def enable_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry
 
     deck = fill("enable.sp", cell=setup.cell.name, related=state.related, pin=state.pin,
                 when=state.when, load_pf=number(load), slews_ns=" ".join(number(s) for s in slews),
-                bus_hold=hold_label(hold), model_lib=setup.model[0], model_section=setup.model[1],
+                start=hold_label(hold), model_lib=setup.model[0], model_section=setup.model[1],
                 netlist=setup.netlist, temp=number(conventions.temp),
                 options=solver.options(load, vdd), vdd=number(vdd),
                 side_sources=side_sources(state, vdd), instance=single_instance(setup, state),
@@ -95,9 +93,7 @@ def enable_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry
 
 def hold_label(hold):
     if hold is None:
-        hold = HANDOVER["release"] - HANDOVER["pull"]
-    if hold == DRAINED:
-        return "from the drained start"
+        return "from the steady disabled driver"
     return f"after {number(hold)} ns of bus hold"
 
 
@@ -107,20 +103,20 @@ class EnableHold:
     slew: float
     load: float
     table: float
-    delays: dict                  # hold (ns, or DRAINED) to delay in ns
+    delays: dict                  # bus hold in ns to delay in ns
 
     def row(self):
         return [self.state.label, f"{self.slew:g}", f"{self.load:g}", f"{self.table * 1000:.2f}"] + \
-            [f"{self.delays[hold] * 1000:.2f}" for hold in LONGER_HOLDS + (DRAINED,)]
+            [f"{self.delays[hold] * 1000:.2f}" for hold in HOLDS]
 
 
 def enable_hold_jobs(setup, states, slews, load, solver=SOLVER):
     return [enable_job(setup, state, slews, load, solver, hold=hold)
-            for state in states for hold in LONGER_HOLDS + (DRAINED,)]
+            for state in states for hold in HOLDS]
 
 
 def enable_holds(jobs, results, tables):
-    """Enables after the longer holds and from the drained start, beside the table's value.
+    """Enables after a bus hand-over of each hold, beside the table's value.
 
     `tables` maps each state to its table points by (slew, load).
     """

@@ -1,4 +1,4 @@
-agedlib three-state enable {cell} {related} to {pin} when {when} load {load_pf} pF slews {slews_ns} ns {bus_hold}
+agedlib three-state enable {cell} {related} to {pin} when {when} load {load_pf} pF slews {slews_ns} ns {start}
 .lib '{model_lib}' {model_section}
 .include '{netlist}'
 .temp {temp}
@@ -12,10 +12,10 @@ vedge in_edge 0 pwl(0 0 1 0)
 {instance}
 cload out 0 {load_pf}p
 
-* bus hand-over: the driver drives the final level, is disabled, and the bus pulls the output
-* to the other rail before the driver is enabled again. A start from the operating point of the
-* disabled driver leaves the node between its series output devices drained, which only a long
-* idle bus does, and the node keeps draining while the bus holds the output.
+* the output at the other rail before the enabling edge: held there through the operating
+* point of the disabled driver, or pulled there by the next driver on the bus after this one
+* drove the final level. A short hold leaves the node between the series output devices
+* charged, so it gives a faster enable than the steady disabled driver.
 {bus}
 
 .control

@@ -26,7 +26,7 @@ Before design work began, the plan (agedlib architecture) was given with the req
      - A deck that raises and then lowers ``TE_B`` starts with the driver on, so at ``A = 1`` the output is already high at the enabling edge and never crosses 50 %. Both enable arcs would be dropped.
      - high
      - Enable arcs get a deck of their own that starts disabled, with the output at the opposite rail, and applies only the enabling edge.
-     - ``tests/test_three_state.py::test_enable_deck_gives_a_delay_at_every_load`` (both data states, every load, the smallest and the largest slew), and the ``three_state_enable`` items of the sign-off's arcs check in ``signoff run``. The deck reaches the disabled state through a bus hand-over instead of an initial condition on the load, because the operating point of the disabled driver drains its series pull-up node and the delay then came out 5.8 % slower (``test_enable_from_a_drained_stack_is_slower``).
+     - ``tests/test_three_state.py::test_enable_deck_gives_a_delay_at_every_load`` (both data states, every load, the smallest and the largest slew), and the ``three_state_enable`` items of the sign-off's arcs check in ``signoff run``.
    * - 4
      - Pin capacitance measured only in side states that leave the output still gives none for ``inv_1`` A, ``buf_8`` A and both ``xnor2_1`` inputs, and without ``inv_1`` ABC cannot map.
      - high
@@ -150,10 +150,10 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
      - Each corner is budgeted from its frozen index and the measured cost per deck, and the row ``agedlib:budget:fresh_tt`` on ``signoff/pending`` is recounted that way.
      - The library step's decks and seconds in ``.ci/run`` (the run on commit ecc67f8 passed in 2453 s) and the deck count of the frozen indices in ``agedlib:budget:fresh_tt``.
    * - 22
-     - After the bus hand-over the node between the series output devices of ``sg13g2_ebufn_2`` keeps draining, so the enable tables hold the fastest case of a short hold, and a user cannot see the margin to a longer one.
-     - medium
-     - The tables state their bus hold (1 ns), and the enable after 20 ns and 1 us of hold and from the drained start stands beside the table at the smallest and the largest slew and the smallest load.
-     - ``tests/test_three_state.py::test_enable_hold_decks`` and ``test_enable_holds_beside_the_table``, and the three-state section of ``reports/fresh_tt.md``.
+     - Enable tables taken after a 1 ns bus hand-over, while the pull-up stack of ``sg13g2_ebufn_2`` was still charged, were up to 35 ps optimistic.
+     - high
+     - The tables start from the steady disabled driver, and enables after a bus hold are figures.
+     - ``tests/test_three_state.py::test_enable_tables_start_from_the_steady_disabled_driver``
 
 .. list-table:: Review of hot-carrier stress, sequential cells and the committed index
    :header-rows: 1

@@ -617,7 +617,7 @@ def test_characterise_library_writes_every_output(kit, header, conventions, tmp_
 
     # a deck per state and load, but one per release state, which holds its output; the
     # release re-simulation at three slews and its half-supply sensitivity for each state; the
-    # enable after two longer holds and from the drained start for each state
+    # enable after each of three bus holds for each state
     assert decks == [("round 0", 13 * 9 + 2), ("release", 2 * 3 + 2), ("enable holds", 2 * 3),
                      ("capacitance", 7)]
     assert result.decks == 13 * 9 + 2 + 8 + 6 + 7

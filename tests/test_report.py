@@ -57,8 +57,8 @@ RELEASES = ("group,table,slew_ns,table_ps,resimulated_ps,error_ps,bound_ps,half_
             "c/EN->Z/A,cell_fall,2.5074,103.05,103.05,0.00,5.15,134.66,1214.50\n"
             "c/EN->Z/A,fall_transition,2.5074,103.05,103.05,0.00,5.15,134.66,1214.50\n"
             "c/EN->Z/!A,cell_rise,1.8852,198.45,201.25,2.80,10.06,202.72,143.93\n")
-ENABLES = ("state,slew_ns,load_pf,table_ps,hold_20ns_ps,hold_1us_ps,drained_ps\n"
-           "c/EN->Z/A/three_state_enable,0.0186,0.001,29.27,29.99,30.73,30.84\n")
+ENABLES = ("state,slew_ns,load_pf,table_ps,hold_1ns_ps,hold_20ns_ps,hold_1us_ps\n"
+           "c/EN->Z/A/three_state_enable,0.0186,0.001,30.84,29.27,29.99,30.73\n")
 
 
 def three_state_files(folder, releases=RELEASES, enables=ENABLES):
@@ -70,7 +70,7 @@ def three_state_files(folder, releases=RELEASES, enables=ENABLES):
 def test_three_state_section(tmp_path):
     lines = three_state_lines(*three_state_files(tmp_path))
     text = "\n".join(lines)
-    assert "| c/EN->Z/A/three_state_enable | 0.0186 | 0.001 | 29.27 | 29.99 | 30.73 | 30.84 |" in text
+    assert "| c/EN->Z/A/three_state_enable | 0.0186 | 0.001 | 30.84 | 29.27 | 29.99 | 30.73 |" in text
     assert "| release entries re-simulated | 3 | |" in text
     assert "| entries beyond the bound | 0 | 0 |" in text
     assert "2.80 ps against 10.06 ps (c/EN->Z/!A cell_rise at 1.8852 ns)" in text
@@ -92,7 +92,7 @@ def test_three_state_section(tmp_path):
     (RELEASES.replace("half_supply_ps,", ""), ENABLES, "lack"),
     (RELEASES.replace("134.66", "n/a", 1), ENABLES, "unreadable row"),
     (RELEASES.splitlines()[0] + "\n", ENABLES, "no rows"),
-    (RELEASES, ENABLES.replace("30.84", ""), "unreadable row")])
+    (RELEASES, ENABLES.replace("30.73", ""), "unreadable row")])
 def test_three_state_section_garbled(tmp_path, releases, enables, message):
     with pytest.raises(ReportError, match=message):
         three_state_lines(*three_state_files(tmp_path, releases, enables))

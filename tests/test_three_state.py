@@ -13,7 +13,7 @@ from agedlib.arcs import ArcState, arc_job, arc_tasks, arc_values, timing_groups
 from agedlib.capacitance import capacitance_job, capacitance_values
 from agedlib.characterise import cell_setup, check_written_releases
 from agedlib.runner import T_START, SimulationError, instance, run_jobs
-from agedlib.three_state import (DRAINED, HANDOVER, LONGER_HOLDS, CheckError, Release,
+from agedlib.three_state import (HANDOVER, HOLDS, CheckError, Release,
                                  disable_job, enable_hold_jobs, enable_holds, enable_job,
                                  release_check, release_job, release_jobs, release_runs,
                                  release_slews, three_state_values, worst_release)
@@ -76,22 +76,19 @@ def test_table_edges(recognised):
 
 def test_enable_deck(setup, recognised, conventions):
     vdd = conventions.vdd
-    edge = HANDOVER["edge"]
+    edge = T_START
     for state in states(recognised, "three_state_enable"):
         job = arc_job(setup, state, [conventions.slews[0], conventions.slews[-1]], 0.001)
         final = vdd if state.level else 0.0
         out_edge = "rise" if state.level else "fall"
 
-        # driving its final level, disabled, the output pulled to the other rail, then enabled
+        # disabled from the operating point, the output held there at the other rail, then enabled
         ramp = conventions.ramp(conventions.slews[-1])
-        assert (f"alter @vedge[pwl] = [ 0 0 {T_START:g}n 0 {T_START + conventions.ramp(0.0186):.9g}n "
-                f"{vdd:g} {edge:g}n {vdd:g} {edge + ramp:.9g}n 0 ]") in job.deck
-        assert f"spull out {'vss' if state.level else 'vdd'} pull 0 handover" in job.deck
-        assert (f"vpull pull 0 pwl(0 0 {HANDOVER['pull']:g}n 0 {HANDOVER['pull'] + 0.02:g}n 1 "
-                f"{HANDOVER['release']:g}n 1 {HANDOVER['release'] + 0.02:g}n 0)") in job.deck
-        assert HANDOVER["pull"] > T_START + conventions.ramp(0.0186)
-        assert HANDOVER["release"] < edge
-        assert ".ic" not in job.deck
+        assert (f"alter @vedge[pwl] = [ 0 {vdd:g} {edge:g}n {vdd:g} {edge + ramp:.9g}n 0 ]"
+                in job.deck)
+        assert f".ic v(out)={vdd - final:g}\n" in job.deck
+        assert "vpull" not in job.deck and "spull" not in job.deck
+        assert "from the steady disabled driver" in job.deck.splitlines()[0]
         assert f"vside_A side_A 0 {vdd if state.level else 0}" in job.deck
         assert "xcell out side_A in_edge vdd vss sg13g2_ebufn_2" in job.deck
 
@@ -128,25 +125,30 @@ def test_enable_deck_gives_a_delay_at_every_load(kit, setup, recognised, header,
 def test_enable_hold_decks(setup, recognised, conventions):
     vdd, slew = conventions.vdd, conventions.slews[0]
     state = next(s for s in states(recognised, "three_state_enable") if s.level == 1)
-    table = arc_job(setup, state, [slew], 0.001)
-    assert "after 1 ns of bus hold" in table.deck.splitlines()[0]
+
+    # driving its final level, disabled, the output pulled to the other rail, then enabled
+    short = enable_job(setup, state, [slew], 0.001, hold=1.0)
+    assert short.kind == "enable hold" and short.key == (1.0, state, 0.001, (slew,))
+    assert (f"alter @vedge[pwl] = [ 0 0 {T_START:g}n 0 {T_START + conventions.ramp(0.0186):.9g}n "
+            f"{vdd:g} 1.5n {vdd:g} {1.5 + conventions.ramp(slew):.9g}n 0 ]") in short.deck
+    assert "spull out vss pull 0 handover" in short.deck
+    assert "vpull pull 0 pwl(0 0 0.3n 0 0.32n 1 1.3n 1 1.32n 0)" in short.deck
+    assert HANDOVER["pull"] > T_START + conventions.ramp(0.0186)
+    assert ".ic" not in short.deck
+    lines = dict(MEASURE.findall(short.deck))
+    assert lines["b_0"] == "find v(out) at=1.5n"
+    assert lines["d_0"] == "trig v(in_edge) val=0.6 td=1.5n fall=1 targ v(out) val=0.6 td=1.5n rise=1"
+    assert "after 1 ns of bus hold" in short.deck.splitlines()[0]
+    assert short.longer is not None and short.longer.key == short.key
 
     longer = enable_job(setup, state, [slew], 0.001, hold=20.0)
-    assert longer.kind == "enable hold" and longer.key == (20.0, state, 0.001, (slew,))
+    assert longer.key == (20.0, state, 0.001, (slew,))
     assert "vpull pull 0 pwl(0 0 0.3n 0 0.32n 1 20.3n 1 20.32n 0)" in longer.deck
     assert dict(MEASURE.findall(longer.deck))["b_0"] == "find v(out) at=20.5n"
     assert "after 20 ns of bus hold" in longer.deck.splitlines()[0]
 
-    drained = enable_job(setup, state, [slew], 0.001, hold=DRAINED)
-    end = T_START + conventions.ramp(slew)
-    assert ".ic v(out)=0\n" in drained.deck and "vpull" not in drained.deck
-    assert f"alter @vedge[pwl] = [ 0 {vdd:g} {T_START:g}n {vdd:g} {end:.9g}n 0 ]" in drained.deck
-    assert dict(MEASURE.findall(drained.deck))["b_0"] == f"find v(out) at={T_START:g}n"
-    assert drained.longer is not None and drained.longer.key == drained.key
-
     jobs = enable_hold_jobs(setup, states(recognised, "three_state_enable"), [slew], 0.001)
-    assert sorted(str(job.key[0]) for job in jobs) == sorted(
-        [str(hold) for hold in LONGER_HOLDS + (DRAINED,)] * 2)
+    assert sorted(job.key[0] for job in jobs) == sorted(HOLDS * 2)
 
 
 def test_enable_holds_beside_the_table(setup, recognised):
@@ -158,7 +160,7 @@ def test_enable_holds_beside_the_table(setup, recognised):
     assert hold.row() == [state.label, "0.0186", "0.001", "39.00", "40.00", "41.00", "42.00"]
 
     results[jobs[2].key] = SimulationError("output not settled")
-    with pytest.raises(CheckError, match="from the drained start failed"):
+    with pytest.raises(CheckError, match="after 1000 ns of bus hold failed"):
         enable_holds(jobs, results, tables)
 
 
@@ -507,10 +509,10 @@ def test_written_library_without_its_release_arc(kit, header, setup, tmp_path):
 
 def test_enable_from_a_drained_stack_is_slower(kit, setup, recognised, conventions, runs):
     """The operating point of the disabled driver drains the node between P2 and P3, which a
-    bus hand-over leaves charged, and the enable then comes out slower by more than 4 %."""
+    1 ns bus hand-over leaves charged, and the enable then comes out slower by more than 4 %."""
     slew, load = 0.3294, 0.0038625
     state = next(s for s in states(recognised, "three_state_enable") if s.level == 1)
-    job = arc_job(setup, state, [slew], load)
+    job = enable_job(setup, state, [slew], load, hold=1.0)
     handover = run(kit, [job], runs / "handover")[job.key]["d_0"]
 
     folder = runs / "drained"

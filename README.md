@@ -197,15 +197,15 @@ A three-state output carries `three_state` from recognition. An input that moves
 
 | item | rule |
 |---|---|
-| enable deck (`decks/enable.sp`) | one instance for each data state and load. The operating point has the driver enabled at the final level. The enable input then disables it over the smallest slew, a 100 Ohm switch pulls the output to the other rail from 0.3 to 1.3 ns, as the next driver on a bus holds it, and the enabling edge starts at 1.5 ns, so the measured window holds one output edge. The output must be within 2 % of the other rail when the edge starts, and delay and slew are measured from there as for any arc |
-| bus hold of the enable tables | 1 ns. The enable after 20 ns and after 1 us of hold, and from the operating point of the disabled driver (drained), is printed by `agedlib library` and reported beside the table at the smallest and the largest slew and the smallest load |
+| enable deck (`decks/enable.sp`) | one instance for each data state and load. The operating point has the driver disabled and the output held at the other rail by an initial condition, as the next driver on a bus holds it, and the enabling edge starts at 0.05 ns, so the measured window holds one output edge. The output must be within 2 % of the other rail when the edge starts, and delay and slew are measured from there as for any arc |
+| enable after a bus hand-over | the driver drives the final level and is disabled over the smallest slew, a 100 Ohm switch pulls the output to the other rail from 0.3 ns for 1 ns, 20 ns or 1 us, and the enabling edge starts 0.2 ns after the switch opens. Each is printed by `agedlib library` and reported beside the table at the smallest and the largest slew and the smallest load |
 | disable deck (`decks/disable.sp`) | one instance for each data state, with the output tied by a 0 V source to the rail opposite to the released driver, as the next driver holds it at a bus hand-over, and all slews in one `.control` loop. The delay runs from the enable input's threshold to the moment the driver current falls to 10 % of its value before the edge. Rise tables hold the release from 0 to Z and fall tables that from 1 to Z. The held output takes no charge from the load, so one run serves every load of the index |
 | release transition | the transition tables hold the delay, as the kit's libraries do, because a released output makes no edge of its own |
 | release re-simulation (`decks/release.sp`) | every release table, state groups and default group, delay and transition, is compared with a deck of one instance and one slew at the smallest and the largest grid slew and at the midpoint of the last interval, within the arc bound (5 % or 2 ps, whichever is larger). `agedlib library` runs it before writing and leaves out an arc that misses, with its worst entry. `agedlib disable-check` runs it on the written library in `.ci/run` |
 | release figures | beside each re-simulated entry, the release with the output held at half the supply (a different event, printed as a sensitivity) and the fall time of the driver current from 80 % to 20 % |
 | output capacitance | as for an input pin, with the driver off (`TE_B = 1` for `sg13g2_ebufn_2`) in every state of the data inputs, the output driven by the ramp |
 
-The enable deck starts after a bus hand-over and not from the operating point of the disabled driver, because that operating point drains the node between the series pull-up devices of `sg13g2_ebufn_2` to 0.19 V, where the hand-over leaves it charged (`tests/test_three_state.py::test_enable_from_a_drained_stack_is_slower`). The node keeps draining while the bus holds the output, so the tables hold the fastest case of a bus that was held for 1 ns, and the report gives the margin to longer holds.
+The enable tables start from the steady disabled driver, which gives the slowest enable. A bus hand-over leaves the node between the series pull-up devices of `sg13g2_ebufn_2` charged, and it drains to 0.19 V over hundreds of nanoseconds while the bus holds the output, so an enable after a short hold is faster (`tests/test_three_state.py::test_enable_from_a_drained_stack_is_slower`). The enable after 1 ns of hold is the figure for hold checks.
 
 A release held at half the supply is not the event that the tables hold. On a slow enable ramp the driver current reaches 10 % at a different enable voltage, so the 1 to Z release of `sg13g2_ebufn_2` at 2.5074 ns takes longer at half the supply than at the opposite rail (see Results).
 
@@ -331,7 +331,7 @@ Stage errors are reported and not bounded, because errors of opposite sign cance
 | `build/devsweep/tt/` | the device-sweep decks, their data and logs |
 | `build/lib/CORNER/misses.txt` | a row for each cell or arc left out, in the format of `signoff/pending` |
 | `build/lib/CORNER/releases.txt`, `releases.csv` | the release re-simulation that `agedlib library` made, one line for each table and slew, with the half-supply release and the current fall time |
-| `build/lib/CORNER/enables.csv` | the enable after the longer bus holds and from the drained start, beside the table |
+| `build/lib/CORNER/enables.csv` | the enable after each bus hold, beside the table |
 | `build/map/LIBRARY/` | the mapped test design, its cell statistics and the Yosys log |
 | `build/flow/` | the design flow's mapped netlists, OpenSTA scripts, JSON path reports, SDF and replay decks |
 | `build/signoff/sg13g2_aged/` | the sign-off's `report.json` and tool logs |
