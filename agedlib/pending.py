@@ -7,7 +7,8 @@ from pathlib import Path
 
 ACCURACY_CHECKS = {"arcs", "reference"}
 ACCURACY_WORDS = ("median", "unseen", "paths", "replay", "delay", "slew")
-KEY = re.compile(r"[\w.*/+-]+:\w+(:[\w.*/+-]+)?")
+TOOL = "tool:"
+KEY = re.compile(r"[\w.*/+-]+:\w+(:[\w.*/+@~-]+)?")
 
 
 class PendingError(Exception):
@@ -66,6 +67,12 @@ def accuracy_check(row: Row) -> str | None:
     return None
 
 
+def tool_item(row: Row) -> bool:
+    """One item of the sign-off's arcs check that the command itself gets wrong, which stays
+    open with a reason that starts with 'tool:' while a check of the project's stands in."""
+    return row.reason.startswith(TOOL) and len(row.parts) == 3 and row.parts[1] == "arcs"
+
+
 def covers(pending: Row, miss: Row) -> bool:
     wanted, given = pending.parts, miss.parts
     if len(wanted) > len(given):
@@ -77,7 +84,7 @@ def covers(pending: Row, miss: Row) -> bool:
 
 def problems(rows: list[Row], misses: list[Row], pending_path) -> list[str]:
     errors = [f"{row} names an accuracy check ({reason}), which may never stand on the list"
-              for row in rows if (reason := accuracy_check(row))]
+              for row in rows if (reason := accuracy_check(row)) and not tool_item(row)]
     for miss in misses:
         if reason := accuracy_check(miss):
             errors.append(f"{miss} names an accuracy check ({reason})")

@@ -35,6 +35,31 @@ def test_accuracy_check_on_list_fails(capsys, case, row):
     assert f"{row} names an accuracy check" in err
 
 
+def test_tool_row_on_one_arcs_item_passes(capsys):
+    code, out, err = run(capsys, CASES / "pending_tool")
+    assert code == 0, err
+    assert "PASS 2 rows" in out
+
+
+@pytest.mark.parametrize("case, row", [
+    ("pending_tool_late", "sg13g2_aged:arcs:sg13g2_inv_1/tt/delay/A-Y~neg/fall"),
+    ("pending_tool_whole_check", "sg13g2_aged:arcs"),
+    ("pending_tool_reference", "sg13g2_aged:reference:tt"),
+    ("pending_tool_own_gate", "agedlib:flow:timed_paths")])
+def test_tool_reason_frees_no_other_row(capsys, case, row):
+    code, _, err = run(capsys, CASES / case)
+    assert code == 1
+    assert f"{row} names an accuracy check" in err
+
+
+def test_tool_reason_frees_no_miss(capsys, tmp_path):
+    miss = tmp_path / "misses"
+    miss.write_text((CASES / "pending_tool").read_text().splitlines()[1] + "\n")
+    code, _, err = run(capsys, CASES / "pending_tool", "--misses", miss)
+    assert code == 1
+    assert "misses:1: sg13g2_aged:arcs:sg13g2_ebufn_2/tt/delay/TE_B-Z@A/rise/between names an accuracy check" in err
+
+
 @pytest.mark.parametrize("key", ["sg13g2_aged:reference:tt", "agedlib:flow:path_replay",
                                  "agedlib:flow:timed_paths", *(f"agedlib:part:{word}_x"
                                                                for word in ACCURACY_WORDS)])

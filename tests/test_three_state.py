@@ -559,35 +559,56 @@ def steady_enable(kit, corner, netlist, level, slew, load, folder):
     return float(values["delay"]) * 1e9, float(values["slew"]) * 1e9 / conventions.derate
 
 
-@pytest.mark.parametrize("corner_name", ["tt", "tt_sp50_a10"])
-def test_enable_tables_start_from_the_steady_disabled_driver(kit, corner_name, tmp_path):
-    """The committed enable tables at the smallest load and the two slowest grid slews against
-    the enable of a driver that has been disabled for good, the output held at the other rail,
-    within 5 % or 2 ps."""
+def steady_misses(kit, corner_name, points, folder):
+    """Enable entries of the committed sample at each (level, slew, load) against the steady
+    start, in every group that holds the edge, within 5 % or 2 ps. A load of None is the
+    smallest of the index."""
     corner = kit.corner(corner_name)
-    netlist = write_netlists(kit, corner, [BUFFER], 1, tmp_path / "build")[BUFFER]
+    netlist = write_netlists(kit, corner, [BUFFER], 1, folder / "build")[BUFFER]
     view = next(v for v in read_library(LIBERTY / f"sg13g2_aged_{corner_name}.lib")
                 if v.name == BUFFER)
     groups = [g for pin in view.pins for g in pin.timing if g.timing_type == "three_state_enable"]
     assert {g.when for g in groups} == {None, "A", "!A"}
-    load = next(g for g in groups if g.when is None).cell_rise.index_2[0]
-    runs = {(level, slew): steady_enable(kit, corner, netlist, level, slew, load,
-                                         tmp_path / f"{level}_{slew}")
-            for level in (1, 0) for slew in (1.263, 2.5074)}
+    smallest = next(g for g in groups if g.when is None).cell_rise.index_2[0]
     misses = []
-    for group in groups:
-        for (level, slew), found in runs.items():
+    for level, slew, load in points:
+        load = smallest if load is None else load
+        edge = "rise" if level else "fall"
+        found = steady_enable(kit, corner, netlist, level, slew, load,
+                              folder / f"{level}_{slew:g}_{load:g}")
+        for group in groups:
             if group.when not in (None, "A" if level else "!A"):
                 continue
-            edge = "rise" if level else "fall"
             for kind, run_ns in ((f"cell_{edge}", found[0]), (f"{edge}_transition", found[1])):
                 table = getattr(group, kind).lookup(slew, load)
                 bound = max(abs(run_ns) * ARC_PERCENT / 100, ARC_PICOSECONDS / 1000)
-                line = (f"{group.when or 'default'} {kind} at {slew:g} ns, {load:g} pF: table "
-                        f"{table * 1000:.2f} ps, steady start {run_ns * 1000:.2f} ps")
+                line = (f"{corner_name} {group.when or 'default'} {kind} at {slew:g} ns, {load:g} pF: "
+                        f"table {table * 1000:.2f} ps, steady start {run_ns * 1000:.2f} ps")
                 print(line)
                 if abs(table - run_ns) > bound:
                     misses.append(line)
+    return misses
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "tt_sp50_a10"])
+def test_enable_tables_start_from_the_steady_disabled_driver(kit, corner_name, tmp_path):
+    """The committed enable tables at the smallest load and the two slowest grid slews against
+    the enable of a driver that has been disabled for good, the output held at the other rail."""
+    points = [(level, slew, None) for level in (1, 0) for slew in (1.263, 2.5074)]
+    misses = steady_misses(kit, corner_name, points, tmp_path)
+    assert not misses, misses
+
+
+# the sign-off's own enable runs start from a floating output pulled to the other rail for
+# 1.5 ns, which leaves the pull-up stack charged, so its items at these points stand on the
+# list of unmet figures and this comparison stands in for them
+SIGN_OFF_POINTS = {"tt": [(1, 1.185225, 0.006009375)],
+                   "tt_sp50_a10": [(1, 1.185225, 0.007440625), (0, 1.5741, 0.001)]}
+
+
+@pytest.mark.parametrize("corner_name", sorted(SIGN_OFF_POINTS))
+def test_enable_tables_at_the_points_listed_against_the_sign_off(kit, corner_name, tmp_path):
+    misses = steady_misses(kit, corner_name, SIGN_OFF_POINTS[corner_name], tmp_path)
     assert not misses, misses
 
 
