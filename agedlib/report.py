@@ -103,7 +103,8 @@ def kit_errors(reference_csv, constraints=False):
 
 
 def arc_errors(report_json):
-    """Delay and slew items of the sign-off's arcs check, with the table's error in % and ps.
+    """Delay and slew items of the sign-off's arcs check, with the table's error in % and ps
+    and the reason of the row on the list of unmet figures that keeps a failed item open.
 
     Where ngspice gives a range over side states, the error is the distance to the range.
     """
@@ -133,7 +134,7 @@ def arc_errors(report_json):
         nearest = low if table < low else high if table > high else table
         error = abs(table - nearest)
         found.append((item["name"], item["status"], table, low, high, error,
-                      100 * error / max(abs(nearest), 1e-3)))
+                      100 * error / max(abs(nearest), 1e-3), item.get("pending")))
     if not found:
         raise ReportError(f"{path}: the arcs check has no delay or slew item")
     return report, found
@@ -195,11 +196,13 @@ def aged_corner_lines(every):
         return []
     lines = ["## Aged corners against ngspice", "",
              "The sign-off re-simulates the aged libraries on the aged netlists in the same way.", "",
-             "| corner | items | failed | worst item error |", "|---|---|---|---|"]
+             "| corner | items | failed | failed and listed | worst item error |",
+             "|---|---|---|---|---|"]
     for corner, entries in sorted(by_corner.items()):
         worst = max(entries, key=lambda entry: entry[6])
-        lines.append(f"| {corner} | {len(entries)} | {sum(1 for e in entries if e[1] != 'pass')} | "
-                     f"{worst[6]:.2f} % ({worst[0]}) |")
+        failed = [e for e in entries if e[1] != "pass"]
+        lines.append(f"| {corner} | {len(entries)} | {len(failed)} | "
+                     f"{sum(1 for e in failed if e[7])} | {worst[6]:.2f} % ({worst[0]}) |")
     return lines + [""]
 
 
@@ -239,6 +242,8 @@ def fresh_report(report_json, reference_csv, out, command, releases_csv, enables
                 "entries | |"] if checks else []),
              f"| delay and slew items re-simulated | {len(arcs)} | |",
              f"| items failed | {sum(1 for a in arcs if a[1] != 'pass')} | 0 |",
+             f"| failed items on the list of unmet figures | "
+             f"{sum(1 for a in arcs if a[1] != 'pass' and a[7])} | |",
              f"| worst item error | {max(a[6] for a in arcs):.2f} % ({max(arcs, key=lambda a: a[6])[0]}) | 5 % or 2 ps |",
              ""]
     if abs(own_median - median) > 0.01:
@@ -264,10 +269,13 @@ def fresh_report(report_json, reference_csv, out, command, releases_csv, enables
               "Distance of each re-simulated table entry from the ngspice result (from the "
               "range over side states, for a group without `when`).", "",
               "```", histogram([a[6] for a in arcs], [0, 0.5, 1, 2, 3, 4, 5]), "```", "",
-              "| item | table | ngspice | error |", "|---|---|---|---|"]
-    for name, status, table, low, high, error, percent in sorted(arcs, key=lambda a: -a[6])[:10]:
+              "| item | table | ngspice | error | on the list of unmet figures |",
+              "|---|---|---|---|---|"]
+    for name, status, table, low, high, error, percent, listed in sorted(arcs,
+                                                                         key=lambda a: -a[6])[:10]:
         spread = f"{low:.2f}" if high - low < 0.005 else f"{low:.2f} to {high:.2f}"
-        lines.append(f"| {name} | {table:.2f} ps | {spread} ps | {percent:.2f} % |")
+        lines.append(f"| {name} | {table:.2f} ps | {spread} ps | {percent:.2f} % | "
+                     f"{'yes' if listed else ''} |")
     lines.append("")
     lines += aged_corner_lines(every)
     lines += three_state
@@ -470,8 +478,9 @@ def change_lines(found):
 def ageing_report(fresh_library, aged_libraries, out, command):
     from .family import check_family, tables_of
 
-    # the second set is not aged at every corner yet, so the family is the aged cells
-    cells = {key[0] for key in tables_of(aged_libraries[0])}
+    # the second set is not aged at every corner yet, so the family is the cells of every aged
+    # library
+    cells = set.intersection(*({key[0] for key in tables_of(path)} for path in aged_libraries))
     libraries = check_family([fresh_library, *aged_libraries], cells)
     fresh = libraries[str(fresh_library)]
     lines = [f"Written by `{command}` on commit {commit()}, from the libraries "

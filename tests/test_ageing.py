@@ -241,6 +241,20 @@ def test_ageing_report_by_hand(tmp_path, header):
                    for c in changes)
 
 
+def test_ageing_report_of_the_cells_that_every_aged_library_holds(tmp_path, header):
+    fresh = scaled_library(tmp_path, header, lambda cell, kind: 1.0)
+    slower = scaled_library(tmp_path, header, lambda cell, kind: {"sg13g2_inv_1": 1.3,
+                                                                  "sg13g2_nand2_1": 1.1}.get(cell, 1.05))
+    views = [view for view in read_library(slower) if view.name != "sg13g2_inv_1"]
+    without = tmp_path / "without.lib"
+    write_library(without, "sg13g2_aged_x", header, "tt", views, "tests")
+    for aged in ([slower, without], [without, slower]):
+        out = tmp_path / "report.md"
+        ageing_report(fresh, aged, out, "test")
+        text = out.read_text()
+        assert "| largest change | +10.00 % (sg13g2_nand2_1" in text and "sg13g2_inv_1" not in text
+
+
 def read_tables(path):
     from agedlib.family import tables_of
     return tables_of(path)

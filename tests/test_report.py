@@ -109,8 +109,9 @@ def write_report(path, median, items, without=()):
     path.write_text(json.dumps({key: value for key, value in report.items() if key not in without}))
 
 
-def item(name, table, low, high, status="pass"):
-    return {"name": name, "status": status, "table_ps": table, "ngspice_ps": [low, high]}
+def item(name, table, low, high, status="pass", pending=None):
+    found = {"name": name, "status": status, "table_ps": table, "ngspice_ps": [low, high]}
+    return found if pending is None else {**found, "pending": pending}
 
 
 def test_kit_error_by_hand(tmp_path):
@@ -126,7 +127,7 @@ def test_arc_error_by_hand_inside_and_outside_the_range(tmp_path):
         item("c/tt/slew/A-Y/rise/between", 95.0, 100.0, 110.0),
         {"name": "d/tt/capacitance/A", "status": "pass", "text": "no table"}])
     _, found = arc_errors(tmp_path / "report.json")
-    assert [(name, round(percent, 6)) for name, *_, percent in found] == \
+    assert [(name, round(percent, 6)) for name, *_, percent, _ in found] == \
         [("a/tt/delay/A-Y/rise", 3.0), ("b/tt/delay/A-Y/fall", 0.0), ("c/tt/slew/A-Y/rise/between", 5.0)]
 
 
@@ -219,8 +220,8 @@ def test_aged_corners_stand_apart_from_tt(tmp_path):
                      *three_state_files(tmp_path))
         text = out.read_text()
         assert "| delay and slew items re-simulated | 1 | |" in text
-        assert "| tt_p100n100 | 2 | 0 | 4.00 % (a/tt_p100n100/delay/A-Y/rise) |" in text
-        assert "| tt_sp50 | 1 | 1 | 0.00 % (a/tt_sp50/delay/A-Y/rise) |" in text
+        assert "| tt_p100n100 | 2 | 0 | 0 | 4.00 % (a/tt_p100n100/delay/A-Y/rise) |" in text
+        assert "| tt_sp50 | 1 | 1 | 0 | 0.00 % (a/tt_sp50/delay/A-Y/rise) |" in text
 
     write_report(tmp_path / "report.json", 0.0, items[1:])
     with pytest.raises(ReportError, match="no delay or slew item at tt"):
@@ -290,3 +291,22 @@ def test_kit_errors_keep_constraints_apart(tmp_path):
     checks = kit_errors(path, constraints=True)
     assert [round(row[5], 6) for row in delays] == [10.0, 20.0]
     assert [round(row[5], 6) for row in checks] == [50.0]
+
+
+def test_failed_items_on_the_list(tmp_path):
+    items = [item("a/tt/delay/A-Y/rise", 101.0, 100.0, 100.0),
+             item("a/tt/slew/A-Y/rise", 110.0, 100.0, 100.0, "fail", "tool: another start"),
+             item("a/tt/delay/A-Y/fall", 107.0, 100.0, 100.0, "fail"),
+             item("a/tt_sp50/delay/A-Y/rise", 110.0, 100.0, 100.0, "fail", "tool: another start")]
+    write_csv(tmp_path / "reference.csv", [("a", 100, 100)])
+    for order in (items, items[::-1]):
+        write_report(tmp_path / "report.json", 0.0, order)
+        out = tmp_path / "fresh.md"
+        fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test",
+                     *three_state_files(tmp_path))
+        text = out.read_text()
+        assert "| items failed | 2 | 0 |" in text
+        assert "| failed items on the list of unmet figures | 1 | |" in text
+        assert "| a/tt/slew/A-Y/rise | 110.00 ps | 100.00 ps | 10.00 % | yes |" in text
+        assert "| a/tt/delay/A-Y/fall | 107.00 ps | 100.00 ps | 7.00 % |  |" in text
+        assert "| tt_sp50 | 1 | 1 | 1 | 10.00 % (a/tt_sp50/delay/A-Y/rise) |" in text
