@@ -1,4 +1,4 @@
-Written by `agedlib ageing-report` on commit d148f87, from the libraries `build/lib/tt/sg13g2_aged_tt.lib`, `build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib`, `build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib`, `build/lib/tt_sp50_a10/sg13g2_aged_tt_sp50_a10.lib` of the same build.
+Written by `agedlib ageing-report` on commit 129fe9e, from the libraries `build/lib/tt/sg13g2_aged_tt.lib`, `build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib`, `build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib`, `build/lib/tt_sp50_a10/sg13g2_aged_tt_sp50_a10.lib` of the same build.
 
 # Ageing impact on the first set
 
@@ -10,13 +10,13 @@ All entries:
 
 | figure | value |
 |---|---|
-| entries | 4194 |
-| median change | +12.01 % |
+| entries | 4104 |
+| median change | +11.84 % |
 | smallest change | -139.71 % (sg13g2_ebufn_2 TE_B to Z three_state_disable A cell_fall at 2.5074 ns, 0.001 pF) |
-| largest change | +5148.52 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.263 ns, 0.00171562 pF) |
+| largest change | +7731.08 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.5741 ns, 0.00243125 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 4 |
-| change in ps, median, smallest and largest | +35.90, -143.98, +571.43 |
-| entries whose delay improves | 64 (1.5 %) |
+| change in ps, median, smallest and largest | +35.29, -143.98, +571.43 |
+| entries whose delay improves | 64 (1.6 %) |
 
 ```
 [-inf, -10) % | #                                        44
@@ -25,10 +25,10 @@ All entries:
     [-2, 0) % |                                          3
      [0, 2) % |                                          17
      [2, 5) % | ####                                     200
-    [5, 10) % | ##############################           1423
-   [10, 20) % | ######################################## 1913
-   [20, 50) % | ##########                               484
-  [50, inf) % | ##                                       93
+    [5, 10) % | ##############################           1418
+   [10, 20) % | ######################################## 1889
+   [20, 50) % | #########                                444
+  [50, inf) % | ##                                       72
 ```
 
 At the smallest slew and load alone:
@@ -36,7 +36,7 @@ At the smallest slew and load alone:
 | figure | value |
 |---|---|
 | entries | 50 |
-| median change | +11.52 % |
+| median change | +11.55 % |
 | smallest change | +3.61 % (sg13g2_nor3_2 A to Y combinational !B&!C cell_fall at 0.0186 ns, 0.001 pF) |
 | largest change | +16.74 % (sg13g2_nor3_2 C to Y combinational !A&!B cell_rise at 0.0186 ns, 0.001 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 0 |
@@ -62,12 +62,12 @@ All entries:
 
 | figure | value |
 |---|---|
-| entries | 4194 |
-| median change | +10.30 % |
+| entries | 4104 |
+| median change | +10.15 % |
 | smallest change | -125.72 % (sg13g2_ebufn_2 TE_B to Z three_state_disable A cell_fall at 2.5074 ns, 0.001 pF) |
-| largest change | +4577.01 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.263 ns, 0.00171562 pF) |
+| largest change | +6872.71 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.5741 ns, 0.00243125 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 4 |
-| change in ps, median, smallest and largest | +31.05, -129.56, +459.06 |
+| change in ps, median, smallest and largest | +30.41, -129.56, +459.06 |
 | entries whose delay improves | 63 (1.5 %) |
 
 ```
@@ -76,11 +76,11 @@ All entries:
    [-5, -2) % |                                          8
     [-2, 0) % |                                          2
      [0, 2) % | #                                        25
-     [2, 5) % | #########                                413
-    [5, 10) % | ###################################      1508
-   [10, 20) % | ######################################## 1748
-   [20, 50) % | ########                                 355
-  [50, inf) % | ##                                       82
+     [2, 5) % | ##########                               413
+    [5, 10) % | ###################################      1500
+   [10, 20) % | ######################################## 1724
+   [20, 50) % | #######                                  316
+  [50, inf) % | #                                        63
 ```
 
 At the smallest slew and load alone:
@@ -88,7 +88,7 @@ At the smallest slew and load alone:
 | figure | value |
 |---|---|
 | entries | 50 |
-| median change | +10.15 % |
+| median change | +10.17 % |
 | smallest change | +3.63 % (sg13g2_nor3_2 A to Y combinational !B&!C cell_fall at 0.0186 ns, 0.001 pF) |
 | largest change | +13.36 % (sg13g2_a21oi_1 B1 to Y combinational A1&!A2 cell_rise at 0.0186 ns, 0.001 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 0 |
@@ -102,8 +102,8 @@ At the smallest slew and load alone:
     [-2, 0) % |                                          0
      [0, 2) % |                                          0
      [2, 5) % | ###############                          10
-    [5, 10) % | ######################                   14
-   [10, 20) % | ######################################## 26
+    [5, 10) % | ###################                      13
+   [10, 20) % | ######################################## 27
    [20, 50) % |                                          0
   [50, inf) % |                                          0
 ```
@@ -114,12 +114,12 @@ All entries:
 
 | figure | value |
 |---|---|
-| entries | 4194 |
-| median change | +13.41 % |
+| entries | 4104 |
+| median change | +13.38 % |
 | smallest change | -124.88 % (sg13g2_ebufn_2 TE_B to Z three_state_disable A cell_fall at 2.5074 ns, 0.001 pF) |
-| largest change | +4623.49 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.263 ns, 0.00171562 pF) |
+| largest change | +6955.48 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.5741 ns, 0.00243125 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 4 |
-| change in ps, median, smallest and largest | +43.08, -128.70, +477.00 |
+| change in ps, median, smallest and largest | +42.65, -128.70, +477.00 |
 | entries whose delay improves | 43 (1.0 %) |
 
 ```
@@ -130,9 +130,9 @@ All entries:
      [0, 2) % |                                          7
      [2, 5) % |                                          8
     [5, 10) % | ############                             807
-   [10, 20) % | ######################################## 2796
-   [20, 50) % | ######                                   452
-  [50, inf) % | #                                        81
+   [10, 20) % | ######################################## 2765
+   [20, 50) % | ######                                   412
+  [50, inf) % | #                                        62
 ```
 
 At the smallest slew and load alone:

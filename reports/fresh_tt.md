@@ -1,4 +1,4 @@
-Written by `agedlib fresh-report` on commit 726956e, from the sign-off's report.json (signoff 1.6c, verdict OPEN) and models/reference.tt.csv of the same run, and from the release and enable figures of the library build that the sign-off judged.
+Written by `agedlib fresh-report` on commit 129fe9e, from the sign-off's report.json (signoff 1.6c, verdict OPEN) and models/reference.tt.csv of the same run, and from the release and enable figures of the library build that the sign-off judged.
 
 # Fresh tt library against the kit and ngspice
 
@@ -6,12 +6,13 @@ The sign-off compares every delay and slew entry of the written `tt` library tha
 
 | figure | value | limit |
 |---|---|---|
-| kit median error, plain netlists | 2.96 % | 25 % |
-| entries compared with the kit | 13622 | |
+| kit median error, plain netlists | 2.88 % | 25 % |
+| entries compared with the kit | 13422 | |
 | kit median error of the constraint tables, not judged by the sign-off | 3.97 % over 176 entries | |
 | delay and slew items re-simulated | 348 | |
-| items failed | 0 | 0 |
-| worst item error | 3.11 % (sg13g2_a21oi_1/tt/slew/A2-Y@A1&!B1/fall/between) | 5 % or 2 ps |
+| items failed | 2 | 0 |
+| failed items on the list of unmet figures | 2 | |
+| worst item error | 10.93 % (sg13g2_ebufn_2/tt/delay/TE_B-Z@A/rise/between) | 5 % or 2 ps |
 
 ## Error against the kit's tables
 
@@ -23,7 +24,7 @@ Relative difference of each entry from the kit's value, by cell.
 | sg13g2_buf_8 | 252 | 5.94 % | 27.5 % |
 | sg13g2_dfrbpq_1 | 294 | 1.52 % | 8.9 % |
 | sg13g2_dlhq_1 | 588 | 1.13 % | 9.8 % |
-| sg13g2_ebufn_2 | 1768 | 5.98 % | 132.5 % |
+| sg13g2_ebufn_2 | 1568 | 4.69 % | 113.7 % |
 | sg13g2_inv_1 | 360 | 5.42 % | 21.0 % |
 | sg13g2_mux2_1 | 2436 | 1.69 % | 32.6 % |
 | sg13g2_nand2_1 | 1360 | 4.25 % | 22.5 % |
@@ -31,13 +32,13 @@ Relative difference of each entry from the kit's value, by cell.
 | sg13g2_xnor2_1 | 1836 | 1.70 % | 19.7 % |
 
 ```
-   [0, 1) % | #####################################    3059
-   [1, 2) % | ##############################           2445
-   [2, 5) % | ######################################## 3290
-  [5, 10) % | #################################        2711
- [10, 25) % | ###################                      1576
- [25, 50) % | ######                                   453
-[50, inf) % | #                                        88
+   [0, 1) % | ######################################   3081
+   [1, 2) % | ##############################           2431
+   [2, 5) % | ######################################## 3246
+  [5, 10) % | #################################        2681
+ [10, 25) % | ###################                      1544
+ [25, 50) % | #####                                    371
+[50, inf) % | #                                        68
 ```
 
 ## Error against ngspice
@@ -45,46 +46,46 @@ Relative difference of each entry from the kit's value, by cell.
 Distance of each re-simulated table entry from the ngspice result (from the range over side states, for a group without `when`).
 
 ```
-[0, 0.5) % | ######################################## 275
-[0.5, 1) % | ######                                   38
-  [1, 2) % | ####                                     27
-  [2, 3) % | #                                        7
-  [3, 4) % |                                          1
+[0, 0.5) % | ######################################## 264
+[0.5, 1) % | ######                                   41
+  [1, 2) % | #####                                    30
+  [2, 3) % | #                                        9
+  [3, 4) % |                                          2
   [4, 5) % |                                          0
-[5, inf) % |                                          0
+[5, inf) % |                                          2
 ```
 
-| item | table | ngspice | error |
-|---|---|---|---|
-| sg13g2_a21oi_1/tt/slew/A2-Y@A1&!B1/fall/between | 152.70 ps | 157.59 ps | 3.11 % |
-| sg13g2_a21oi_1/tt/delay/A2-Y@A1&!B1/fall/between | 226.78 ps | 232.86 ps | 2.61 % |
-| sg13g2_nor3_2/tt/slew/A-Y@!B&!C/fall/between | 142.30 ps | 145.95 ps | 2.50 % |
-| sg13g2_a21oi_1/tt/delay/B1-Y@A1&!A2/rise/between | 897.77 ps | 918.94 ps | 2.30 % |
-| sg13g2_mux2_1/tt/slew/A1-X@!A0&S/fall/between | 40.01 ps | 40.93 ps | 2.26 % |
-| sg13g2_a21oi_1/tt/delay/B1-Y@A1&!A2/fall/between | 162.16 ps | 165.85 ps | 2.23 % |
-| sg13g2_nor3_2/tt/delay/A-Y@!B&!C/fall/between | 171.14 ps | 174.89 ps | 2.14 % |
-| sg13g2_a21oi_1/tt/slew/B1-Y@A1&!A2/rise/between | 741.12 ps | 757.20 ps | 2.12 % |
-| sg13g2_nor3_2/tt/slew/C-Y/fall/between | 88.66 ps | 90.38 ps | 1.91 % |
-| sg13g2_a21oi_1/tt/slew/B1-Y@A1&!A2/fall/between | 132.31 ps | 134.89 ps | 1.91 % |
+| item | table | ngspice | error | on the list of unmet figures |
+|---|---|---|---|---|
+| sg13g2_ebufn_2/tt/delay/TE_B-Z@A/rise/between | 100.84 ps | 90.55 to 90.91 ps | 10.93 % | yes |
+| sg13g2_ebufn_2/tt/slew/TE_B-Z@A/rise/between | 184.99 ps | 195.99 to 196.44 ps | 5.61 % | yes |
+| sg13g2_a21oi_1/tt/slew/A2-Y@A1&!B1/fall/between | 152.70 ps | 157.59 ps | 3.11 % |  |
+| sg13g2_ebufn_2/tt/slew/TE_B-Z~neg/rise | 124.92 ps | 128.81 ps | 3.03 % |  |
+| sg13g2_ebufn_2/tt/delay/TE_B-Z~neg/fall | 77.01 ps | 74.82 ps | 2.92 % |  |
+| sg13g2_ebufn_2/tt/delay/TE_B-Z~neg/rise | 158.17 ps | 153.94 ps | 2.75 % |  |
+| sg13g2_a21oi_1/tt/delay/A2-Y@A1&!B1/fall/between | 226.78 ps | 232.86 ps | 2.61 % |  |
+| sg13g2_nor3_2/tt/slew/A-Y@!B&!C/fall/between | 142.30 ps | 145.95 ps | 2.50 % |  |
+| sg13g2_a21oi_1/tt/delay/B1-Y@A1&!A2/rise/between | 897.77 ps | 918.94 ps | 2.30 % |  |
+| sg13g2_mux2_1/tt/slew/A1-X@!A0&S/fall/between | 40.01 ps | 40.93 ps | 2.26 % |  |
 
 ## Aged corners against ngspice
 
 The sign-off re-simulates the aged libraries on the aged netlists in the same way.
 
-| corner | items | failed | worst item error |
-|---|---|---|---|
-| tt_sp50_a10 | 312 | 0 | 3.00 % (sg13g2_a21oi_1/tt_sp50_a10/delay/B1-Y@!A1&!A2/fall/between) |
+| corner | items | failed | failed and listed | worst item error |
+|---|---|---|---|---|
+| tt_sp50_a10 | 312 | 3 | 3 | 7.22 % (sg13g2_ebufn_2/tt_sp50_a10/slew/TE_B-Z~neg/fall) |
 
 ## Three-state outputs
 
-The enable tables hold the enable after a bus hand-over in which the next driver holds the output at the other rail for 1 ns. The node between the series output devices keeps draining while the bus holds the output, so a longer hold gives a slower enable. The enable after 20 ns and 1 us of hold, and from the operating point of the disabled driver (drained), stands beside the table at the smallest and the largest slew and the smallest load, as the margin that a user may add.
+The enable tables start from the operating point of the disabled driver with the output held at the other rail. After a bus hand-over the node between the series output devices is still charged, so the enable is faster the shorter the next driver held the output. The enable after 1 ns, 20 ns and 1 us of bus hold stands beside the table at the smallest and the largest slew and the smallest load, as a figure for hold checks.
 
-| state | slew (ns) | load (pF) | table (ps) | 20 ns hold (ps) | 1 us hold (ps) | drained (ps) |
+| state | slew (ns) | load (pF) | table (ps) | 1 ns hold (ps) | 20 ns hold (ps) | 1 us hold (ps) |
 |---|---|---|---|---|---|---|
-| sg13g2_ebufn_2/TE_B->Z/!A/three_state_enable | 0.0186 | 0.001 | 46.39 | 47.15 | 48.02 | 48.25 |
-| sg13g2_ebufn_2/TE_B->Z/!A/three_state_enable | 2.5074 | 0.001 | 201.98 | 206.34 | 212.36 | 213.90 |
-| sg13g2_ebufn_2/TE_B->Z/A/three_state_enable | 0.0186 | 0.001 | 29.27 | 29.99 | 30.73 | 30.84 |
-| sg13g2_ebufn_2/TE_B->Z/A/three_state_enable | 2.5074 | 0.001 | -218.52 | -204.67 | -190.48 | -188.59 |
+| sg13g2_ebufn_2/TE_B->Z/!A/three_state_enable | 0.0186 | 0.001 | 48.25 | 46.39 | 47.15 | 48.02 |
+| sg13g2_ebufn_2/TE_B->Z/!A/three_state_enable | 2.5074 | 0.001 | 213.90 | 201.98 | 206.34 | 212.36 |
+| sg13g2_ebufn_2/TE_B->Z/A/three_state_enable | 0.0186 | 0.001 | 30.84 | 29.27 | 29.99 | 30.73 |
+| sg13g2_ebufn_2/TE_B->Z/A/three_state_enable | 2.5074 | 0.001 | -188.59 | -218.52 | -204.67 | -190.48 |
 
 The release tables hold the delay from the enable input's threshold to the moment the driver current falls to 10 % of its value before the edge, with the output tied to the opposite rail as the next driver holds it, and the transition tables hold the same delay. Each table is re-simulated in a deck of one instance and one slew at the smallest and the largest grid slew and at the midpoint of the last interval. The delay with the output held at half the supply and the fall time of the driver current from 80 % to 20 % are figures, not checks.
 
