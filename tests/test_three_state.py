@@ -21,6 +21,7 @@ from agedlib.cli import ARC_PERCENT, ARC_PICOSECONDS, main
 from agedlib.kit import Conventions, load_index, read_areas
 from agedlib.liberty import TABLES, CellView, Pin, Table, TimingGroup, read_library, write_library
 from agedlib.netlist import read_cell
+from agedlib.replay import REPLAY_LIMIT
 
 CASES = Path(__file__).parent / "cases"
 LIBERTY = Path(__file__).parent.parent / "liberty"
@@ -703,3 +704,75 @@ def test_release_arc_leaves_the_data_path_alone(kit, header, tmp_path):
         paths[name] = data_path(library, 0.3294, 0.01, folder)
     print(paths)
     assert paths["with"] == paths["without"]
+
+
+# a path through the enabled driver in OpenSTA
+
+ARRIVAL = re.compile(r"^\s*([-\d.]+)\s+data arrival time", re.MULTILINE)
+
+
+def timed_path(library, slew, folder):
+    """Arrival at y for each edge at a in OpenSTA, in ns."""
+    script = (f"set library {library}\nset netlist {CASES / 'inv_ebufn_inv.v'}\nset slew {slew}\n"
+              + (CASES / "inv_ebufn_inv.tcl").read_text())
+    (folder / "path.tcl").write_text(script)
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(folder / "path.tcl")],
+                            capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and "Warning" not in output and "Error" not in output, output
+    found = {}
+    for edge, text in re.findall(r"^edge (rise|fall)\n(.*?)(?=^edge |\Z)", output,
+                                 re.MULTILINE | re.DOTALL):
+        arrivals = ARRIVAL.findall(text)
+        assert len(arrivals) == 1, text
+        found[edge] = float(arrivals[0])
+    assert set(found) == {"rise", "fall"}, output
+    return found
+
+
+def simulated_path(kit, corner, slew, folder):
+    """Delay from a to y of the three cells in ngspice, on the corner's netlists, in ns."""
+    conventions = Conventions.from_header(kit.header(corner.base), corner)
+    vdd = conventions.vdd
+    netlists = write_netlists(kit, corner, ["sg13g2_inv_1", BUFFER], 1, folder / "build")
+    model_lib, model_section = kit.model_lib(corner.name)
+    (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
+    found = {}
+    for edge in ("rise", "fall"):
+        start, final = (0, vdd) if edge == "rise" else (vdd, 0)
+        end = T_START + conventions.ramp(slew, edge)
+        stop = end + 2
+        deck = (CASES / "inv_ebufn_inv.sp").read_text().format(
+            edge=edge, model_lib=model_lib, model_section=model_section,
+            includes="\n".join(f".include '{path}'" for path in netlists.values()),
+            temp=f"{conventions.temp:g}", vdd=f"{vdd:g}", start=f"{start:g}", end=f"{end:.9g}",
+            final=f"{final:g}", stop=f"{stop:.9g}", stop_less=f"{stop - 0.001:.9g}",
+            half=f"{conventions.input_threshold[edge] * vdd:g}")
+        (folder / f"{edge}.sp").write_text(deck)
+        output = subprocess.run(["ngspice", "-b", f"{edge}.sp"], cwd=folder, capture_output=True,
+                                text=True, env={**os.environ, **kit.env()}).stdout
+        values = dict(re.findall(r"^(delay|settled)\s*=\s*(\S+)", output, re.M))
+        assert set(values) == {"delay", "settled"}, output[-2000:]
+        assert abs(float(values["settled"]) - final) < 0.02 * vdd
+        found[edge] = float(values["delay"]) * 1e9
+    return found
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "tt_sp50_a10"])
+def test_path_through_the_driver_into_a_light_load(kit, corner_name, tmp_path):
+    """sg13g2_inv_1 driven by a 0.0966 ns ramp, into sg13g2_ebufn_2 A with TE_B low, into one
+    sg13g2_inv_1 with no wire load: OpenSTA on the committed sample against ngspice of the three
+    cells, within the bound of whole timed paths."""
+    slew = 0.0966
+    corner = kit.corner(corner_name)
+    timed = timed_path(LIBERTY / f"sg13g2_aged_{corner_name}.lib", slew, tmp_path)
+    simulated = simulated_path(kit, corner, slew, tmp_path)
+    misses = []
+    for edge in ("rise", "fall"):
+        error = (timed[edge] - simulated[edge]) / simulated[edge]
+        line = (f"{corner_name} {edge} at a: OpenSTA {timed[edge] * 1000:.2f} ps, ngspice "
+                f"{simulated[edge] * 1000:.2f} ps, {100 * error:+.1f} %")
+        print(line)
+        if abs(error) > REPLAY_LIMIT:
+            misses.append(line)
+    assert not misses, misses
