@@ -71,13 +71,14 @@ def arc_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry=Tr
     second = "fall" if first == "rise" else "rise"
     edges = (("rise", first), ("fall", second))
 
-    lines = []
-    for in_edge, _ in edges:
+    lines, external = [], {}
+    for in_edge, out_edge in edges:
         pins = {state.related: f"in_{in_edge}", state.pin: f"out_{in_edge}", cell.vdd: "vdd",
                 cell.vss: "vss"}
         pins.update({p: f"side_{p}" for p, _ in state.side})
         lines.append(instance(cell, pins, in_edge))
-        lines.append(f"cload_{in_edge} out_{in_edge} 0 {number(load)}p")
+        external[in_edge] = setup.external_load(state.pin, out_edge, load)
+        lines.append(f"cload_{in_edge} out_{in_edge} 0 {number(external[in_edge])}p")
 
     runs, names, checks = [], [], []
     for j, slew in enumerate(slews):
@@ -106,7 +107,7 @@ def arc_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry=Tr
                 when=state.when, load_pf=number(load),
                 slews_ns=" ".join(number(s) for s in slews), model_lib=setup.model[0],
                 model_section=setup.model[1], netlist=setup.netlist,
-                temp=number(conventions.temp), options=solver.options(load, vdd),
+                temp=number(conventions.temp), options=solver.options(min(external.values()), vdd),
                 vdd=number(vdd), side_sources=sides, t_start=f"{number(T_START)}n",
                 t_end=f"{number(T_START + ramp)}n", instances="\n".join(lines),
                 runs="\n".join(runs))
@@ -315,7 +316,13 @@ def characterise_arcs(tasks, runner, percent, picoseconds, rounds=ROUNDS, log=pr
         active = [t for t in tasks if not t.done]
         if not active:
             break
-        jobs = [job for task in active for job in point_jobs(task)]
+        jobs = []
+        for task in active:
+            try:
+                jobs += point_jobs(task)
+            except SimulationError as error:
+                task.miss, task.done = f"no deck, {error}", True
+        active = [t for t in active if not t.done]
         log(f"round {round_number}: {len(active)} arcs, {len(jobs)} decks")
         results = runner(jobs, f"round {round_number}")
         by_state = {}

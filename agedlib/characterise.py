@@ -11,6 +11,8 @@ from .kit import Conventions
 from .liberty import CellView, Pin, Storage, read_library
 from .netlist import read_cell, write_netlist
 from .runner import Setup, run_jobs
+
+NET_LOAD_TYPES = ("combinational", "three_state_enable")
 from .three_state import (CheckError, enable_hold_jobs, enable_holds, release_check, release_jobs,
                           release_runs, worst_release)
 
@@ -120,6 +122,45 @@ def enable_figures(tasks, run):
     return found
 
 
+def own_loads(setups, results, states_by_pin):
+    """The own capacitance of every three-state output by edge, on its setup. An output whose
+    capacitance run failed gets none, and its cell is left out when it is assembled."""
+    for corner, pairs in setups.items():
+        for setup, recognised in pairs:
+            for out in recognised.three_state:
+                outcome = results[(setup.cell.name, out, corner)]
+                if isinstance(outcome, Exception):
+                    continue
+                per_state = capacitance_values(states_by_pin[(setup.cell.name, out, corner)],
+                                               outcome, setup.conventions.vdd)
+                try:
+                    _, rise, fall = pin_capacitance(per_state)
+                except ArcMiss:
+                    continue
+                setup.own_load[out] = {"rise": rise, "fall": fall}
+
+
+def net_load_index(tasks, three_state):
+    """Index the drive and enable tables of each three-state output by the net load, which a
+    timing tool sums with the output's own capacitance: the named grid is raised by the largest
+    own capacitance of the arc over the corners, and every corner's deck places the table load
+    less its own. A release holds its output and takes no load."""
+    offsets = {}
+    for task in tasks:
+        if (task.cell.name, task.arc.pin) not in three_state or \
+                task.arc.timing_type not in NET_LOAD_TYPES:
+            continue
+        own = task.setup.own_load.get(task.arc.pin)
+        if own is None:
+            task.miss = f"{task.arc.pin} has no capacitance, so no table load has a capacitor"
+            task.done = True
+            continue
+        offsets[task.label] = max(offsets.get(task.label, 0.0), *own.values())
+    for task in tasks:
+        if task.label in offsets and not task.done:
+            task.index_2 = [round(load + offsets[task.label], 9) for load in task.index_2]
+
+
 @dataclass
 class Characterisation:
     header: object
@@ -177,9 +218,27 @@ def characterise_corners(kit, corners, names, workers, build, percent, picosecon
             setup.storage = sequential(recognised)
             setups[corner.name].append((setup, recognised))
 
+    # inputs in every side state, three-state outputs in every state that disables them, ahead
+    # of the arcs, whose decks take each output's own capacitance from these runs
+    capacitance_jobs, capacitance_states_by_pin = [], {}
+    for corner in corners:
+        header = headers[corner.name]
+        for setup, recognised in setups[corner.name]:
+            pins = [(pin, logic.capacitance_states(setup.cell, pin)) for pin in setup.cell.inputs]
+            pins += [(out, logic.disabled_states(recognised, out)) for out in recognised.three_state]
+            for pin, states in pins:
+                capacitance_states_by_pin[(setup.cell.name, pin, corner.name)] = states
+                capacitance_jobs.append(capacitance_job(setup, pin, states, header.index_1[3],
+                                                        load_index(header, setup.drive)[3]))
+    capacitance_results = run(capacitance_jobs, "capacitance")
+    own_loads(setups, capacitance_results, capacitance_states_by_pin)
+
     tasks = {corner.name: arc_tasks(setups[corner.name],
                                     lambda drive, c=corner: load_index(headers[c.name], drive))
              for corner in corners}
+    net_load_index([task for corner_tasks in tasks.values() for task in corner_tasks],
+                   {(setup.cell.name, out) for pairs in setups.values()
+                    for setup, recognised in pairs for out in recognised.three_state})
     if labels is not None:
         known = {task.label for corner_tasks in tasks.values() for task in corner_tasks}
         unknown = sorted(set(labels) - known)
@@ -194,19 +253,6 @@ def characterise_corners(kit, corners, names, workers, build, percent, picosecon
     releases = check_releases(every, run, percent, picoseconds)
     holds = enable_figures(every, run)
     constraints = characterise_constraints(setups, headers, run, log)
-
-    # inputs in every side state, three-state outputs in every state that disables them
-    capacitance_jobs, capacitance_states_by_pin = [], {}
-    for corner in corners:
-        header = headers[corner.name]
-        for setup, recognised in setups[corner.name]:
-            pins = [(pin, logic.capacitance_states(setup.cell, pin)) for pin in setup.cell.inputs]
-            pins += [(out, logic.disabled_states(recognised, out)) for out in recognised.three_state]
-            for pin, states in pins:
-                capacitance_states_by_pin[(setup.cell.name, pin, corner.name)] = states
-                capacitance_jobs.append(capacitance_job(setup, pin, states, header.index_1[3],
-                                                        load_index(header, setup.drive)[3]))
-    capacitance_results = run(capacitance_jobs, "capacitance")
 
     return [assemble(corner, headers[corner.name], setups[corner.name], tasks[corner.name],
                      capacitance_results, capacitance_states_by_pin, areas, decks,
@@ -268,10 +314,13 @@ def assemble(corner, header, setups, tasks, capacitance_results, capacitance_sta
                     continue
                 groups += timing_groups(task)
             mean, rise, fall = found or (None, None, None)
+            largest = max([load_index(header, setup.drive)[-1]]
+                          + [t.index_2[-1] for t in tasks
+                             if t.cell is cell and t.arc.pin == out and not t.miss])
             pins.append(Pin(out, "output", function=recognised.functions[out],
                             three_state=recognised.three_state.get(out), capacitance=mean,
                             rise_capacitance=rise, fall_capacitance=fall,
-                            max_capacitance=load_index(header, setup.drive)[-1], timing=groups))
+                            max_capacitance=largest, timing=groups))
         held = Storage(storage.kind, ("IQ", "IQN"), dict(storage.attributes)) if storage else None
         views.append(CellView(cell.name, areas[cell.name], pins, storage=held))
     return Characterisation(header, views, tasks, left_out, decks, releases, holds, corner,

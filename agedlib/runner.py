@@ -62,6 +62,16 @@ class Setup:
     depth: int
     corner: str = ""
     storage: object = None        # a sequential cell's recognised storage
+    own_load: dict = field(default_factory=dict)   # output pin to its own capacitance by edge, pF
+
+    def external_load(self, pin, edge, load):
+        """The capacitor that a deck places on `pin` for a table load, which for a three-state
+        output is the net load less the pin's own capacitance, as a timing tool sums it."""
+        external = load - self.own_load.get(pin, {}).get(edge, 0.0)
+        if external <= 0:
+            raise SimulationError(f"{self.cell.name} {pin}: the load {load:g} pF does not exceed "
+                                  f"the pin's own {edge} capacitance {load - external:g} pF")
+        return external
 
 
 @dataclass

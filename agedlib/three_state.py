@@ -77,11 +77,13 @@ def enable_job(setup, state, slews, load, solver=SOLVER, settle_scale=1.0, retry
         checks += [(f"b_{j}", vdd - final, SETTLE_TOLERANCE * vdd),
                    (f"v_{j}", final, SETTLE_TOLERANCE * vdd)]
 
+    external = setup.external_load(state.pin, out_edge, load)
     deck = fill("enable.sp", cell=setup.cell.name, related=state.related, pin=state.pin,
-                when=state.when, load_pf=number(load), slews_ns=" ".join(number(s) for s in slews),
-                start=hold_label(hold), model_lib=setup.model[0], model_section=setup.model[1],
+                when=state.when, load_pf=number(load), external_pf=number(external),
+                slews_ns=" ".join(number(s) for s in slews), start=hold_label(hold),
+                model_lib=setup.model[0], model_section=setup.model[1],
                 netlist=setup.netlist, temp=number(conventions.temp),
-                options=solver.options(load, vdd), vdd=number(vdd),
+                options=solver.options(external, vdd), vdd=number(vdd),
                 side_sources=side_sources(state, vdd), instance=single_instance(setup, state),
                 bus=bus, runs="\n".join(runs))
     longer = (enable_job(setup, state, slews, load, solver, settle_scale * 2, False, hold)

@@ -10,7 +10,7 @@ vedge in_edge 0 pwl(0 0 1 0)
 {side_sources}
 
 {instance}
-cload out 0 {load_pf}p
+cload out 0 {external_pf}p
 
 * the output at the other rail before the enabling edge: held there through the operating
 * point of the disabled driver, or pulled there by the next driver on the bus after this one

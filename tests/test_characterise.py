@@ -615,11 +615,11 @@ def test_characterise_library_writes_every_output(kit, header, conventions, tmp_
                                   ARC_PICOSECONDS, log=lambda line: None,
                                   runner=synthetic_runner(conventions, plane, decks=decks))
 
-    # a deck per state and load, but one per release state, which holds its output; the
-    # release re-simulation at three slews and its half-supply sensitivity for each state; the
-    # enable after each of three bus holds for each state
-    assert decks == [("round 0", 13 * 9 + 2), ("release", 2 * 3 + 2), ("enable holds", 2 * 3),
-                     ("capacitance", 7)]
+    # the pin capacitances first; a deck per state and load, but one per release state, which
+    # holds its output; the release re-simulation at three slews and its half-supply
+    # sensitivity for each state; the enable after each of three bus holds for each state
+    assert decks == [("capacitance", 7), ("round 0", 13 * 9 + 2), ("release", 2 * 3 + 2),
+                     ("enable holds", 2 * 3)]
     assert result.decks == 13 * 9 + 2 + 8 + 6 + 7
     assert result.left_out == []
     views = {view.name: view for view in result.views}
@@ -671,6 +671,16 @@ def test_characterise_library_writes_every_output(kit, header, conventions, tmp_
         assert groups[(timing_type, falling)].cell_rise is None
         assert groups[(timing_type, None)].cell_rise and groups[(timing_type, None)].cell_fall
     assert views["sg13g2_ebufn_2"].pins[-1].three_state == "TE_B"
+
+    # Z draws 2 fF rising and 3 fF falling with the driver off, so its drive and enable tables
+    # start at 1 fF of external load above the larger, and its release tables at 1 fF
+    loads = load_index(header, 2.0)
+    for group in views["sg13g2_ebufn_2"].pins[-1].timing:
+        table = group.cell_rise or group.cell_fall
+        shift = 0.0 if group.timing_type == "three_state_disable" else 0.003
+        assert table.index_2 == pytest.approx([load + shift for load in loads])
+    assert views["sg13g2_ebufn_2"].pins[-1].max_capacitance == pytest.approx(loads[-1] + 0.003)
+    assert views["sg13g2_inv_1"].pins[-1].max_capacitance == pytest.approx(load_index(header, 1.0)[-1])
     assert len(result.releases) == 24 and all(r.error < 1e-6 for r in result.releases)
     assert len(result.holds) == 4
 

@@ -9,9 +9,10 @@ import pytest
 
 from agedlib import logic
 from agedlib.ageing import write_netlists
-from agedlib.arcs import ArcState, arc_job, arc_tasks, arc_values, timing_groups
+from agedlib.arcs import (ArcState, arc_job, arc_tasks, arc_values, characterise_arcs,
+                          timing_groups)
 from agedlib.capacitance import capacitance_job, capacitance_values
-from agedlib.characterise import cell_setup, check_written_releases
+from agedlib.characterise import cell_setup, check_written_releases, net_load_index
 from agedlib.runner import T_START, SimulationError, instance, run_jobs
 from agedlib.three_state import (HANDOVER, HOLDS, CheckError, Release,
                                  disable_job, enable_hold_jobs, enable_holds, enable_job,
@@ -163,6 +164,52 @@ def test_enable_holds_beside_the_table(setup, recognised):
     results[jobs[2].key] = SimulationError("output not settled")
     with pytest.raises(CheckError, match="after 1000 ns of bus hold failed"):
         enable_holds(jobs, results, tables)
+
+
+# net load of the drive and enable tables
+
+def test_deck_capacitor_is_the_net_load_less_the_own_capacitance(setup, recognised):
+    own = replace(setup, own_load={"Z": {"rise": 0.005, "fall": 0.004}})
+    drive = states(recognised, "combinational")[0]
+    job = arc_job(own, drive, [0.0186], 0.0066)
+    assert "cload_rise out_rise 0 0.0016p" in job.deck and "cload_fall out_fall 0 0.0026p" in job.deck
+    for state in states(recognised, "three_state_enable"):
+        job = arc_job(own, state, [0.0186], 0.0066)
+        assert f"cload out 0 {0.0016 if state.level else 0.0026:g}p" in job.deck
+    assert "cload" not in arc_job(own, states(recognised, "three_state_disable")[0], [0.0186],
+                                  0.0066).deck
+
+    # a table load at or below the output's own capacitance has no capacitor
+    arc_job(own, drive, [0.0186], 0.00501)
+    with pytest.raises(SimulationError, match="does not exceed the pin's own rise capacitance"):
+        arc_job(own, drive, [0.0186], 0.005)
+
+
+def test_net_load_index_over_the_corners(setup, recognised):
+    loads = [0.001, 0.01]
+    light = replace(setup, own_load={"Z": {"rise": 0.005, "fall": 0.004}}, corner="tt")
+    heavy = replace(setup, own_load={"Z": {"rise": 0.0045, "fall": 0.006}}, corner="aged")
+    for order in ((light, heavy), (heavy, light)):
+        tasks = arc_tasks([(s, recognised) for s in order], lambda drive: list(loads))
+        net_load_index(tasks, {(BUFFER, "Z")})
+        for task in tasks:
+            shift = 0.0 if task.arc.timing_type == "three_state_disable" else 0.006
+            assert task.index_2 == pytest.approx([load + shift for load in loads]), task.label
+            assert task.miss is None
+
+    # an output without a capacitance has no table load to place, and a frozen index that
+    # lies below the own capacitance leaves its arc out
+    tasks = arc_tasks([(replace(setup, own_load={}), recognised)], lambda drive: list(loads))
+    net_load_index(tasks, {(BUFFER, "Z")})
+    assert sorted(t.arc.timing_type for t in tasks if t.miss) == ["combinational",
+                                                                  "three_state_enable"]
+    tasks = [t for t in arc_tasks([(light, recognised)], lambda drive: list(loads))
+             if t.arc.timing_type != "three_state_disable"]
+    for task in tasks:
+        task.frozen = True
+    characterise_arcs(tasks, lambda jobs, label: {}, ARC_PERCENT, ARC_PICOSECONDS,
+                      log=lambda line: None)
+    assert all("does not exceed the pin's own" in task.miss for task in tasks)
 
 
 # release
@@ -533,9 +580,10 @@ def test_enable_from_a_drained_stack_is_slower(kit, setup, recognised, conventio
     assert float(values["delay"]) > 1.04 * handover
 
 
-def steady_enable(kit, corner, netlist, level, slew, load, folder):
+def steady_enable(kit, corner, netlist, level, slew, external, folder):
     """Delay and slew in ns of an enable from the operating point of the disabled driver, the
-    output held at the other rail, in a deck written apart from the library's."""
+    output held at the other rail with `external` pF on it, in a deck written apart from the
+    library's."""
     conventions = Conventions.from_header(kit.header(corner.base), corner)
     vdd = conventions.vdd
     edge = "rise" if level else "fall"
@@ -545,7 +593,7 @@ def steady_enable(kit, corner, netlist, level, slew, load, folder):
     deck = (CASES / "enable_steady.sp").read_text().format(
         model_lib=model_lib, model_section=model_section, netlist=netlist,
         temp=f"{conventions.temp:g}", vdd=f"{vdd:g}", a=f"{vdd * level:g}", end=f"{end:.9g}",
-        load=f"{load:g}", held=f"{vdd * (1 - level):g}", stop=f"{end + 2:.9g}",
+        load=f"{external:g}", held=f"{vdd * (1 - level):g}", stop=f"{end + 2:.9g}",
         input_level=f"{conventions.input_threshold['fall'] * vdd:g}",
         output_level=f"{conventions.output_threshold[edge] * vdd:g}", edge=edge,
         first=f"{low if level else high:g}", second=f"{high if level else low:g}")
@@ -560,31 +608,81 @@ def steady_enable(kit, corner, netlist, level, slew, load, folder):
     return float(values["delay"]) * 1e9, float(values["slew"]) * 1e9 / conventions.derate
 
 
-def steady_misses(kit, corner_name, points, folder):
-    """Enable entries of the committed sample at each (level, slew, load) against the steady
-    start, in every group that holds the edge, within 5 % or 2 ps. A load of None is the
-    smallest of the index."""
+def driven(kit, corner, netlist, edge, slew, external, folder):
+    """Delay and slew in ns of sg13g2_ebufn_2 from A with the driver enabled and `external` pF
+    on Z, in a deck written apart from the library's."""
+    conventions = Conventions.from_header(kit.header(corner.base), corner)
+    vdd = conventions.vdd
+    model_lib, model_section = kit.model_lib(corner.name)
+    end = T_START + conventions.ramp(slew, edge)
+    stop = end + 2 + 10 * external
+    low, high = conventions.slew_lower[edge] * vdd, conventions.slew_upper[edge] * vdd
+    start, final = (0, vdd) if edge == "rise" else (vdd, 0)
+    deck = (CASES / "drive_z.sp").read_text().format(
+        model_lib=model_lib, model_section=model_section, netlist=netlist,
+        temp=f"{conventions.temp:g}", vdd=f"{vdd:g}", start=f"{start:g}", end=f"{end:.9g}",
+        final=f"{final:g}", load=f"{external:g}", stop=f"{stop:.9g}",
+        stop_less=f"{stop - 0.001:.9g}", input_level=f"{conventions.input_threshold[edge] * vdd:g}",
+        output_level=f"{conventions.output_threshold[edge] * vdd:g}", edge=edge,
+        first=f"{low if edge == 'rise' else high:g}", second=f"{high if edge == 'rise' else low:g}")
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
+    (folder / "drive.sp").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "drive.sp"], cwd=folder, capture_output=True,
+                            text=True, env={**os.environ, **kit.env()})
+    values = dict(re.findall(r"^(delay|slew|settled)\s*=\s*(\S+)", output.stdout, re.M))
+    assert set(values) == {"delay", "slew", "settled"}, output.stdout[-2000:]
+    assert abs(float(values["settled"]) - final) < 0.02 * vdd
+    return float(values["delay"]) * 1e9, float(values["slew"]) * 1e9 / conventions.derate
+
+
+def on_lattice(value, index):
+    """The grid point or interval midpoint of `index` that a value printed to four digits is."""
+    lattice = sorted(set(index) | {(a + b) / 2 for a, b in zip(index, index[1:])})
+    nearest = min(lattice, key=lambda point: abs(point - value))
+    assert abs(nearest - value) <= 5e-4 * nearest, (value, index)
+    return nearest
+
+
+def z_misses(kit, corner_name, points, folder):
+    """Drive (A) and enable (TE_B) entries of sg13g2_ebufn_2 in the committed sample at each
+    (related pin, edge, slew, load) against a deck of the tests' own, in every group that
+    holds the edge, within 5 % or 2 ps. A load is the net load, which the deck places less the
+    own capacitance of Z of the same library, and None is the smallest of the index. An enable
+    starts from the steady disabled driver."""
     corner = kit.corner(corner_name)
     netlist = write_netlists(kit, corner, [BUFFER], 1, folder / "build")[BUFFER]
     view = next(v for v in read_library(LIBERTY / f"sg13g2_aged_{corner_name}.lib")
                 if v.name == BUFFER)
-    groups = [g for pin in view.pins for g in pin.timing if g.timing_type == "three_state_enable"]
-    assert {g.when for g in groups} == {None, "A", "!A"}
-    smallest = next(g for g in groups if g.when is None).cell_rise.index_2[0]
+    output = view.pins[-1]
+    assert output.name == "Z"
+    own = {"rise": output.rise_capacitance, "fall": output.fall_capacitance}
+    assert all(own.values())
+    groups = {related: [g for g in output.timing if g.related_pin == related and
+                        g.timing_type in ("combinational", "three_state_enable")]
+              for related in ("A", "TE_B")}
+    assert {g.when for g in groups["A"]} == {None, "!TE_B"}
+    assert {g.when for g in groups["TE_B"]} == {None, "A", "!A"}
     misses = []
-    for level, slew, load in points:
-        load = smallest if load is None else load
-        edge = "rise" if level else "fall"
-        found = steady_enable(kit, corner, netlist, level, slew, load,
-                              folder / f"{level}_{slew:g}_{load:g}")
-        for group in groups:
-            if group.when not in (None, "A" if level else "!A"):
+    for related, edge, slew, load in points:
+        index = next(g for g in groups[related] if g.when is None).cell_rise
+        slew = on_lattice(slew, index.index_1)
+        load = index.index_2[0] if load is None else on_lattice(load, index.index_2)
+        where = folder / f"{related}_{edge}_{slew:g}_{load:g}"
+        if related == "A":
+            found = driven(kit, corner, netlist, edge, slew, load - own[edge], where)
+        else:
+            found = steady_enable(kit, corner, netlist, 1 if edge == "rise" else 0, slew,
+                                  load - own[edge], where)
+        for group in groups[related]:
+            if group.when not in (None, "!TE_B", "A" if edge == "rise" else "!A"):
                 continue
             for kind, run_ns in ((f"cell_{edge}", found[0]), (f"{edge}_transition", found[1])):
                 table = getattr(group, kind).lookup(slew, load)
                 bound = max(abs(run_ns) * ARC_PERCENT / 100, ARC_PICOSECONDS / 1000)
-                line = (f"{corner_name} {group.when or 'default'} {kind} at {slew:g} ns, {load:g} pF: "
-                        f"table {table * 1000:.2f} ps, steady start {run_ns * 1000:.2f} ps")
+                line = (f"{corner_name} {related} {group.when or 'default'} {kind} at {slew:g} ns, "
+                        f"{load:g} pF: table {table * 1000:.2f} ps, own deck "
+                        f"{run_ns * 1000:.2f} ps")
                 print(line)
                 if abs(table - run_ns) > bound:
                     misses.append(line)
@@ -595,21 +693,34 @@ def steady_misses(kit, corner_name, points, folder):
 def test_enable_tables_start_from_the_steady_disabled_driver(kit, corner_name, tmp_path):
     """The committed enable tables at the smallest load and the two slowest grid slews against
     the enable of a driver that has been disabled for good, the output held at the other rail."""
-    points = [(level, slew, None) for level in (1, 0) for slew in (1.263, 2.5074)]
-    misses = steady_misses(kit, corner_name, points, tmp_path)
+    points = [("TE_B", edge, slew, None) for edge in ("rise", "fall") for slew in (1.263, 2.5074)]
+    misses = z_misses(kit, corner_name, points, tmp_path)
     assert not misses, misses
 
 
-# the sign-off's own enable runs start from a floating output pulled to the other rail for
-# 1.5 ns, which leaves the pull-up stack charged, so its items at these points stand on the
-# list of unmet figures and this comparison stands in for them
-SIGN_OFF_POINTS = {"tt": [(1, 1.185225, 0.006009375)],
-                   "tt_sp50_a10": [(1, 1.185225, 0.007440625), (0, 1.5741, 0.001)]}
+# The sign-off places each table load on Z as the external capacitor, where the tables hold the
+# net load with the own capacitance of Z, and starts its enables from a floating output pulled
+# to the other rail, so its items at these points stand on the list of unmet figures and this
+# comparison stands in for them. Each point is the related pin, the edge of Z, and the slew
+# (ns) and load (pF) as the sign-off prints them.
+SIGN_OFF_POINTS = {
+    "tt": [("A", "fall", 0.0966, 0.08366), ("A", "rise", 0.0576, 0.04101),
+           ("A", "rise", 0.174, 0.05246), ("TE_B", "fall", 0.0966, 0.006662),
+           ("TE_B", "fall", 0.1353, 0.0131), ("TE_B", "fall", 0.1353, 0.0267),
+           ("TE_B", "fall", 1.885, 0.02956), ("TE_B", "rise", 0.4851, 0.01811),
+           ("TE_B", "rise", 0.4851, 0.02956), ("TE_B", "rise", 1.185, 0.01167),
+           ("TE_B", "rise", 1.419, 0.06806)],
+    "tt_sp50_a10": [("A", "fall", 0.2517, 0.06806), ("A", "fall", 1.263, 0.006662),
+                    ("A", "fall", 1.263, 0.02956), ("A", "rise", 0.4851, 0.1095),
+                    ("A", "rise", 1.885, 0.06806), ("TE_B", "fall", 0.174, 0.01525),
+                    ("TE_B", "fall", 1.574, 0.006662), ("TE_B", "fall", 2.041, 0.04101),
+                    ("TE_B", "rise", 0.0576, 0.05246), ("TE_B", "rise", 0.4851, 0.01525),
+                    ("TE_B", "rise", 1.185, 0.0131), ("TE_B", "rise", 1.419, 0.06806)]}
 
 
 @pytest.mark.parametrize("corner_name", sorted(SIGN_OFF_POINTS))
-def test_enable_tables_at_the_points_listed_against_the_sign_off(kit, corner_name, tmp_path):
-    misses = steady_misses(kit, corner_name, SIGN_OFF_POINTS[corner_name], tmp_path)
+def test_z_tables_at_the_points_listed_against_the_sign_off(kit, corner_name, tmp_path):
+    misses = z_misses(kit, corner_name, SIGN_OFF_POINTS[corner_name], tmp_path)
     assert not misses, misses
 
 
