@@ -8,7 +8,7 @@ from pathlib import Path
 ACCURACY_CHECKS = {"arcs", "reference"}
 ACCURACY_WORDS = ("median", "unseen", "paths", "replay", "delay", "slew")
 TOOL = "tool:"
-KEY = re.compile(r"[\w.*/+-]+:\w+(:[\w.*/+@~-]+)?")
+KEY = re.compile(r"[\w.*/+-]+:\w+(:[\w.*/+@~!&-]+)?")
 
 
 class PendingError(Exception):

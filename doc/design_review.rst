@@ -199,3 +199,8 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
      - high
      - Bisection over one-instance runs, both ends first and then eleven halvings to 1 ps from the 2 ns bracket, every open entry of every table in one round of the job pool. A run takes ``trtol=0.1`` and a 20 ps maximum step, which keep its clock-to-output delay within 0.01 ps of the arc decks' solver settings (one ``sg13g2_dfrbpq_1`` D fall setup run at a clock slew of 0.3294 ns, run once outside the library build with the deck of commit cfd877e: 239.333 ps against 239.339 ps).
      - The timing of one ``sg13g2_dfrbpq_1`` constraint run in the README, ``tests/test_clocked.py::test_search_finds_a_crossing_within_a_picosecond`` (thirteen runs) and ``test_clock_to_output_against_a_long_setup``, and ``.ci/run`` under ``taskset -c 0,1`` with the time of each step.
+   * - 30
+     - OpenSTA adds the own 5.66 fF of Z to loads that the Z tables of ``sg13g2_ebufn_2`` already held, timing a path into one inverter 16 to 22 % slow.
+     - high
+     - Drive and enable tables are indexed by the net load, and decks place it less that capacitance.
+     - ``tests/test_three_state.py::test_path_through_the_driver_into_a_light_load``

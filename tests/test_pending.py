@@ -38,7 +38,7 @@ def test_accuracy_check_on_list_fails(capsys, case, row):
 def test_tool_row_on_one_arcs_item_passes(capsys):
     code, out, err = run(capsys, CASES / "pending_tool")
     assert code == 0, err
-    assert "PASS 2 rows" in out
+    assert "PASS 3 rows" in out
 
 
 @pytest.mark.parametrize("case, row", [

@@ -139,12 +139,12 @@ Each deck (`decks/arc.sp`) holds one arc state at one load, with two cell instan
 | truncation-error control | `trtol=0.01`, `reltol=1e-4`, and `chgtol` a tenth of the load's swing charge (never above ngspice's 1e-14 C, which exceeds the whole charge of a 1 fF load) |
 | maximum step | 1/200 of the run, so the step follows the edges and is not held at the ramp's resolution over the settling time |
 | convergence | with `trtol`, the charge share and the maximum step four times tighter, every delay and slew of one arc of each cell of the first set, at every load of the smallest and the largest slew, moves by less than 0.1 % or 0.2 ps, and with `trtol=1` the same comparison fails (`tests/test_characterise.py`) |
-| load index | the kit template's loads, all but the first (0.001 pF) times the drive |
+| load index | the kit template's loads, all but the first (0.001 pF) times the drive, and for the drive and enable tables of a three-state output the load on the net (see Three-state outputs) |
 | drive | widest single output nMOS over that of `sg13g2_inv_1` |
 | corner conditions | supply and temperature from the header's `nom_voltage` and `nom_temperature`; a corner whose stated conditions differ from its header's is an error |
 | refinement | the 13 by 13 lattice of grid points and midpoints is simulated, and an interval whose midpoint misses bilinear interpolation by more than 80 % of the arc bound (4 % or 1.6 ps, whichever is larger) gains that midpoint, for at most six rounds; a round runs one deck for each state and new lattice load |
 | centre misses | split on the axis whose midpoints would serve, judged from the neighbouring edge midpoints |
-| pin capacitance | charge drawn from the pin's source during the input ramp over the swing, at the fourth slew and fourth load of the grid, in every state of the other inputs, each edge on its own instance from the operating point; `rise_capacitance` and `fall_capacitance` take the largest and `capacitance` their mean |
+| pin capacitance | charge drawn from the pin's source during the input ramp over the swing, at the fourth slew and fourth load of the grid, in every state of the other inputs, each edge on its own instance from the operating point; `rise_capacitance` and `fall_capacitance` take the largest and `capacitance` their mean. It is run before the arcs |
 | failed runs | a non-zero exit, an error line, an undefined measurement or an unsettled output fails the arc, which is left out and listed |
 
 A refined arc carries its own `index_1` and `index_2`, and each such shape gets a `lu_table_template` of its own (`TIMING_DELAY_8x10`, for example), because ABC reads a table only when its index has the length of its template's.
@@ -197,13 +197,14 @@ A three-state output carries `three_state` from recognition. An input that moves
 
 | item | rule |
 |---|---|
-| enable deck (`decks/enable.sp`) | one instance for each data state and load. The operating point has the driver disabled and the output held at the other rail by an initial condition, as the next driver on a bus holds it, and the enabling edge starts at 0.05 ns, so the measured window holds one output edge. The output must be within 2 % of the other rail when the edge starts, and delay and slew are measured from there as for any arc |
+| enable deck (`decks/enable.sp`) | one instance for each data state and load, the capacitor being the net load less the output's own capacitance. The operating point has the driver disabled and the output held at the other rail by an initial condition, as the next driver on a bus holds it, and the enabling edge starts at 0.05 ns, so the measured window holds one output edge. The output must be within 2 % of the other rail when the edge starts, and delay and slew are measured from there as for any arc |
 | enable after a bus hand-over | the driver drives the final level and is disabled over the smallest slew, a 100 Ohm switch pulls the output to the other rail from 0.3 ns for 1 ns, 20 ns or 1 us, and the enabling edge starts 0.2 ns after the switch opens. Each is printed by `agedlib library` and reported beside the table at the smallest and the largest slew and the smallest load |
 | disable deck (`decks/disable.sp`) | one instance for each data state, with the output tied by a 0 V source to the rail opposite to the released driver, as the next driver holds it at a bus hand-over, and all slews in one `.control` loop. The delay runs from the enable input's threshold to the moment the driver current falls to 10 % of its value before the edge. Rise tables hold the release from 0 to Z and fall tables that from 1 to Z. The held output takes no charge from the load, so one run serves every load of the index |
 | release transition | the transition tables hold the delay, as the kit's libraries do, because a released output makes no edge of its own |
 | release re-simulation (`decks/release.sp`) | every release table, state groups and default group, delay and transition, is compared with a deck of one instance and one slew at the smallest and the largest grid slew and at the midpoint of the last interval, within the arc bound (5 % or 2 ps, whichever is larger). `agedlib library` runs it before writing and leaves out an arc that misses, with its worst entry. `agedlib disable-check` runs it on the written library in `.ci/run` |
 | release figures | beside each re-simulated entry, the release with the output held at half the supply (a different event, printed as a sensitivity) and the fall time of the driver current from 80 % to 20 % |
 | output capacitance | as for an input pin, with the driver off (`TE_B = 1` for `sg13g2_ebufn_2`) in every state of the data inputs, the output driven by the ramp |
+| net load | the drive and enable tables are indexed by the load on the net, the output's own capacitance included, because a timing tool sums the capacitance of every pin on the net, the driving output's too. Their grid is the named grid raised by the largest own capacitance of the arc over the corners refined together (5.66 fF, the rise capacitance of Z at `tt`), and every deck places the table load less the corner's own capacitance of the output edge. A frozen load that does not exceed it leaves the arc out. The release tables keep the named grid, and `max_capacitance` is the largest load of the tables |
 
 The enable tables start from the steady disabled driver, which gives the slowest enable. A bus hand-over leaves the node between the series pull-up devices of `sg13g2_ebufn_2` charged, and it drains to 0.19 V over hundreds of nanoseconds while the bus holds the output, so an enable after a short hold is faster (`tests/test_three_state.py::test_enable_from_a_drained_stack_is_slower`). The enable after 1 ns of hold is the figure for hold checks.
 
