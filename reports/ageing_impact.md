@@ -1,4 +1,4 @@
-Written by `agedlib ageing-report` on commit 129fe9e, from the libraries `build/lib/tt/sg13g2_aged_tt.lib`, `build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib`, `build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib`, `build/lib/tt_sp50_a10/sg13g2_aged_tt_sp50_a10.lib` of the same build.
+Written by `agedlib ageing-report` on commit c0a8378, from the libraries `build/lib/tt/sg13g2_aged_tt.lib`, `build/lib/tt_p100n100/sg13g2_aged_tt_p100n100.lib`, `build/lib/tt_sp50/sg13g2_aged_tt_sp50.lib`, `build/lib/tt_sp50_a10/sg13g2_aged_tt_sp50_a10.lib` of the same build.
 
 # Ageing impact on the first set
 
@@ -10,13 +10,13 @@ All entries:
 
 | figure | value |
 |---|---|
-| entries | 4104 |
-| median change | +11.84 % |
+| entries | 4132 |
+| median change | +11.88 % |
 | smallest change | -139.71 % (sg13g2_ebufn_2 TE_B to Z three_state_disable A cell_fall at 2.5074 ns, 0.001 pF) |
-| largest change | +7731.08 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.5741 ns, 0.00243125 pF) |
+| largest change | +7828.54 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.5741 ns, 0.00809287 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 4 |
-| change in ps, median, smallest and largest | +35.29, -143.98, +571.43 |
-| entries whose delay improves | 64 (1.6 %) |
+| change in ps, median, smallest and largest | +35.41, -143.98, +571.43 |
+| entries whose delay improves | 64 (1.5 %) |
 
 ```
 [-inf, -10) % | #                                        44
@@ -25,10 +25,10 @@ All entries:
     [-2, 0) % |                                          3
      [0, 2) % |                                          17
      [2, 5) % | ####                                     200
-    [5, 10) % | ##############################           1418
-   [10, 20) % | ######################################## 1889
-   [20, 50) % | #########                                444
-  [50, inf) % | ##                                       72
+    [5, 10) % | ##############################           1417
+   [10, 20) % | ######################################## 1900
+   [20, 50) % | ##########                               457
+  [50, inf) % | ##                                       77
 ```
 
 At the smallest slew and load alone:
@@ -36,7 +36,7 @@ At the smallest slew and load alone:
 | figure | value |
 |---|---|
 | entries | 50 |
-| median change | +11.55 % |
+| median change | +11.73 % |
 | smallest change | +3.61 % (sg13g2_nor3_2 A to Y combinational !B&!C cell_fall at 0.0186 ns, 0.001 pF) |
 | largest change | +16.74 % (sg13g2_nor3_2 C to Y combinational !A&!B cell_rise at 0.0186 ns, 0.001 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 0 |
@@ -62,12 +62,12 @@ All entries:
 
 | figure | value |
 |---|---|
-| entries | 4104 |
-| median change | +10.15 % |
+| entries | 4132 |
+| median change | +10.20 % |
 | smallest change | -125.72 % (sg13g2_ebufn_2 TE_B to Z three_state_disable A cell_fall at 2.5074 ns, 0.001 pF) |
-| largest change | +6872.71 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.5741 ns, 0.00243125 pF) |
+| largest change | +6949.65 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.5741 ns, 0.00809287 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 4 |
-| change in ps, median, smallest and largest | +30.41, -129.56, +459.06 |
+| change in ps, median, smallest and largest | +30.53, -129.56, +459.06 |
 | entries whose delay improves | 63 (1.5 %) |
 
 ```
@@ -77,10 +77,10 @@ All entries:
     [-2, 0) % |                                          2
      [0, 2) % | #                                        25
      [2, 5) % | ##########                               413
-    [5, 10) % | ###################################      1500
-   [10, 20) % | ######################################## 1724
-   [20, 50) % | #######                                  316
-  [50, inf) % | #                                        63
+    [5, 10) % | ##################################       1498
+   [10, 20) % | ######################################## 1738
+   [20, 50) % | ########                                 328
+  [50, inf) % | ##                                       67
 ```
 
 At the smallest slew and load alone:
@@ -88,11 +88,11 @@ At the smallest slew and load alone:
 | figure | value |
 |---|---|
 | entries | 50 |
-| median change | +10.17 % |
+| median change | +10.31 % |
 | smallest change | +3.63 % (sg13g2_nor3_2 A to Y combinational !B&!C cell_fall at 0.0186 ns, 0.001 pF) |
 | largest change | +13.36 % (sg13g2_a21oi_1 B1 to Y combinational A1&!A2 cell_rise at 0.0186 ns, 0.001 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 0 |
-| change in ps, median, smallest and largest | +5.40, +0.74, +15.50 |
+| change in ps, median, smallest and largest | +5.58, +0.74, +15.50 |
 | entries whose delay improves | 0 (0.0 %) |
 
 ```
@@ -114,12 +114,12 @@ All entries:
 
 | figure | value |
 |---|---|
-| entries | 4104 |
-| median change | +13.38 % |
+| entries | 4132 |
+| median change | +13.40 % |
 | smallest change | -124.88 % (sg13g2_ebufn_2 TE_B to Z three_state_disable A cell_fall at 2.5074 ns, 0.001 pF) |
-| largest change | +6955.48 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.5741 ns, 0.00243125 pF) |
+| largest change | +7048.40 % (sg13g2_ebufn_2 TE_B to Z three_state_enable A cell_rise at 1.5741 ns, 0.00809287 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 4 |
-| change in ps, median, smallest and largest | +42.65, -128.70, +477.00 |
+| change in ps, median, smallest and largest | +42.72, -128.70, +477.00 |
 | entries whose delay improves | 43 (1.0 %) |
 
 ```
@@ -130,9 +130,9 @@ All entries:
      [0, 2) % |                                          7
      [2, 5) % |                                          8
     [5, 10) % | ############                             807
-   [10, 20) % | ######################################## 2765
-   [20, 50) % | ######                                   412
-  [50, inf) % | #                                        62
+   [10, 20) % | ######################################## 2775
+   [20, 50) % | ######                                   426
+  [50, inf) % | #                                        66
 ```
 
 At the smallest slew and load alone:
@@ -140,11 +140,11 @@ At the smallest slew and load alone:
 | figure | value |
 |---|---|
 | entries | 50 |
-| median change | +12.05 % |
+| median change | +12.15 % |
 | smallest change | +6.61 % (sg13g2_nor3_2 C to Y combinational !A&!B cell_fall at 0.0186 ns, 0.001 pF) |
 | largest change | +16.59 % (sg13g2_mux2_1 A1 to X combinational !A0&S cell_fall at 0.0186 ns, 0.001 pF) |
 | entries whose fresh delay lies within 10 ps of zero, where the share means little | 0 |
-| change in ps, median, smallest and largest | +6.17, +1.21, +19.55 |
+| change in ps, median, smallest and largest | +6.32, +1.21, +19.55 |
 | entries whose delay improves | 0 (0.0 %) |
 
 ```
