@@ -11,10 +11,10 @@ from .kit import Conventions
 from .liberty import CellView, Pin, Storage, read_library
 from .netlist import read_cell, write_netlist
 from .runner import Setup, run_jobs
-
-NET_LOAD_TYPES = ("combinational", "three_state_enable")
 from .three_state import (CheckError, enable_hold_jobs, enable_holds, release_check, release_jobs,
                           release_runs, worst_release)
+
+NET_LOAD_TYPES = ("combinational", "three_state_enable")
 
 
 def netlist_setup(kit, netlist, name, corner, conventions, reference):
