@@ -1,4 +1,7 @@
 import os
+import re
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -10,7 +13,7 @@ from agedlib.clocked import (BRACKET, EXCURSION, PUSHOUT, ConstraintTable, Entry
                              interpolation_miss, passes, probe_job, recognise_cell, search)
 from agedlib.liberty import Table
 from agedlib.netlist import read_cell
-from agedlib.runner import run_jobs
+from agedlib.runner import T_START, run_jobs
 
 WORKERS = min(4, len(os.sched_getaffinity(0)))
 
@@ -234,3 +237,139 @@ def test_sequential_cells_at_fresh_and_uniform_corners(kit):
                      "tt_p100n100": ["sg13g2_inv_1", "sg13g2_dlhq_1"],
                      "tt_sp50": ["sg13g2_inv_1"], "tt_sp50_a10": ["sg13g2_inv_1"]}
     assert len(lines) == 2 and all("sg13g2_dlhq_1 left out" in line for line in lines)
+
+
+# two entries against searches of the tests' own: the push-out reference clear of the related
+# ramp, and a flip-flop's stored value written by a clock pulse
+
+LIBERTY = Path(__file__).parent.parent / "liberty"
+CASES = Path(__file__).parent / "cases"
+CLEAR = 1.0
+
+
+def spice(kit, deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
+    (folder / "run.sp").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, env={**os.environ, **kit.env()}).stdout
+    values = dict(re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", output, re.M))
+    return {name: float(value) for name, value in values.items()}, output
+
+
+def bisect(passing, low, high, resolution=0.001):
+    """The passing end in ns after halving [low, high], whose low end fails and high end passes,
+    to `resolution`."""
+    assert passing(high) and not passing(low)
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if passing(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def table_entry(cell, pin, timing_type, kind, constrained, related):
+    from agedlib.liberty import read_library
+
+    view = next(v for v in read_library(LIBERTY / "sg13g2_aged_tt.lib") if v.name == cell)
+    group = next(g for p in view.pins if p.name == pin for g in p.timing
+                 if g.timing_type == timing_type)
+    return getattr(group, kind).lookup(constrained, related)
+
+
+def within_bound(found, table):
+    return abs(table - found) <= max(abs(found) * 0.05, 0.002)
+
+
+def test_latch_setup_at_the_slowest_gate_against_a_clear_reference(kit, latch, conventions,
+                                                                   tmp_path):
+    """sg13g2_dlhq_1 D rising against GATE falling, D at 0.0186 ns and GATE at 2.5074 ns, the
+    reference delay taken with D 1 ns clear of the whole GATE ramp."""
+    d_slew, gate_slew, load = 0.0186, 2.5074, conventions.loads[0]
+    vdd, half = conventions.vdd, conventions.input_threshold["rise"]
+    gate_full, d_full = conventions.ramp(gate_slew, "fall"), conventions.ramp(d_slew, "rise")
+    closing = T_START + (1 - half) * gate_full + 5
+    model_lib, model_section = kit.model_lib("tt")
+    runs = {}
+
+    def run(offset):
+        d_start = closing - offset - half * d_full
+        deck = (CASES / "latch_setup.sp").read_text().format(
+            offset=f"{offset:g}", load=f"{load:g}", model_lib=model_lib,
+            model_section=model_section, netlist=latch.netlist, temp=f"{conventions.temp:g}",
+            vdd=f"{vdd:g}", gate_start=f"{closing - half * gate_full:.9g}",
+            gate_end=f"{closing + (1 - half) * gate_full:.9g}", d_start=f"{d_start:.9g}",
+            d_end=f"{d_start + d_full:.9g}", stop=f"{closing + gate_full + 3:.9g}",
+            stop_less=f"{closing + gate_full + 2.999:.9g}", half=f"{half * vdd:g}")
+        values, output = spice(kit, deck, tmp_path / f"run{len(runs)}")
+        assert "final" in values, output[-2000:]
+        runs[offset] = values
+        return values.get("delay"), values["final"]
+
+    reference = half * gate_full + (1 - half) * d_full + CLEAR
+    delay, final = run(reference)
+    assert delay is not None and final > 0.9 * vdd
+
+    def passing(offset):
+        found, level = run(offset)
+        return level >= vdd - EXCURSION * vdd and found is not None and \
+            found <= delay * (1 + PUSHOUT)
+
+    found = bisect(passing, -BRACKET, reference)
+    table = table_entry("sg13g2_dlhq_1", "D", "setup_falling", "rise_constraint", d_slew, gate_slew)
+    print(f"latch setup: table {table * 1000:.1f} ps, searched {found * 1000:.1f} ps with the "
+          f"reference at {reference:.3f} ns, {len(runs)} runs")
+    assert within_bound(found, table)
+
+
+def test_flop_hold_after_a_clock_pulse(kit, flop, conventions, tmp_path):
+    """sg13g2_dfrbpq_1 D rising after the capturing edge, D at 2.5074 ns and CLK at 0.0186 ns:
+    Q = 1 written by a clock pulse of 2 ns, the clock low for 5 ns before the edge that
+    captures D = 0, and the reference delay taken with D 1 ns clear of the clock ramp."""
+    d_slew, clock_slew, load, low = 2.5074, 0.0186, conventions.loads[0], 5.0
+    vdd, half = conventions.vdd, conventions.input_threshold["rise"]
+    d_full, clock_full = conventions.ramp(d_slew, "rise"), conventions.ramp(clock_slew, "rise")
+    fast = conventions.ramp(conventions.slews[0], "fall")
+    write = 0.5
+    written = write + 2.0
+    capture = written + low
+    model_lib, model_section = kit.model_lib("tt")
+    runs = {}
+
+    def edge(time, full, start, final):
+        begin = time - half * full
+        return f"{begin:.9g}n {start:g} {begin + full:.9g}n {final:g}"
+
+    def run(offset):
+        clock = " ".join(["0 0", edge(write, clock_full, 0, vdd), edge(written, clock_full, vdd, 0),
+                          edge(capture, clock_full, 0, vdd)])
+        data = " ".join([f"0 {vdd:g}", edge(written + 0.5, fast, vdd, 0),
+                         edge(capture + offset, d_full, 0, vdd)])
+        stop = capture + offset + d_full + 2
+        deck = (CASES / "flop_hold_written.sp").read_text().format(
+            low=f"{low:g}", offset=f"{offset:g}", load=f"{load:g}", model_lib=model_lib,
+            model_section=model_section, netlist=flop.netlist, temp=f"{conventions.temp:g}",
+            vdd=f"{vdd:g}", clk=clock, d=data, stop=f"{stop:.9g}", stop_less=f"{stop - 0.001:.9g}",
+            before=f"{capture - half * clock_full - 0.1:.9g}", half=f"{half * vdd:g}")
+        values, output = spice(kit, deck, tmp_path / f"run{len(runs)}")
+        assert "final" in values and "written" in values, output[-2000:]
+        assert values["written"] > 0.9 * vdd
+        runs[offset] = values
+        return values.get("delay"), values["final"]
+
+    reference = (1 - half) * clock_full + half * d_full + CLEAR
+    delay, final = run(reference)
+    assert delay is not None and final < 0.1 * vdd
+
+    def passing(offset):
+        found, level = run(offset)
+        return level <= EXCURSION * vdd and found is not None and found <= delay * (1 + PUSHOUT)
+
+    found = bisect(passing, -1.5, reference)
+    table = table_entry("sg13g2_dfrbpq_1", "D", "hold_rising", "rise_constraint", d_slew,
+                        clock_slew)
+    print(f"flop hold: table {table * 1000:.1f} ps, searched {found * 1000:.1f} ps after a clock "
+          f"pulse, {len(runs)} runs")
+    assert within_bound(found, table)
