@@ -1,5 +1,5 @@
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from .liberty import Table, TimingGroup
 from .logic import Arc, LogicError, State, recognise
@@ -13,6 +13,9 @@ BRACKET = 1.0
 WIDEN = 2.0
 HALVINGS = 11
 LONG_SETUP = 1.0
+CLEAR = 1.0
+WRITE_WIDTH = 1.0
+GAP = 0.5
 PROBE_OPTIONS = "reltol=1e-4 trtol=0.1"
 PROBE_STEP = 0.02
 INTERPOLATION_PERCENT = 5.0
@@ -492,24 +495,69 @@ def event(storage, constraint, constrained_slew, related_slew, offset, variant=(
     return Event(start, edges, old_iq, out, held, held, None)
 
 
-def probe_job(setup, constraint, constrained_slew, related_slew, offset, key, variant=()):
-    storage, conventions = setup.storage, setup.conventions
-    cell, vdd = setup.cell, conventions.vdd
-    happening = event(storage, constraint, constrained_slew, related_slew, offset, variant)
-
-    # shift every edge so that the earliest ramp starts at T_START
+def ramp_span(conventions, start, edges):
+    """Time at which the earliest ramp begins and a time by which every ramp has ended."""
     starts, ends = [], []
-    for pin, edges in happening.edges.items():
-        current = happening.start[pin]
-        for time, slew in edges:
+    for pin, times in edges.items():
+        current = start[pin]
+        for time, slew in times:
             edge = edge_of(1 - current)
             full = conventions.ramp(slew, edge)
             starts.append(time - conventions.input_threshold[edge] * full)
             ends.append(time + full)
             current = 1 - current
-    shift = T_START - min(starts)
+    return min(starts), max(ends)
+
+
+def written_first(storage, conventions, happening, pulse_slew):
+    """A flip-flop run whose stored value a clock pulse writes ahead of the event, and the time
+    from which the run is judged.
+
+    From the operating point with the clock stopped, nets of the clocked feedback stacks float
+    to levels that no running clock leaves them at, and a slow data edge then captures
+    otherwise. The data take the levels that capture the stored value for the pulse and move
+    to the event's levels after it, and a forcing input that is active at the start holds
+    the data where they are.
+    """
+    clock, th = storage.clock, conventions.input_threshold
+    start, edges = dict(happening.start), {pin: list(times) for pin, times in happening.edges.items()}
+    watch = ramp_span(conventions, start, edges)[0] - GAP
+    forced = any(forcing and start[forcing[0]] == forcing[1]
+                 for forcing in (storage.clear, storage.preset))
+    write = dict(start) if forced else dict(start, **data_settings(storage)[happening.iq])
+
+    end = watch
+    fast = conventions.slews[0]
+    for pin in storage.data:
+        if write[pin] != start[pin]:
+            edge = edge_of(start[pin])
+            full = conventions.ramp(fast, edge)
+            edges[pin] = [(watch - (1 - th[edge]) * full, fast)] + edges.get(pin, [])
+            end = min(end, watch - full - GAP)
+
+    level = start[clock]
+    back, away = edge_of(level), edge_of(1 - level)
+    second = end - (1 - th[back]) * conventions.ramp(pulse_slew, back)
+    first = second - conventions.ramp(pulse_slew, away) - WRITE_WIDTH
+    edges[clock] = [(first, pulse_slew), (second, pulse_slew)] + edges.get(clock, [])
+    return replace(happening, start=write, edges=edges), watch
+
+
+def probe_job(setup, constraint, constrained_slew, related_slew, offset, key, variant=()):
+    storage, conventions = setup.storage, setup.conventions
+    cell, vdd = setup.cell, conventions.vdd
+    happening = event(storage, constraint, constrained_slew, related_slew, offset, variant)
+    watch = None
+    if storage.kind == "ff":
+        pulse_slew = related_slew if constraint.related == storage.clock else conventions.slews[0]
+        happening, watch = written_first(storage, conventions, happening, pulse_slew)
+
+    # shift every edge so that the earliest ramp starts at T_START
+    earliest, latest = ramp_span(conventions, happening.start, happening.edges)
+    shift = T_START - earliest
+    judged = T_START if watch is None else watch + shift
     load = conventions.loads[0]
-    stop = max(ends) + shift + settle_time(load, setup.drive, setup.depth)
+    stop = latest + shift + settle_time(load, setup.drive, setup.depth)
 
     sources, pins = [], {cell.vdd: "vdd", cell.vss: "vss"}
     for pin in cell.inputs:
@@ -531,15 +579,16 @@ def probe_job(setup, constraint, constrained_slew, related_slew, offset, key, va
     runs = [f"tran 1p {number(stop)}n 0 {number(PROBE_STEP)}n",
             f"meas tran i find v(out) at={number(T_START * 0.5)}n",
             f"meas tran f find v(out) at={number(stop - 0.001)}n",
-            f"meas tran hi max v(out) from={number(T_START)}n to={number(stop - 0.001)}n",
-            f"meas tran lo min v(out) from={number(T_START)}n to={number(stop - 0.001)}n"]
+            f"meas tran hi max v(out) from={number(judged)}n to={number(stop - 0.001)}n",
+            f"meas tran lo min v(out) from={number(judged)}n to={number(stop - 0.001)}n"]
     optional = []
     if happening.trigger:
         pin, edge = happening.trigger
         out_edge = edge_of(happening.target)
         level_in = conventions.input_threshold[edge] * vdd
-        runs.append(f"meas tran d trig v(in_{pin.lower()}) val={number(level_in)} {edge}=1 "
-                    f"targ v(out) val={number(level_out[out_edge])} {out_edge}=1")
+        runs.append(f"meas tran d trig v(in_{pin.lower()}) val={number(level_in)} "
+                    f"td={number(judged)}n {edge}=1 targ v(out) val={number(level_out[out_edge])} "
+                    f"td={number(judged)}n {out_edge}=1")
         optional.append("d")
     deck = fill("clocked.sp", kind=constraint.timing_type, cell=cell.name,
                 related=constraint.related, pin=constraint.pin,
@@ -550,7 +599,8 @@ def probe_job(setup, constraint, constrained_slew, related_slew, offset, key, va
                 temp=number(conventions.temp), options=PROBE_OPTIONS, vdd=number(vdd),
                 sources="\n".join(sources), instances="\n".join(lines),
                 nodesets=nodeset_lines(sets, vdd), runs="\n".join(runs))
-    checks = [("i", happening.out_start * vdd, EXCURSION * vdd)]
+    out_start = output_level(storage, happening.out, happening.start, happening.iq)
+    checks = [("i", out_start * vdd, EXCURSION * vdd)]
     job = Job("constraint", key, deck, ["i", "f", "hi", "lo"], checks, None, tuple(optional))
     return job, happening
 
@@ -582,6 +632,7 @@ class Entry:
     halvings: int = HALVINGS
     variant: tuple = ()
     reference: float | None = None
+    reference_offset: float | None = None   # a run apart from the bracket that sets the reference
     step: str = "ends"
     left: int = 0
     value: float | None = None
@@ -610,12 +661,35 @@ class Entry:
 
     def offsets(self):
         if self.step == "ends":
-            return [self.low, self.high]
+            return [self.low, self.high] + ([self.reference_offset]
+                                            if self.reference_offset is not None else [])
         if self.step == "widen high":
             return [self.high + WIDEN]
         if self.step == "widen low":
             return [self.widened_low()]
         return [round((self.low + self.high) / 2, 9)]
+
+
+def reference_offset(constraint, conventions, constrained_slew, related_slew, high):
+    """Offset of the run that sets a push-out reference, with the constrained edge clear of the
+    related pin's whole ramp by CLEAR, or None where the bracket's passing end already is.
+
+    A reference taken inside the related ramp is itself pushed out, and at a slow related
+    ramp the delay grows so little with the offset that the 10 % point then moves far.
+    """
+    kind = constraint.timing_type.split("_")[0]
+    if constraint.judge != "pushout" or kind not in ("setup", "hold", "recovery"):
+        return None
+    th = conventions.input_threshold
+    related_edge = "rise" if constraint.timing_type.endswith("_rising") else "fall"
+    related = conventions.ramp(related_slew, related_edge)
+    constrained = conventions.ramp(constrained_slew, constraint.edge)
+    if kind == "hold":
+        clear = (1 - th[related_edge]) * related + th[constraint.edge] * constrained
+    else:
+        clear = th[related_edge] * related + (1 - th[constraint.edge]) * constrained
+    offset = round(clear + CLEAR, 9)
+    return offset if offset > high else None
 
 
 def bracket(constraint, conventions, constrained_slew):
@@ -649,8 +723,17 @@ def take(entry, results, vdd):
         outcomes.append((offset, happening, outcome))
 
     if entry.step == "ends":
-        (_, low_event, low_values), (_, high_event, high_values) = outcomes
-        high_pass, entry.reference = passes(high_event, high_values, vdd)
+        (_, low_event, low_values), (_, high_event, high_values) = outcomes[:2]
+        if entry.reference_offset is None:
+            high_pass, entry.reference = passes(high_event, high_values, vdd)
+        else:
+            _, reference_event, reference_values = outcomes[2]
+            ok, entry.reference = passes(reference_event, reference_values, vdd)
+            if not ok:
+                entry.error = (f"{entry.where()}: the reference run at "
+                               f"{entry.reference_offset:g} ns does not pass")
+                return
+            high_pass, _ = passes(high_event, high_values, vdd, entry.reference)
         low_pass, _ = passes(low_event, low_values, vdd, entry.reference)
         if high_pass and not low_pass:
             entry.step, entry.left = "halve", entry.halvings
@@ -660,7 +743,10 @@ def take(entry, results, vdd):
             entry.step = "widen low"
     elif entry.step == "widen high":
         offset, happening, values = outcomes[0]
-        ok, entry.reference = passes(happening, values, vdd)
+        if entry.reference_offset is None:
+            ok, entry.reference = passes(happening, values, vdd)
+        else:
+            ok, _ = passes(happening, values, vdd, entry.reference)
         if not ok:
             entry.error = (f"{entry.where()}: no pass in [{entry.low:g}, {offset:g}] ns, "
                            "widened once")
@@ -767,8 +853,10 @@ def constraint_entries(setup, header, constraint, halvings=HALVINGS):
     found = []
     for x, y in points + [check]:
         low, high = bracket(constraint, setup.conventions, x)
-        found.append(Worst([Entry(setup, constraint, x, x if y is None else y, low, high,
-                                  halvings, variant)
+        related = x if y is None else y
+        far = reference_offset(constraint, setup.conventions, x, related, high)
+        found.append(Worst([Entry(setup, constraint, x, related, low, high, halvings, variant,
+                                  reference_offset=far)
                             for variant in variants(setup.storage, constraint)]))
     return found[:-1], found[-1]
 

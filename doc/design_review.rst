@@ -204,3 +204,8 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
      - high
      - Drive and enable tables are indexed by the net load, and decks place it less that capacitance.
      - ``tests/test_three_state.py::test_path_through_the_driver_into_a_light_load``
+   * - 31
+     - A latch setup referenced inside a 4.18 ns GATE ramp, and flip-flop runs from a clock-stopped operating point, were each about 18 ps optimistic.
+     - high
+     - References lie 1 ns clear of the related ramp, and a clock pulse writes each flip-flop's state.
+     - ``tests/test_clocked.py::test_latch_setup_at_the_slowest_gate_against_a_clear_reference`` and ``test_flop_hold_after_a_clock_pulse``

@@ -10,7 +10,8 @@ from agedlib.characterise import cell_setup
 from agedlib.clocked import (BRACKET, EXCURSION, PUSHOUT, ConstraintTable, Entry, Event,
                              SearchError, Worst, arc_instances, bracket, check_written_constraints,
                              clocked_job, clocked_values, constraint_groups, constraints_of,
-                             interpolation_miss, passes, probe_job, recognise_cell, search)
+                             interpolation_miss, passes, probe_job, recognise_cell,
+                             reference_offset, search)
 from agedlib.liberty import Table
 from agedlib.netlist import read_cell
 from agedlib.runner import T_START, run_jobs
@@ -125,6 +126,84 @@ def test_search_outside_the_bracket_fails(flop, crossing):
                      log=lambda text: None)
     assert entries[0].value is None
     assert "widened once" in entries[0].error and "ns" in entries[0].error
+
+
+def stepped(steps, vdd=1.2):
+    """Runs whose clock-to-output delay steps down with the offset, each step (from, ps), and
+    which fail below the last."""
+    def run(jobs, label):
+        results = {}
+        for job in jobs:
+            offset = job.key[-1]
+            delay = next((ps for start, ps in steps if offset >= start), None)
+            results[job.key] = {"i": 0.0, "f": vdd if delay else 0.0, "hi": vdd, "lo": 0.0}
+            if delay:
+                results[job.key]["d"] = delay * 1e-12
+        return results
+    return run
+
+
+def test_reference_run_apart_from_the_bracket(flop):
+    constraint = one(flop, "setup_rising", "rise")
+    steps = [(2.0, 100), (0.5, 108), (0.3, 115)]
+    for far, crossing, runs in ((None, 0.3, 13), (3.1, 0.5, 14)):
+        entry = Entry(flop, constraint, 0.0186, 0.0186, -BRACKET, BRACKET, reference_offset=far)
+        search([entry], stepped(steps), log=lambda text: None)
+        assert entry.error is None and entry.runs == runs
+        assert crossing <= entry.value <= crossing + 0.001
+
+    entry = Entry(flop, constraint, 0.0186, 0.0186, -BRACKET, BRACKET, reference_offset=3.1)
+    search([entry], stepped([(5.0, 100)]), log=lambda text: None)
+    assert "the reference run at 3.1 ns does not pass" in entry.error
+
+
+def test_reference_clear_of_the_related_ramp(flop, latch, conventions):
+    ramp = conventions.ramp
+    hold = one(flop, "hold_rising", "rise")
+    clear = 0.5 * ramp(0.0186, "rise") + 0.5 * ramp(2.5074, "rise") + 1.0
+    assert reference_offset(hold, conventions, 2.5074, 0.0186, BRACKET) == pytest.approx(clear)
+    setup = one(latch, "setup_falling", "rise")
+    clear = 0.5 * ramp(2.5074, "fall") + 0.5 * ramp(0.0186, "rise") + 1.0
+    assert reference_offset(setup, conventions, 0.0186, 2.5074, BRACKET) == pytest.approx(clear)
+
+    # the bracket's passing end serves where it lies as far out, just past or not
+    assert reference_offset(setup, conventions, 0.0186, 2.5074, clear - 0.001) is not None
+    assert reference_offset(setup, conventions, 0.0186, 2.5074, clear + 0.001) is None
+    for constraint in (one(flop, "removal_rising", "rise"), one(latch, "hold_falling", "rise"),
+                       one(flop, "min_pulse_width", "rise")):
+        assert reference_offset(constraint, conventions, 2.5074, 2.5074, BRACKET) is None
+
+
+def pwl_points(deck, source):
+    line = next(l for l in deck.splitlines() if l.startswith(f"{source} "))
+    numbers = re.search(r"pwl\((.*)\)", line)[1].split()
+    return [(float(numbers[k].rstrip("n")), float(numbers[k + 1])) for k in range(0, len(numbers), 2)]
+
+
+def test_flip_flop_run_starts_from_a_written_state(flop, latch, conventions):
+    vdd = conventions.vdd
+    hold = one(flop, "hold_rising", "rise")
+    job, happening = probe_job(flop, hold, 2.5074, 0.0186, 0.2, ("key",))
+
+    # Q = 1 written with D = 1 by a clock pulse, D falls after it, then the capturing edge
+    clock, data = pwl_points(job.deck, "vclk"), pwl_points(job.deck, "vd")
+    assert [level for _, level in clock] == [0, 0, vdd, vdd, 0, 0, vdd]
+    assert [level for _, level in data] == [vdd, vdd, 0, 0, vdd]
+    assert clock[4][0] < data[1][0] and data[2][0] < data[3][0]
+    assert happening.start["D"] == 1 and happening.iq == 1
+    judged = re.search(r"meas tran d trig v\(in_clk\) val=0.6 td=(\S+)n rise=1", job.deck)
+    assert judged and data[2][0] <= float(judged[1]) < data[3][0]
+    assert f"hi max v(out) from={judged[1]}n" in job.deck
+
+    # a run with the clear active writes nothing into the data
+    job, happening = probe_job(flop, one(flop, "removal_rising", "rise"), 0.0186, 0.0186, 0.2,
+                               ("key",))
+    assert [level for _, level in pwl_points(job.deck, "vclk")][:5] == [0, 0, vdd, vdd, 0]
+    assert "vd " not in job.deck
+
+    # a latch runs from its operating point as before
+    job, _ = probe_job(latch, one(latch, "setup_falling", "rise"), 0.0186, 0.0186, 0.2, ("key",))
+    assert len(pwl_points(job.deck, "vgate")) == 3
 
 
 # interpolation check

@@ -168,13 +168,15 @@ A constraint is the offset between the 50 % points of the two edges at which the
 
 | constraint | the cell passes when |
 |---|---|
-| flip-flop setup, recovery | the output takes the new value with a clock-to-output delay at most 10 % above that of the run at the passing end of the bracket |
+| flip-flop setup, recovery | the output takes the new value with a clock-to-output delay at most 10 % above that of the reference run |
 | flip-flop hold | the output, which starts opposite to the value captured before the data change, takes that value with a delay at most 10 % above the reference |
 | latch setup | the output follows the data with a data-to-output delay at most 10 % above the reference and still holds the new value at the end of the run |
 | latch hold, flip-flop removal | the output keeps its value to within 10 % of the supply over the whole run |
 | pulse width | the output takes the new value with a delay from the pulse's first edge at most 10 % above that of the reference. A clock pulse is searched for either captured value and a clear pulse at either clock level, and the table holds the larger |
 
-Each entry is found by bisection over one-instance runs: both ends of the bracket (-1 ns to +1 ns about the clock edge; a pulse width from the full ramp time less 1 ns to the ramp time plus 1 ns), then eleven halvings to under 1 ps, the value written being the passing end. Where the two ends do not straddle the pass, one more run widens the bracket by 2 ns on the failing side (a pulse width down to minus its ramp time, where no pulse is left), and an entry that still has none fails with its bracket named. Every open entry of every table runs in one round of the job pool. A run has `reltol=1e-4`, `trtol=0.1` and a 20 ps maximum step. One `sg13g2_dfrbpq_1` run (the D rise setup at 0.51636 ns on both pins) takes 0.48 s, the median of twenty runs at offsets from -0.3 to +0.65 ns on one otherwise idle core (0.29 to 0.64 s), timed with the deck of commit cfd877e, against the 0.42 s of one instance on which the agedlib architecture (section Budgets) counts its 8 min for the fresh second set. The table of each constraint is then searched once more at the middle of the last interval of each axis, and bilinear interpolation must meet that search within 5 % or 2 ps, or the arc is left out and listed. `agedlib library` writes these comparisons to `build/lib/CORNER/constraints.txt`, and `agedlib constraint-check` repeats the search on the written library in `.ci/run`.
+The reference run of a setup, hold or recovery entry has the constrained edge 1 ns clear of the related pin's whole ramp, because a reference inside the ramp is itself pushed out, and at a slow related ramp the 10 % point then moves far (the `sg13g2_dlhq_1` D rise setup at a GATE slew of 2.5074 ns was 252.9 ps in the `tt` sample of commit 324e7ee, with the reference at the bracket's end, against 271.3 ps in `tests/test_clocked.py::test_latch_setup_at_the_slowest_gate_against_a_clear_reference`). A pulse width takes the run at the passing end of its bracket, whose second edge already lies clear of the first ramp. Every flip-flop run writes its stored value with a clock pulse, 1 ns wider than its ramp, and the data then take the levels of the event 0.5 ns before its first edge. From the operating point with the clock stopped, two nets of the clocked feedback stacks of `sg13g2_dfrbpq_1` float to levels that no running clock leaves them at, which set the D rise hold at a D slew of 2.5074 ns to -302.7 ps in the same sample against -284.7 ps in `test_flop_hold_after_a_clock_pulse`. The delay and the output's excursion are judged from the end of the written state. A latch runs from its operating point.
+
+Each entry is found by bisection over one-instance runs: both ends of the bracket (-1 ns to +1 ns about the clock edge; a pulse width from the full ramp time less 1 ns to the ramp time plus 1 ns), and the reference run, then eleven halvings to under 1 ps, the value written being the passing end. Where the two ends do not straddle the pass, one more run widens the bracket by 2 ns on the failing side (a pulse width down to minus its ramp time, where no pulse is left), and an entry that still has none fails with its bracket named. Every open entry of every table runs in one round of the job pool. A run has `reltol=1e-4`, `trtol=0.1` and a 20 ps maximum step. One `sg13g2_dfrbpq_1` run (the D rise setup at 0.51636 ns on both pins) takes 0.48 s, the median of twenty runs at offsets from -0.3 to +0.65 ns on one otherwise idle core (0.29 to 0.64 s), timed with the deck of commit cfd877e, against the 0.42 s of one instance on which the agedlib architecture (section Budgets) counts its 8 min for the fresh second set. The table of each constraint is then searched once more at the middle of the last interval of each axis, and bilinear interpolation must meet that search within 5 % or 2 ps, or the arc is left out and listed. `agedlib library` writes these comparisons to `build/lib/CORNER/constraints.txt`, and `agedlib constraint-check` repeats the search on the written library in `.ci/run`.
 
 ### Ageing states and corners
 
