@@ -81,11 +81,11 @@ library (sg13g2_aged_tt_offline) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.110102, 0.300053, 0.457671, 0.618251");
+          values ("0.111078, 0.299077, 0.456104, 0.616454");
         }
         fall_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.151117, 0.260014, 0.355007, 0.443103");
+          values ("0.151117, 0.260014, 0.355791, 0.443103");
         }
       }
     }
@@ -104,20 +104,20 @@ library (sg13g2_aged_tt_offline) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.120117, 0.046875, 0.00585938, -0.0371094", \
+            "0.121094, 0.046875, 0.00585938, -0.0361328", \
             "0.282227, 0.194336, 0.146484, 0.100586", \
-            "0.419922, 0.31543, 0.257812, 0.207031", \
-            "0.564453, 0.445312, 0.378906, 0.321289" \
+            "0.420898, 0.31543, 0.258789, 0.207031", \
+            "0.56543, 0.445312, 0.378906, 0.322266" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.117188, -0.00878906, -0.0878906, -0.167969", \
-            "0.296875, 0.170898, 0.0888672, 0.00488281", \
-            "0.452148, 0.327148, 0.24707, 0.162109", \
-            "0.624023, 0.495117, 0.417969, 0.336914" \
+            "0.120117, -0.00585938, -0.0859375, -0.166992", \
+            "0.298828, 0.173828, 0.0908203, 0.00683594", \
+            "0.453125, 0.330078, 0.25, 0.166016", \
+            "0.625977, 0.499023, 0.422852, 0.34082" \
           );
         }
       }
@@ -128,20 +128,20 @@ library (sg13g2_aged_tt_offline) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0449219, -0.00195312, 0.0283203, 0.0625", \
-            "-0.163086, -0.133789, -0.103516, -0.0683594", \
-            "-0.227539, -0.229492, -0.201172, -0.166016", \
-            "-0.28125, -0.321289, -0.300781, -0.268555" \
+            "-0.0419922, 0.000976562, 0.03125, 0.0664062", \
+            "-0.152344, -0.128906, -0.0996094, -0.0644531", \
+            "-0.212891, -0.222656, -0.195312, -0.161133", \
+            "-0.262695, -0.311523, -0.293945, -0.261719" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0224609, 0.0751953, 0.140625, 0.211914", \
-            "-0.164062, -0.0830078, -0.0205078, 0.0507812", \
-            "-0.246094, -0.207031, -0.154297, -0.0869141", \
-            "-0.325195, -0.337891, -0.300781, -0.242188" \
+            "-0.0205078, 0.078125, 0.142578, 0.212891", \
+            "-0.157227, -0.078125, -0.015625, 0.0546875", \
+            "-0.236328, -0.199219, -0.147461, -0.0810547", \
+            "-0.311523, -0.326172, -0.291016, -0.233398" \
           );
         }
       }
@@ -161,8 +161,8 @@ library (sg13g2_aged_tt_offline) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.129883, 0.0566406, 0.015625, -0.0273438", \
-            "0.283203, 0.200195, 0.155273, 0.112305", \
+            "0.129883, 0.0566406, 0.015625, -0.0263672", \
+            "0.28418, 0.200195, 0.15625, 0.112305", \
             "0.429688, 0.333984, 0.283203, 0.235352", \
             "0.609375, 0.50293, 0.445312, 0.392578" \
           );
@@ -175,10 +175,10 @@ library (sg13g2_aged_tt_offline) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.101562, -0.0419922, -0.00683594, 0.03125", \
-            "-0.25, -0.182617, -0.145508, -0.107422", \
-            "-0.381836, -0.307617, -0.268555, -0.228516", \
-            "-0.539062, -0.463867, -0.422852, -0.381836" \
+            "-0.102539, -0.0419922, -0.00683594, 0.03125", \
+            "-0.251953, -0.182617, -0.145508, -0.107422", \
+            "-0.384766, -0.308594, -0.268555, -0.228516", \
+            "-0.542969, -0.464844, -0.423828, -0.382812" \
           );
         }
       }

@@ -81,11 +81,11 @@ library (sg13g2_aged_tt_p100n100_offline) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.125727, 0.323491, 0.488235, 0.639807");
+          values ("0.126703, 0.322514, 0.486667, 0.638011");
         }
         fall_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.174555, 0.320561, 0.47021, 0.631724");
+          values ("0.175531, 0.320561, 0.47021, 0.631724");
         }
       }
     }
@@ -104,20 +104,20 @@ library (sg13g2_aged_tt_p100n100_offline) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.133789, 0.0576172, 0.0234375, -0.00390625", \
-            "0.305664, 0.213867, 0.173828, 0.143555", \
-            "0.456055, 0.34668, 0.294922, 0.257812", \
-            "0.610352, 0.483398, 0.419922, 0.375" \
+            "0.134766, 0.0576172, 0.0234375, -0.00292969", \
+            "0.305664, 0.214844, 0.173828, 0.143555", \
+            "0.457031, 0.34668, 0.294922, 0.258789", \
+            "0.610352, 0.483398, 0.419922, 0.375977" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.138672, 0.000976562, -0.0810547, -0.154297", \
-            "0.342773, 0.207031, 0.121094, 0.0439453", \
-            "0.541992, 0.408203, 0.323242, 0.245117", \
-            "0.770508, 0.632812, 0.552734, 0.476562" \
+            "0.140625, 0.00390625, -0.0791016, -0.152344", \
+            "0.344727, 0.208984, 0.123047, 0.0458984", \
+            "0.543945, 0.411133, 0.326172, 0.249023", \
+            "0.773438, 0.636719, 0.557617, 0.483398" \
           );
         }
       }
@@ -128,20 +128,20 @@ library (sg13g2_aged_tt_p100n100_offline) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0498047, -0.00488281, 0.0175781, 0.0361328", \
-            "-0.180664, -0.146484, -0.124023, -0.105469", \
-            "-0.250977, -0.249023, -0.227539, -0.208984", \
-            "-0.300781, -0.341797, -0.327148, -0.30957" \
+            "-0.0458984, -0.000976562, 0.0214844, 0.0400391", \
+            "-0.168945, -0.140625, -0.119141, -0.100586", \
+            "-0.232422, -0.241211, -0.22168, -0.203125", \
+            "-0.276367, -0.331055, -0.319336, -0.301758" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0263672, 0.0791016, 0.145508, 0.207031", \
-            "-0.193359, -0.104492, -0.0410156, 0.0214844", \
-            "-0.306641, -0.265625, -0.212891, -0.155273", \
-            "-0.424805, -0.442383, -0.40918, -0.362305" \
+            "-0.0244141, 0.0830078, 0.148438, 0.208984", \
+            "-0.186523, -0.0996094, -0.0361328, 0.0253906", \
+            "-0.292969, -0.256836, -0.204102, -0.148438", \
+            "-0.407227, -0.428711, -0.396484, -0.350586" \
           );
         }
       }
@@ -162,8 +162,8 @@ library (sg13g2_aged_tt_p100n100_offline) {
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
             "0.144531, 0.0673828, 0.0332031, 0.00683594", \
-            "0.308594, 0.22168, 0.18457, 0.157227", \
-            "0.463867, 0.363281, 0.318359, 0.286133", \
+            "0.308594, 0.222656, 0.185547, 0.157227", \
+            "0.464844, 0.364258, 0.319336, 0.287109", \
             "0.644531, 0.530273, 0.475586, 0.436523" \
           );
         }
@@ -175,10 +175,10 @@ library (sg13g2_aged_tt_p100n100_offline) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.112305, -0.0507812, -0.0214844, 0", \
-            "-0.271484, -0.202148, -0.171875, -0.149414", \
-            "-0.413086, -0.333984, -0.299805, -0.276367", \
-            "-0.567383, -0.484375, -0.448242, -0.421875" \
+            "-0.114258, -0.0507812, -0.0224609, 0", \
+            "-0.273438, -0.202148, -0.172852, -0.150391", \
+            "-0.416016, -0.334961, -0.300781, -0.276367", \
+            "-0.572266, -0.486328, -0.448242, -0.421875" \
           );
         }
       }
