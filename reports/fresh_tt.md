@@ -1,4 +1,4 @@
-Written by `agedlib fresh-report` on commit 129fe9e, from the sign-off's report.json (signoff 1.6c, verdict OPEN) and models/reference.tt.csv of the same run, and from the release and enable figures of the library build that the sign-off judged.
+Written by `agedlib fresh-report` on commit d35b3cf, from the sign-off's report.json (signoff 1.6c, verdict OPEN) and models/reference.tt.csv of the same run, and from the release and enable figures of the library build that the sign-off judged.
 
 # Fresh tt library against the kit and ngspice
 
@@ -6,13 +6,13 @@ The sign-off compares every delay and slew entry of the written `tt` library tha
 
 | figure | value | limit |
 |---|---|---|
-| kit median error, plain netlists | 2.88 % | 25 % |
-| entries compared with the kit | 13422 | |
-| kit median error of the constraint tables, not judged by the sign-off | 3.97 % over 176 entries | |
+| kit median error, plain netlists | 3.10 % | 25 % |
+| entries compared with the kit | 14010 | |
+| kit median error of the constraint tables, not judged by the sign-off | 4.25 % over 176 entries | |
 | delay and slew items re-simulated | 348 | |
-| items failed | 2 | 0 |
-| failed items on the list of unmet figures | 2 | |
-| worst item error | 10.93 % (sg13g2_ebufn_2/tt/delay/TE_B-Z@A/rise/between) | 5 % or 2 ps |
+| items failed | 20 | 0 |
+| failed items on the list of unmet figures | 20 | |
+| worst item error | 44.35 % (sg13g2_ebufn_2/tt/slew/TE_B-Z~neg/fall) | 5 % or 2 ps |
 
 ## Error against the kit's tables
 
@@ -24,7 +24,7 @@ Relative difference of each entry from the kit's value, by cell.
 | sg13g2_buf_8 | 252 | 5.94 % | 27.5 % |
 | sg13g2_dfrbpq_1 | 294 | 1.52 % | 8.9 % |
 | sg13g2_dlhq_1 | 588 | 1.13 % | 9.8 % |
-| sg13g2_ebufn_2 | 1568 | 4.69 % | 113.7 % |
+| sg13g2_ebufn_2 | 2156 | 6.76 % | 308.4 % |
 | sg13g2_inv_1 | 360 | 5.42 % | 21.0 % |
 | sg13g2_mux2_1 | 2436 | 1.69 % | 32.6 % |
 | sg13g2_nand2_1 | 1360 | 4.25 % | 22.5 % |
@@ -32,13 +32,13 @@ Relative difference of each entry from the kit's value, by cell.
 | sg13g2_xnor2_1 | 1836 | 1.70 % | 19.7 % |
 
 ```
-   [0, 1) % | ######################################   3081
-   [1, 2) % | ##############################           2431
-   [2, 5) % | ######################################## 3246
-  [5, 10) % | #################################        2681
- [10, 25) % | ###################                      1544
- [25, 50) % | #####                                    371
-[50, inf) % | #                                        68
+   [0, 1) % | ###################################      2929
+   [1, 2) % | ##############################           2555
+   [2, 5) % | ######################################## 3388
+  [5, 10) % | ###################################      2935
+ [10, 25) % | ######################                   1856
+ [25, 50) % | ###                                      291
+[50, inf) % | #                                        56
 ```
 
 ## Error against ngspice
@@ -46,27 +46,27 @@ Relative difference of each entry from the kit's value, by cell.
 Distance of each re-simulated table entry from the ngspice result (from the range over side states, for a group without `when`).
 
 ```
-[0, 0.5) % | ######################################## 264
-[0.5, 1) % | ######                                   41
-  [1, 2) % | #####                                    30
-  [2, 3) % | #                                        9
-  [3, 4) % |                                          2
+[0, 0.5) % | ######################################## 247
+[0.5, 1) % | ######                                   35
+  [1, 2) % | #####                                    31
+  [2, 3) % | ##                                       11
+  [3, 4) % | #                                        4
   [4, 5) % |                                          0
-[5, inf) % |                                          2
+[5, inf) % | ###                                      20
 ```
 
 | item | table | ngspice | error | on the list of unmet figures |
 |---|---|---|---|---|
-| sg13g2_ebufn_2/tt/delay/TE_B-Z@A/rise/between | 100.84 ps | 90.55 to 90.91 ps | 10.93 % | yes |
-| sg13g2_ebufn_2/tt/slew/TE_B-Z@A/rise/between | 184.99 ps | 195.99 to 196.44 ps | 5.61 % | yes |
-| sg13g2_a21oi_1/tt/slew/A2-Y@A1&!B1/fall/between | 152.70 ps | 157.59 ps | 3.11 % |  |
-| sg13g2_ebufn_2/tt/slew/TE_B-Z~neg/rise | 124.92 ps | 128.81 ps | 3.03 % |  |
-| sg13g2_ebufn_2/tt/delay/TE_B-Z~neg/fall | 77.01 ps | 74.82 ps | 2.92 % |  |
-| sg13g2_ebufn_2/tt/delay/TE_B-Z~neg/rise | 158.17 ps | 153.94 ps | 2.75 % |  |
-| sg13g2_a21oi_1/tt/delay/A2-Y@A1&!B1/fall/between | 226.78 ps | 232.86 ps | 2.61 % |  |
-| sg13g2_nor3_2/tt/slew/A-Y@!B&!C/fall/between | 142.30 ps | 145.95 ps | 2.50 % |  |
-| sg13g2_a21oi_1/tt/delay/B1-Y@A1&!A2/rise/between | 897.77 ps | 918.94 ps | 2.30 % |  |
-| sg13g2_mux2_1/tt/slew/A1-X@!A0&S/fall/between | 40.01 ps | 40.93 ps | 2.26 % |  |
+| sg13g2_ebufn_2/tt/slew/TE_B-Z~neg/fall | 17.38 ps | 31.24 to 31.27 ps | 44.35 % | yes |
+| sg13g2_ebufn_2/tt/delay/TE_B-Z@A/rise/between | 100.84 ps | 163.34 to 163.73 ps | 38.26 % | yes |
+| sg13g2_ebufn_2/tt/slew/TE_B-Z@!A/fall/between | 35.23 ps | 48.67 to 48.73 ps | 27.61 % | yes |
+| sg13g2_ebufn_2/tt/slew/TE_B-Z@A/rise/between | 184.99 ps | 227.95 to 228.23 ps | 18.85 % | yes |
+| sg13g2_ebufn_2/tt/slew/TE_B-Z~neg/rise | 124.93 ps | 149.58 to 149.72 ps | 16.48 % | yes |
+| sg13g2_ebufn_2/tt/slew/TE_B-Z~neg/fall/between | 71.01 ps | 84.68 to 84.75 ps | 16.14 % | yes |
+| sg13g2_ebufn_2/tt/delay/TE_B-Z~neg/rise | 158.17 ps | 184.72 to 184.85 ps | 14.38 % | yes |
+| sg13g2_ebufn_2/tt/slew/A-Z@!TE_B/rise/between | 155.99 ps | 179.39 ps | 13.04 % | yes |
+| sg13g2_ebufn_2/tt/slew/TE_B-Z@!A/fall | 94.81 ps | 108.19 to 108.28 ps | 12.37 % | yes |
+| sg13g2_ebufn_2/tt/delay/TE_B-Z~neg/fall | 78.86 ps | 89.74 to 89.86 ps | 12.12 % | yes |
 
 ## Aged corners against ngspice
 
@@ -74,7 +74,7 @@ The sign-off re-simulates the aged libraries on the aged netlists in the same wa
 
 | corner | items | failed | failed and listed | worst item error |
 |---|---|---|---|---|
-| tt_sp50_a10 | 312 | 3 | 3 | 7.22 % (sg13g2_ebufn_2/tt_sp50_a10/slew/TE_B-Z~neg/fall) |
+| tt_sp50_a10 | 312 | 18 | 18 | 29.08 % (sg13g2_ebufn_2/tt_sp50_a10/slew/TE_B-Z~neg/fall) |
 
 ## Three-state outputs
 
@@ -82,10 +82,10 @@ The enable tables start from the operating point of the disabled driver with the
 
 | state | slew (ns) | load (pF) | table (ps) | 1 ns hold (ps) | 20 ns hold (ps) | 1 us hold (ps) |
 |---|---|---|---|---|---|---|
-| sg13g2_ebufn_2/TE_B->Z/!A/three_state_enable | 0.0186 | 0.001 | 48.25 | 46.39 | 47.15 | 48.02 |
-| sg13g2_ebufn_2/TE_B->Z/!A/three_state_enable | 2.5074 | 0.001 | 213.90 | 201.98 | 206.34 | 212.36 |
-| sg13g2_ebufn_2/TE_B->Z/A/three_state_enable | 0.0186 | 0.001 | 30.84 | 29.27 | 29.99 | 30.73 |
-| sg13g2_ebufn_2/TE_B->Z/A/three_state_enable | 2.5074 | 0.001 | -188.59 | -218.52 | -204.67 | -190.48 |
+| sg13g2_ebufn_2/TE_B->Z/!A/three_state_enable | 0.0186 | 0.00666163 | 50.03 | 48.17 | 48.93 | 49.80 |
+| sg13g2_ebufn_2/TE_B->Z/!A/three_state_enable | 2.5074 | 0.00666163 | 218.77 | 207.19 | 211.38 | 217.26 |
+| sg13g2_ebufn_2/TE_B->Z/A/three_state_enable | 0.0186 | 0.00666163 | 30.84 | 29.27 | 29.99 | 30.73 |
+| sg13g2_ebufn_2/TE_B->Z/A/three_state_enable | 2.5074 | 0.00666163 | -188.59 | -218.52 | -204.67 | -190.48 |
 
 The release tables hold the delay from the enable input's threshold to the moment the driver current falls to 10 % of its value before the edge, with the output tied to the opposite rail as the next driver holds it, and the transition tables hold the same delay. Each table is re-simulated in a deck of one instance and one slew at the smallest and the largest grid slew and at the midpoint of the last interval. The delay with the output held at half the supply and the fall time of the driver current from 80 % to 20 % are figures, not checks.
 
