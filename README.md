@@ -52,7 +52,7 @@ A new user needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` o
 | `agedlib recognition-report` | writes `reports/recognition.md` |
 | `agedlib fresh-report` | writes `reports/fresh_tt.md` from the sign-off's `report.json` |
 | `python3 -m agedlib.mapping LIB ...` | reads each library in OpenSTA with no warning allowed, maps `tests/cases/adder_cmp.v` onto each library and the registered design `tests/cases/registered.v` (`dfflibmap` and `abc`) onto each library that holds a flip-flop, and prints the cell counts. It fails when no library holds a flip-flop or a register stays unmapped |
-| `python3 -m agedlib.pending check signoff/pending --misses FILE` | fails when a row names an accuracy check or a miss is not on the list |
+| `python3 -m agedlib.pending check signoff/pending --misses FILE` | fails when a row names an accuracy check, apart from one item of the sign-off's arcs check whose reason starts with `tool:`, or when a miss is not on the list |
 
 | make target | does |
 |---|---|
@@ -85,8 +85,8 @@ The figures below come from `.ci/run` on commit d148f87 in a fresh clone under `
 | event-charge bench, the other device's share | 0.016 and 0.013 | 0.1 |
 | planted fault `pmos_shift_on_nmos` | caught by the nMOS threshold row at a duty cycle of 1, 36.38 mV | |
 | planted fault `hotcarrier_full_swing` | caught by the nMOS charge row of the falling edge, +107.77 % | |
-| median delay change against `tt` (`reports/ageing_impact.md`) | +12.01 % at `tt_p100n100`, +10.30 % at `tt_sp50`, +13.41 % at `tt_sp50_a10` | |
-| hotcarrier family against `tt_sp50`, median delay change (`reports/hotcarrier.md`) | 0 (every entry equal) at a toggle rate of 0, +1.38 %, +1.96 %, +2.78 %, +4.46 % and +6.39 % at 0.05, 0.1, 0.2, 0.5 and 1 | |
+| median delay change against `tt` (`reports/ageing_impact.md`, written on commit c0a8378) | +11.88 % at `tt_p100n100`, +10.20 % at `tt_sp50`, +13.40 % at `tt_sp50_a10` | |
+| hotcarrier family against `tt_sp50`, median delay change (`reports/hotcarrier.md`, written on commit 1891718) | 0 (every entry equal) at a toggle rate of 0, +1.39 %, +1.98 %, +2.81 %, +4.50 % and +6.46 % at 0.05, 0.1, 0.2, 0.5 and 1 | |
 | duty-cycle sample, worst unseen-point error of the two-term model | 2.02 ps against 7.01 ps (per-point), 6.50 ps against 9.76 ps (worst-case) | 5 % or 2 ps |
 | duty-cycle sample, worst unseen-point error of the paper's model | 22.32 ps against 7.50 ps (per-point), 23.33 ps against 7.50 ps (worst-case), both arcs listed | 5 % or 2 ps |
 | duty-cycle sample, value at 0.5 held and fresh value | 36.12 ps against 6.99 ps and 93.23 ps against 9.82 ps | figures |
@@ -104,23 +104,28 @@ The figures below come from `.ci/run` on commit d148f87 in a fresh clone under `
 | tests, CharLib step, design flow and sign-off | 156 s, 95 s, 20 s and 45 s | |
 | `.ci/run` on 2 cores | 1093 s (18 min 13 s); 1362 s (22 min 42 s) on f6e2237 | 35 min |
 
-The second set's figures come from `.ci/run` on commit 726956e in a fresh clone under `taskset -c 0,1`, which passed in 2271 s with SIGNOFF OPEN, and from `reports/recognition.md` and `reports/fresh_tt.md` that it wrote. The verdict is OPEN and not PASS because the sign-off judges every cell of its list at every corner, and `sg13g2_dfrbpq_1` and `sg13g2_dlhq_1` are not built at `tt_sp50_a10` yet. Their two `present` rows on `signoff/pending` are the only open items, and every item at `tt` passed. The run on commit c57ae74 (the same library code) gave the constraint-search figures, and that run stopped at its reports step on the fresh report's kit median, which counted the constraint tables with the delays (mended in 726956e).
+The second set's and the three-state output's figures come from `.ci/run` on commit 291d299 in a fresh clone under `taskset -c 0,1`, which passed in 1416 s with SIGNOFF OPEN, and from `reports/fresh_tt.md` and `reports/recognition.md` that it wrote (the committed `reports/fresh_tt.md`, written on commit d35b3cf from a sign-off run on the same samples, holds the same figures). The verdict is OPEN and not PASS for two reasons. The sign-off judges every cell of its list at every corner, and `sg13g2_dfrbpq_1` and `sg13g2_dlhq_1` are not built at `tt_sp50_a10` yet. And 38 of its drive and enable items of `sg13g2_ebufn_2` place the table load on Z as the external capacitor, where the tables hold the net load with the capacitance of Z in it, and start each enable from a floating Z pulled to the other rail, where the tables start from the steady disabled driver. These 40 items are the only open ones, and the 38 stand on `signoff/pending` as tool rows, each with the result of a deck of the tests' own at its point.
 
 | figure | value | limit |
 |---|---|---|
 | kit cells that hold state, recognised as a flip-flop or latch and equal to the kit's Verilog | 16 of 17 (`sg13g2_sighold` refused: storage with no clock) | |
-| sign-off delay, slew, constraint and capacitance items at `tt` and `tt_sp50_a10` | 713 of 713, with `sg13g2_dfrbpq_1` and `sg13g2_dlhq_1` at `tt` | every one |
-| kit median error at `tt` with the second set, plain netlists | 2.96 % over 13622 entries | 25 % |
-| kit median error of the constraint tables at `tt` (not judged by the sign-off) | 3.97 % over 176 entries | |
+| sign-off delay, slew, constraint and capacitance items at `tt` and `tt_sp50_a10` | 675 of 713, with `sg13g2_dfrbpq_1` and `sg13g2_dlhq_1` at `tt`, the other 38 being the tool rows | every one |
+| `sg13g2_ebufn_2` drive and enable entries at the 23 points of those items, against a deck of the tests' own that places the net load less the capacitance of Z (`tests/test_three_state.py::test_z_tables_at_the_points_listed_against_the_sign_off`) | worst 1.16 % (the enable to Z rising at 1.4186 ns and 68.1 fF at `tt`) | 5 % or 2 ps |
+| path from `sg13g2_inv_1` at 0.0966 ns through `sg13g2_ebufn_2` into one `sg13g2_inv_1`, OpenSTA against ngspice (`test_path_through_the_driver_into_a_light_load`), input rising and falling | +3.0 % and +2.4 % at `tt`, +2.4 % and +1.9 % at `tt_sp50_a10` | 10 % |
+| `sg13g2_ebufn_2` enable at 2.5074 ns and the smallest load, the table beside the enable after 1 ns of bus hold | Z rising -188.59 ps beside -218.52 ps, Z falling 218.77 ps beside 207.19 ps | a figure for hold checks |
+| kit median error at `tt` with the second set, plain netlists | 3.10 % over 14010 entries | 25 % |
+| kit median error of the constraint tables at `tt` (not judged by the sign-off) | 4.25 % over 176 entries | |
 | constraint tables searched again between grid points at `tt` | 14 of 14 within bound, worst +1.2 ps against 2.0 ps (`sg13g2_dlhq_1` D fall setup) | 5 % or 2 ps |
+| two constraint entries against searches of the tests' own (`tests/test_clocked.py`) | `sg13g2_dlhq_1` D rise setup at a GATE slew of 2.5074 ns 271.5 ps against 271.3 ps, `sg13g2_dfrbpq_1` D rise hold at a D slew of 2.5074 ns -284.2 ps against -284.7 ps | 5 % or 2 ps |
 | registered design (`tests/cases/registered.v`) on the fresh library | 107 cells, all 18 registers on `sg13g2_dfrbpq_1` | every register |
-| constraint searches of the second set at `tt` at `-j 2` (run on c57ae74) | 2794 runs in 579 s, 210 searches | |
-| `tt` and `tt_sp50_a10` with the second set at `tt`, at `-j 2` | 1154 s on c57ae74, 1473 s on 726956e (beside offline builds on the other cores) | 8 min for the second set (not met, on `signoff/pending`) |
-| `.ci/run` on 2 cores | 2271 s (37 min 51 s) on 726956e | 60 min |
+| constraint searches of the second set at `tt` at `-j 2` | 2913 runs in 582 s, 210 searches | |
+| `tt` and `tt_sp50_a10` with the second set at `tt`, at `-j 2` | 909 s, of which 322 s before the constraint searches | 8 min for the second set (not met, on `signoff/pending`) |
+| tests and constraint check | 187 s and 54 s | |
+| `.ci/run` on 2 cores | 1416 s (23 min 36 s) | 60 min |
 
 The kit's pulse widths at slow slews are the ramp time itself, while agedlib's are the 50 % width of the shortest pulse that still captures, a pulse shorter than its ramp being a clipped triangle. The sign-off, which simulates each pulse width and 30 % short of it, passes them. The kit's clock low pulse of `sg13g2_dfrbpq_1` at 0.51636 ns is 852 ps where agedlib's is 259 ps (`models/reference.tt.csv` of the run on 726956e).
 
-Over the whole first set (`reports/duty_cycle_model.md`, `agedlib duty-study` on commit d148f87 over the fifteen workload corners, 124 tables), the paper's model misses the unseen-point bound on 17 of the 18 arcs with per-point exponents and on all 18 with worst-case ones, and the two-term model holds every combinational arc with per-point exponents and misses the three-state arcs of `sg13g2_ebufn_2` (worst 5.98 ps against 2 ps) and, with worst-case exponents, four combinational arcs as well. Every such arc and model stands on `signoff/pending` with its worst entry. Over the hotcarrier family the hot-carrier part of the shift at `tt_sp50_a10` has a median of 6.66 mV for nMOS and 1.55 mV for pMOS, and reaches 24.60 mV on the output nMOS of `sg13g2_mux2_1` (`reports/hotcarrier.md`). CharLib's tables agree with agedlib's at 0.6 of the slew to a median of -0.01 %, and every delay entry beyond 1 % comes from the interpolation of agedlib's table between its widest slew points (`reports/charlib_peer.md`).
+Over the whole first set (`reports/duty_cycle_model.md`, `agedlib duty-study` on commit 1891718 over the fifteen workload corners, 124 tables), the paper's model misses the unseen-point bound on 17 of the 18 arcs with per-point exponents and on all 18 with worst-case ones, and the two-term model holds every combinational arc with per-point exponents and misses the three-state arcs of `sg13g2_ebufn_2` (worst 5.75 ps against 2 ps) and, with worst-case exponents, four combinational arcs as well. Every such arc and model stands on `signoff/pending` with its worst entry. Over the hotcarrier family the hot-carrier part of the shift at `tt_sp50_a10` has a median of 6.66 mV for nMOS and 1.55 mV for pMOS, and reaches 24.60 mV on the output nMOS of `sg13g2_mux2_1` (`reports/hotcarrier.md`). CharLib's tables agree with agedlib's at 0.6 of the slew to a median of -0.01 %, and every delay entry beyond 1 % comes from the interpolation of agedlib's table between its widest slew points (`reports/charlib_peer.md`).
 
 ## Method
 
