@@ -1,9 +1,9 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from own_deck import run_own
 
 from agedlib.arcs import arc_states
 from agedlib.characterise import cell_setup
@@ -326,16 +326,6 @@ CASES = Path(__file__).parent / "cases"
 CLEAR = 1.0
 
 
-def spice(kit, deck, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
-    output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, env={**os.environ, **kit.env()}).stdout
-    values = dict(re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", output, re.M))
-    return {name: float(value) for name, value in values.items()}, output
-
-
 def bisect(passing, low, high, resolution=0.001):
     """The passing end in ns after halving [low, high], whose low end fails and high end passes,
     to `resolution`."""
@@ -382,8 +372,7 @@ def test_latch_setup_at_the_slowest_gate_against_a_clear_reference(kit, latch, c
             gate_end=f"{closing + (1 - half) * gate_full:.9g}", d_start=f"{d_start:.9g}",
             d_end=f"{d_start + d_full:.9g}", stop=f"{closing + gate_full + 3:.9g}",
             stop_less=f"{closing + gate_full + 2.999:.9g}", half=f"{half * vdd:g}")
-        values, output = spice(kit, deck, tmp_path / f"run{len(runs)}")
-        assert "final" in values, output[-2000:]
+        values = run_own(kit, deck, tmp_path / f"run{len(runs)}", ("final",))
         runs[offset] = values
         return values.get("delay"), values["final"]
 
@@ -432,8 +421,7 @@ def test_flop_hold_after_a_clock_pulse(kit, flop, conventions, tmp_path):
             model_section=model_section, netlist=flop.netlist, temp=f"{conventions.temp:g}",
             vdd=f"{vdd:g}", clk=clock, d=data, stop=f"{stop:.9g}", stop_less=f"{stop - 0.001:.9g}",
             before=f"{capture - half * clock_full - 0.1:.9g}", half=f"{half * vdd:g}")
-        values, output = spice(kit, deck, tmp_path / f"run{len(runs)}")
-        assert "final" in values and "written" in values, output[-2000:]
+        values = run_own(kit, deck, tmp_path / f"run{len(runs)}", ("final", "written"))
         assert values["written"] > 0.9 * vdd
         runs[offset] = values
         return values.get("delay"), values["final"]

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from own_deck import run_own
+
 from agedlib import logic
 from agedlib.ageing import write_netlists
 from agedlib.arcs import (ArcState, arc_job, arc_tasks, arc_values, characterise_arcs,
@@ -597,15 +599,9 @@ def steady_enable(kit, corner, netlist, level, slew, external, folder):
         input_level=f"{conventions.input_threshold['fall'] * vdd:g}",
         output_level=f"{conventions.output_threshold[edge] * vdd:g}", edge=edge,
         first=f"{low if level else high:g}", second=f"{high if level else low:g}")
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
-    (folder / "steady.sp").write_text(deck)
-    output = subprocess.run(["ngspice", "-b", "steady.sp"], cwd=folder, capture_output=True,
-                            text=True, env={**os.environ, **kit.env()})
-    values = dict(re.findall(r"^(start|delay|slew)\s*=\s*(\S+)", output.stdout, re.M))
-    assert set(values) == {"start", "delay", "slew"}, output.stdout[-2000:]
-    assert abs(float(values["start"]) - vdd * (1 - level)) < 0.02 * vdd
-    return float(values["delay"]) * 1e9, float(values["slew"]) * 1e9 / conventions.derate
+    values = run_own(kit, deck, folder, ("start", "delay", "slew"))
+    assert abs(values["start"] - vdd * (1 - level)) < 0.02 * vdd
+    return values["delay"] * 1e9, values["slew"] * 1e9 / conventions.derate
 
 
 def driven(kit, corner, netlist, edge, slew, external, folder):
@@ -625,15 +621,9 @@ def driven(kit, corner, netlist, edge, slew, external, folder):
         stop_less=f"{stop - 0.001:.9g}", input_level=f"{conventions.input_threshold[edge] * vdd:g}",
         output_level=f"{conventions.output_threshold[edge] * vdd:g}", edge=edge,
         first=f"{low if edge == 'rise' else high:g}", second=f"{high if edge == 'rise' else low:g}")
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
-    (folder / "drive.sp").write_text(deck)
-    output = subprocess.run(["ngspice", "-b", "drive.sp"], cwd=folder, capture_output=True,
-                            text=True, env={**os.environ, **kit.env()})
-    values = dict(re.findall(r"^(delay|slew|settled)\s*=\s*(\S+)", output.stdout, re.M))
-    assert set(values) == {"delay", "slew", "settled"}, output.stdout[-2000:]
-    assert abs(float(values["settled"]) - final) < 0.02 * vdd
-    return float(values["delay"]) * 1e9, float(values["slew"]) * 1e9 / conventions.derate
+    values = run_own(kit, deck, folder, ("delay", "slew", "settled"))
+    assert abs(values["settled"] - final) < 0.02 * vdd
+    return values["delay"] * 1e9, values["slew"] * 1e9 / conventions.derate
 
 
 def on_lattice(value, index):
@@ -847,7 +837,6 @@ def simulated_path(kit, corner, slew, folder):
     vdd = conventions.vdd
     netlists = write_netlists(kit, corner, ["sg13g2_inv_1", BUFFER], 1, folder / "build")
     model_lib, model_section = kit.model_lib(corner.name)
-    (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
     found = {}
     for edge in ("rise", "fall"):
         start, final = (0, vdd) if edge == "rise" else (vdd, 0)
@@ -859,13 +848,9 @@ def simulated_path(kit, corner, slew, folder):
             temp=f"{conventions.temp:g}", vdd=f"{vdd:g}", start=f"{start:g}", end=f"{end:.9g}",
             final=f"{final:g}", stop=f"{stop:.9g}", stop_less=f"{stop - 0.001:.9g}",
             half=f"{conventions.input_threshold[edge] * vdd:g}")
-        (folder / f"{edge}.sp").write_text(deck)
-        output = subprocess.run(["ngspice", "-b", f"{edge}.sp"], cwd=folder, capture_output=True,
-                                text=True, env={**os.environ, **kit.env()}).stdout
-        values = dict(re.findall(r"^(delay|settled)\s*=\s*(\S+)", output, re.M))
-        assert set(values) == {"delay", "settled"}, output[-2000:]
-        assert abs(float(values["settled"]) - final) < 0.02 * vdd
-        found[edge] = float(values["delay"]) * 1e9
+        values = run_own(kit, deck, folder / edge, ("delay", "settled"))
+        assert abs(values["settled"] - final) < 0.02 * vdd
+        found[edge] = values["delay"] * 1e9
     return found
 
 
