@@ -207,6 +207,14 @@ def test_commit_without_git(monkeypatch):
         commit()
 
 
+def fresh_text(tmp_path, items):
+    write_report(tmp_path / "report.json", 0.0, items)
+    out = tmp_path / "fresh.md"
+    fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test",
+                 *three_state_files(tmp_path))
+    return out.read_text()
+
+
 def test_aged_corners_stand_apart_from_tt(tmp_path):
     items = [item("a/tt/delay/A-Y/rise", 101.0, 100.0, 100.0),
              item("a/tt_p100n100/delay/A-Y/rise", 104.0, 100.0, 100.0),
@@ -214,11 +222,7 @@ def test_aged_corners_stand_apart_from_tt(tmp_path):
              item("a/tt_sp50/delay/A-Y/rise", 100.0, 100.0, 100.0, status="fail")]
     write_csv(tmp_path / "reference.csv", [("a", 100, 100)])
     for order in (items, items[::-1]):
-        write_report(tmp_path / "report.json", 0.0, order)
-        out = tmp_path / "fresh.md"
-        fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test",
-                     *three_state_files(tmp_path))
-        text = out.read_text()
+        text = fresh_text(tmp_path, order)
         assert "| delay and slew items re-simulated | 1 | |" in text
         assert "| tt_p100n100 | 2 | 0 | 0 | 4.00 % (a/tt_p100n100/delay/A-Y/rise) |" in text
         assert "| tt_sp50 | 1 | 1 | 0 | 0.00 % (a/tt_sp50/delay/A-Y/rise) |" in text
@@ -300,11 +304,7 @@ def test_failed_items_on_the_list(tmp_path):
              item("a/tt_sp50/delay/A-Y/rise", 110.0, 100.0, 100.0, "fail", "tool: another start")]
     write_csv(tmp_path / "reference.csv", [("a", 100, 100)])
     for order in (items, items[::-1]):
-        write_report(tmp_path / "report.json", 0.0, order)
-        out = tmp_path / "fresh.md"
-        fresh_report(tmp_path / "report.json", tmp_path / "reference.csv", out, "test",
-                     *three_state_files(tmp_path))
-        text = out.read_text()
+        text = fresh_text(tmp_path, order)
         assert "| items failed | 2 | 0 |" in text
         assert "| failed items on the list of unmet figures | 1 | |" in text
         assert "| a/tt/slew/A-Y/rise | 110.00 ps | 100.00 ps | 10.00 % | yes |" in text

@@ -759,15 +759,20 @@ SAMPLE = LIBERTY / "sg13g2_aged_tt.lib"
 DATA_STAGES = re.compile(r"^\s*([-\d.]+)\s+([-\d.]+)\s+[-\d.]+ [v^] (u1/Z|u2/Y) ", re.MULTILINE)
 
 
-def data_path(library, slew, load, folder):
-    script = (CASES / "ebufn_inv.tcl").read_text()
-    settings = (f"set library {library}\nset netlist {CASES / 'ebufn_inv.v'}\n"
-                f"set slew {slew}\nset load {load}\n")
-    (folder / "run.tcl").write_text(settings + script)
+def run_sta(script, folder):
+    """OpenSTA's output of a script, which must run with no warning or error."""
+    (folder / "run.tcl").write_text(script)
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(folder / "run.tcl")],
                             capture_output=True, text=True, timeout=60)
     output = result.stdout + result.stderr
     assert result.returncode == 0 and "Warning" not in output and "Error" not in output, output
+    return output
+
+
+def data_path(library, slew, load, folder):
+    settings = (f"set library {library}\nset netlist {CASES / 'ebufn_inv.v'}\n"
+                f"set slew {slew}\nset load {load}\n")
+    output = run_sta(settings + (CASES / "ebufn_inv.tcl").read_text(), folder)
     found = {}
     for path_type, text in re.findall(r"^path (max|min)\n(.*?)(?=^path |\Z)", output,
                                       re.MULTILINE | re.DOTALL):
@@ -814,13 +819,8 @@ ARRIVAL = re.compile(r"^\s*([-\d.]+)\s+data arrival time", re.MULTILINE)
 
 def timed_path(library, slew, folder):
     """Arrival at y for each edge at a in OpenSTA, in ns."""
-    script = (f"set library {library}\nset netlist {CASES / 'inv_ebufn_inv.v'}\nset slew {slew}\n"
-              + (CASES / "inv_ebufn_inv.tcl").read_text())
-    (folder / "path.tcl").write_text(script)
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(folder / "path.tcl")],
-                            capture_output=True, text=True, timeout=60)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and "Warning" not in output and "Error" not in output, output
+    settings = f"set library {library}\nset netlist {CASES / 'inv_ebufn_inv.v'}\nset slew {slew}\n"
+    output = run_sta(settings + (CASES / "inv_ebufn_inv.tcl").read_text(), folder)
     found = {}
     for edge, text in re.findall(r"^edge (rise|fall)\n(.*?)(?=^edge |\Z)", output,
                                  re.MULTILINE | re.DOTALL):
