@@ -150,9 +150,9 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
      - Each corner is budgeted from its frozen index and the measured cost per deck, and the row ``agedlib:budget:fresh_tt`` on ``signoff/pending`` is recounted that way.
      - The library step's decks and seconds in ``.ci/run`` (the run on commit ecc67f8 passed in 2453 s) and the deck count of the frozen indices in ``agedlib:budget:fresh_tt``.
    * - 22
-     - Enable tables taken after a 1 ns bus hand-over, while the pull-up stack of ``sg13g2_ebufn_2`` was still charged, were up to 35 ps optimistic.
+     - Enable tables taken after a 1 ns bus hand-over, with the pull-up stack of ``sg13g2_ebufn_2`` still charged, were up to 35 ps optimistic.
      - high
-     - The tables start from the steady disabled driver, and enables after a bus hold are figures.
+     - Tables start from the steady disabled driver, and enables after a bus hold are figures.
      - ``tests/test_three_state.py::test_enable_tables_start_from_the_steady_disabled_driver``
 
 .. list-table:: Review of hot-carrier stress, sequential cells and the committed index
@@ -200,12 +200,12 @@ Two later reviews read the landed three-state build, a CI run under ``taskset -c
      - Bisection over one-instance runs, both ends first and then eleven halvings to 1 ps from the 2 ns bracket, every open entry of every table in one round of the job pool. A run takes ``trtol=0.1`` and a 20 ps maximum step, which keep its clock-to-output delay within 0.01 ps of the arc decks' solver settings (one ``sg13g2_dfrbpq_1`` D fall setup run at a clock slew of 0.3294 ns, run once outside the library build with the deck of commit cfd877e: 239.333 ps against 239.339 ps).
      - The timing of one ``sg13g2_dfrbpq_1`` constraint run in the README, ``tests/test_clocked.py::test_search_finds_a_crossing_within_a_picosecond`` (thirteen runs) and ``test_clock_to_output_against_a_long_setup``, and ``.ci/run`` under ``taskset -c 0,1`` with the time of each step.
    * - 30
-     - OpenSTA adds the own 5.66 fF of Z to loads that the Z tables of ``sg13g2_ebufn_2`` already held, timing a path into one inverter 16 to 22 % slow.
+     - OpenSTA added Z's own 5.66 fF to loads already in the ``sg13g2_ebufn_2`` Z tables, timing a path into one inverter up to 22 % slow.
      - high
-     - Drive and enable tables are indexed by the net load, and decks place it less that capacitance.
+     - Z tables take the net load, and decks place it less that capacitance.
      - ``tests/test_three_state.py::test_path_through_the_driver_into_a_light_load``
    * - 31
-     - A latch setup referenced inside a 4.18 ns GATE ramp, and flip-flop runs from a clock-stopped operating point, were each about 18 ps optimistic.
+     - A latch setup referenced inside the GATE ramp, and flip-flop runs from a clock-stopped operating point, were about 18 ps optimistic.
      - high
-     - References lie 1 ns clear of the related ramp, and a clock pulse writes each flip-flop's state.
+     - References clear the related ramp by 1 ns, and a clock pulse writes flip-flop states.
      - ``tests/test_clocked.py::test_latch_setup_at_the_slowest_gate_against_a_clear_reference`` and ``test_flop_hold_after_a_clock_pulse``
