@@ -211,7 +211,7 @@ A three-state output carries `three_state` from recognition. An input that moves
 | release re-simulation (`decks/release.sp`) | every release table, state groups and default group, delay and transition, is compared with a deck of one instance and one slew at the smallest and the largest grid slew and at the midpoint of the last interval, within the arc bound (5 % or 2 ps, whichever is larger). `agedlib library` runs it before writing and leaves out an arc that misses, with its worst entry. `agedlib disable-check` runs it on the written library in `.ci/run` |
 | release figures | beside each re-simulated entry, the release with the output held at half the supply (a different event, printed as a sensitivity) and the fall time of the driver current from 80 % to 20 % |
 | output capacitance | as for an input pin, with the driver off (`TE_B = 1` for `sg13g2_ebufn_2`) in every state of the data inputs, the output driven by the ramp |
-| net load | the drive and enable tables are indexed by the load on the net, the output's own capacitance included, because a timing tool sums the capacitance of every pin on the net, the driving output's too. Their grid is the named grid raised by the largest own capacitance of the arc over the corners refined together (5.66 fF, the rise capacitance of Z at `tt`), and every deck places the table load less the corner's own capacitance of the output edge. A frozen load that does not exceed it leaves the arc out. The release tables keep the named grid, and `max_capacitance` is the largest load of the tables |
+| net load | the drive and enable tables are indexed by the load on the net, the output's own capacitance included, because a timing tool sums the capacitance of every pin on the net, the driving output's too. Their grid is the named grid raised by the largest own capacitance of the arc over the corners refined together (5.66 fF, the rise capacitance of Z in the `tt` sample of commit d35b3cf), and every deck places the table load less the corner's own capacitance of the output edge. A frozen load that does not exceed it leaves the arc out. The release tables keep the named grid, and `max_capacitance` is the largest load of the tables |
 
 The enable tables start from the steady disabled driver, which gives the slowest enable. A bus hand-over leaves the node between the series pull-up devices of `sg13g2_ebufn_2` charged, and it drains to 0.19 V over hundreds of nanoseconds while the bus holds the output, so an enable after a short hold is faster (`tests/test_three_state.py::test_enable_from_a_drained_stack_is_slower`). The enable after 1 ns of hold is the figure for hold checks.
 
