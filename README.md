@@ -104,7 +104,7 @@ The figures below come from `.ci/run` on commit d148f87 in a fresh clone under `
 | tests, CharLib step, design flow and sign-off | 156 s, 95 s, 20 s and 45 s | |
 | `.ci/run` on 2 cores | 1093 s (18 min 13 s); 1362 s (22 min 42 s) on f6e2237 | 35 min |
 
-The second set's and the three-state output's figures come from `.ci/run` on commit 291d299 in a fresh clone under `taskset -c 0,1`, which passed in 1416 s with SIGNOFF OPEN, and from `reports/fresh_tt.md` and `reports/recognition.md` that it wrote (the committed `reports/fresh_tt.md`, written on commit d35b3cf from a sign-off run on the same samples, holds the same figures). The verdict is OPEN and not PASS for two reasons. The sign-off judges every cell of its list at every corner, and `sg13g2_dfrbpq_1` and `sg13g2_dlhq_1` are not built at `tt_sp50_a10` yet. And 38 of its drive and enable items of `sg13g2_ebufn_2` place the table load on Z as the external capacitor, where the tables hold the net load with the capacitance of Z in it, and start each enable from a floating Z pulled to the other rail, where the tables start from the steady disabled driver. These 40 items are the only open ones, and the 38 stand on `signoff/pending` as tool rows, each with the result of a deck of the tests' own at its point.
+The second set's and the three-state output's figures come from `.ci/run` on commit 291d299 in a fresh clone under `taskset -c 0,1`, which passed in 1416 s with SIGNOFF OPEN, and from `reports/fresh_tt.md` and `reports/recognition.md` that it wrote (the committed `reports/fresh_tt.md`, written on commit d35b3cf from a sign-off run on the same samples, holds the same figures). The verdict is OPEN and not PASS for two reasons. The sign-off judges every cell of its list at every corner, and `sg13g2_dfrbpq_1` and `sg13g2_dlhq_1` are not built at `tt_sp50_a10` yet. And 38 of its drive and enable items of `sg13g2_ebufn_2` place the table load on Z as the external capacitor, where the tables hold the net load with the capacitance of Z in it, and start each enable from a floating Z pulled to the other rail, where the tables start from the steady disabled driver. These 40 items are the only open ones, and the 38 stand on `signoff/pending` as tool rows, each with the result of a deck of the tests' own at its point. The rows that name a test give what that test printed when run with `pytest -s` on commit e4c7042.
 
 | figure | value | limit |
 |---|---|---|
